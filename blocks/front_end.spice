@@ -1,0 +1,65 @@
+* jerphi front end
+.subckt front_end rxp rxn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++ dg0 dg1 dg2 dg3 dm0 dm1 dm2 dm3 eg0 eg1 eg2 eg3 em0 em1 em2 em3 rst_n
++ den0 den1 den2 den3 don0 don1 don2 don3 een0 een1 een2 een3 eon0 eon1 eon2 eon3
++ clk250 vdda vddc vddd vss
+
+* pads, termination and bias
+xterm rxp rxn vcm vdda vss rx_term
+xbias vbn vcm vdda vss rx_bias
+
+* equaliser
+xctle rxp rxn sp sn vbn vdda vss ctle
+* estimated wire load: CTLE output to four slicers, 150 um
+Cw_sp sp vss 20f
+Cw_sn sn vss 20f
+
+* phase buffers shared by both interpolators
+xpb0 ph0 pb0 vddc vss phase_buffer
+xpb1 ph1 pb1 vddc vss phase_buffer
+xpb2 ph2 pb2 vddc vss phase_buffer
+xpb3 ph3 pb3 vddc vss phase_buffer
+xpb4 ph4 pb4 vddc vss phase_buffer
+xpb5 ph5 pb5 vddc vss phase_buffer
+xpb6 ph6 pb6 vddc vss phase_buffer
+xpb7 ph7 pb7 vddc vss phase_buffer
+* estimated wire load: each phase to two interpolators, 100 um
+Cw_pb0 pb0 vss 12f
+Cw_pb1 pb1 vss 12f
+Cw_pb2 pb2 vss 12f
+Cw_pb3 pb3 vss 12f
+Cw_pb4 pb4 vss 12f
+Cw_pb5 pb5 vss 12f
+Cw_pb6 pb6 vss 12f
+Cw_pb7 pb7 vss 12f
+
+* data and edge interpolators
+* The edge interpolator takes the phases rotated by two (250 ps), so the same
+* code on both buses puts CKE eight codes after CKD and one reset state serves both.
+xpid pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 dg0 dg1 dg2 dg3 dm0 dm1 dm2 dm3 rst_n ckd ckdb
++ vddc vss interpolator
+xpie pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 eg0 eg1 eg2 eg3 em0 em1 em2 em3 rst_n cke ckeb
++ vddc vss interpolator
+* estimated wire loads: clock spines to slicers, deserialisers and divider
+Cw_ckd ckd vss 15f
+Cw_ckdb ckdb vss 20f
+Cw_cke cke vss 10f
+Cw_ckeb ckeb vss 10f
+
+* slicers
+xsde sp sn ckd qde qdeb vddd vss strongarm
+xsdo sp sn ckdb qdo qdob vddd vss strongarm
+xsee sp sn cke qee qeeb vddd vss strongarm
+xseo sp sn ckeb qeo qeob vddd vss strongarm
+
+* divider
+xdiv ckd clk250 clk250b vddd vss clock_divider
+* estimated wire load: load clock to four deserialisers
+Cw_clk250b clk250b vss 10f
+
+* deserialisers, first capture on the clock opposite the slicer's
+xdde qde ckdb ckdb clk250b den0 den1 den2 den3 vddd vss deser4
+xddo qdo ckd  ckdb clk250b don0 don1 don2 don3 vddd vss deser4
+xdee qee ckd  ckdb clk250b een0 een1 een2 een3 vddd vss deser4
+xdeo qeo ckdb ckdb clk250b eon0 eon1 eon2 eon3 vddd vss deser4
+.ends front_end

@@ -1,0 +1,212 @@
+# Lane deck helpers
+
+namespace eval lane {
+    variable ui 500e-12
+    variable tx_cm 0.80
+    variable tx_swing 0.40
+    variable tx_edge 40e-12
+    variable phase_edge 50e-12
+    variable update 4e-9
+    variable vdd 1.2
+}
+
+# Fail loudly
+proc lane::die {message} {
+    puts stderr "lane: $message"
+    exit 1
+}
+
+proc lane::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        lane::die "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc lane::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc lane::read_file {path} {
+    if {![file exists $path]} { lane::die "missing file $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Write the run folder's ngspice start-up file
+proc lane::spiceinit {dir} {
+    set kit [file join [lane::env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set text "set num_threads=1\n"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        append text "osdi '[file join $kit $model.osdi]'\n"
+    }
+    lane::write_file [file join $dir .spiceinit] $text
+}
+
+# Run one deck, keep its log, fail on any ngspice error
+proc lane::ngspice {dir deck log} {
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck > $log 2>@1} result]
+    cd $here
+    set text [lane::read_file [file join $dir $log]]
+    if {$status} {
+        lane::die "ngspice failed on $deck, see [file join $dir $log]"
+    }
+    foreach pattern {{[Ee]rror[ :]} {simulation interrupted} {Timestep too small} {doAnalyses: }} {
+        if {[regexp -line $pattern $text line]} {
+            lane::die "ngspice reported '$line' on $deck"
+        }
+    }
+    return $text
+}
+
+proc lane::gray {k} {
+    return [expr {$k ^ ($k >> 1)}]
+}
+
+# Bus bits for one code: g0..g3 then m0..m3
+proc lane::bus_bits {code} {
+    set k [expr {$code % 16}]
+    set g [lane::gray $k]
+    set window [expr {$code / 4}]
+    set bits {}
+    for {set i 0} {$i < 4} {incr i} { lappend bits [expr {($g >> $i) & 1}] }
+    for {set slot 0} {$slot < 4} {incr slot} {
+        set held -1
+        foreach offset {-1 0 1 2} {
+            set phase [expr {($window + $offset + 8) % 8}]
+            if {$phase % 4 == $slot} { set held $phase }
+        }
+        lappend bits [expr {$held >= 4 ? 1 : 0}]
+    }
+    return $bits
+}
+
+# Shortest walk of one code per update, wrapping at 32
+proc lane::walk {from to} {
+    set up [expr {($to - $from + 32) % 32}]
+    set codes [list $from]
+    set code $from
+    if {$up <= 16} {
+        for {set i 0} {$i < $up} {incr i} {
+            set code [expr {($code + 1) % 32}]
+            lappend codes $code
+        }
+    } else {
+        for {set i 0} {$i < 32 - $up} {incr i} {
+            set code [expr {($code + 31) % 32}]
+            lappend codes $code
+        }
+    }
+    return $codes
+}
+
+# PWL text for a logic level list, one level per slot of length step
+proc lane::pwl_levels {levels start step high edge} {
+    set points "0 [expr {[lindex $levels 0] ? $high : 0}]"
+    set previous [lindex $levels 0]
+    set time $start
+    foreach level [lrange $levels 1 end] {
+        if {$level != $previous} {
+            set v0 [expr {$previous ? $high : 0}]
+            set v1 [expr {$level ? $high : 0}]
+            append points " [format %.4e $time] $v0 [format %.4e [expr {$time + $edge}]] $v1"
+            set previous $level
+        }
+        set time [expr {$time + $step}]
+    }
+    return $points
+}
+
+# Transmitter bit stream as PWL, open-circuit levels around the common mode
+proc lane::pwl_bits {bits t0 ui edge low high} {
+    set first [lindex $bits 0]
+    set points "0 [expr {$first ? $high : $low}]"
+    set previous $first
+    set n 0
+    foreach bit $bits {
+        if {$bit != $previous} {
+            set time [expr {$t0 + $n * $ui}]
+            set v0 [expr {$previous ? $high : $low}]
+            set v1 [expr {$bit ? $high : $low}]
+            append points " [format %.5e $time] $v0 [format %.5e [expr {$time + $edge}]] $v1"
+            set previous $bit
+        }
+        incr n
+    }
+    return $points
+}
+
+# Wrap a long PWL point list into continuation lines
+proc lane::wrap {text} {
+    set words [split $text " "]
+    set out ""
+    set line ""
+    foreach word $words {
+        if {[string length $line] > 90} {
+            append out "$line\n+"
+            set line ""
+        }
+        append line " $word"
+    }
+    append out $line
+    return $out
+}
+
+# Bench transmitter: 50 ohm per side, own 200 fF pad, 40 ps edges
+proc lane::transmitter {bits t0 outp outn} {
+    variable ui
+    variable tx_cm
+    variable tx_swing
+    variable tx_edge
+    set high [expr {$tx_cm + $tx_swing}]
+    set low [expr {$tx_cm - $tx_swing}]
+    set complement {}
+    foreach bit $bits { lappend complement [expr {1 - $bit}] }
+    set text "* transmitter\n"
+    append text "Vtxp txsp 0 PWL([lane::wrap [lane::pwl_bits $bits $t0 $ui $tx_edge $low $high]])\n"
+    append text "Vtxn txsn 0 PWL([lane::wrap [lane::pwl_bits $complement $t0 $ui $tx_edge $low $high]])\n"
+    append text "Rtxp txsp $outp 50\nRtxn txsn $outn 50\n"
+    append text "Ctxp $outp 0 200f\nCtxn $outn 0 200f\n"
+    return $text
+}
+
+# Eight bench phases, 1 GHz, 125 ps apart, behind 50 ohm
+proc lane::phases {prefix} {
+    variable phase_edge
+    variable vdd
+    set text "* bench phases\n"
+    for {set k 0} {$k < 8} {incr k} {
+        set delay [expr {1e-9 + $k * 125e-12}]
+        append text "Vph$k phs$k 0 PULSE(0 $vdd [format %.4e $delay] $phase_edge $phase_edge [format %.4e [expr {500e-12 - $phase_edge}]] 1n)\n"
+        append text "Rph$k phs$k ${prefix}$k 50\n"
+    }
+    return $text
+}
+
+# Bench-side inverter that drives one bus line from a PWL source
+proc lane::bus_driver {name net levels start step} {
+    variable vdd
+    set complement {}
+    foreach level $levels { lappend complement [expr {1 - $level}] }
+    set text "Vb$name b$name 0 PWL([lane::wrap [lane::pwl_levels $complement $start $step $vdd 50e-12]])\n"
+    append text "XMNb$name $net b$name 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
+    append text "XMPb$name $net b$name vbench vbench sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
+    return $text
+}
+
+# Parse "name = number" lines
+proc lane::figures {text} {
+    set result [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
