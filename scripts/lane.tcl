@@ -29,7 +29,7 @@ proc include_lines {root header netlist} {
 }
 
 proc prbs_bits {python root count path} {
-    if {[catch {exec $python [file join $root scripts prbs.py] $count $path} message]} {
+    if {[catch {exec $python [file join $root scripts prbs.py] $count -o $path} message]} {
         lane::die "prbs.py failed: $message"
     }
     set bits {}
@@ -61,7 +61,7 @@ append deck ".tran 5p [format %.4e $eye_stop] 0 10p\n"
 append deck ".control\nrun\nwrdata eye_slicer.txt v(sp)-v(sn)\n.endc\n.end\n"
 lane::write_file [file join $dir eye.sp] $deck
 lane::ngspice $dir eye.sp eye.log
-set eye_text [exec $python [file join $root scripts lane_measure.py] eye \
+set eye_text [exec $python [file join $root scripts lane_measure.py] --eye-only --max-delay 20e-9 \
     --slicer [file join $dir eye_slicer.txt] --sent [file join $dir eye_sent.txt] \
     --t0 $tx_start --ui $ui --start [expr {$tx_start + 40e-9}] --stop $eye_stop]
 puts $eye_text
@@ -164,7 +164,7 @@ puts "lane: running the transistor lane at $corner"
 set lane_log [lane::ngspice $dir lane.sp lane.log]
 
 # Compare bits, eye and energy over the window
-set measured [exec $python [file join $root scripts lane_measure.py] lane \
+set measured [exec $python [file join $root scripts lane_measure.py] \
     --slicer [file join $dir lane_slicer.txt] --digital [file join $dir lane_digital.txt] \
     --supply [file join $dir lane_supply.txt] --sent [file join $dir sent.txt] \
     --vdd $lane::vdd --t0 $tx_start --ui $ui --start $settle --stop $stop]
