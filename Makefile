@@ -3,35 +3,47 @@
 CORNER ?= tt
 CONFIG := signoff/jerphi.toml
 SIM := signoff sim $(CONFIG)
+VENV := build/venv
+PYTHON_READY := $(VENV)/ready
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build test lane pi pi-inl pi-shift pad ctle slicer deser retime channel signoff eye ibis ami-check layout clean
+.PHONY: all build channel-check test lane pi pi-inl pi-shift pad ctle slicer deser retime channel signoff eye ibis ami-check layout clean
 
 all: build test
+
+# Python environment for the benches and tests
+$(PYTHON_READY): requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python3 -m pip install -q -r requirements.txt
+	touch $@
 
 # Generated views
 build: channel-check
 
-channel-check:
-	python3 scripts/channel.py --check
+# The committed channel netlist must equal the generator's output
+channel-check: $(PYTHON_READY)
+	python3 scripts/channel.py --no-plot
+	git diff --exit-code -- channel/board14.spice
 
-channel:
+channel: $(PYTHON_READY)
 	python3 scripts/channel.py
 
 # Unit tests of the project's own measurements
-test:
+test: $(PYTHON_READY)
 	python3 -m pytest -q tests
 
 # Transistor lane through pads and channel
-lane:
+lane: $(PYTHON_READY)
 	$(SIM) lane --corner $(CORNER)
 
 # Interpolator: all codes, then forced UP and DN runs across window shifts
 pi: pi-inl pi-shift
 
-pi-inl:
+pi-inl: $(PYTHON_READY)
 	$(SIM) pi_inl --corner $(CORNER)
 
-pi-shift:
+pi-shift: $(PYTHON_READY)
 	$(SIM) pi_shift --corner $(CORNER)
 
 # Block benches
@@ -48,7 +60,7 @@ deser retime:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Whole sign-off, as CI runs it
-signoff:
+signoff: $(PYTHON_READY)
 	signoff run $(CONFIG)
 
 eye ibis ami-check layout:

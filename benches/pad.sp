@@ -1,0 +1,37 @@
+* Pad differential return loss
+.include "$ROOT/blocks/ctle.spice"
+
+Vdd vdd 0 {vdd}
+Vddb vddb 0 {vdd}
+
+* 100 ohm differential reference port, 1 V differential source at 0.80 V
+Vcm cm 0 0.8
+Vsp srcp cm dc 0 ac 0.5
+Vsn srcn cm dc 0 ac -0.5
+Rrefp srcp rxp 50
+Rrefn srcn rxn 50
+
+Xterm rxp rxn vcm vdd 0 rx_term
+Xbias vbn vcm vddb 0 rx_bias
+Xctle rxp rxn outp outn vbn vdd 0 ctle
+
+* slicer input load at the CTLE output
+Cslp outp 0 40f
+Csln outn 0 40f
+
+.control
+op
+let bias_power_mw = -i(vddb)*v(vddb)*1000
+let vcm_v = v(vcm)
+print bias_power_mw vcm_v
+
+* reflect from the 1 V source, whose incident wave is 0.5 V
+ac dec 50 1e7 2e9
+let gamma = 2*v(rxp,rxn) - 1
+let rl = -db(gamma)
+meas ac return_loss_db min rl from=1e7 to=2e9
+meas ac return_loss_freq_hz min_at rl from=1e7 to=2e9
+let return_loss_freq_ghz = return_loss_freq_hz/1e9
+print return_loss_freq_ghz
+.endc
+.end
