@@ -63,7 +63,7 @@ lane::write_file [file join $dir eye.sp] $deck
 lane::ngspice $dir eye.sp eye.log
 set eye_text [exec $python [file join $root scripts lane_measure.py] --eye-only --max-delay 20e-9 \
     --slicer [file join $dir eye_slicer.txt] --sent [file join $dir eye_sent.txt] \
-    --t0 $tx_start --ui $ui --start [expr {$tx_start + 40e-9}] --stop $eye_stop]
+    --t0 $tx_start --ui $ui --start [expr {$tx_start + 40e-9}] --stop [expr {$eye_stop - 1e-9}]]
 puts $eye_text
 set eye [lane::figures $eye_text]
 foreach name {eye_delay_ps eye_phase_ps} {
@@ -160,6 +160,7 @@ append deck "wrdata lane_digital.txt $digital\n"
 append deck "wrdata lane_supply.txt i(vvdda) i(vvddc) i(vvddd)\nrusage time\n"
 append deck ".endc\n.end\n"
 lane::write_file [file join $dir lane.sp] $deck
+lane::write_file [file join $dir window.txt] "t0 = $tx_start\nui = $ui\nstart = $settle\nstop = [expr {$stop - 1e-9}]\ncode = $best_code\n"
 puts "lane: running the transistor lane at $corner"
 set lane_log [lane::ngspice $dir lane.sp lane.log]
 
@@ -167,7 +168,7 @@ set lane_log [lane::ngspice $dir lane.sp lane.log]
 set measured [exec $python [file join $root scripts lane_measure.py] \
     --slicer [file join $dir lane_slicer.txt] --digital [file join $dir lane_digital.txt] \
     --supply [file join $dir lane_supply.txt] --sent [file join $dir sent.txt] \
-    --vdd $lane::vdd --t0 $tx_start --ui $ui --start $settle --stop $stop]
+    --vdd $lane::vdd --t0 $tx_start --ui $ui --start $settle --stop [expr {$stop - 1e-9}]]
 puts $measured
 puts "code = $best_code"
 puts "code_error_ps = [format %.1f $best_error]"

@@ -1,0 +1,43 @@
+# jerphi
+
+jerphi is a 2 Gb/s NRZ receiver slice in IHP SG13G2 1.2 V CMOS for links between accelerator cards on a carrier board. It takes a differential pad pair through termination, a two-stage CTLE and four half-rate StrongARM slicers to 1:4 deserialisers, and its clocks come from two phase interpolators steered by a bang-bang CDR. Each interpolator works from four interpolation clocks, one selection window between two reserve windows, so that a window move changes only the mux that feeds a reserve window and the output never carries a clock that is still settling. The selector's code is retimed by a delayed copy of the interpolator's own output.
+
+```
+ rxp/rxn -> rx_term -> ctle_stage -> ctle_stage -+-> strongarm (data even, CKD)  -> deser4 -+
+            (pad, ESD,   (stage 1)    (stage 2)   +-> strongarm (data odd, CKDB)  -> deser4 -+-> logic -> word[15:0]
+             100 ohm)                             +-> strongarm (edge even, CKE)  -> deser4 -+
+                                                  +-> strongarm (edge odd, CKEB)  -> deser4 -+
+ ph[7:0] -> phase_buffer -> data interpolator -> clock_driver (CKD, CKDB) -> clock_divider -> clk250
+ (1 GHz)                 -> edge interpolator -> clock_driver (CKE, CKEB)
+                            ^ Gray selector code and slot mux bits, retimed inside each interpolator
+```
+
+The circuits are hand-written SPICE subcircuits, one leaf block per file in `cells/`, with the reason for each size beside the device. The levels above the leaves (`blocks/`) hold only leaf instances and estimated wire loads. Benches are plain ngspice decks in `benches/` or Tcl scripts in `scripts/` that write their decks. The logic, the IBIS-AMI model and the layout of the interpolator's blending stages are not built yet (see `signoff/pending`).
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Tcl, Python 3 with venv, and `signoff`, the project's sign-off command. On a fresh machine these two commands do all the set-up (the first call builds a Python environment under `build/venv` from `requirements.txt`):
+
+```
+make lane CORNER=tt     # the whole transistor lane through pads and channel at one corner
+make test               # the tests of the project's own measurements and channel generator
+```
+
+Other targets: `make pi CORNER=ff` (all codes, then forced UP and DN runs across window shifts), `make pad`, `make ctle`, `make slicer`, `make deser`, `make retime`, `make channel` (regenerates `channel/board14.spice` and `doc/channel_loss.png`), and `make signoff` (the whole sign-off, as CI runs it). Each bench's run folder is under `build/signoff/`.
+
+`signoff` judges every figure against the specification's limits in `signoff/jerphi.limits.toml`, which is a copy of the locked file and is never edited. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. CI (`.ci/run`) installs what it uses, runs `make build` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+## Ports
+
+PORTS_TABLE
+
+## Documents
+
+- `doc/datasheet.rst`: block figures per corner, with the run that made each.
+- `doc/design_review.rst`: the failing cases found by reading the plan, their fixes and the runs that cover them.
+- `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/channel_loss.png`: differential insertion loss of the board14 channel model.
