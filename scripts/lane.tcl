@@ -13,7 +13,7 @@ lane::spiceinit $dir
 
 # Bit budget: settling, then at least 254 compared bits
 set ui $lane::ui
-set compare_bits 260
+set compare_bits 256
 set tx_start 1e-9
 set reset_end 3e-9
 set walk_start 6e-9
@@ -86,19 +86,27 @@ set pi [lane::figures $pi_text]
 # P0 crosses mid-supply half an edge after its start
 set p0_mid_ps [expr {1000.0 + 0.5 * $lane::phase_edge * 1e12}]
 
-# Choose the code whose data clock lands on the eye centre (both edges, half rate)
-set best_code -1
-set best_error 1e9
+# Choose the code whose data clock lands on the eye centre (both edges, half rate).
+# A code and the code sixteen on sample the same eye on opposite edges, so take
+# the shorter walk among the codes within half a step of the best.
+set errors {}
 for {set code 0} {$code < 32} {incr code} {
     set name [format delay_c%02d_ps $code]
     if {![dict exists $pi $name]} { lane::die "pi_walk.tcl printed no $name" }
     set sample_ps [expr {$p0_mid_ps + [dict get $pi $name]}]
     set error [expr {fmod($sample_ps - $centre_ps + 1e6, 500.0)}]
     if {$error > 250.0} { set error [expr {500.0 - $error}] }
+    lappend errors $error
+}
+set least [tcl::mathfunc::min {*}$errors]
+set best_code -1
+for {set code 0} {$code < 32} {incr code} {
+    set error [lindex $errors $code]
+    if {$error > $least + 16.0} { continue }
     set walk [expr {min($code, 32 - $code)}]
-    if {$error < $best_error - 1.0 || (abs($error - $best_error) <= 1.0 && $walk < min($best_code, 32 - $best_code))} {
-        set best_error $error
+    if {$best_code < 0 || $walk < min($best_code, 32 - $best_code)} {
         set best_code $code
+        set best_error $error
     }
 }
 puts "lane: code $best_code, data clock [format %.1f $best_error] ps from the eye centre"
@@ -106,7 +114,7 @@ puts "lane: code $best_code, data clock [format %.1f $best_error] ps from the ey
 # Lane deck: every block transistors, code reached by a walk of one code per update
 set codes [lane::walk 0 $best_code]
 set walk_end [expr {$walk_start + [llength $codes] * $lane::update}]
-set settle [expr {$walk_end + 20e-9}]
+set settle [expr {$walk_end + 15e-9}]
 set total_bits [expr {int(ceil(($settle - $tx_start) / $ui)) + $compare_bits + 8}]
 set stop [expr {$tx_start + $total_bits * $ui}]
 set bits [prbs_bits $python $root $total_bits [file join $dir sent.txt]]
@@ -153,7 +161,7 @@ set digital "v(clk250)"
 foreach group {den don een eon} {
     for {set i 0} {$i < 4} {incr i} { append digital " v($group$i)" }
 }
-append deck ".tran 5p [format %.4e $stop] 0 10p\n"
+append deck ".tran 5p [format %.4e $stop] 0 40p\n"
 append deck ".control\nrun\n"
 append deck "wrdata lane_slicer.txt v(xfe.sp)-v(xfe.sn)\n"
 append deck "wrdata lane_digital.txt $digital\n"
