@@ -32,3 +32,33 @@ Lane measurement window past the last time point
 ------------------------------------------------
 
 The first eye pass ended its measurement window exactly at the end of the transient, and the coverage check refused the waveform by a rounding margin. Every measurement window now ends 1 ns before the transient does.
+
+Slow slicer at ss
+-----------------
+
+The first StrongARM sizing took 300 to 440 ps from clock to output at ss with a 20 mV input. The thin-oxide devices have about 0.5 V of threshold there, so the cross-coupled pair regenerates near threshold with a bare-latch time constant of 35 ps. A wider input pair (20 um) and a stronger tail (8 um) raise the integration gain and give 211 ps.
+
+State-dependent latch load
+--------------------------
+
+A NAND SR latch behind the StrongARM loaded the latch nodes differently in each held state. Alternating 20 mV decisions were slowed, and some sizings never toggled. The latch nodes now drive separate inverters into the output stage with a weak keeper, so the load is the same in both states.
+
+Threshold at minimum length
+---------------------------
+
+A 0.13 um NMOS has a higher threshold than a 0.15 to 0.2 um one in this kit, which slowed regeneration. The slicer's latch and input devices use 0.15 to 0.2 um.
+
+Slicer offset
+-------------
+
+The first slicer had 7 mV of offset sigma because the latch NMOS offset reaches the input at 0.55 of its value. The latch NMOS area was raised to 0.6 um2 and the input pair to 3 um2, which gives 6.2 mV.
+
+Slow divider edges
+------------------
+
+The first divider gave 110 to 170 ps edges on clk250b, because the falling TSPC output coupled its precharged node down and half turned on the output PMOS. A keeper gated by the output, stronger output stacks and a buffered 500 MHz stage fixed it, and CKD to clk250b fell from 435 to 349 ps at ss.
+
+Transistor lane too slow for its budget
+---------------------------------------
+
+The first lane at tt ran at about 21 CPU seconds per simulated ns, so 447 bits would take about 80 CPU minutes against a plan of 10. The kit's PSP103 costs about 16 us per transistor per Newton iteration here and the lane holds about 1,950 transistors. The step cap was raised from 10 to 40 ps (the truncation error then sets the step), the lane now walks to the nearer of the two codes that sample the eye centre on opposite clock edges, and the window holds 256 bits.

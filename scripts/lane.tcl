@@ -122,7 +122,8 @@ puts "lane: $total_bits bits, walk of [expr {[llength $codes] - 1}] codes, windo
 
 set deck "* jerphi lane\n"
 append deck [include_lines $root $header $netlist]
-append deck "Vvdda vdda 0 $lane::vdd\nVvddc vddc 0 $lane::vdd\nVvddd vddd 0 $lane::vdd\nVvbench vbench 0 $lane::vdd\n"
+# Power up from zero, because the latches make the operating point hard to find
+foreach net {vdda vddc vddd vbench} { append deck [lane::supply v$net $net] }
 append deck [lane::transmitter $bits $tx_start txp txn]
 append deck "xch txp txn rxp rxn board14\n"
 append deck [lane::phases ph]
@@ -161,7 +162,7 @@ set digital "v(clk250)"
 foreach group {den don een eon} {
     for {set i 0} {$i < 4} {incr i} { append digital " v($group$i)" }
 }
-append deck ".tran 5p [format %.4e $stop] 0 40p\n"
+append deck ".tran 5p [format %.4e $stop] 0 40p uic\n"
 append deck ".control\nrun\n"
 append deck "wrdata lane_slicer.txt v(xfe.sp)-v(xfe.sn)\n"
 append deck "wrdata lane_digital.txt $digital\n"

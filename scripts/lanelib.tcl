@@ -8,6 +8,14 @@ namespace eval lane {
     variable phase_edge 50e-12
     variable update 4e-9
     variable vdd 1.2
+    variable ramp 0.5e-9
+}
+
+# Supply that ramps up from zero, for a start without an operating point
+proc lane::supply {name net} {
+    variable vdd
+    variable ramp
+    return "V$name $net 0 PWL(0 0 [format %.4e $ramp] $vdd)\n"
 }
 
 # Fail loudly
@@ -125,8 +133,9 @@ proc lane::pwl_levels {levels start step high edge} {
 
 # Transmitter bit stream as PWL, open-circuit levels around the common mode
 proc lane::pwl_bits {bits t0 ui edge low high} {
+    variable ramp
     set first [lindex $bits 0]
-    set points "0 [expr {$first ? $high : $low}]"
+    set points "0 0 [format %.4e $ramp] [expr {$first ? $high : $low}]"
     set previous $first
     set n 0
     foreach bit $bits {

@@ -33,7 +33,21 @@ Other targets: `make pi CORNER=ff` (all codes, then forced UP and DN runs across
 
 ## Ports
 
-PORTS_TABLE
+The slice's ports are those of the plan, with clk250 added as an output because the register bus is synchronous to it and a host must be able to time its writes against it.
+
+| Port | Direction | Description |
+|---|---|---|
+| rxp, rxn | in | Receiver pads, DC coupled, common mode 0.80 V |
+| ph[7:0] | in | Eight 1 GHz phases, 125 ps apart |
+| rst_n | in | Asynchronous reset, synchronous release in the logic |
+| reg_addr[5:0], reg_wdata[15:0], reg_write | in | Register bus, synchronous to clk250 |
+| reg_rdata[15:0] | out | Register read data |
+| clk250 | out | Divided recovered clock that times the register bus |
+| word[15:0], word_clk | out | Received data and its 125 MHz clock |
+| locked, fault | out | Sequencer status |
+| vdd, vss | supply | 1.2 V +/- 5% |
+
+Between the front end (`blocks/front_end.spice`) and the logic run den[3:0], don[3:0], een[3:0], eon[3:0] and clk250 one way, and dg[3:0], dm[3:0], eg[3:0] and em[3:0] (Gray selector code and slot mux bits of the data and edge interpolators) the other. The four words change together on the falling edge of clk250, so the logic takes them on its rising edge. Bit i of each word is ordered in time as eon[i], den[i], een[i], don[i]: eon[i] is the edge sample between don[i-1] and den[i], and een[i] the one between den[i] and don[i]. The edge interpolator takes the eight phases rotated by two, so both buses carry the same code and CKE runs eight codes (250 ps) after CKD. The front end draws from three supply pins (vdda for termination, bias and CTLE, vddc for the clock path, vddd for slicers, deserialisers and divider), which are one 1.2 V supply on the chip.
 
 ## Documents
 
