@@ -1,0 +1,138 @@
+* One-hot 16:1 clock selector
+.subckt pi_select in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out vdd vss
+
+* Each series network is built twice in opposite orders, so every input sees the
+* same stack position and the selector delay does not depend on the code.
+
+* pairs of inputs
+XMPA0 t0 in0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS0 t0 sel0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB0 o0 in1 t0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT0 o0 sel1 t0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC0 r0 in1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU0 r0 sel1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD0 o0 in0 r0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV0 o0 sel0 r0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA0 o0 in0 u0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS0 u0 sel0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB0 o0 in1 v0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT0 v0 sel1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA1 t1 in2 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS1 t1 sel2 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB1 o1 in3 t1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT1 o1 sel3 t1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC1 r1 in3 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU1 r1 sel3 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD1 o1 in2 r1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV1 o1 sel2 r1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA1 o1 in2 u1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS1 u1 sel2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB1 o1 in3 v1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT1 v1 sel3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA2 t2 in4 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS2 t2 sel4 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB2 o2 in5 t2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT2 o2 sel5 t2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC2 r2 in5 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU2 r2 sel5 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD2 o2 in4 r2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV2 o2 sel4 r2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA2 o2 in4 u2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS2 u2 sel4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB2 o2 in5 v2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT2 v2 sel5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA3 t3 in6 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS3 t3 sel6 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB3 o3 in7 t3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT3 o3 sel7 t3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC3 r3 in7 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU3 r3 sel7 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD3 o3 in6 r3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV3 o3 sel6 r3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA3 o3 in6 u3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS3 u3 sel6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB3 o3 in7 v3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT3 v3 sel7 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA4 t4 in8 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS4 t4 sel8 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB4 o4 in9 t4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT4 o4 sel9 t4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC4 r4 in9 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU4 r4 sel9 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD4 o4 in8 r4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV4 o4 sel8 r4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA4 o4 in8 u4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS4 u4 sel8 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB4 o4 in9 v4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT4 v4 sel9 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA5 t5 in10 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS5 t5 sel10 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB5 o5 in11 t5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT5 o5 sel11 t5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC5 r5 in11 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU5 r5 sel11 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD5 o5 in10 r5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV5 o5 sel10 r5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA5 o5 in10 u5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS5 u5 sel10 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB5 o5 in11 v5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT5 v5 sel11 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA6 t6 in12 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS6 t6 sel12 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB6 o6 in13 t6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT6 o6 sel13 t6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC6 r6 in13 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU6 r6 sel13 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD6 o6 in12 r6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV6 o6 sel12 r6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA6 o6 in12 u6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS6 u6 sel12 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB6 o6 in13 v6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT6 v6 sel13 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA7 t7 in14 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS7 t7 sel14 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB7 o7 in15 t7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT7 o7 sel15 t7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC7 r7 in15 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU7 r7 sel15 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD7 o7 in14 r7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV7 o7 sel14 r7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA7 o7 in14 u7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS7 u7 sel14 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB7 o7 in15 v7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT7 v7 sel15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+
+* groups of eight
+XMPG00 g0 o0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
+XMPG01 g0 o1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
+XMPG02 g0 o2 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
+XMPG03 g0 o3 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
+XMNG0a0 g0 o0 s0a0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG0a1 s0a0 o1 s0a1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG0a2 s0a1 o2 s0a2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG0a3 s0a2 o3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG0b3 g0 o3 s0b0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG0b2 s0b0 o2 s0b1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG0b1 s0b1 o1 s0b2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG0b0 s0b2 o0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMPG10 g1 o4 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
+XMPG11 g1 o5 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
+XMPG12 g1 o6 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
+XMPG13 g1 o7 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
+XMNG1a0 g1 o4 s1a0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG1a1 s1a0 o5 s1a1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG1a2 s1a1 o6 s1a2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG1a3 s1a2 o7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG1b3 g1 o7 s1b0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG1b2 s1b0 o6 s1b1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG1b1 s1b1 o5 s1b2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMNG1b0 s1b2 o4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+
+* output
+XMPO0 wa g0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ half of the stack, order swapped in the other half
+XMPO1 out g1 wa vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ half of the stack, order swapped in the other half
+XMPO2 wb g1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ half of the stack, order swapped in the other half
+XMPO3 out g0 wb vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ half of the stack, order swapped in the other half
+XMNO0 out g0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ drives the clock driver input
+XMNO1 out g1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ drives the clock driver input
+.ends pi_select

@@ -1,0 +1,524 @@
+#!/usr/bin/env tclsh
+# Interpolator code walk bench
+
+set period 1000.0
+set step [expr {$period / 32.0}]
+
+# Code mapping
+
+proc gray {k} {
+    return [expr {$k ^ ($k >> 1)}]
+}
+
+proc mux_bits {code} {
+    set window [expr {$code / 4}]
+    set bits {0 0 0 0}
+    foreach j [list [expr {$window - 1}] $window [expr {$window + 1}] [expr {$window + 2}]] {
+        set j [expr {($j + 8) % 8}]
+        set slot [expr {$j % 4}]
+        lset bits $slot [expr {$j >= 4}]
+    }
+    return $bits
+}
+
+proc code_from_lines {index mux} {
+    set slot [expr {$index / 4}]
+    set window [expr {$slot + 4 * [lindex $mux $slot]}]
+    return [expr {4 * $window + $index % 4}]
+}
+
+# Code schedule, a list of {time_ns code}
+
+proc schedule {mode} {
+    set events {}
+    if {$mode eq "inl"} {
+        set t 6.37
+        for {set i 1} {$i <= 32} {incr i} {
+            lappend events [list $t [expr {$i % 32}]]
+            set t [expr {$t + 2.0}]
+        }
+        return [list $events [expr {$t + 4.0}]]
+    }
+    set t 6.37
+    for {set i 1} {$i <= 32} {incr i} {
+        lappend events [list $t [expr {$i % 32}]]
+        set t [expr {$t + 1.04}]
+    }
+    set t [expr {$t + 3.0}]
+    for {set i 1} {$i <= 32} {incr i} {
+        lappend events [list $t [expr {(32 - $i) % 32}]]
+        set t [expr {$t + 0.975}]
+    }
+    return [list $events [expr {$t + 4.0}]]
+}
+
+# Deck
+
+proc level {bit} {
+    return [expr {$bit ? "{vdd}" : "0"}]
+}
+
+proc bus_pwl {name node events bitproc} {
+    # The bench inverter drives the pin, so the source carries the complement.
+    set value [expr {1 - [$bitproc 0]}]
+    set points "0 [level $value]"
+    foreach event $events {
+        lassign $event t code
+        set next [expr {1 - [$bitproc $code]}]
+        if {$next != $value} {
+            append points " [format %.3f $t]n [level $value] [format %.3f [expr {$t + 0.05}]]n [level $next]"
+            set value $next
+        }
+    }
+    return "V$name ${node}_src 0 pwl($points)\nXP$name $node ${node}_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u\nXN$name $node ${node}_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
+}
+
+proc gate_load {name node width} {
+    set area [format %.3f [expr {$width * 0.34}]]
+    set perim [format %.2f [expr {2 * ($width + 0.34)}]]
+    return "XN$name 0 $node 0 0 sg13_lv_nmos w=${width}u l=0.13u ng=1 as=${area}p ad=${area}p ps=${perim}u pd=${perim}u\nXP$name vdd $node vdd vdd sg13_lv_pmos w=${width}u l=0.13u ng=1 as=${area}p ad=${area}p ps=${perim}u pd=${perim}u\n"
+}
+
+proc write_deck {path mode header netlist root} {
+    lassign [schedule $mode] events stop
+    set f [open $path w]
+    puts $f "* Interpolator code walk, $mode"
+    puts $f ".include \"$header\""
+    puts $f ".include \"$netlist\""
+    puts $f ".include \"$root/blocks/interpolator.spice\""
+    puts $f "Vdd vdd 0 {vdd}"
+
+    # bench phases behind 50 ohm, then the shared phase buffers
+    for {set k 0} {$k < 8} {incr k} {
+        set delay [format %.3f [expr {0.1 + 0.125 * $k}]]
+        puts $f "VP$k ps$k 0 pulse(0 {vdd} ${delay}n 50p 50p 450p 1n)"
+        puts $f "RP$k ps$k ph$k 50"
+        puts $f "XPB$k ph$k pb$k vdd 0 phase_buffer"
+        puts $f "Cw_pb$k pb$k 0 12f"
+    }
+
+    # edge interpolator muxes as the second load, held at its reset state
+    set edge_mux {0 0 0 1}
+    for {set s 0} {$s < 4} {incr s} {
+        set a [expr {($s + 2) % 8}]
+        set b [expr {($s + 6) % 8}]
+        set sel [expr {[lindex $edge_mux $s] ? "vdd" : "0"}]
+        set selb [expr {[lindex $edge_mux $s] ? "0" : "vdd"}]
+        puts $f "XEM$s pb$a pb$b $sel $selb eslot$s vdd 0 pi_mux"
+        puts $f "Cl_eslot$s eslot$s 0 20f"
+    }
+
+    # data interpolator
+    puts $f "Xdut pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 g0 g1 g2 g3 m0 m1 m2 m3 rst_n ck ckb vdd 0 interpolator"
+
+    # slicer and deserialiser clock pins as gate loads, plus wire
+    puts -nonewline $f [gate_load ck ck 13]
+    puts -nonewline $f [gate_load ckb ckb 19]
+    puts $f "Cw_ck ck 0 20f"
+    puts $f "Cw_ckb ckb 0 20f"
+
+    # code bus and reset through bench inverters
+    for {set i 0} {$i < 4} {incr i} {
+        proc gbit$i {code} "return \[expr {(\[gray \[expr {\$code % 16}\]\] >> $i) & 1}\]"
+        proc mbit$i {code} "return \[lindex \[mux_bits \$code\] $i\]"
+        puts -nonewline $f [bus_pwl g$i g$i $events gbit$i]
+        puts -nonewline $f [bus_pwl m$i m$i $events mbit$i]
+    }
+    puts $f "Vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)"
+    puts $f "XPrst rst_n rst_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+    puts $f "XNrst rst_n rst_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
+
+    set vectors "v(ps0) v(ck) v(ckb) v(xdut.ckr)"
+    for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.sel$k)" }
+    for {set s 0} {$s < 4} {incr s} { append vectors " v(xdut.mx$s) v(xdut.mxb$s)" }
+    for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.c$k)" }
+    puts $f ".tran 20p ${stop}n"
+    puts $f ".control"
+    puts $f "run"
+    puts $f "meas tran supply_current avg i(Vdd) from=4n to=${stop}n"
+    puts $f "set wr_vecnames"
+    puts $f "set wr_singlescale"
+    puts $f "wrdata walk.dat $vectors"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    return $stop
+}
+
+# Waveform analysis
+
+proc read_table {path} {
+    set f [open $path r]
+    set names [regexp -all -inline {\S+} [gets $f]]
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        error "$path: no column header"
+    }
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    set rows 0
+    while {[gets $f line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != [llength $names]} {
+            error "$path: row [expr {$rows + 1}] has [llength $fields] fields, expected [llength $names]"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} { error "$path: bad number $value" }
+            dict lappend columns $name [expr {$value * ($name eq "time" ? 1e12 : 1.0)}]
+        }
+        incr rows
+    }
+    close $f
+    if {$rows < 2} { error "$path: no data" }
+    return $columns
+}
+
+proc column {table name} {
+    if {![dict exists $table $name]} { error "missing column $name" }
+    return [dict get $table $name]
+}
+
+proc crossings {times values level direction} {
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set up [expr {$v0 < $level && $v >= $level}]
+        set down [expr {$v0 >= $level && $v < $level}]
+        if {($up && $direction ne "fall") || ($down && $direction ne "rise")} {
+            lappend result [expr {$t0 + ($level - $v0) * ($t - $t0) / ($v - $v0)}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return $result
+}
+
+proc value_at {times values t} {
+    set lo 0
+    set hi [expr {[llength $times] - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $times $mid] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    return [lindex $values $lo]
+}
+
+proc last_before {list t} {
+    set found ""
+    foreach x $list {
+        if {$x >= $t} break
+        set found $x
+    }
+    return $found
+}
+
+# Decode the code that produced each rising edge of ck from the select lines.
+proc edge_codes {table level} {
+    set times [column $table time]
+    set edges {}
+    foreach t [crossings $times [column $table v(ck)] $level rise] {
+        set high {}
+        for {set k 0} {$k < 16} {incr k} {
+            if {[value_at $times [column $table v(xdut.sel$k)] $t] > $level} { lappend high $k }
+        }
+        if {[llength $high] != 1} {
+            error "at [format %.1f $t] ps the select lines are not one-hot: $high"
+        }
+        set mux {}
+        for {set s 0} {$s < 4} {incr s} {
+            lappend mux [expr {[value_at $times [column $table v(xdut.mx$s)] $t] > $level}]
+        }
+        lappend edges [list $t [code_from_lines [lindex $high 0] $mux]]
+    }
+    return $edges
+}
+
+proc wrap {x} {
+    global period
+    while {$x > $period / 2} { set x [expr {$x - $period}] }
+    while {$x <= -$period / 2} { set x [expr {$x + $period}] }
+    return $x
+}
+
+proc analyse_inl {table level} {
+    global period step
+    set times [column $table time]
+    set p0 [crossings $times [column $table v(ps0)] $level rise]
+    set edges [edge_codes $table $level]
+
+    # Take the last edge of the first run of each code.
+    set last [dict create]
+    set previous -1
+    set done {}
+    foreach edge $edges {
+        lassign $edge t code
+        if {$code != $previous && $previous >= 0} { lappend done $previous }
+        if {$code ni $done} { dict set last $code $t }
+        set previous $code
+    }
+    for {set c 0} {$c < 32} {incr c} {
+        if {![dict exists $last $c]} { error "code $c never reached ck" }
+    }
+
+    # Delay from the P0 edge before it, unwrapped against the code-0 delay.
+    set raw {}
+    for {set c 0} {$c < 32} {incr c} {
+        set t [dict get $last $c]
+        set ref [last_before $p0 $t]
+        if {$ref eq ""} { error "no P0 edge before code $c" }
+        lappend raw [expr {$t - $ref}]
+    }
+    set d0 [lindex $raw 0]
+    if {$d0 < 150} { set d0 [expr {$d0 + $period}] }
+    set delay {}
+    for {set c 0} {$c < 32} {incr c} {
+        set ideal [expr {$c * $step}]
+        lappend delay [expr {$d0 + $ideal + [wrap [expr {[lindex $raw $c] - [lindex $raw 0] - $ideal}]]}]
+    }
+
+    # INL against the least-squares line
+    set n 32.0
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    for {set c 0} {$c < 32} {incr c} {
+        set y [lindex $delay $c]
+        set sx [expr {$sx + $c}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $c * $c}]
+        set sxy [expr {$sxy + $c * $y}]
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set offset [expr {($sy - $slope * $sx) / $n}]
+    set inl {}
+    set inl_max 0.0
+    for {set c 0} {$c < 32} {incr c} {
+        set e [expr {[lindex $delay $c] - $offset - $slope * $c}]
+        lappend inl $e
+        if {abs($e) > $inl_max} { set inl_max [expr {abs($e)}] }
+    }
+
+    # Steps, the wrap from code 31 to code 0 included
+    set step_min 1e9
+    set step_max -1e9
+    for {set c 0} {$c < 32} {incr c} {
+        if {$c < 31} {
+            set d [expr {[lindex $delay [expr {$c + 1}]] - [lindex $delay $c]}]
+        } else {
+            set d [expr {[lindex $delay 0] + $period - [lindex $delay 31]}]
+        }
+        if {$d < $step_min} { set step_min $d }
+        if {$d > $step_max} { set step_max $d }
+    }
+    set skew 0.0
+    for {set c 0} {$c < 32} {incr c} {
+        set e [expr {abs([lindex $inl [expr {($c + 8) % 32}]] - [lindex $inl $c])}]
+        if {$e > $skew} { set skew $e }
+    }
+
+    # Duty cycles over cycles that start and end on the same code
+    set ck_fall [crossings $times [column $table v(ck)] $level fall]
+    set ckb_rise [crossings $times [column $table v(ckb)] $level rise]
+    set ckb_fall [crossings $times [column $table v(ckb)] $level fall]
+    set duty_ck {}
+    set duty_ckb {}
+    for {set i 0} {$i + 1 < [llength $edges]} {incr i} {
+        lassign [lindex $edges $i] r0 c0
+        lassign [lindex $edges [expr {$i + 1}]] r1 c1
+        if {$c0 != $c1} continue
+        set cycle [expr {$r1 - $r0}]
+        set f [first_after $ck_fall $r0]
+        set br [first_after $ckb_rise $r0]
+        if {$f eq "" || $br eq "" || $f > $r1 || $br > $r1} continue
+        set bf [first_after $ckb_fall $br]
+        if {$bf eq ""} continue
+        lappend duty_ck [expr {100.0 * ($f - $r0) / $cycle}]
+        lappend duty_ckb [expr {100.0 * ($bf - $br) / $cycle}]
+    }
+    if {[llength $duty_ck] == 0} { error "no steady cycle for the duty cycle" }
+
+    puts "pi_walk: INL is taken against the least-squares line"
+    puts [format "inl_ps = %.2f" $inl_max]
+    puts [format "min_step_ps = %.2f" $step_min]
+    puts [format "max_step_ps = %.2f" $step_max]
+    puts [format "skew_ps = %.2f" $skew]
+    puts [format "slope_ps = %.3f" $slope]
+    puts [format "duty_ck_pct = %.2f" [mean $duty_ck]]
+    puts [format "duty_ckb_pct = %.2f" [mean $duty_ckb]]
+    for {set c 0} {$c < 32} {incr c} {
+        puts [format "delay_c%02d_ps = %.1f" $c [lindex $delay $c]]
+    }
+    for {set c 0} {$c < 32} {incr c} {
+        puts [format "inl_c%02d_ps = %.2f" $c [lindex $inl $c]]
+    }
+}
+
+proc first_after {list t} {
+    foreach x $list {
+        if {$x > $t} { return $x }
+    }
+    return ""
+}
+
+proc mean {list} {
+    set sum 0.0
+    foreach x $list { set sum [expr {$sum + $x}] }
+    return [expr {$sum / [llength $list]}]
+}
+
+proc analyse_shift {table level start} {
+    set times [column $table time]
+    set edges [edge_codes $table $level]
+
+    # Periods and pulses after the bus starts moving
+    set period_max -1e9; set period_min 1e9; set pulse_min 1e9
+    set codes {}
+    set jump_max 0
+    set previous ""
+    foreach edge $edges {
+        lassign $edge t code
+        if {$t < $start} { set previous $code; continue }
+        if {$code ni $codes} { lappend codes $code }
+        if {$previous ne ""} {
+            set jump [expr {abs([wrap_code [expr {$code - $previous}]])}]
+            if {$jump > $jump_max} { set jump_max $jump }
+        }
+        set previous $code
+    }
+    set rise [crossings $times [column $table v(ck)] $level rise]
+    set r_prev ""
+    foreach r $rise {
+        if {$r < $start} continue
+        if {$r_prev ne ""} {
+            set p [expr {$r - $r_prev}]
+            if {$p > $period_max} { set period_max $p }
+            if {$p < $period_min} { set period_min $p }
+        }
+        set r_prev $r
+    }
+    if {$r_prev eq "" || $period_max < 0} { error "no ck cycles after the start" }
+    foreach clock {v(ck) v(ckb)} {
+        set all [crossings $times [column $table $clock] $level both]
+        set t_prev ""
+        foreach t $all {
+            if {$t >= $start && $t_prev ne ""} {
+                set w [expr {$t - $t_prev}]
+                if {$w < $pulse_min} { set pulse_min $w }
+            }
+            if {$t >= $start} { set t_prev $t }
+        }
+    }
+
+    # Time line moves from the selected clock edge behind the last ck edge
+    set moves(sel) {}
+    set moves(mux) {}
+    set lines {}
+    for {set k 0} {$k < 16} {incr k} { lappend lines sel v(xdut.sel$k) }
+    for {set s 0} {$s < 4} {incr s} { lappend lines mux v(xdut.mx$s) mux v(xdut.mxb$s) }
+    foreach {kind name} $lines {
+        foreach t [crossings $times [column $table $name] $level both] {
+            if {$t < $start} continue
+            set edge ""
+            foreach e $edges {
+                if {[lindex $e 0] >= $t} break
+                set edge $e
+            }
+            if {$edge eq ""} continue
+            set index [expr {[lindex $edge 1] % 16}]
+            if {![info exists rise_of($index)]} {
+                set rise_of($index) [crossings $times [column $table v(xdut.c$index)] $level rise]
+            }
+            set clock_rise [last_before $rise_of($index) [lindex $edge 0]]
+            if {$clock_rise eq ""} continue
+            lappend moves($kind) [expr {$t - $clock_rise}]
+        }
+    }
+    if {[llength $moves(sel)] == 0 || [llength $moves(mux)] == 0} { error "no select or mux line moved" }
+
+    puts [format "period_max_ps = %.2f" $period_max]
+    puts [format "period_min_ps = %.2f" $period_min]
+    puts [format "pulse_min_ps = %.2f" $pulse_min]
+    puts [format "sel_move_min_ps = %.2f" [tcl::mathfunc::min {*}$moves(sel)]]
+    puts [format "sel_move_max_ps = %.2f" [tcl::mathfunc::max {*}$moves(sel)]]
+    puts [format "mux_move_min_ps = %.2f" [tcl::mathfunc::min {*}$moves(mux)]]
+    puts [format "mux_move_max_ps = %.2f" [tcl::mathfunc::max {*}$moves(mux)]]
+    puts "codes_seen = [llength $codes]"
+    puts "code_jump_max = $jump_max"
+}
+
+proc wrap_code {d} {
+    return [expr {(($d + 16) % 32 + 32) % 32 - 16}]
+}
+
+# Main
+
+proc run_walk {mode} {
+    global env
+    set root [pwd]
+    set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "$root/build/pi_analog/walk_$mode"}]
+    file mkdir $dir
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+
+    # Write the run folder's ngspice init
+    set f [open "$dir/.spiceinit" w]
+    puts $f "set num_threads=1"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $f "osdi '$pdk/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi'"
+    }
+    close $f
+
+    # Simulate
+    puts stderr "pi_walk: writing the $mode deck in $dir"
+    set stop [write_deck "$dir/walk.sp" $mode $header $netlist $root]
+    file delete -force "$dir/walk.dat"
+    puts stderr "pi_walk: running ngspice for $stop ns"
+    cd $dir
+    if {[catch {exec ngspice -b walk.sp > walk.log 2>@1} message]} {
+        puts stderr "pi_walk: ngspice failed: $message"
+        exit 1
+    }
+    set log [read [set f [open walk.log r]]]
+    close $f
+    if {[regexp -nocase {(timestep too small|simulation interrupted|error:)} $log match]} {
+        puts stderr "pi_walk: ngspice reported: $match"
+        exit 1
+    }
+    if {[regexp {supply_current\s+=\s+(\S+)} $log -> current]} {
+        set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
+        puts [format "bench_power_mw = %.3f" [expr {-$current * $vdd * 1e3}]]
+    }
+    puts stderr "pi_walk: measuring"
+    analyse $mode "$dir/walk.dat"
+}
+
+proc analyse {mode path} {
+    global env
+    set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
+    set level [expr {$vdd / 2.0}]
+    set table [read_table $path]
+    if {$mode eq "inl"} {
+        analyse_inl $table $level
+    } else {
+        set start [expr {[lindex [lindex [lindex [schedule $mode] 0] 0] 0] * 1000.0 - 2000.0}]
+        analyse_shift $table $level $start
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    set mode [lindex $argv 0]
+    if {$mode ni {inl shift}} {
+        puts stderr "usage: pi_walk.tcl inl|shift ?waveform-file?"
+        exit 2
+    }
+    if {[catch {
+        if {[llength $argv] > 1} {
+            analyse $mode [lindex $argv 1]
+        } else {
+            run_walk $mode
+        }
+    } message]} {
+        puts stderr "pi_walk: $message"
+        exit 1
+    }
+}
