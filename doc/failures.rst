@@ -62,3 +62,33 @@ Transistor lane too slow for its budget
 ---------------------------------------
 
 The first lane at tt ran at about 21 CPU seconds per simulated ns, so 447 bits would take about 80 CPU minutes against a plan of 10. The kit's PSP103 costs about 16 us per transistor per Newton iteration here and the lane holds about 1,950 transistors. The step cap was raised from 10 to 40 ps (the truncation error then sets the step), the lane now walks to the nearer of the two codes that sample the eye centre on opposite clock edges, and the window holds 256 bits.
+
+Selector polarity
+-----------------
+
+The first interpolator fed the selector clocks that were inverted relative to CKD, so a register on the falling edge of CKD would have moved the selects while the candidate clocks were high. The phase buffer is now inverting, so the selector inputs rise with each phase, and CKD is taken inverted from the selector output.
+
+Selector delay depended on the code
+-----------------------------------
+
+The AOI22 pull-up order and the position in the NAND4 stack changed the selector delay by 18 ps between even and odd codes and by about 10 ps per stack position, which gave a step of -11.6 ps and 34.7 ps of INL. Every series network is now built twice in opposite orders, so each input sees the same stack position. The selector delay varies by less than 6 ps across inputs and the INL is 8.5 ps at tt.
+
+Retiming outputs late
+---------------------
+
+The first retiming cell moved its outputs 708 to 991 ps after its clock at tt, because an undersized clock buffer delayed the latches by 95 to 160 ps. The select latches are now pass gates opened directly by the clock and its complement, with stronger buffers.
+
+Gray decode settling after the latches opened
+---------------------------------------------
+
+At ss the decode settled 620 ps after the clock rose, after the select latches had opened, so outputs moved as late as 798 ps. The path ran through the buffered clock, rank B, complement inverters and two gate levels. Rank B now runs on the clock itself, the complements come from its internal nodes, and the output inverters are larger, which gives 737 ps at worst.
+
+Mux bit one inverter behind its complement
+------------------------------------------
+
+The true mux line trailed its complement by one inverter (up to 789 ps at ss), and once rank B moved to the clock the mux latches had only about 20 ps of hold margin. Two inverters from rank B now feed separate latches for the true and complement lines, which gives 38 to 77 ps of margin.
+
+Late select moves
+-----------------
+
+With the retiming clock taken after the clock driver, it falls about 795 ps after the selected clock rises at tt, and the select lines move about 1,000 ps after it, outside the 570 to 930 ps window. On a DN step the new clock has already risen when its select arrives, which gave 930 ps periods at tt and a 179 ps pulse at ss.

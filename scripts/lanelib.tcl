@@ -15,7 +15,7 @@ namespace eval lane {
 proc lane::supply {name net} {
     variable vdd
     variable ramp
-    return "V$name $net 0 PWL(0 0 [format %.4e $ramp] $vdd)\n"
+    return "$name $net 0 PWL(0 0 [format %.4e $ramp] $vdd)\n"
 }
 
 # Fail loudly
