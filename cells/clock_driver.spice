@@ -24,6 +24,6 @@ XMPK ck y2 vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.9040p ad=1.9040p ps=11.
 XMNK ck y2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ 25 ps edges into 40 fF of pins and 20 fF of wire
 XMPB ckb x2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.3800p ad=2.3800p ps=14.68u pd=14.68u $ rise matched to fall
 XMNB ckb x2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ 25 ps edges into 60 fF of pins and 20 fF of wire
-XMPR ckr in vdd vdd sg13_lv_pmos w=1.9u l=0.13u ng=1 as=0.6460p ad=0.6460p ps=4.48u pd=4.48u $ rise matched to fall
-XMNR ckr in vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.2720p ad=0.2720p ps=2.28u pd=2.28u $ one inverter after the selector, so the retiming clock is early
+XMPR ckr in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7000p ad=1.7000p ps=10.68u pd=10.68u $ rise matched to fall
+XMNR ckr in vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ 45 fF retime clock pin, whose falling edge opens the select latches
 .ends clock_driver

@@ -103,36 +103,36 @@ XMNB7 o7 in15 v7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3
 XMNT7 v7 sel15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
 
 * groups of eight
-XMPG00 g0 o0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
-XMPG01 g0 o1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
-XMPG02 g0 o2 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
-XMPG03 g0 o3 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
-XMNG0a0 g0 o0 s0a0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG0a1 s0a0 o1 s0a1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG0a2 s0a1 o2 s0a2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG0a3 s0a2 o3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG0b3 g0 o3 s0b0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG0b2 s0b0 o2 s0b1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG0b1 s0b1 o1 s0b2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG0b0 s0b2 o0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMPG10 g1 o4 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
-XMPG11 g1 o5 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
-XMPG12 g1 o6 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
-XMPG13 g1 o7 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ one input is active at a time
-XMNG1a0 g1 o4 s1a0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG1a1 s1a0 o5 s1a1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG1a2 s1a1 o6 s1a2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG1a3 s1a2 o7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG1b3 g1 o7 s1b0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG1b2 s1b0 o6 s1b1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG1b1 s1b1 o5 s1b2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
-XMNG1b0 s1b2 o4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, so stack charge barely depends on the position
+XMPG00 g0 o0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ one input is active at a time, rise matched to the stack fall
+XMPG01 g0 o1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ one input is active at a time, rise matched to the stack fall
+XMPG02 g0 o2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ one input is active at a time, rise matched to the stack fall
+XMPG03 g0 o3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ one input is active at a time, rise matched to the stack fall
+XMNG0a0 g0 o0 s0a0 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG0a1 s0a0 o1 s0a1 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG0a2 s0a1 o2 s0a2 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG0a3 s0a2 o3 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG0b3 g0 o3 s0b0 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG0b2 s0b0 o2 s0b1 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG0b1 s0b1 o1 s0b2 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG0b0 s0b2 o0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMPG10 g1 o4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ one input is active at a time, rise matched to the stack fall
+XMPG11 g1 o5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ one input is active at a time, rise matched to the stack fall
+XMPG12 g1 o6 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ one input is active at a time, rise matched to the stack fall
+XMPG13 g1 o7 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ one input is active at a time, rise matched to the stack fall
+XMNG1a0 g1 o4 s1a0 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG1a1 s1a0 o5 s1a1 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG1a2 s1a1 o6 s1a2 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG1a3 s1a2 o7 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG1b3 g1 o7 s1b0 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG1b2 s1b0 o6 s1b1 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG1b1 s1b1 o5 s1b2 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
+XMNG1b0 s1b2 o4 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ four in series into 14 fF, both orders so the stack charge does not depend on the position
 
 * output
-XMPO0 wa g0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ half of the stack, order swapped in the other half
-XMPO1 out g1 wa vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ half of the stack, order swapped in the other half
-XMPO2 wb g1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ half of the stack, order swapped in the other half
-XMPO3 out g0 wb vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ half of the stack, order swapped in the other half
-XMNO0 out g0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ drives the clock driver input
-XMNO1 out g1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.5440p ad=0.5440p ps=3.88u pd=3.88u $ drives the clock driver input
+XMPO0 wa g0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ half of the stack, order swapped in the other half
+XMPO1 out g1 wa vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ half of the stack, order swapped in the other half
+XMPO2 wb g1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ half of the stack, order swapped in the other half
+XMPO3 out g0 wb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ half of the stack, order swapped in the other half
+XMNO0 out g0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6800p ad=0.6800p ps=4.68u pd=4.68u $ clock driver input and the retime clock buffer, 14 fF
+XMNO1 out g1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6800p ad=0.6800p ps=4.68u pd=4.68u $ clock driver input and the retime clock buffer, 14 fF
 .ends pi_select

@@ -92,3 +92,23 @@ Late select moves
 -----------------
 
 With the retiming clock taken after the clock driver, it falls about 795 ps after the selected clock rises at tt, and the select lines move about 1,000 ps after it, outside the 570 to 930 ps window. On a DN step the new clock has already risen when its select arrives, which gave 930 ps periods at tt and a 179 ps pulse at ss.
+
+Slow retiming clock edge
+------------------------
+
+The retiming clock inverter (1.9/0.8 um) drove the retime's 45 fF clock pin with 240 to 270 ps edges and 130 to 150 ps of delay, which opened the select latches late. Widening it to 5/2.4 um saved about 70 ps on the falling path.
+
+Duty skew from a one-sided fix
+------------------------------
+
+Widening only the selector's four-high NMOS stacks slowed its rising edge and cut the high time of CKD by about 50 ps (duty about 44%). The parallel PMOS pull-ups were widened to 2.4 um to balance the edges again.
+
+Walk step close to the clock period
+-----------------------------------
+
+The shift bench's DN walk stepped the bus every 975 ps, so a stretched cycle could take two codes at once. Both walks now step every 1.06 ns, longer than the longest allowed period.
+
+Too many stages after the selected clock falls
+----------------------------------------------
+
+Three selector stages, the retiming clock inverter, the retime's internal complement inverter, the pass gate and the output inverter add up to 410 to 470 ps at tt after the selected clock falls. The select lines then move 904 to 945 ps after the selected clock rose at tt and up to 1,239 ps at ss, against a window of 570 to 930 ps, and DN steps give short periods and pulses at ss. Sizing alone cannot recover this. The fix still open is structural: fewer selector stages, or select latches switched directly by the retiming clock without the internal inverter.

@@ -39,15 +39,17 @@ proc schedule {mode} {
         }
         return [list $events [expr {$t + 4.0}]]
     }
+    # Step the bus more slowly than the longest allowed period, so no cycle takes two codes.
+    set interval 1.06
     set t 6.37
     for {set i 1} {$i <= 32} {incr i} {
         lappend events [list $t [expr {$i % 32}]]
-        set t [expr {$t + 1.04}]
+        set t [expr {$t + $interval}]
     }
     set t [expr {$t + 3.0}]
     for {set i 1} {$i <= 32} {incr i} {
         lappend events [list $t [expr {(32 - $i) % 32}]]
-        set t [expr {$t + 0.975}]
+        set t [expr {$t + $interval}]
     }
     return [list $events [expr {$t + 4.0}]]
 }

@@ -244,3 +244,19 @@ def test_late_move_is_timed_from_its_own_edge(tmp_path):
     assert code == 0, error
     assert figures["sel_move_max_ps"] == pytest.approx(1010.0, abs=0.5)
     assert figures["sel_move_min_ps"] == pytest.approx(700.0, abs=0.5)
+
+
+def test_shift_schedule_is_slower_than_the_clock():
+    print("bus steps of the shift walk against the longest allowed period")
+    script = (
+        f"set argv0 none; source {{{SCRIPT}}}; "
+        "foreach event [lindex [schedule shift] 0] { puts [lindex $event 0] }"
+    )
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    times = np.array([float(x) for x in result.stdout.split()])
+    assert len(times) == 64
+    gaps = np.diff(times) * 1000.0
+    assert gaps.min() > 1047.0
+    # The start phase is not a whole number of clock periods after P0
+    assert abs((times[0] * 1000.0 - 100.0) % 1000.0 - 500.0) < 400.0
