@@ -64,8 +64,9 @@ lane::ngspice $dir eye.sp eye.log
 set eye_text [exec $python [file join $root scripts lane_measure.py] --eye-only --max-delay 20e-9 \
     --slicer [file join $dir eye_slicer.txt] --sent [file join $dir eye_sent.txt] \
     --t0 $tx_start --ui $ui --start [expr {$tx_start + 40e-9}] --stop [expr {$eye_stop - 1e-9}]]
-puts $eye_text
+# Print the pass under its own names, so that only the lane's eye is judged
 set eye [lane::figures $eye_text]
+dict for {name value} $eye { puts "pass_$name = $value" }
 foreach name {eye_delay_ps eye_phase_ps} {
     if {![dict exists $eye $name]} { lane::die "eye pass printed no $name" }
 }

@@ -16,7 +16,26 @@ The circuits are hand-written SPICE subcircuits, one leaf block per file in `cel
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (nothing is drawn yet), simulated in ngspice 45 with the kit's models by one run of `signoff run signoff/jerphi.toml` on a clean clone, as CI runs it. A lane run is a transient of the whole transistor slice through the bench transmitter, the board14 channel and the pads. It compares 264 PRBS7 bits after settling, which proves no low error rate. ngspice's devices carry no noise in transient.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, lane (264 bits each) | 0 | 0 | 0 | 0 | met |
+| Eye width at the slicer input | >= 0.50 UI | 0.845 | 0.840 | 0.864 | met |
+| Eye height at the slicer input | >= 100 mVppd | 574 | 715 | 529 | met |
+| Energy per bit, lane | <= 15 pJ/bit (stretch 10) at tt | 3.36 | 2.82 | 3.97 | met |
+| CTLE peaking at 1 GHz over DC | >= 11 dB | 12.6 | 11.9 | 11.7 | met |
+| Pad return loss, 10 MHz to 2 GHz | >= 10 dB | 21.3 | 19.9 | 20.8 | met |
+| Interpolator INL, 32 codes | <= 45 ps | 8.0 | 77.8 | 12.5 | missed at ss, pending |
+| Smallest interpolator step | >= 0 ps | 21.1 | -49.7 | 20.8 | missed at ss, pending |
+| INL with mismatch, 10 samples at tt | <= 45 ps | 25.2 worst | | | met |
+| Smallest step with mismatch | >= 0 ps | 10.1 worst | | | met |
+| Longest period, forced UP and DN | <= 1047 ps | 1051 | 1130 | 1054 | missed, pending |
+| Shortest period, forced UP and DN | >= 953 ps | 961 | 836 | 954 | missed at ss, pending |
+| Narrowest pulse, forced UP and DN | >= 400 ps | 467 | 159 | 457 | missed at ss, pending |
+| Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | -18.7 to 18.3 | | | met |
+
+The interpolator's select lines move 904 to 945 ps after the selected clock at tt and up to 1,239 ps at ss, outside their 570 to 930 ps window, which is why the shift rows miss (see `doc/failures.rst`). The rows of the model, the logic and the flow are not measured because those parts are not built yet. The lane takes its code from the eye at the slicer input and the interpolator's delay table at the same corner, not yet from the logic. A lane run costs about 31 to 40 CPU minutes, so one CI run takes about 70 minutes.
 
 ## Set-up and use
 
