@@ -166,7 +166,7 @@ The edge order check compares each edge sample with its two neighbouring data bi
 Known limits
 ------------
 
-The interpolator misses its shift rows at every corner and its INL rows at ss. Its select lines move later than the 570 to 930 ps window after the selected clock, because seven stages follow the selected clock's fall. At ss one code (12) of the INL walk lies 80 ps off the line while the other 31 codes stay within 11 ps.
+The interpolator misses its shift rows at every corner and its INL rows at ss. Its select lines move later than the 570 to 930 ps window after the selected clock, because seven stages follow the selected clock's fall. At ss one code (12) of the INL walk lies 80 ps off the line while the other 31 codes stay within 11 ps. Its bus change landed 47 ps before a clock edge, so the synchroniser took it one cycle late, it was selected for one cycle only, and the walk measured its transitional edge. The walk must hold each code longer.
 
 Channel used by the benches
 ---------------------------

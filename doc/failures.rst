@@ -112,3 +112,8 @@ Too many stages after the selected clock falls
 ----------------------------------------------
 
 Three selector stages, the retiming clock inverter, the retime's internal complement inverter, the pass gate and the output inverter add up to 410 to 470 ps at tt after the selected clock falls. The select lines then move 904 to 945 ps after the selected clock rose at tt and up to 1,239 ps at ss, against a window of 570 to 930 ps, and DN steps give short periods and pulses at ss. Sizing alone cannot recover this. The fix still open is structural: fewer selector stages, or select latches switched directly by the retiming clock without the internal inverter.
+
+Code walk too fast for the synchroniser at ss
+---------------------------------------------
+
+The INL walk holds each code for 2 ns. At ss the bus change for code 12 landed 47 ps before a clock edge, so the synchroniser took it one cycle later than its neighbours, and code 12 was selected for a single cycle whose edge was still stretched by the change. The walk measured that edge, which lies 80 ps off the line. The walk must hold each code for longer than the synchroniser's latency can vary, which is still to be done.

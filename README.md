@@ -35,7 +35,7 @@ Every figure below comes from the schematics (nothing is drawn yet), simulated i
 | Narrowest pulse, forced UP and DN | >= 400 ps | 467 | 159 | 457 | missed at ss, pending |
 | Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | -18.7 to 18.3 | | | met |
 
-The interpolator's select lines move 904 to 945 ps after the selected clock at tt and up to 1,239 ps at ss, outside their 570 to 930 ps window, which is why the shift rows miss (see `doc/failures.rst`). The rows of the model, the logic and the flow are not measured because those parts are not built yet. The lane takes its code from the eye at the slicer input and the interpolator's delay table at the same corner, not yet from the logic. A lane run costs about 31 to 40 CPU minutes, so one CI run takes about 70 minutes.
+The interpolator's select lines move 904 to 945 ps after the selected clock at tt and up to 1,239 ps at ss, outside their 570 to 930 ps window, which is why the shift rows miss (see `doc/failures.rst`). The INL rows miss at ss because the code walk holds each code for 2 ns, and at ss code 12 reached the selector one cycle late, so only a transitional edge of it was measured. The rows of the model, the logic and the flow are not measured because those parts are not built yet. The lane takes its code from the eye at the slicer input and the interpolator's delay table at the same corner, not yet from the logic. A lane run costs about 31 to 40 CPU minutes, so one CI run takes about 70 minutes.
 
 ## Set-up and use
 
