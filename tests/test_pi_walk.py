@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "pi_walk.tcl"
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "pi_walk.tcl"
 VDD = 1.2
 EDGE = 20.0
 STEP = 1000.0 / 32

@@ -1,5 +1,5 @@
 # Transistor lane bench
-source [file join [file dirname [info script]] lanelib.tcl]
+source [file join [file dirname [info script]] .. scripts lanelib.tcl]
 
 set root [pwd]
 set dir [lane::env SIGNOFF_DIR]
@@ -78,7 +78,7 @@ set pidir [file join $dir pi]
 file mkdir $pidir
 set saved $::env(SIGNOFF_DIR)
 set ::env(SIGNOFF_DIR) $pidir
-if {[catch {exec tclsh [file join $root scripts pi_walk.tcl] inl 2>@1} pi_text]} {
+if {[catch {exec tclsh [file join $root benches pi_walk.tcl] inl 2>@1} pi_text]} {
     lane::die "pi_walk.tcl inl failed: $pi_text"
 }
 set ::env(SIGNOFF_DIR) $saved

@@ -12,7 +12,7 @@ jerphi is a 2 Gb/s NRZ receiver slice in IHP SG13G2 1.2 V CMOS for links between
                             ^ Gray selector code and slot mux bits, retimed inside each interpolator
 ```
 
-The circuits are hand-written SPICE subcircuits, one leaf block per file in `cells/`, with the reason for each size beside the device. The levels above the leaves (`blocks/`) hold only leaf instances and estimated wire loads. Benches are plain ngspice decks in `benches/` or Tcl scripts in `scripts/` that write their decks. The logic, the IBIS-AMI model and the layout of the interpolator's blending stages are not built yet (see `signoff/pending`).
+The circuits are hand-written SPICE subcircuits, one leaf block per file in `cells/`, with the reason for each size beside the device. The levels above the leaves (`blocks/`) hold only leaf instances and estimated wire loads. Benches are plain ngspice decks or Tcl scripts that write their decks, all in `benches/`, with shared helpers in `scripts/`. The logic, the IBIS-AMI model and the layout of the interpolator's blending stages are not built yet (see `signoff/pending`).
 
 ## Results
 
