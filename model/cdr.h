@@ -54,6 +54,10 @@ public:
     Bus bus() const;
     int vote() const;
 
+    // Phase accumulator (code and 10 fractional bits) and integral path
+    int phase() const;
+    int frequency() const;
+
 private:
     struct State;
     State* state_;
