@@ -19,7 +19,7 @@ $(PYTHON_READY): requirements.txt
 	touch $@
 
 # Generated views
-build: channel-check
+build: channel-check logic-build
 
 # The committed channel netlist must equal the generator's output
 channel-check: $(PYTHON_READY)
@@ -30,7 +30,7 @@ channel: $(PYTHON_READY)
 	python3 scripts/channel.py
 
 # Unit tests of the project's own measurements
-test: $(PYTHON_READY)
+test: $(PYTHON_READY) logic-test
 	python3 -m pytest -q tests
 
 # Transistor lane through pads and channel
@@ -62,6 +62,8 @@ deser retime:
 # Whole sign-off, as CI runs it
 signoff: $(PYTHON_READY)
 	signoff run $(CONFIG)
+
+include rtl/logic.mk
 
 eye ibis ami-check layout:
 	@echo "make $@: not built yet, see signoff/pending" >&2

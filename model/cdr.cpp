@@ -43,9 +43,10 @@ unsigned mux_bits(int code) {
 
 }  // namespace
 
-const LoopSettings kAcquireSettings = {96, 96, kLoopTrack, 0};
-const LoopSettings kTrackSettings = {32, 12, kLoopTrack, 0};
-const int kAcquireCycles = 192;
+// Register reset values of rtl/regs.sv
+const LoopSettings kAcquireSettings = {128, 128, kLoopTrack, 0};
+const LoopSettings kTrackSettings = {32, 16, kLoopTrack, 0};
+const int kAcquireCycles = 160;
 
 struct CdrLoop::State {
     SampleWords words;
