@@ -6,7 +6,7 @@ LOGIC_CORE_RTL := rtl/bbpd_vote.sv rtl/loop_filter.sv rtl/pi_mapper.sv rtl/cdr_c
 LOGIC_BUILD := build/logic
 LOGIC_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -Ibenches/logic
 MODEL_DIR ?= model
-MODEL_FRONTEND := $(filter-out $(MODEL_DIR)/ami%.cpp $(MODEL_DIR)/cdr.cpp,$(wildcard $(MODEL_DIR)/*.cpp))
+MODEL_FRONTEND := $(filter-out $(MODEL_DIR)/ami%.cpp $(MODEL_DIR)/test%.cpp $(MODEL_DIR)/cdr.cpp,$(wildcard $(MODEL_DIR)/*.cpp))
 LOGIC_BENCH_CPP := benches/logic/logic_bench.cpp benches/logic/frontend_dpi.cpp benches/logic/measure.cpp
 VERILATOR_BUILD := verilator --cc --exe --build -j 1 -Wall --assert
 
@@ -28,7 +28,7 @@ $(LOGIC_BUILD)/bench/logic_bench: $(LOGIC_RTL) benches/logic/tb_logic.sv $(LOGIC
                                   model/cdr.cpp model/cdr.h $(MODEL_FRONTEND) $(wildcard $(MODEL_DIR)/*.h)
 	@test -n "$(MODEL_FRONTEND)" || { echo "logic-bench: the model's front end is missing from $(MODEL_DIR)" >&2; exit 1; }
 	$(VERILATOR_BUILD) --top-module tb_logic -Mdir $(LOGIC_BUILD)/bench -o logic_bench \
-	    -CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model -I$(CURDIR)/$(MODEL_DIR) -I$(CURDIR)/benches/logic" \
+	    -CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model -I$(abspath $(MODEL_DIR)) -I$(CURDIR)/benches/logic" \
 	    benches/logic/tb_logic.sv $(LOGIC_RTL) $(LOGIC_BENCH_CPP) model/cdr.cpp $(MODEL_FRONTEND) > $(LOGIC_BUILD)/bench.log
 	@echo "logic-bench: built $@"
 
