@@ -63,9 +63,11 @@ deser retime:
 signoff: $(PYTHON_READY)
 	signoff run $(CONFIG)
 
-eye ibis ami-check layout:
+ibis ami-check layout:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
 clean:
 	rm -rf build
+
+include model/model.mk
