@@ -65,9 +65,11 @@ signoff: $(PYTHON_READY)
 
 include rtl/logic.mk
 
-eye ibis ami-check layout:
+ibis ami-check layout:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
 clean:
 	rm -rf build
+
+include model/model.mk
