@@ -12,7 +12,7 @@ VERILATOR_BUILD := verilator --cc --exe --build -j 1 -Wall --assert
 
 .PHONY: logic-build logic-lint logic-parse logic-bench logic-test logic-run
 
-logic-build: logic-lint logic-parse
+logic-build: logic-lint logic-parse logic-bench
 
 # Verilator lint of the whole logic, no waivers
 logic-lint:
@@ -27,6 +27,7 @@ logic-bench: $(LOGIC_BUILD)/bench/logic_bench
 $(LOGIC_BUILD)/bench/logic_bench: $(LOGIC_RTL) benches/logic/tb_logic.sv $(LOGIC_BENCH_CPP) benches/logic/*.h \
                                   model/cdr.cpp model/cdr.h $(MODEL_FRONTEND) $(wildcard $(MODEL_DIR)/*.h)
 	@test -n "$(MODEL_FRONTEND)" || { echo "logic-bench: the model's front end is missing from $(MODEL_DIR)" >&2; exit 1; }
+	@mkdir -p $(LOGIC_BUILD)
 	$(VERILATOR_BUILD) --top-module tb_logic -Mdir $(LOGIC_BUILD)/bench -o logic_bench \
 	    -CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model -I$(abspath $(MODEL_DIR)) -I$(CURDIR)/benches/logic" \
 	    benches/logic/tb_logic.sv $(LOGIC_RTL) $(LOGIC_BENCH_CPP) model/cdr.cpp $(MODEL_FRONTEND) > $(LOGIC_BUILD)/bench.log
@@ -55,9 +56,11 @@ $(LOGIC_BUILD)/test_measure: tests/logic/test_measure.cpp benches/logic/measure.
 	@mkdir -p $(LOGIC_BUILD)
 	$(CXX) $(LOGIC_CXXFLAGS) tests/logic/test_measure.cpp benches/logic/measure.cpp -o $@
 
-logic-test: $(LOGIC_BUILD)/test_cdr $(LOGIC_BUILD)/test_measure $(LOGIC_BUILD)/record_stream $(LOGIC_BUILD)/compare/cdr_compare
+logic-test: $(LOGIC_BUILD)/test_cdr $(LOGIC_BUILD)/test_measure $(LOGIC_BUILD)/record_stream $(LOGIC_BUILD)/compare/cdr_compare \
+            logic-bench
 	$(LOGIC_BUILD)/test_cdr
 	$(LOGIC_BUILD)/test_measure
 	$(LOGIC_BUILD)/record_stream 120000 $(LOGIC_BUILD)/stream.txt
 	$(LOGIC_BUILD)/compare/cdr_compare $(LOGIC_BUILD)/stream.txt 100000
+	tclsh tests/logic/test_bench_inputs.tcl
 

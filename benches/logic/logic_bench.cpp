@@ -228,9 +228,15 @@ struct Verdict {
     }
 };
 
+// Channel impulse for every case, or none for the front end's lossless default
+std::string channel_path;
+
 std::string base_options(const std::string& pattern, int seed, double centre, bool noise = true) {
     std::ostringstream text;
     text << "pattern=" << pattern << ";seed=" << seed << ";noise=" << (noise ? 1 : 0) << ";centre_code=" << centre;
+    if (!channel_path.empty()) {
+        text << ";channel=" << channel_path;
+    }
     return text.str();
 }
 
@@ -713,6 +719,8 @@ bool case_reset(Bench& bench, const std::string& params) {
 }
 
 int run_bench(const std::string& params) {
+    std::printf("logic bench: parameters %s, channel %s\n", params.c_str(),
+                channel_path.empty() ? "none (lossless)" : channel_path.c_str());
     Bench bench;
     using Case = bool (*)(Bench&, const std::string&);
     const Case cases[] = {case_lock,           case_tracking, case_prbs,           case_failed_calibration,
@@ -831,7 +839,7 @@ int run_votes(const std::string& path) {
 
 void usage() {
     std::fprintf(stderr,
-                 "usage: logic_bench bench PARAMS\n"
+                 "usage: logic_bench bench PARAMS [CHANNEL]\n"
                  "       logic_bench train PARAMS OPTIONS TRACE [UPDATES]\n"
                  "       logic_bench vote WORDS\n");
 }
@@ -842,7 +850,8 @@ int main(int argc, char** argv) {
     Verilated::commandArgs(1, argv);
     const std::string mode = argc > 1 ? argv[1] : "";
     try {
-        if (mode == "bench" && argc == 3) {
+        if (mode == "bench" && (argc == 3 || argc == 4)) {
+            channel_path = argc == 4 ? argv[3] : "";
             return run_bench(argv[2]);
         }
         if (mode == "train" && (argc == 5 || argc == 6)) {
