@@ -177,3 +177,155 @@ Simulation cost
 ---------------
 
 The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 1,950 transistors. A lane run simulates 320 to 368 bits in 31 to 40 CPU minutes, plus about 6 CPU minutes for its eye pass and the interpolator's delay table. That is about 6 CPU seconds a bit, against a plan of one, so a CI run takes about 70 minutes against its 30-minute aim.
+
+Registers
+---------
+
+The register bus is synchronous to clk250, which the slice drives out so that you can time your writes against it. A write is taken by the rising edge of clk250 that samples reg_write high, with reg_addr and reg_wdata held around that edge. Read data is registered, so reg_rdata shows the register addressed at one rising edge after the next. Unlisted addresses read 0 and ignore writes, as do the status registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 12 56
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - LOOP
+     - RW
+     - 0x0000
+     - [1:0] loop mode: 0 track, 1 forced UP, 2 forced DN, 3 forced code. [12:8] forced code.
+   * - 0x01
+     - KP_ACQUIRE
+     - RW
+     - 128
+     - [7:0] proportional step while acquiring, in 1/1024 code per vote. Values above 128 act as 128.
+   * - 0x02
+     - KI_ACQUIRE
+     - RW
+     - 128
+     - [7:0] integral step while acquiring, in 2^-16 code per update per vote.
+   * - 0x03
+     - KP_TRACK
+     - RW
+     - 32
+     - [7:0] proportional step while tracking, as KP_ACQUIRE.
+   * - 0x04
+     - KI_TRACK
+     - RW
+     - 16
+     - [7:0] integral step while tracking, as KI_ACQUIRE.
+   * - 0x05
+     - ACQUIRE_CYCLES
+     - RW
+     - 160
+     - [15:0] clk250 updates spent with the acquisition gains.
+   * - 0x06
+     - CHECKER
+     - RW
+     - 1
+     - [1:0] PRBS checker pattern: 1 PRBS7, 2 PRBS31, 0 or 3 off (the sequencer then skips the sync wait).
+   * - 0x07
+     - COMMAND
+     - W
+     - 0
+     - Write 1 to [0] to restart acquisition, 1 to [1] to clear the error count. Reads 0.
+   * - 0x10
+     - STATUS
+     - R
+     - 0x0000
+     - [2:0] sequencer state, [5:4] status code, [8] locked, [9] fault, [10] checker in sync.
+   * - 0x11
+     - CODE
+     - R
+     - 0
+     - [4:0] interpolator code on both buses.
+   * - 0x12
+     - PHASE
+     - R
+     - 0x0200
+     - [14:0] phase accumulator, code and 10 fractional bits.
+   * - 0x13
+     - FREQUENCY
+     - R
+     - 0
+     - [15:0] integral path, two's complement, in 2^-16 code per update.
+   * - 0x14
+     - ERRORS
+     - R
+     - 0
+     - [15:0] PRBS errors counted in sync, saturating at 65535.
+   * - 0x15
+     - VOTE
+     - R
+     - 0
+     - [0] UP, [1] DN, [7:4] early and [11:8] late transitions of the last word.
+   * - 0x3f
+     - ID
+     - R
+     - 0x4a52
+     - Identification.
+
+The loop takes one update per clk250 cycle (8 UI). Each word is voted on the eight transitions it holds, in the order eon[i], den[i], een[i], don[i], with eon[0] after don[3] of the word before. An early transition count above the late count is UP (code + 1, the clock 31.25 ps later), the reverse is DN, and a tie holds. The vote is registered, and the next code goes to the bus flip-flops at the edge after, so a word taken at one rising edge moves the bus two edges later. The phase accumulator adds the proportional step (at most 1/8 code) and the integral path, which is limited to 0.125 code per update (about 980 ppm, against 0.0384 code per update for 300 ppm). A limiter holds every update to one code, and the forced modes ask for more than one code, so forced UP and DN move exactly one code per update and a forced code is reached by a walk of one code per update the shorter way round. The forced modes clear the integral path. Both buses carry the same code from clk250 flip-flops, and reset puts code 0 on both (dg 0, dm 8, eg 0, em 8).
+
+The sequencer leaves reset for the bias wait, which ends after at least 256 cycles once 64 cycles have shown data transitions. It then acquires for ACQUIRE_CYCLES updates, and tracks until a window of 256 updates holds at least 128 votes with a net vote within 64. With the checker on, it then waits for PRBS sync and runs. A forced mode holds it in the forced state, and returning the mode to track restarts acquisition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Gains
+     - Time-out
+     - Status code on time-out
+   * - 0 bias wait
+     - none, the loop holds
+     - 4,096 cycles
+     - 1, no input
+   * - 1 acquire
+     - KP_ACQUIRE, KI_ACQUIRE
+     - none, a fixed length
+     -
+   * - 2 track
+     - KP_TRACK, KI_TRACK
+     - 16 windows of 256 updates
+     - 2, no lock
+   * - 3 PRBS sync
+     - KP_TRACK, KI_TRACK
+     - 1,024 cycles
+     - 3, no sync
+   * - 4 run (locked)
+     - KP_TRACK, KI_TRACK
+     - none, back to PRBS sync on loss of sync
+     -
+   * - 5 forced
+     - loop mode from LOOP
+     - none
+     -
+   * - 6 failure (fault)
+     - none, the loop holds
+     - left by reset, restart or a forced mode
+     -
+
+The checker predicts each bit from the received bits (b(n-6) xor b(n-7) for PRBS7, b(n-28) xor b(n-31) for PRBS31) until 64 predictions in a row are right, then runs free and counts each wrong bit. A run of 7 zeros (PRBS7) or 31 zeros (PRBS31), which neither sequence holds, and four or more wrong bits in one 8-bit word are loss of sync. The data word is word[15:0], the earliest bit in word[0], and it changes as word_clk falls.
+
+The logic bench (``tclsh benches/logic/logic.tcl``) runs the RTL in Verilator with its loop closed through the model's front end over the board14 channel, with the model's test parameters, and gave these figures. They come from the model, not from transistors. The limit cycle is the largest distance of the phase accumulator (code and fraction) from its centred 33-update average after lock, so code quantisation and the tracked jitter are not counted in it. A loop phase that stays within half a code of that average toggles between at most two neighbouring codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Lock from codes 0, 8, 16 and 24, eye centre at code 6.6 (UI, worst)
+     - 264
+   * - Limit cycle, +300 and -300 ppm with 0.1 UIpp at 1 MHz and 1.5 ps rms (code)
+     - 0.173 and 0.164
+   * - Bits compared in each of those runs / errors
+     - 120,568 / 0
+   * - Word at the logic's input to a bus change (clk250 edges, capture edge included)
+     - 3
+   * - Cases / failures of the bench
+     - 8 / 0
+   * - Outputs unknown after reset in Icarus
+     - 0

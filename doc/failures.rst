@@ -117,3 +117,13 @@ Code walk too fast for the synchroniser at ss
 ---------------------------------------------
 
 The INL walk holds each code for 2 ns. At ss the bus change for code 12 landed 47 ps before a clock edge, so the synchroniser took it one cycle later than its neighbours, and code 12 was selected for a single cycle whose edge was still stretched by the change. The walk measured that edge, which lies 80 ps off the line. The walk must hold each code for longer than the synchroniser's latency can vary, which is still to be done.
+
+Logic reset without an edge in Verilator
+----------------------------------------
+
+The first closed-loop run stopped at its first cycle because the front end saw mux bits 0000, a bus no code produces. Verilator starts every flip-flop at 0, so the synchronised reset was already low and never fell, and the flops reset by it kept their power-up zeros. Silicon flops reset on the level, and Icarus treats X to 0 as an edge, so only the Verilator bench was affected. The bench now runs three clk250 cycles with rst_n high before it asserts reset.
+
+Loop settled a quarter UI from the model's eye centre on a lossless channel
+--------------------------------------------------------------------------
+
+With the front end's default lossless channel, the loop settled 0.22 to 0.25 UI after the code that the model reports as the eye centre. Holding each code and counting votes and decision errors showed that the votes change sign in the middle of the error-free codes, so the loop was right and the reported centre was early. The model looks for the eye centre within half a UI of the pulse's first maximum, which on a flat-topped lossless pulse is its leading corner. On board14 the pulse peaks, and the lock point and the model's centre agree within 0.016 UI. The logic bench therefore runs on board14, and its vote-direction case offsets the clock from the code where the loop settles rather than from the reported centre.
