@@ -53,7 +53,12 @@ struct CdrLoop::State {
     unsigned previous_don3 = 0;
     int vote = 0;
     int phase = kResetPhase;
+    int bus_code = 0;
     int frequency = 0;
+    int step_up = 0;
+    int step_down = 0;
+    int step_hold = 0;
+    int ki = 0;
 };
 
 CdrLoop::CdrLoop() : state_(new State) {}
@@ -94,39 +99,50 @@ void CdrLoop::clock(const SampleWords& words, const LoopSettings& settings) {
     State& s = *state_;
     const int code_now = s.phase >> kFractionBits;
 
-    // Loop filter and limiter
-    int step = 0;
-    int frequency = s.frequency;
+    // Loop filter and limiter; the step candidates were registered at the last edge
+    int demand = 0;
+    int frequency = 0;
     switch (settings.mode & 3) {
     case kLoopTrack: {
-        const int kp = static_cast<int>(settings.kp > kProportionalMax ? kProportionalMax : settings.kp & 0xff);
-        const int ki = static_cast<int>(settings.ki & 0xff);
-        step = s.vote * kp + shift_floor(s.frequency, kFrequencyShift);
-        frequency = clamp(s.frequency + s.vote * ki, -kFrequencyMax, kFrequencyMax);
+        const int ki = s.ki;
+        demand = s.vote > 0 ? s.step_up : (s.vote < 0 ? s.step_down : s.step_hold);
+        frequency = s.frequency;
+        if (s.vote > 0 && s.frequency < kFrequencyMax) {
+            frequency += ki;
+        } else if (s.vote < 0 && s.frequency > -kFrequencyMax) {
+            frequency -= ki;
+        }
         break;
     }
     case kLoopForcedUp:
-        step = 2 * kOneCode;
-        frequency = 0;
+        demand = 2 * kOneCode;
         break;
     case kLoopForcedDown:
-        step = -2 * kOneCode;
-        frequency = 0;
+        demand = -2 * kOneCode;
         break;
     default: {
         const int distance = static_cast<int>((settings.forced_code - code_now) & 31);
-        step = distance == 0 ? 0 : (distance < 16 ? 2 * kOneCode : -2 * kOneCode);
-        frequency = 0;
+        demand = distance == 0 ? 0 : (distance < 16 ? 2 * kOneCode : -2 * kOneCode);
         break;
     }
     }
-    step = clamp(step, -kOneCode, kOneCode);
+    const int step = clamp(demand, -kOneCode, kOneCode);
+
+    // Candidates for the next update from the present integral path and gain
+    const int kp = static_cast<int>(settings.kp > kProportionalMax ? kProportionalMax : settings.kp & 0xff);
+    const int drift = shift_floor(s.frequency, kFrequencyShift);
 
     // Vote of the word taken at the last edge
     const int vote = vote_of(s.words, s.previous_don3);
 
+    // The bus takes the code of the accumulator one update later
+    s.bus_code = code_now;
     s.phase = (s.phase + step) & kPhaseMask;
     s.frequency = frequency;
+    s.step_up = drift + kp;
+    s.step_down = drift - kp;
+    s.step_hold = drift;
+    s.ki = static_cast<int>(settings.ki & 0xff);
     s.vote = vote;
     s.previous_don3 = (s.words.don >> 3) & 1;
     s.words.den = words.den & 15;
@@ -136,7 +152,7 @@ void CdrLoop::clock(const SampleWords& words, const LoopSettings& settings) {
 }
 
 int CdrLoop::code() const {
-    return state_->phase >> kFractionBits;
+    return state_->bus_code;
 }
 
 Bus CdrLoop::bus() const {

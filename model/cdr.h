@@ -54,7 +54,7 @@ public:
     Bus bus() const;
     int vote() const;
 
-    // Phase accumulator (code and 10 fractional bits) and integral path
+    // Phase accumulator (code and 10 fractional bits, one update ahead of code()) and integral path
     int phase() const;
     int frequency() const;
 

@@ -17,6 +17,7 @@ module cdr_core (
     output logic [3:0]         early,
     output logic [3:0]         late,
     output logic [14:0]        phase,
+    output logic [4:0]         code,
     output logic signed [15:0] frequency,
     output logic [3:0]         dg,
     output logic [3:0]         dm,
@@ -25,7 +26,6 @@ module cdr_core (
 );
     logic [3:0]  een_q;
     logic [3:0]  eon_q;
-    logic [4:0]  code_next;
 
     // Take the words on the rising edge; they change on the falling edge
     always_ff @(posedge clk or negedge rst_n) begin
@@ -65,14 +65,14 @@ module cdr_core (
         .mode        (mode),
         .forced_code (forced_code),
         .phase       (phase),
-        .code_next   (code_next),
         .frequency   (frequency)
     );
 
     pi_mapper u_mapper (
         .clk       (clk),
         .rst_n     (rst_n),
-        .code_next (code_next),
+        .code      (phase[14:10]),
+        .bus_code  (code),
         .dg        (dg),
         .dm        (dm),
         .eg        (eg),

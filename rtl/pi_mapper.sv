@@ -2,7 +2,8 @@
 module pi_mapper (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic [4:0] code_next,
+    input  logic [4:0] code,
+    output logic [4:0] bus_code,
     output logic [3:0] dg,
     output logic [3:0] dm,
     output logic [3:0] eg,
@@ -17,10 +18,10 @@ module pi_mapper (
     // Gray code of the position, and the mux bit of each slot for window code/4
     always_comb begin
         logic [2:0] held;
-        gray = code_next[3:0] ^ {1'b0, code_next[3:1]};
+        gray = code[3:0] ^ {1'b0, code[3:1]};
         mux = '0;
         for (int offset = 0; offset < 4; offset++) begin
-            held = code_next[4:2] + 3'(offset + 7);
+            held = code[4:2] + 3'(offset + 7);
             mux[held[1:0]] = held[2];
         end
     end
@@ -28,11 +29,13 @@ module pi_mapper (
     // Both buses carry the same code, each bit straight from a flip-flop
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            bus_code <= '0;
             dg <= '0;
             dm <= RESET_MUX;
             eg <= '0;
             em <= RESET_MUX;
         end else begin
+            bus_code <= code;
             dg <= gray;
             dm <= mux;
             eg <= gray;

@@ -7,6 +7,7 @@ module regs (
     input  logic               reg_write,
     output logic [15:0]        reg_rdata,
     output logic [1:0]         loop_mode,
+    output logic               loop_forced,
     output logic [4:0]         forced_code,
     output logic [7:0]         kp_acquire,
     output logic [7:0]         ki_acquire,
@@ -21,6 +22,7 @@ module regs (
     input  logic               locked,
     input  logic               fault,
     input  logic               checker_sync,
+    input  logic [4:0]         code,
     input  logic [14:0]        phase,
     input  logic signed [15:0] frequency,
     input  logic [15:0]        errors,
@@ -60,6 +62,7 @@ module regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             loop_mode <= '0;
+            loop_forced <= 1'b0;
             forced_code <= '0;
             kp_acquire <= KP_ACQUIRE_RESET;
             ki_acquire <= KI_ACQUIRE_RESET;
@@ -76,6 +79,7 @@ module regs (
                 case (reg_addr)
                     ADDR_LOOP: begin
                         loop_mode <= reg_wdata[1:0];
+                        loop_forced <= reg_wdata[1:0] != 2'd0;
                         forced_code <= reg_wdata[12:8];
                     end
                     ADDR_KP_ACQUIRE: kp_acquire <= reg_wdata[7:0];
@@ -100,7 +104,7 @@ module regs (
             ADDR_ACQUIRE_CYCLES: read_value = acquire_cycles;
             ADDR_CHECKER: read_value = {14'd0, pattern};
             ADDR_STATUS: read_value = {5'd0, checker_sync, fault, locked, 2'd0, status, 1'b0, state};
-            ADDR_CODE: read_value = {11'd0, phase[14:10]};
+            ADDR_CODE: read_value = {11'd0, code};
             ADDR_PHASE: read_value = {1'b0, phase};
             ADDR_FREQUENCY: read_value = frequency;
             ADDR_ERRORS: read_value = errors;

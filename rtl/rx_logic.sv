@@ -27,8 +27,10 @@ module rx_logic (
     logic [3:0]         early;
     logic [3:0]         late;
     logic [14:0]        phase;
+    logic [4:0]         code;
     logic signed [15:0] frequency;
     logic [1:0]         loop_mode;
+    logic               loop_forced;
     logic [4:0]         forced_code;
     logic [7:0]         kp_acquire;
     logic [7:0]         ki_acquire;
@@ -77,6 +79,7 @@ module rx_logic (
         .early       (early),
         .late        (late),
         .phase       (phase),
+        .code        (code),
         .frequency   (frequency),
         .dg          (dg),
         .dm          (dm),
@@ -116,7 +119,7 @@ module rx_logic (
     sequencer u_sequencer (
         .clk            (clk250),
         .rst_n          (rst_sync_n),
-        .forced         (loop_mode != 2'd0),
+        .forced         (loop_forced),
         .restart        (restart),
         .up             (up),
         .dn             (dn),
@@ -141,6 +144,7 @@ module rx_logic (
         .reg_write      (reg_write),
         .reg_rdata      (reg_rdata),
         .loop_mode      (loop_mode),
+        .loop_forced    (loop_forced),
         .forced_code    (forced_code),
         .kp_acquire     (kp_acquire),
         .ki_acquire     (ki_acquire),
@@ -155,6 +159,7 @@ module rx_logic (
         .locked         (locked),
         .fault          (fault),
         .checker_sync   (checker_sync),
+        .code           (code),
         .phase          (phase),
         .frequency      (frequency),
         .errors         (errors),

@@ -45,18 +45,17 @@ module sequencer (
     logic [7:0]        active;
     logic [7:0]        window_count;
     logic [3:0]        windows;
+    logic              window_done;
     logic [8:0]        votes;
     logic signed [9:0] net;
-    logic [8:0]        votes_now;
-    logic signed [9:0] net_now;
+    logic [8:0]        vote_count;
+    logic signed [9:0] vote_sign;
     logic              settled;
 
-    // Lock detector over one window of updates, this update included
-    always_comb begin
-        votes_now = votes + {8'd0, up || dn};
-        net_now = net + (up ? 10'sd1 : (dn ? -10'sd1 : 10'sd0));
-        settled = (votes_now >= LOCK_VOTES) && (net_now <= LOCK_NET) && (net_now >= -LOCK_NET);
-    end
+    // Lock detector on the sums of the window just closed
+    assign vote_count = {8'd0, up || dn};
+    assign vote_sign = up ? 10'sd1 : (dn ? -10'sd1 : 10'sd0);
+    assign settled = (votes >= LOCK_VOTES) && (net <= LOCK_NET) && (net >= -LOCK_NET);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -65,6 +64,7 @@ module sequencer (
             timer <= '0;
             active <= '0;
             window_count <= '0;
+            window_done <= 1'b0;
             windows <= '0;
             votes <= '0;
             net <= '0;
@@ -74,7 +74,7 @@ module sequencer (
         end else if (restart || state == STATE_FORCED) begin
             state <= STATE_ACQUIRE;
             status <= STATUS_NONE;
-            timer <= '0;
+            timer <= acquire_cycles;
         end else begin
             if (timer != 16'hffff) timer <= timer + 16'd1;
             case (state)
@@ -83,33 +83,34 @@ module sequencer (
                     if ((early != 4'd0 || late != 4'd0) && active != 8'hff) active <= active + 8'd1;
                     if (timer >= BIAS_CYCLES - 16'd1 && active >= BIAS_ACTIVE) begin
                         state <= STATE_ACQUIRE;
-                        timer <= '0;
+                        timer <= acquire_cycles;
                     end else if (timer >= BIAS_TIMEOUT - 16'd1) begin
                         state <= STATE_FAIL;
                         status <= STATUS_NO_INPUT;
                     end
                 end
 
-                // High gains for a fixed number of updates
+                // High gains for a fixed number of updates, counted down
                 STATE_ACQUIRE: begin
-                    if (timer + 16'd1 >= acquire_cycles) begin
+                    timer <= timer - 16'd1;
+                    if (timer <= 16'd1) begin
                         state <= STATE_TRACK;
                         timer <= '0;
                         window_count <= '0;
+                        window_done <= 1'b0;
                         windows <= '0;
                         votes <= '0;
                         net <= '0;
                     end
                 end
 
-                // Low gains until the votes balance over a whole window
+                // Low gains until the votes balance over a whole window; judged one update after it closes
                 STATE_TRACK: begin
                     window_count <= window_count + 8'd1;
-                    votes <= votes_now;
-                    net <= net_now;
-                    if (window_count == LOCK_WINDOW_END) begin
-                        votes <= '0;
-                        net <= '0;
+                    window_done <= window_count == LOCK_WINDOW_END;
+                    if (window_done) begin
+                        votes <= vote_count;
+                        net <= vote_sign;
                         windows <= windows + 4'd1;
                         if (settled) begin
                             state <= checker_enable ? STATE_SYNC : STATE_RUN;
@@ -118,6 +119,9 @@ module sequencer (
                             state <= STATE_FAIL;
                             status <= STATUS_NO_LOCK;
                         end
+                    end else begin
+                        votes <= votes + vote_count;
+                        net <= net + vote_sign;
                     end
                 end
 

@@ -90,14 +90,14 @@ int main(int argc, char** argv) {
         const jerphi::Bus bus = copy.bus();
         const int rtl_vote = rtl->up ? 1 : (rtl->dn ? -1 : 0);
         const int rtl_frequency = static_cast<int16_t>(rtl->frequency);
-        const bool same = (rtl->phase >> 10) == copy.code() && rtl->phase == copy.phase() &&
+        const bool same = rtl->code == copy.code() && rtl->phase == copy.phase() &&
                           rtl_frequency == copy.frequency() && rtl_vote == copy.vote() && rtl->dg == bus.dg &&
                           rtl->dm == bus.dm && rtl->eg == bus.eg && rtl->em == bus.em;
         if (!same) {
             if (mismatches < 10) {
                 std::printf("cycle %ld: rtl code %d phase %d freq %d vote %d bus %x %x %x %x, "
                             "c++ code %d phase %d freq %d vote %d bus %x %x %x %x\n",
-                            cycles, rtl->phase >> 10, rtl->phase, rtl_frequency, rtl_vote, rtl->dg, rtl->dm,
+                            cycles, rtl->code, rtl->phase, rtl_frequency, rtl_vote, rtl->dg, rtl->dm,
                             rtl->eg, rtl->em, copy.code(), copy.phase(), copy.frequency(), copy.vote(), bus.dg,
                             bus.dm, bus.eg, bus.em);
             }
@@ -106,8 +106,8 @@ int main(int argc, char** argv) {
         // Coverage of the stream
         ++votes[copy.vote() + 1];
         ++modes[mode];
-        if (copy.frequency() == 8192) ++saturated[1];
-        if (copy.frequency() == -8192) ++saturated[0];
+        if (copy.frequency() >= 8192) ++saturated[1];
+        if (copy.frequency() <= -8192) ++saturated[0];
         if (last_code == 31 && copy.code() == 0) ++wraps[1];
         if (last_code == 0 && copy.code() == 31) ++wraps[0];
         last_code = copy.code();

@@ -189,7 +189,7 @@ private:
     void record() {
         Sample sample;
         sample.phase = top_->phase / 1024.0;
-        sample.code = top_->phase >> 10;
+        sample.code = jerphi::code_for_bus(top_->dg, top_->dm);
         sample.error_ui = link_ ? jfe_phase_error_ui(link_) : 0.0;
         sample.locked = top_->locked;
         sample.fault = top_->fault;
@@ -555,11 +555,21 @@ bool case_registers(Bench& bench, const std::string& params) {
     bench.write(kRegLoop, jerphi::kLoopForcedUp);
     const int code_at_write = bench.samples.back().code;
     bench.tick();
-    const int code_next = bench.samples.back().code;
-    verdict.check(code_at_write == code && code_next == (code + 1) % 32,
-                  "forced UP moves the code at the first edge after the write");
+    const int phase_code = static_cast<int>(bench.samples.back().phase) % 32;
+    const int code_first = bench.samples.back().code;
+    bench.tick();
+    const int code_second = bench.samples.back().code;
+    verdict.check(code_at_write == code && phase_code == (code + 1) % 32 && code_first == code &&
+                      code_second == (code + 1) % 32,
+                  "forced UP moves the phase at the first edge after the write, the bus at the second");
     bench.write(kRegLoop, 0);
     return verdict.pass;
+}
+
+// Hold the code on the bus and let the bus catch up with the accumulator
+void hold_here(Bench& bench) {
+    bench.write(kRegLoop, (static_cast<unsigned>(bench.samples.back().code) << 8) | jerphi::kLoopForcedCode);
+    bench.run(6);
 }
 
 bool one_code_step(const jerphi::Bus& from, const jerphi::Bus& to) {
@@ -575,9 +585,10 @@ bool case_forced(Bench& bench, const std::string& params) {
     bench.reset();
 
     for (unsigned mode : {jerphi::kLoopForcedUp, jerphi::kLoopForcedDown}) {
+        hold_here(bench);
         bench.write(kRegLoop, mode);
-        const size_t first = bench.samples.size();
-        bench.run(40);
+        const size_t first = bench.samples.size() + 1;
+        bench.run(41);
         bool ok = true;
         for (size_t i = first; i < bench.samples.size(); ++i) {
             const Sample& a = bench.samples[i - 1];
@@ -591,6 +602,7 @@ bool case_forced(Bench& bench, const std::string& params) {
     }
 
     // Forced codes up and down, the shorter way round
+    hold_here(bench);
     for (int target : {13, 29, 2, 18}) {
         bench.write(kRegLoop, (static_cast<unsigned>(target) << 8) | jerphi::kLoopForcedCode);
         const int from = bench.samples.back().code;
@@ -598,23 +610,30 @@ bool case_forced(Bench& bench, const std::string& params) {
         const int updates = distance <= 15 ? distance : 32 - distance;
         const size_t first = bench.samples.size();
         bench.run(30);
-        int reached = -1;
+
+        // The bus starts one edge after the phase, moves once per update toward the target, then holds
+        const int direction = distance <= 15 ? 1 : 31;
+        int moves = 0;
+        long first_move = -1;
         bool ok = true;
         for (size_t i = first; i < bench.samples.size(); ++i) {
             const Sample& a = bench.samples[i - 1];
             const Sample& b = bench.samples[i];
+            const long index = static_cast<long>(i - first);
             if (a.code != b.code) {
-                ok = ok && one_code_step(a.bus, b.bus);
-            }
-            if (reached < 0 && b.code == target) {
-                reached = static_cast<int>(i - first) + 1;
-            }
-            if (reached >= 0) {
-                ok = ok && b.code == target;
+                if (first_move < 0) {
+                    first_move = index;
+                }
+                ok = ok && b.code == (a.code + direction) % 32 && one_code_step(a.bus, b.bus) &&
+                     index == first_move + moves;
+                ++moves;
             }
         }
-        std::printf("  code %d to %d: reached after %d updates, shortest walk %d\n", from, target, reached, updates);
-        verdict.check(ok && reached == updates, "forced code " + std::to_string(target) + ": walked one code per update and held");
+        ok = ok && bench.samples.back().code == target && (updates == 0 || first_move == 1);
+        std::printf("  code %d to %d: %d moves of one code from the second edge, shortest walk %d\n", from, target,
+                    moves, updates);
+        verdict.check(ok && moves == updates,
+                      "forced code " + std::to_string(target) + ": walked one code per update and held");
     }
     bench.write(kRegLoop, 0);
     return verdict.pass;
@@ -682,9 +701,23 @@ bool case_vote_direction(Bench& bench, const std::string& params) {
             latency = edge;
         }
     }
-    std::printf("  word on the port at a falling edge to a phase change: %d rising edges (from code %d, state %d)\n",
-                latency, start, before);
-    verdict.check(latency == 3, "the logic takes three edges from word to bus, within the six-cycle loop budget");
+
+    // Then the bus follows the accumulator's code one edge later
+    int follow = -1;
+    for (int edge = 0; edge < 64 && follow < 0; ++edge) {
+        const Sample& s = bench.samples.back();
+        if (static_cast<int>(s.phase) % 32 != s.code) {
+            bench.tick();
+            follow = static_cast<int>(bench.samples.back().phase) % 32 == bench.samples.back().code ? 1 : 99;
+        } else {
+            bench.tick();
+        }
+    }
+    std::printf("  word on the port at a falling edge to a phase change: %d rising edges (from code %d, state %d), "
+                "phase to bus %d more\n",
+                latency, start, before, follow);
+    verdict.check(latency == 3 && follow == 1,
+                  "the logic takes four edges from word to bus, within the six-cycle loop budget");
     return verdict.pass;
 }
 

@@ -111,32 +111,38 @@ int main() {
     for (int i = 0; i < 200; ++i) {
         loop.clock(alternating(true), track(0, 255));
     }
-    expect(loop.frequency() == 8192, "integral path stops at 0.125 code per update");
+    // ki is taken one update ahead, so the first step of 255 follows a second one of 64
+    int limit = 128;
+    while (limit < 8192) {
+        limit += 255;
+    }
+    expect(loop.frequency() == limit && limit == 8288, "integral path stops within one step past 0.125 code per update");
     loop.reset();
     loop.clock(alternating(false), track(0, 1));
+    loop.clock(quiet(), track(0, 1));
     loop.clock(quiet(), track(0, 1));
     loop.clock(quiet(), track(0, 1));
     const int held = loop.phase();
     loop.clock(quiet(), track(0, 1));
     expect(loop.frequency() == -1 && held == 512 && loop.phase() == 511,
-           "a frequency of -1/64 LSB moves the phase down by one LSB per update");
+           "a frequency of -1/64 LSB moves the phase down one LSB, an update late");
 
-    // Forced modes walk one code per update through the limiter
+    // Forced modes walk one code per update through the limiter; the bus follows one update later
     loop.reset();
     LoopSettings forced;
     forced.mode = kLoopForcedUp;
     bool up = true;
     for (int i = 1; i <= 40; ++i) {
         loop.clock(alternating(false), forced);
-        up = up && loop.code() == i % 32 && loop.phase() % 1024 == 512;
+        up = up && (loop.phase() >> 10) == i % 32 && loop.phase() % 1024 == 512 && loop.code() == (i - 1) % 32;
     }
-    expect(up && loop.frequency() == 0, "forced UP: one code per update against late votes");
+    expect(up && loop.frequency() == 0, "forced UP: one code per update against late votes, bus one update later");
     forced.mode = kLoopForcedDown;
     bool down = true;
     for (int i = 1; i <= 10; ++i) {
-        const int code = loop.code();
+        const int code = loop.phase() >> 10;
         loop.clock(alternating(true), forced);
-        down = down && loop.code() == (code + 31) % 32;
+        down = down && (loop.phase() >> 10) == (code + 31) % 32 && loop.code() == code;
     }
     expect(down, "forced DN: one code per update against early votes");
     forced.mode = kLoopForcedCode;
