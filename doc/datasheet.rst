@@ -268,7 +268,7 @@ The register bus is synchronous to clk250, which the slice drives out so that yo
      - 0x4a52
      - Identification.
 
-The loop takes one update per clk250 cycle (8 UI). Each word is voted on the eight transitions it holds, in the order eon[i], den[i], een[i], don[i], with eon[0] after don[3] of the word before. An early transition count above the late count is UP (code + 1, the clock 31.25 ps later), the reverse is DN, and a tie holds. The vote is registered, and the next code goes to the bus flip-flops at the edge after, so a word taken at one rising edge moves the bus two edges later. The phase accumulator adds the proportional step (at most 1/8 code) and the integral path, which is limited to 0.125 code per update (about 980 ppm, against 0.0384 code per update for 300 ppm). A limiter holds every update to one code, and the forced modes ask for more than one code, so forced UP and DN move exactly one code per update and a forced code is reached by a walk of one code per update the shorter way round. The forced modes clear the integral path. Both buses carry the same code from clk250 flip-flops, and reset puts code 0 on both (dg 0, dm 8, eg 0, em 8).
+The loop takes one update per clk250 cycle (8 UI). Each word is voted on the eight transitions it holds, in the order eon[i], den[i], een[i], don[i], with eon[0] after don[3] of the word before. An early transition count above the late count is UP (code + 1, the clock 31.25 ps later), the reverse is DN, and a tie holds. A word taken at one rising edge is voted at the next, moves the phase accumulator at the one after, and reaches the bus one edge later again. With the front end's word leaving the deserialisers one cycle after its samples, the earliest decision of a word reaches the interpolator's bus within five clk250 cycles. The accumulator adds the proportional step (at most 1/8 code) and the integral path. The integral path stops growing once it passes 0.125 code per update, so it ends at most one integral step beyond that (about 1,000 ppm, against 0.0384 code per update for 300 ppm). The gains are taken one update before they act. A limiter holds every update to one code, and the forced modes ask for two, so forced UP and DN move exactly one code per update and a forced code is reached by a walk of one code per update the shorter way round. The forced modes clear the integral path. Both buses carry the same code from clk250 flip-flops, and reset puts code 0 on both (dg 0, dm 8, eg 0, em 8).
 
 The sequencer leaves reset for the bias wait, which ends after at least 256 cycles once 64 cycles have shown data transitions. It then acquires for ACQUIRE_CYCLES updates, and tracks until a window of 256 updates holds at least 128 votes with a net vote within 64. With the checker on, it then waits for PRBS sync and runs. A forced mode holds it in the forced state, and returning the mode to track restarts acquisition.
 
@@ -308,7 +308,7 @@ The sequencer leaves reset for the bias wait, which ends after at least 256 cycl
      - left by reset, restart or a forced mode
      -
 
-The checker predicts each bit from the received bits (b(n-6) xor b(n-7) for PRBS7, b(n-28) xor b(n-31) for PRBS31) until 64 predictions in a row are right, then runs free and counts each wrong bit. A run of 7 zeros (PRBS7) or 31 zeros (PRBS31), which neither sequence holds, and four or more wrong bits in one 8-bit word are loss of sync. The data word is word[15:0], the earliest bit in word[0], and it changes as word_clk falls.
+The checker predicts each bit from the received bits (b(n-6) xor b(n-7) for PRBS7, b(n-28) xor b(n-31) for PRBS31) until eight words (64 bits) in a row are predicted right, then runs free and counts each wrong bit one cycle later. A run of 7 zeros (PRBS7) or 31 zeros (PRBS31), which neither sequence holds, and four or more wrong bits in one 8-bit word are loss of sync. The data word is word[15:0], the earliest bit in word[0], and it changes as word_clk falls.
 
 The logic bench (``tclsh benches/logic/logic.tcl``) runs the RTL in Verilator with its loop closed through the model's front end over the board14 channel, with the model's test parameters, and gave these figures. They come from the model, not from transistors. The limit cycle is the largest distance of the phase accumulator (code and fraction) from its centred 33-update average after lock, so code quantisation and the tracked jitter are not counted in it. A loop phase that stays within half a code of that average toggles between at most two neighbouring codes.
 
@@ -318,13 +318,13 @@ The logic bench (``tclsh benches/logic/logic.tcl``) runs the RTL in Verilator wi
    * - Figure
      - Value
    * - Lock from codes 0, 8, 16 and 24, eye centre at code 6.6 (UI, worst)
-     - 264
+     - 280
    * - Limit cycle, +300 and -300 ppm with 0.1 UIpp at 1 MHz and 1.5 ps rms (code)
-     - 0.173 and 0.164
+     - 0.173 and 0.163
    * - Bits compared in each of those runs / errors
-     - 120,568 / 0
+     - 120,560 / 0
    * - Word at the logic's input to a bus change (clk250 edges, capture edge included)
-     - 3
+     - 4
    * - Cases / failures of the bench
      - 8 / 0
    * - Outputs unknown after reset in Icarus

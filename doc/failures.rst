@@ -127,3 +127,8 @@ Loop settled a quarter UI from the model's eye centre on a lossless channel
 --------------------------------------------------------------------------
 
 With the front end's default lossless channel, the loop settled 0.22 to 0.25 UI after the code that the model reports as the eye centre. Holding each code and counting votes and decision errors showed that the votes change sign in the middle of the error-free codes, so the loop was right and the reported centre was early. The model looks for the eye centre within half a UI of the pulse's first maximum, which on a flat-topped lossless pulse is its leading corner. On board14 the pulse peaks, and the lock point and the model's centre agree within 0.016 UI. The logic bench therefore runs on board14, and its vote-direction case offsets the clock from the code where the loop settles rather than from the reported centre.
+
+Logic paths too long for clk250 at the slow corner
+--------------------------------------------------
+
+A synthesis of the first RTL with Yosys and ABC on the kit's slow library (1.08 V, 125 C), timed in OpenSTA at 4 ns without buffering, gave paths of 13.4 ns in the PRBS checker and 5 ns in the loop. The checker walked its eight bits in a chain, each bit updating a run counter, a sync flag and the error count. The loop added the vote's step to the phase and the integral path after the vote, through ripple adders and clamp comparisons. The checker now predicts the eight bits in closed form, judges runs of zeros and sync once per word and adds to the error count one cycle later. The loop registers its step candidates and integral steps one update ahead, forms every next phase from registers, lets the vote pick one at the end, and stops the integral path at its limit instead of clamping a sum. The bus now follows the accumulator's code one update later. The same estimate then gave 3.5 ns for the loop and 3.6 ns for the checker. The sequencer still shows -0.8 ns there, almost all of it in unbuffered nets with fanouts of 17 to 26, which the flow buffers.
