@@ -126,7 +126,7 @@ The first closed-loop run stopped at its first cycle because the front end saw m
 Loop settled a quarter UI from the model's eye centre on a lossless channel
 --------------------------------------------------------------------------
 
-With the front end's default lossless channel, the loop settled 0.22 to 0.25 UI after the code that the model reports as the eye centre. Holding each code and counting votes and decision errors showed that the votes change sign in the middle of the error-free codes, so the loop was right and the reported centre was early. The model looks for the eye centre within half a UI of the pulse's first maximum, which on a flat-topped lossless pulse is its leading corner. On board14 the pulse peaks, and the lock point and the model's centre agree within 0.016 UI. The logic bench therefore runs on board14, and its vote-direction case offsets the clock from the code where the loop settles rather than from the reported centre.
+With the front end's default lossless channel, the loop settled 0.22 to 0.25 UI after the code that the model reports as the eye centre. Holding each code and counting votes and decision errors showed that the votes change sign in the middle of the error-free codes, so the loop was right and the reported centre was early. The model then looked for the eye centre within half a UI of the pulse's first maximum, which on a flat-topped lossless pulse is its leading corner. On board14 the pulse peaks, and the lock point and the model's centre agree within 0.017 UI. The logic bench therefore runs on board14, and its vote-direction case offsets the clock from the code where the loop settles rather than from the reported centre. The model's search now spans a UI around the peak, and with it the lossless case settles 0.026 UI from the reported centre.
 
 Logic paths too long for clk250 at the slow corner
 --------------------------------------------------
