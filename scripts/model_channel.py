@@ -156,6 +156,15 @@ def read_touchstone(path):
         raise ChannelError(f"{path}: not a readable Touchstone file ({error})") from None
     if network.nports != 4:
         raise ChannelError(f"{path}: {network.nports} ports, expected 4")
+
+    # scikit-rf pads a short data block, so count the numbers against the points it read
+    numbers = 0
+    for line in Path(path).read_text().splitlines():
+        line = line.split("!", 1)[0].strip()
+        if line and not line.startswith(("#", "[")):
+            numbers += len(line.split())
+    if network.f.size < 2 or numbers != 33 * network.f.size or not np.all(np.isfinite(network.s)):
+        raise ChannelError(f"{path}: {numbers} numbers for {network.f.size} points of a 4-port")
     z0 = np.asarray(network.z0)
     if not np.allclose(z0, z0.flat[0]):
         raise ChannelError(f"{path}: the ports have different reference impedances")

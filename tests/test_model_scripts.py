@@ -1,0 +1,286 @@
+"""Model parameter, channel, statistical eye and waveform scripts"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPTS = ROOT / "scripts"
+sys.path.insert(0, str(SCRIPTS))
+
+import model_channel  # noqa: E402
+import model_fit  # noqa: E402
+import model_wave  # noqa: E402
+import stateye  # noqa: E402
+
+GOOD = ROOT / "tests" / "cases" / "model_params_good.txt"
+
+
+def write_ac(path, freq, pad, slicer):
+    columns = [freq, pad.real, pad.imag, slicer.real, slicer.imag]
+    np.savetxt(path, np.column_stack(columns), fmt=" %.12e")
+
+
+def flat_params(path, **changes):
+    """The good test parameters with some lines replaced."""
+    lines = []
+    for line in GOOD.read_text().splitlines():
+        name = line.split("=", 1)[0].strip()
+        lines.append(f"{name} = {changes[name]}" if name in changes else line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# CTLE and pad fit
+
+def test_fit_recovers_poles_and_zeros(tmp_path):
+    freq = np.logspace(6, math.log10(2e10), 173)
+    slicer_over_pad = model_fit.cascade_response(freq, 1.1, [2.7e8, 3.1e8], [9e8, 1.0e9, 1.2e9, 8e9, 1.3e10])
+    omega = 2 * math.pi * freq
+    admittance = 1 / 104.0 + 1j * omega * 270e-15 / 2
+    pad = 0.5 / (0.5 + 50 * admittance)
+    path = tmp_path / "ac.txt"
+    write_ac(path, freq, pad, pad * slicer_over_pad)
+
+    got_freq, got_pad, got_slicer = model_fit.read_ac(path)
+    gain, zeros, poles = model_fit.fit_ctle(got_freq, got_slicer / got_pad)
+    fitted = model_fit.cascade_response(got_freq, gain, zeros, poles)
+    error_db, error_deg = model_fit.fit_errors(got_freq, got_slicer / got_pad, fitted, 5e9)
+    assert gain == pytest.approx(1.1, rel=1e-3)
+    assert error_db < 0.02 and error_deg < 0.5
+    assert np.sum(1 / zeros) == pytest.approx(1 / 2.7e8 + 1 / 3.1e8, rel=0.02)
+
+    r, c, error = model_fit.fit_pad(got_freq, got_pad)
+    assert r == pytest.approx(104.0, rel=1e-3)
+    assert c == pytest.approx(270e-15, rel=1e-3)
+    assert error < 1e-3
+
+
+def test_fit_command_prints_lists(tmp_path):
+    freq = np.logspace(6, math.log10(2e10), 100)
+    pad = np.full(freq.size, 0.5 + 0j)
+    write_ac(tmp_path / "ac.txt", freq, pad, pad * model_fit.cascade_response(freq, 1.0, [3e8, 3e8],
+                                                                               [1e9, 1e9, 1e9, 8e9, 1e10]))
+    result = subprocess.run([sys.executable, str(SCRIPTS / "model_fit.py"), str(tmp_path / "ac.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1, "an open pad (no current) is no resistor"
+    assert "pad admittance" in result.stderr
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n", "1 2 3 4 x\n" * 30])
+def test_fit_rejects_garbled_tables(tmp_path, text):
+    path = tmp_path / "ac.txt"
+    path.write_text(text)
+    with pytest.raises(model_fit.FitError):
+        model_fit.read_ac(path)
+
+
+def test_fit_rejects_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPTS / "model_fit.py"), str(tmp_path / "none.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no such file" in result.stderr
+
+
+# Channel impulse
+
+def through_four_port(freq, delay=0.0):
+    s = np.zeros((freq.size, 4, 4), dtype=complex)
+    s[:, 2, 0] = s[:, 0, 2] = s[:, 3, 1] = s[:, 1, 3] = np.exp(-2j * math.pi * freq * delay)
+    return s
+
+
+def test_pad_transfer_of_a_through_line():
+    freq = np.arange(0, 25e9 + 1, 20e6)
+    sdd = model_channel.differential_s(through_four_port(freq))
+    assert np.allclose(sdd[:, 1, 0], 1) and np.allclose(sdd[:, 0, 0], 0)
+
+    # 100 ohm source into 100 ohm: a half, with the transmitter pad's pole across 50 ohm
+    h = model_channel.pad_transfer(freq, sdd, 100.0, 100.0, 0.0)
+    tx_pole = 1 / (2 * math.pi * 50 * model_channel.TX_PAD_F / 2)
+    assert abs(h[0]) == pytest.approx(0.5)
+    expected = 0.5 / math.sqrt(1 + (10e9 / tx_pole) ** 2)
+    assert abs(np.interp(10e9, freq, np.abs(h))) == pytest.approx(expected, rel=1e-3)
+
+    # The receiver's pads double the capacitance across the pair
+    h = model_channel.pad_transfer(freq, sdd, 100.0, 100.0, model_channel.TX_PAD_F)
+    expected = 0.5 / math.sqrt(1 + (10e9 / (tx_pole / 2)) ** 2)
+    assert abs(np.interp(10e9, freq, np.abs(h))) == pytest.approx(expected, rel=1e-3)
+
+    # An open receiver sees the whole source
+    h = model_channel.pad_transfer(freq, sdd, 100.0, 1e9, 0.0)
+    assert abs(h[0]) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_impulse_of_a_through_line_sums_to_its_gain():
+    freq = np.arange(0, 25e9 + 1, 20e6)
+    sdd = model_channel.differential_s(through_four_port(freq, delay=1e-9))
+    h = model_channel.pad_transfer(freq, sdd, 100.0, 100.0, 0.0)
+    impulse, tail = model_channel.impulse_from_transfer(freq, h)
+    assert np.sum(impulse) == pytest.approx(0.5, rel=1e-3)
+    assert tail < 1e-3
+    assert abs(int(np.argmax(impulse)) - 1000) <= 10, "the line's 1 ns delay, 1 ps a sample"
+
+
+def test_impulse_needs_a_grid_from_zero():
+    freq = np.arange(1, 100) * 20e6
+    with pytest.raises(model_channel.ChannelError, match="0 Hz"):
+        model_channel.impulse_from_transfer(freq, np.ones(freq.size))
+
+
+def test_channel_params_missing_and_garbled(tmp_path):
+    with pytest.raises(model_channel.ChannelError, match="no such file"):
+        model_channel.read_params(tmp_path / "none.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text("pad_r_diff_ohm = 100\n")
+    with pytest.raises(model_channel.ChannelError, match="pad_c_side_ff"):
+        model_channel.read_params(bad)
+    bad.write_text("pad_r_diff_ohm = ten\npad_c_side_ff = 200\n")
+    with pytest.raises(model_channel.ChannelError, match="not a number"):
+        model_channel.read_params(bad)
+
+
+def test_channel_touchstone_missing_and_garbled(tmp_path):
+    with pytest.raises(model_channel.ChannelError, match="no such file"):
+        model_channel.read_touchstone(tmp_path / "none.s4p")
+    bad = tmp_path / "bad.s4p"
+    bad.write_text("# GHz S RI R 50\n1 2 3\n")
+    with pytest.raises(model_channel.ChannelError):
+        model_channel.read_touchstone(bad)
+
+
+# Statistical eye
+
+def test_isi_density_of_two_cursors():
+    volts, density = stateye.isi_density([0.010, 0.004], step=0.001)
+    expected = {0.014: 0.25, 0.006: 0.25, -0.006: 0.25, -0.014: 0.25}
+    for value, weight in expected.items():
+        assert density[np.argmin(np.abs(volts - value))] == pytest.approx(weight)
+
+
+def test_ber_without_isi_is_the_gaussian_tail():
+    pulse = np.zeros(3000)
+    pulse[1000:1500] = 0.05
+    ber = stateye.ber_at(pulse, 1.0, 1250.0, 0.0, 0.01)
+    assert ber == pytest.approx(stateye.q_function(5.0), rel=1e-6)
+
+    # An offset of the slicer helps one bit value and hurts the other
+    ber = stateye.ber_at(pulse, 1.0, 1250.0, 0.01, 0.01)
+    assert ber == pytest.approx(0.5 * (stateye.q_function(4.0) + stateye.q_function(6.0)), rel=1e-6)
+
+
+def test_opening_and_margin_pick_the_nearer_edge():
+    offsets = np.linspace(-0.5, 0.5, 1001)
+    for left, right in ((-0.10, 0.25), (-0.25, 0.10)):
+        ber = np.where((offsets > left) & (offsets < right), 1e-20, 1e-3)
+        width, margin, bounds = stateye.opening(offsets, ber)
+        assert width == pytest.approx(right - left, abs=0.002)
+        assert margin == pytest.approx(0.10, abs=0.002)
+
+
+def test_opening_of_a_closed_eye_and_an_eye_beside_the_clock():
+    offsets = np.linspace(-0.5, 0.5, 1001)
+    assert stateye.opening(offsets, np.full(offsets.size, 1e-3))[:2] == (0.0, 0.0)
+    ber = np.where((offsets > 0.1) & (offsets < 0.4), 1e-20, 1e-3)
+    width, margin, _ = stateye.opening(offsets, ber)
+    assert width == pytest.approx(0.3, abs=0.002)
+    assert margin == pytest.approx(-0.1, abs=0.002), "a clock outside the opening has a negative margin"
+
+
+def test_jitter_weights_spread_by_the_random_jitter():
+    grid = np.arange(-250.0, 250.5, 1.0)
+    weights = stateye.jitter_weights(np.zeros(1000), 1.5, grid)
+    assert np.sum(weights) == pytest.approx(1.0)
+    assert math.sqrt(np.sum(weights * grid ** 2)) == pytest.approx(1.5, rel=0.05)
+    with pytest.raises(stateye.EyeError):
+        stateye.jitter_weights(np.array([1e6]), 1.5, grid)
+
+
+def test_lock_cycles():
+    phase = np.concatenate([np.linspace(0.5, 0.0, 100), np.zeros(900)])
+    assert stateye.lock_cycles(phase, phase) == 80
+    wandering = np.concatenate([np.zeros(900), np.full(100, 0.4)])
+    assert stateye.lock_cycles(wandering, wandering) is None
+
+
+def test_pulse_response_of_a_flat_channel():
+    impulse = np.zeros(3000)
+    impulse[0] = 0.5
+    pulse = stateye.pulse_response(impulse, 1.0)
+    assert pulse[300] == pytest.approx(0.4)
+    assert pulse[20] == pytest.approx(0.2, abs=0.011)
+    assert abs(pulse[600]) < 1e-12
+
+
+# Waveform for the agreement rows
+
+def test_model_wave_of_a_flat_channel(tmp_path):
+    params = flat_params(tmp_path / "params.txt", ctle_zero_hz="1e9", ctle_pole_hz="1e9")
+    impulse = tmp_path / "impulse.txt"
+    impulse.write_text("dt_s = 1e-12\n0.5\n" + "0\n" * 99)
+    sent = tmp_path / "sent.txt"
+    sent.write_text("0\n1\n1\n0\n" * 20)
+    output = tmp_path / "wave.txt"
+    assert model_wave.main(["--params", str(params), "--impulse", str(impulse), "--sent", str(sent),
+                            "--t0", "1e-9", "--ui", "500e-12", "--start", "5e-9", "--stop", "30e-9",
+                            "-o", str(output)]) == 0
+    table = np.loadtxt(output)
+    assert table[0, 0] <= 5e-9 and table[-1, 0] >= 30e-9
+
+    # Half the open-circuit swing, crossing 20 ps into each transition
+    def at(t):
+        return np.interp(t, table[:, 0], table[:, 1])
+    assert at(1e-9 + 8 * 500e-12 + 250e-12) == pytest.approx(-0.4, abs=1e-3)
+    assert at(1e-9 + 9 * 500e-12 + 250e-12) == pytest.approx(0.4, abs=1e-3)
+    assert at(1e-9 + 9 * 500e-12 + 20e-12) == pytest.approx(0.0, abs=5e-3)
+    assert at(1e-9 + 11 * 500e-12 + 20e-12) == pytest.approx(0.0, abs=5e-3)
+
+
+def test_model_wave_rejects_garbled_inputs(tmp_path):
+    sent = tmp_path / "sent.txt"
+    sent.write_text("0\n1\n2\n")
+    with pytest.raises(model_wave.WaveError, match="line 3"):
+        model_wave.read_bits(sent)
+    with pytest.raises(model_wave.WaveError, match="no such file"):
+        model_wave.read_bits(tmp_path / "none.txt")
+    impulse = tmp_path / "impulse.txt"
+    impulse.write_text("0.5\n" * 20)
+    with pytest.raises(model_wave.WaveError, match="dt_s"):
+        model_wave.read_impulse(impulse)
+    impulse.write_text("dt_s = 1e-12\n" + "0.1\n" * 10 + "x\n" + "0.1\n" * 10)
+    with pytest.raises(model_wave.WaveError, match=":12:"):
+        model_wave.read_impulse(impulse)
+
+
+def test_model_wave_fails_on_a_bad_parameter_file(tmp_path):
+    impulse = tmp_path / "impulse.txt"
+    impulse.write_text("dt_s = 1e-12\n0.5\n" + "0\n" * 99)
+    sent = tmp_path / "sent.txt"
+    sent.write_text("0\n1\n" * 40)
+    status = model_wave.main(["--params", str(ROOT / "tests" / "cases" / "model_params_garbled.txt"),
+                              "--impulse", str(impulse), "--sent", str(sent), "--t0", "1e-9", "--ui", "500e-12",
+                              "--start", "5e-9", "--stop", "30e-9", "-o", str(tmp_path / "wave.txt")])
+    assert status == 1
+    assert not (tmp_path / "wave.txt").exists()
+
+
+# Parameter script
+
+def test_model_params_fails_without_the_signoff_environment(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run(["tclsh", str(SCRIPTS / "model_params.tcl"), "-dir", str(tmp_path)],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 1
+    assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_model_params_rejects_an_unknown_option(tmp_path):
+    result = subprocess.run(["tclsh", str(SCRIPTS / "model_params.tcl"), "-speed", "3"],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "usage" in result.stderr
