@@ -65,7 +65,7 @@ signoff: $(PYTHON_READY)
 
 include rtl/logic.mk
 
-ibis ami-check layout:
+ibis layout:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -5,6 +5,7 @@ import argparse
 import math
 import shlex
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,7 @@ LOOP_CYCLES = 60000
 SETTLE_CYCLES = 6000
 LOCK_CYCLES = 1500
 LOCK_BAND_UI = 0.1
+LOCK_HOLD_CYCLES = 125
 VOLT_STEP = 0.5e-3
 PHASE_STEP_PS = 1.0
 SEED = 11
@@ -173,15 +175,21 @@ def loop_phases(lib, params, impulse_path, centre_code, cycles, seed, sj_uipp=SJ
     return even, odd, centre, sent, errors
 
 
-def lock_cycles(even, odd, band=LOCK_BAND_UI):
-    """First cycle from which the data phase stays within the band of its settled mean."""
+def lock_cycles(even, odd, band=LOCK_BAND_UI, hold=LOCK_HOLD_CYCLES):
+    """First cycle from which the data phase holds within the band of its settled mean
+    for the hold time, or None if it never does."""
     phase = (even + odd) / 2
     valid = np.isfinite(phase)
-    settled = np.mean(phase[valid][phase[valid].size // 2:])
-    outside = np.flatnonzero(valid & (np.abs(phase - settled) > band))
-    if outside.size and outside[-1] >= phase.size - phase.size // 4:
+    if np.count_nonzero(valid) < 2:
         return None
-    return int(outside[-1] + 1) if outside.size else 0
+    settled = np.mean(phase[valid][phase[valid].size // 2:])
+    inside = valid & (np.abs(phase - settled) <= band)
+    run = 0
+    for index in range(inside.size - 1, -1, -1):
+        run = run + 1 if inside[index] else 0
+        inside[index] = run >= hold
+    found = np.flatnonzero(inside)
+    return int(found[0]) if found.size else None
 
 
 # Plot
@@ -205,11 +213,12 @@ def write_plot(path, offsets_ui, ber, bounds, figures, title, command):
     ax.set_title(title)
     ax.grid(True, which="major", alpha=0.4)
     ax.legend(loc="lower left", fontsize=8)
-    text = (f"noise {figures['assumed_noise_mv']:.2f} mV rms, RJ {RJ_PS:g} ps rms, "
-            f"SJ {SJ_UIPP:g} UIpp at {SJ_HZ / 1e6:g} MHz, {PPM:g} ppm\n"
-            f"data margin {figures['data_margin_ui']:.3f} UI; made by {command}")
-    fig.text(0.01, 0.01, text, fontsize=6.5, color="0.25")
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    lines = [f"Slicer and CTLE noise {figures['assumed_noise_mv']:.2f} mV rms, RJ {RJ_PS:g} ps rms, "
+             f"SJ {SJ_UIPP:g} UIpp at {SJ_HZ / 1e6:g} MHz, {PPM:g} ppm; "
+             f"data margin {figures['data_margin_ui']:.3f} UI"]
+    lines += textwrap.wrap(f"Made by {command}", 120)
+    fig.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.25")
+    fig.tight_layout(rect=(0, 0.03 + 0.022 * len(lines), 1, 1))
     fig.savefig(path)
     plt.close(fig)
 
@@ -242,10 +251,12 @@ def main(argv=None):
     parser.add_argument("--plot", help="bathtub PNG to write")
     parser.add_argument("--cycles", type=int, default=LOOP_CYCLES, help="clk250 cycles of the 300 ppm loop run")
     parser.add_argument("--lock-starts", type=int, default=32, help="starting codes for the lock time, 0 for none")
+    parser.add_argument("--label", help="command to name on the plot, where a make target ran this")
     args = parser.parse_args(argv)
     if args.cycles <= SETTLE_CYCLES:
         parser.error(f"--cycles must exceed the {SETTLE_CYCLES} settling cycles")
-    command = "python3 scripts/stateye.py " + " ".join(shlex.quote(a) for a in (argv or sys.argv[1:]))
+    command = args.label or "python3 scripts/stateye.py " + " ".join(
+        shlex.quote(a) for a in (argv if argv is not None else sys.argv[1:]))
 
     out = Path(args.dir)
     out.mkdir(parents=True, exist_ok=True)

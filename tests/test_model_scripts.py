@@ -204,8 +204,12 @@ def test_jitter_weights_spread_by_the_random_jitter():
 def test_lock_cycles():
     phase = np.concatenate([np.linspace(0.5, 0.0, 100), np.zeros(900)])
     assert stateye.lock_cycles(phase, phase) == 80
-    wandering = np.concatenate([np.zeros(900), np.full(100, 0.4)])
-    assert stateye.lock_cycles(wandering, wandering) is None
+
+    # A short excursion after the pull-in does not move the lock, a hold too short for it does
+    phase[300:310] = 0.3
+    assert stateye.lock_cycles(phase, phase) == 80
+    assert stateye.lock_cycles(phase, phase, hold=600) == 310
+    assert stateye.lock_cycles(np.full(1000, np.nan), np.full(1000, np.nan)) is None
 
 
 def test_pulse_response_of_a_flat_channel():
@@ -284,3 +288,37 @@ def test_model_params_rejects_an_unknown_option(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "usage" in result.stderr
+
+
+# AMI check
+
+def test_ami_check_aligns_and_counts_errors():
+    import ami_check
+
+    sent = ami_check.prbs31(600)
+    for lag in (-7, 12):
+        decisions = np.array([sent[k + lag] if 0 <= k + lag < sent.size else 0 for k in range(500)], dtype=bool)
+        decisions[300] = not decisions[300]
+        errors, found = ami_check.count_errors(decisions, sent, 100, compare=300)
+        assert (errors, found) == (1, lag)
+    with pytest.raises(ami_check.CheckError, match="decisions"):
+        ami_check.count_errors(np.zeros(50, dtype=bool), sent, 100, compare=300)
+
+
+def test_ami_check_samples_half_a_ui_after_each_clock_time():
+    import ami_check
+
+    # Bit n holds its level from 500n ps, and a clock time sits 250 ps before each centre
+    wave = np.repeat(np.where(ami_check.prbs31(40) == 1, 1.0, -1.0), 500)
+    clocks = (np.arange(40) * 500 + 250 - 250) * 1e-12
+    right = ami_check.decide(wave, clocks, ami_check.UI / 2)
+    assert np.array_equal(right, ami_check.prbs31(40)[:right.size] == 1)
+    late = ami_check.decide(wave, clocks, ami_check.UI)
+    assert not np.array_equal(late, ami_check.prbs31(40)[:late.size] == 1)
+
+
+def test_ami_check_fails_on_a_missing_parameter_file(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPTS / "ami_check.py"), "--params", str(tmp_path / "none.txt"),
+                             "--dir", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no such file" in result.stderr

@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""AMI check: the library as a simulator runs it through pyibis-ami"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.signal import fftconvolve
+
+SCRIPTS = Path(__file__).resolve().parent
+sys.path.insert(0, str(SCRIPTS))
+
+import model_channel  # noqa: E402
+import model_lib  # noqa: E402
+import model_wave  # noqa: E402
+
+UI = 500e-12
+DT = 1e-12
+BITS = 6000
+SKIP_BITS = 3000
+COMPARE_BITS = 2000
+T0 = 1e-9
+
+
+class CheckError(Exception):
+    pass
+
+
+def report(message):
+    print(f"ami_check: {message}", file=sys.stderr, flush=True)
+
+
+def prbs31(count):
+    state, bits = 0x7FFFFFFF, np.empty(count, dtype=int)
+    for index in range(count):
+        bit = ((state >> 30) ^ (state >> 27)) & 1
+        state = ((state << 1) | bit) & 0x7FFFFFFF
+        bits[index] = bit
+    return bits
+
+
+def run_model(params, impulse, pad_wave):
+    """AMI_Init and one AMI_GetWave call through pyibis-ami."""
+    from pyibisami.ami.model import AMIModel, AMIModelInitializer
+
+    model = AMIModel(str(model_lib.LIBRARY))
+    init = AMIModelInitializer({"root_name": "jerphi", "params_file": str(params), "noise": 1, "seed": 5})
+    init.sample_interval = DT
+    init.bit_time = UI
+    init.channel_response = list(impulse)
+    model.initialize(init)
+    message = model.msg.decode() if model.msg else ""
+    if not model._ami_mem_handle:
+        raise CheckError(f"AMI_Init failed: {message}")
+    # One call for the whole wave; the model ends its clock times with -1
+    wave, clocks, _ = model.getWave(pad_wave, bits_per_call=int(np.ceil(len(pad_wave) * DT / UI)) + 1)
+    ends = np.flatnonzero(clocks < 0)
+    return message, wave, clocks[:ends[0]] if ends.size else clocks
+
+
+def decide(wave, clocks, sample_after):
+    """Decisions of a simulator that samples each bit sample_after its clock time."""
+    times = clocks + sample_after
+    inside = times < (wave.size - 1) * DT
+    return np.interp(times[inside], np.arange(wave.size) * DT, wave) > 0
+
+
+def count_errors(decisions, sent, skip, compare=COMPARE_BITS):
+    """Errors in compare decisions after skip, at the alignment with the fewest, and that
+    alignment: decision k samples sent bit k + lag."""
+    if decisions.size < skip + compare:
+        raise CheckError(f"only {decisions.size} decisions, {skip + compare} needed")
+    best = None
+    for lag in range(-skip, sent.size - skip - compare + 1):
+        errors = int(np.count_nonzero(decisions[skip:skip + compare] != sent[skip + lag:skip + lag + compare]))
+        if best is None or errors < best[0]:
+            best = (errors, lag)
+    if best is None:
+        raise CheckError("too few sent bits for the decisions")
+    return best
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the AMI library through pyibis-ami on board14 "
+                                                 "and sample half a UI after each clock time.")
+    parser.add_argument("--params", required=True, help="model parameter file")
+    parser.add_argument("--dir", required=True, help="folder for the channel run")
+    parser.add_argument("--bits", type=int, default=BITS, help="bits sent")
+    args = parser.parse_args(argv)
+    if args.bits < SKIP_BITS + COMPARE_BITS + 100:
+        parser.error(f"--bits must be at least {SKIP_BITS + COMPARE_BITS + 100}")
+
+    try:
+        if not model_lib.LIBRARY.is_file():
+            raise CheckError(f"{model_lib.LIBRARY}: no such library, run make build")
+        params = Path(args.params).resolve()
+        Path(args.dir).mkdir(parents=True, exist_ok=True)
+        pad_r, pad_c = model_channel.read_params(params)
+        freq, s, z0 = model_channel.read_touchstone(model_channel.touchstone_from_ladder(args.dir))
+        h = model_channel.pad_transfer(freq, model_channel.differential_s(s), 2 * z0, pad_r, pad_c)
+        impulse, _ = model_channel.impulse_from_transfer(freq, h)
+
+        # The pad's wave for the bits, from the impulse response
+        sent = prbs31(args.bits + 400)
+        stop = T0 + (args.bits + 60) * UI
+        _, source = model_wave.transmitter(sent, T0, UI, DT, stop)
+        pad = fftconvolve(source, impulse)[:source.size]
+        pad += source[0] * (np.sum(impulse) - np.cumsum(impulse)[np.minimum(np.arange(pad.size), impulse.size - 1)])
+        report(f"{args.bits} PRBS31 bits through board14 into the library")
+        message, wave, clocks = run_model(params, impulse, pad)
+        report(message)
+        if clocks.size < args.bits - 100 or np.any(np.diff(clocks) <= 0):
+            raise CheckError(f"{clocks.size} clock times, not rising one a bit")
+
+        # A simulator samples half a UI after each clock time; half a period would sit on the crossings
+        errors, lag = count_errors(decide(wave, clocks, UI / 2), sent, SKIP_BITS)
+        wrong, _ = count_errors(decide(wave, clocks, UI), sent, SKIP_BITS)
+    except (CheckError, model_lib.ModelError, model_channel.ChannelError, model_wave.WaveError) as error:
+        print(f"ami_check: error: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    spacing = np.diff(clocks[SKIP_BITS:])
+    print(f"ami_check_bits = {COMPARE_BITS}")
+    print(f"ami_check_errors = {errors}")
+    print(f"ami_check_latency_bits = {lag}")
+    print(f"ami_check_clock_spacing_ps = {np.mean(spacing) * 1e12:.4f}")
+    print(f"ami_check_errors_at_half_period = {wrong}")
+    if errors:
+        print(f"ami_check: error: {errors} bits differ when sampled half a UI after the clock times",
+              file=sys.stderr)
+        return 1
+    report("pass")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
