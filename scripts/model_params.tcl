@@ -91,6 +91,20 @@ proc write_pair {netlist path} {
     write_text $path ".subckt slicer_pair xp xn inp inn clk vss\n[join $devices \n]\n.ends slicer_pair\n"
 }
 
+# Interpolator delay tables and duty cycles, as name = value lines
+proc pi_table {pi_text} {
+    set pi [figures $pi_text]
+    set table ""
+    foreach name {duty_ckd_pct duty_cke_pct} { append table "$name = [need $pi $name pi_walk.tcl]\n" }
+    foreach prefix {delay edge_delay} {
+        for {set code 0} {$code < 32} {incr code} {
+            set name [format ${prefix}_c%02d_ps $code]
+            append table "$name = [need $pi $name pi_walk.tcl]\n"
+        }
+    }
+    return [list $pi $table]
+}
+
 # Arguments
 set pi_file ""
 set dir ""
@@ -119,6 +133,12 @@ set init "set num_threads=1\n"
 foreach model {psp103 psp103_nqs r3_cmc mosvar} { append init "osdi '[file join $kit $model.osdi]'\n" }
 write_text [file join $dir .spiceinit] $init
 set map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @PAIR@ [file join $dir slicer_pair.spice]]
+
+# Check given interpolator figures before the block runs
+if {$pi_file ne ""} {
+    say "interpolator tables from $pi_file"
+    lassign [pi_table [read_text $pi_file]] pi table
+}
 
 # CTLE from pad to slicer input, and its fit
 say "CTLE AC and noise at $corner"
@@ -150,11 +170,8 @@ set noise [figures [run_deck $dir model_noise.sp noise $map]]
 set density [need $noise pair_noise_nv_rthz noise.sp]
 set slicer_noise [expr {$density * 1e-9 * sqrt(1.0 / (2.0 * $integration * 1e-12)) * 1e3}]
 
-# Interpolator delay tables and duty cycles
-if {$pi_file ne ""} {
-    say "interpolator tables from $pi_file"
-    set pi_text [read_text $pi_file]
-} else {
+# Walk the interpolator unless its figures were given
+if {$pi_file eq ""} {
     say "interpolator walk at $corner"
     set pidir [file join $dir pi]
     file mkdir $pidir
@@ -163,15 +180,7 @@ if {$pi_file ne ""} {
     set status [catch {exec tclsh [file join $root benches pi_walk.tcl] table 2>@stderr} pi_text]
     set ::env(SIGNOFF_DIR) $saved
     if {$status} { die "pi_walk.tcl table failed: $pi_text" }
-}
-set pi [figures $pi_text]
-set table ""
-foreach name {duty_ckd_pct duty_cke_pct} { append table "$name = [need $pi $name pi_walk.tcl]\n" }
-foreach prefix {delay edge_delay} {
-    for {set code 0} {$code < 32} {incr code} {
-        set name [format ${prefix}_c%02d_ps $code]
-        append table "$name = [need $pi $name pi_walk.tcl]\n"
-    }
+    lassign [pi_table $pi_text] pi table
 }
 
 # Write the parameter file

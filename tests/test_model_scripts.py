@@ -322,3 +322,33 @@ def test_ami_check_fails_on_a_missing_parameter_file(tmp_path):
                              "--dir", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 1
     assert "no such file" in result.stderr
+
+
+def pi_figures(path, drop=None):
+    lines = [line for line in GOOD.read_text().splitlines()
+             if line.startswith(("delay_", "edge_delay_", "duty_")) and not (drop and line.startswith(drop))]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_params(tmp_path, pi_file, header="", netlist=""):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(netlist)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_CORNER="tt")
+    return subprocess.run(["tclsh", str(SCRIPTS / "model_params.tcl"), "-dir", str(tmp_path / "run"),
+                           "-pi", str(pi_file)], capture_output=True, text=True, env=environment)
+
+
+def test_model_params_rejects_an_incomplete_interpolator_table(tmp_path):
+    result = run_params(tmp_path, pi_figures(tmp_path / "pi.txt", drop="edge_delay_c05"))
+    assert result.returncode == 1
+    assert "printed no edge_delay_c05_ps" in result.stderr
+    assert not (tmp_path / "run" / "ctle.sp").exists(), "the table is checked before any block run"
+
+
+def test_model_params_fails_when_ngspice_fails(tmp_path):
+    result = run_params(tmp_path, pi_figures(tmp_path / "pi.txt"))
+    assert result.returncode == 1
+    assert "ctle.sp" in result.stderr
+    assert not (tmp_path / "run" / "model_params.txt").exists()
