@@ -136,10 +136,11 @@ EyeCentre find_eye_centre(const StepResponse& step, double ui_ps, double level_v
         }
     }
 
-    // Worst-case half height for main-cursor times around the peak
+    // Worst-case half height for main-cursor times within a UI of the peak, which may lie
+    // at either end of a flat top
     int span = static_cast<int>(std::ceil((step.length_ps() + ui_ps) / ui_ps)) + 1;
     std::vector<double> times, heights;
-    for (double t = peak_time - ui_ps / 2; t < peak_time + ui_ps / 2; t += 1.0) {
+    for (double t = peak_time - ui_ps; t < peak_time + ui_ps; t += 1.0) {
         double height = pulse(t);
         for (int k = -span; k <= span; ++k) {
             if (k == 0 || t + k * ui_ps < 0) continue;

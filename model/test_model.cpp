@@ -200,6 +200,30 @@ void test_channel_file() {
     check(!read_impulse_file("tests/cases/no_such_impulse.txt", response, error), "missing impulse file fails");
 }
 
+void test_eye_centre() {
+    std::puts("test_model: eye centre of a flat channel");
+    ModelParams params = good_params();
+    params.ctle_zero_hz = {1e9};
+    params.ctle_pole_hz = {1e9};
+    StepResponse step(through_channel(0.5), params);
+    near(step.final_value(), 0.5, 1e-9, "step settles at the channel's gain");
+    near(step.at(20.0), 0.25, 1e-3, "half way up the 40 ps edge");
+
+    // The pulse is open from half way up its rise to half way down its fall
+    EyeCentre eye = find_eye_centre(step, 500.0, kTxLevelVolts);
+    near(eye.centre_ps, 270.0, 1.5, "eye centre");
+    near(eye.width_ps, 500.0, 3.0, "eye width");
+    near(eye.height_v, 0.8, 1e-3, "eye height");
+
+    // A slower edge moves the centre later by half the added rise
+    ChannelResponse slow;
+    slow.dt_ps = 1.0;
+    slow.impulse.assign(200, 0.0);
+    for (int k = 0; k < 100; ++k) slow.impulse[k] = 0.5 / 100;
+    EyeCentre later = find_eye_centre(StepResponse(slow, params), 500.0, kTxLevelVolts);
+    near(later.centre_ps - eye.centre_ps, 50.0, 2.0, "centre of a 100 ps ramp channel");
+}
+
 void test_frontend() {
     std::puts("test_model: front end");
     check(jfe_open(kGood, "pattern=prbs9") == nullptr && contains(jfe_last_error(), "pattern"), "bad pattern fails");
@@ -318,6 +342,7 @@ int main() {
     test_ctle();
     test_clock_and_words();
     test_channel_file();
+    test_eye_centre();
     test_frontend();
     test_ami();
     std::printf("%d passed, %d failed\n", passed, failed);
