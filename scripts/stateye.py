@@ -346,7 +346,7 @@ def main(argv=None):
            f"{args.cycles - SETTLE_CYCLES} cycles")
     if args.plot:
         write_plot(args.plot, offsets_ui, ber, bounds, figures,
-                   f"Bathtub of the model at {corner}, board14", command)
+                   f"Bathtub of the model at {corner}, {Path(args.channel).stem}", command)
         report(f"wrote {args.plot}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
