@@ -352,3 +352,26 @@ def test_model_params_fails_when_ngspice_fails(tmp_path):
     assert result.returncode == 1
     assert "ctle.sp" in result.stderr
     assert not (tmp_path / "run" / "model_params.txt").exists()
+
+
+# Block decks
+
+def test_noise_deck_reads_a_known_density(tmp_path):
+    # A 1 kohm resistor ahead of an ideal transconductor: 4.07 nV/rtHz at 27 C
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
+    (tmp_path / "pair.spice").write_text(
+        ".subckt slicer_pair xp xn inp inn clk vss\n"
+        "Rn inp inq 1k\n"
+        "Gp xn vss inq inn 0.01\n"
+        "Gn xp vss inn inq 0.01\n"
+        ".ends slicer_pair\n")
+    deck = (ROOT / "benches" / "model_noise.sp").read_text()
+    deck = deck.replace("@HEADER@", str(tmp_path / "header.spice")).replace("@PAIR@", str(tmp_path / "pair.spice"))
+    (tmp_path / "noise.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("pair_noise"))
+    assert float(figures["pair_noise_at_hz"]) == pytest.approx(1e9)
+    expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 1e3) * 1e9
+    assert float(figures["pair_noise_nv_rthz"]) == pytest.approx(expected, rel=0.01)
