@@ -75,19 +75,18 @@ class AmiModel:
         result = np.empty_like(wave)
         clocks = []
         out = ctypes.c_char_p()
+        double_p = ctypes.POINTER(ctypes.c_double)
         for start in range(0, wave.size, chunk):
-            piece = wave[start:start + chunk]
-            data = (ctypes.c_double * piece.size)(*piece)
+            piece = np.ascontiguousarray(wave[start:start + chunk])
             room = int(piece.size * self.dt / self.bit_time) + 16
-            times = (ctypes.c_double * room)()
-            if self.lib.AMI_GetWave(data, piece.size, times, ctypes.byref(out), self.handle) != 1:
+            times = np.full(room, -1.0)
+            if self.lib.AMI_GetWave(piece.ctypes.data_as(double_p), piece.size, times.ctypes.data_as(double_p),
+                                    ctypes.byref(out), self.handle) != 1:
                 raise ModelError("AMI_GetWave failed")
-            result[start:start + piece.size] = data[:]
-            for value in times:
-                if value < 0:
-                    break
-                clocks.append(value)
-        return result, np.array(clocks)
+            result[start:start + piece.size] = piece
+            ends = np.flatnonzero(times < 0)
+            clocks.append(times[:ends[0]] if ends.size else times)
+        return result, np.concatenate(clocks) if clocks else np.array([])
 
     def close(self):
         if self.handle:

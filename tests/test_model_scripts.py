@@ -375,3 +375,20 @@ def test_noise_deck_reads_a_known_density(tmp_path):
     assert float(figures["pair_noise_at_hz"]) == pytest.approx(1e9)
     expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 1e3) * 1e9
     assert float(figures["pair_noise_nv_rthz"]) == pytest.approx(expected, rel=0.01)
+
+
+def test_stateye_fails_on_missing_and_garbled_parameters(tmp_path):
+    import skrf
+
+    freq = np.arange(0, 25e9 + 1, 20e6)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"),
+                           s=through_four_port(freq, delay=1e-9), z0=50)
+    network.write_touchstone(str(tmp_path / "through"))
+    cases = ((tmp_path / "none.txt", "No such file"),
+             (GOOD.parent / "model_params_garbled.txt", "missing parameter slicer_aperture_ps"))
+    for params, reason in cases:
+        result = subprocess.run([sys.executable, str(SCRIPTS / "stateye.py"), "--params", str(params),
+                                 "--channel", str(tmp_path / "through.s4p"), "--dir", str(tmp_path / "eye")],
+                                capture_output=True, text=True)
+        assert result.returncode == 1
+        assert "stateye: error:" in result.stderr and reason in result.stderr
