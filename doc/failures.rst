@@ -127,3 +127,18 @@ Loop settled a quarter UI from the model's eye centre on a lossless channel
 --------------------------------------------------------------------------
 
 With the front end's default lossless channel, the loop settled 0.22 to 0.25 UI after the code that the model reports as the eye centre. Holding each code and counting votes and decision errors showed that the votes change sign in the middle of the error-free codes, so the loop was right and the reported centre was early. The model looks for the eye centre within half a UI of the pulse's first maximum, which on a flat-topped lossless pulse is its leading corner. On board14 the pulse peaks, and the lock point and the model's centre agree within 0.016 UI. The logic bench therefore runs on board14, and its vote-direction case offsets the clock from the code where the loop settles rather than from the reported centre.
+
+Impulse response halved by the CTLE's hold
+------------------------------------------
+
+The model's CTLE is discretised for an input that is linear between samples. Started with the input at its first sample, it took an impulse response as a half triangle, so the equalised impulse of a unit sample summed to about half the CTLE's DC gain. For an impulse response the filter now starts from rest with the input at zero one sample earlier, and a started wave still begins in its steady state.
+
+Eye centre on a flat-topped pulse
+---------------------------------
+
+The model looked for the eye centre within half a UI of the pulse's peak. On a pulse with a flat top the first peak sample sits at the start of the top, so the open phases were cut off half way and the centre came out 115 ps early on a lossless channel. The search now spans a UI either side of the peak.
+
+Lock time at ss set by one interpolator step
+--------------------------------------------
+
+At ss the loop pulls in from the worst code within about 720 UI, but at 300 ppm the code later passes code 12, whose delay in the ss walk lies 80 ps off the line (a step of 111 ps), and the data phase jumps by 0.2 UI. The lock criterion (within 0.1 UI of the settled phase for 125 cycles) then counts from after that jump, 2,856 UI. The ss delay table comes from the walk that the INL rows record as too fast for the synchroniser at ss, so the figure stands until that walk is fixed.
