@@ -392,3 +392,45 @@ def test_stateye_fails_on_missing_and_garbled_parameters(tmp_path):
                                 capture_output=True, text=True)
         assert result.returncode == 1
         assert "stateye: error:" in result.stderr and reason in result.stderr
+
+
+# A sampler of known timing in place of the StrongARM: it holds v(inp)-v(inn) 30 ps after
+# the clock's mid-swing, decides against a 5 mV offset, and its latch nodes fall 50 ps after
+# the clock at twice its slope, reaching the deck's regeneration level (0.4 V down) a sixth
+# of the way up the 40 ps edge, 36.7 ps after the edge's middle.
+KNOWN_SAMPLER = """
+.subckt strongarm inp inn clk q qb vdd vss
+Bclk clkc vss V=v(clk)
+Tap clkc vss clka vss Z0=50 TD=30p
+Rap clka vss 50
+Tig clkc vss clki vss Z0=50 TD=50p
+Rig clki vss 50
+Bin din vss V=v(inp)-v(inn)
+Btrack track vss V=v(vdd)-2*v(clka)
+Shold din hold track vss hold_switch
+Chold hold vss 1p
+Bdecide decision vss V=(v(hold) > 0.005) ? v(vdd) : 0
+Bpass pass vss V=2*v(clka)-v(vdd)
+Sq decision q pass vss hold_switch
+Cq q vss 1p
+Bqb qb vss V=v(vdd)-v(q)
+Bsb sb vss V=v(vdd)-2*v(clki)
+Brb rb vss V=v(vdd)-2*v(clki)
+.model hold_switch sw vt=0 vh=0 ron=1 roff=1e12
+.ends strongarm
+"""
+
+
+def test_slicer_deck_measures_a_known_sampler(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text(KNOWN_SAMPLER)
+    deck = (ROOT / "benches" / "model_slicer.sp").read_text()
+    deck = deck.replace("@HEADER@", str(tmp_path / "header.spice")).replace("@NETLIST@", str(tmp_path / "cells.spice"))
+    (tmp_path / "slicer.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "slicer.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("slicer_"))
+    assert float(figures["slicer_offset_mv"]) == pytest.approx(5.0, abs=0.3)
+    assert float(figures["slicer_aperture_ps"]) == pytest.approx(30.0, abs=1.5)
+    assert float(figures["slicer_integration_ps"]) == pytest.approx(36.7, abs=1.5)
