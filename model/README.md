@@ -51,10 +51,12 @@ python3 scripts/model_channel.py --params FILE (--touchstone S4P | --run-dir DIR
 python3 scripts/stateye.py --params FILE --channel (board14 | S4P) --dir DIR [--plot PNG]
 python3 scripts/model_wave.py --params FILE (--impulse IMPULSE | --touchstone S4P) --sent BITS \
     --t0 T0 --ui UI --start START --stop STOP -o WAVE
-make eye CH=board14 CORNER=ss PARAMS=FILE
+python3 scripts/ami_check.py --params FILE --dir DIR
+make eye CH=board14 CORNER=ss PARAMS=FILE [PLOT=PNG]
+make ami-check CORNER=tt PARAMS=FILE
 ```
 
-`model_params.tcl` runs the interpolator walk (`benches/pi_walk.tcl table`) unless `-pi` names a file of its figures. `model_channel.py` takes the pads' values from the parameter file and writes h(t) dt at 1 ps from the open-circuit transmitter (50 ohm and 200 fF per side) to the differential pad voltage. `stateye.py` prints `opening_ui`, `data_margin_ui` and `lock_ui` with the noise and jitter that it assumes. `model_wave.py` writes the model's slicer-input waveform as time and voltage columns, which `scripts/lane_measure.py` reads like an ngspice wrdata file.
+`model_params.tcl` runs the interpolator walk (`benches/pi_walk.tcl table`) unless `-pi` names a file of its figures. `model_channel.py` takes the pads' values from the parameter file and writes h(t) dt at 1 ps from the open-circuit transmitter (50 ohm and 200 fF per side) to the differential pad voltage. `stateye.py` prints `opening_ui`, `data_margin_ui` and `lock_ui` with the noise and jitter that it assumes. `model_wave.py` writes the model's slicer-input waveform as time and voltage columns, which `scripts/lane_measure.py` reads like an ngspice wrdata file. `ami_check.py` loads the library through pyibis-ami, sends 6,000 PRBS31 bits through board14, samples the returned wave half a UI after each clock time as a simulator does, and fails on any error in 2,000 bits after the first 3,000. It also prints the errors of a simulator that would sample half a clock period late, which must be many.
 
 ## Statistical eye
 
