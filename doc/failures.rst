@@ -132,3 +132,18 @@ Logic paths too long for clk250 at the slow corner
 --------------------------------------------------
 
 A synthesis of the first RTL with Yosys and ABC on the kit's slow library (1.08 V, 125 C), timed in OpenSTA at 4 ns without buffering, gave paths of 13.4 ns in the PRBS checker and 5 ns in the loop. The checker walked its eight bits in a chain, each bit updating a run counter, a sync flag and the error count. The loop added the vote's step to the phase and the integral path after the vote, through ripple adders and clamp comparisons. The checker now predicts the eight bits in closed form, judges runs of zeros and sync once per word and adds to the error count one cycle later. The loop registers its step candidates and integral steps one update ahead, forms every next phase from registers, lets the vote pick one at the end, and stops the integral path at its limit instead of clamping a sum. The bus now follows the accumulator's code one update later. The same estimate then gave 3.5 ns for the loop and 3.6 ns for the checker. The sequencer still shows -0.8 ns there, almost all of it in unbuffered nets with fanouts of 17 to 26, which the flow buffers.
+
+Impulse response halved by the CTLE's hold
+------------------------------------------
+
+The model's CTLE is discretised for an input that is linear between samples. Started with the input at its first sample, it took an impulse response as a half triangle, so the equalised impulse of a unit sample summed to about half the CTLE's DC gain. For an impulse response the filter now starts from rest with the input at zero one sample earlier, and a started wave still begins in its steady state.
+
+Eye centre on a flat-topped pulse
+---------------------------------
+
+The model looked for the eye centre within half a UI of the pulse's peak. On a pulse with a flat top the first peak sample sits at the start of the top, so the open phases were cut off half way and the centre came out 115 ps early on a lossless channel. The search now spans a UI either side of the peak.
+
+Lock time at ss set by one interpolator step
+--------------------------------------------
+
+At ss the loop pulls in from the worst code within about 720 UI, but at 300 ppm the code later passes code 12, whose delay in the ss walk lies 80 ps off the line (a step of 111 ps), and the data phase jumps by 0.2 UI. The lock criterion (within 0.1 UI of the settled phase for 125 cycles) then counts from after that jump, 2,856 UI. The ss delay table comes from the walk that the INL rows record as too fast for the synchroniser at ss, so the figure stands until that walk is fixed.
