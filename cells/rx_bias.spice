@@ -3,8 +3,8 @@
 
 * beta multiplier
 XMN1 vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ one tenth of a CTLE tail device
-XMN2 mir vbn src vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u $ 4x the reference, gm = 1/RB at 46 uA
-XRB src vss vss rppd w=1u l=9u b=0 $ 2.4 kohm, rppd like the CTLE degeneration so that gm x Rs holds over corners
+XMN2 mir vbn src vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u $ 4x the reference, gm = 1/RB at 34 uA
+XRB src vss vss rppd w=1u l=11u b=0 $ 2.8 kohm, rppd like the CTLE degeneration so that gm x Rs holds over corners
 XMP1 mir mir vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ Vsg about 0.6 V, XMN2 stays saturated at ss
 XMP2 vbn mir vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ Vsg about 0.6 V, XMN2 stays saturated at ss
 
