@@ -167,23 +167,20 @@ append deck ".tran 5p [format %.4e $stop] 0 40p uic\n"
 append deck ".control\nrun\n"
 append deck "wrdata lane_slicer.txt v(xfe.sp)-v(xfe.sn)\n"
 append deck "wrdata lane_digital.txt $digital\n"
-append deck "wrdata lane_supply.txt i(vvdda) i(vvddc) i(vvddd)\nrusage time\n"
+append deck "wrdata lane_supply.txt i(vvdda) i(vvddc) i(vvddd)\nrusage all\n"
 append deck ".endc\n.end\n"
 lane::write_file [file join $dir lane.sp] $deck
 lane::write_file [file join $dir window.txt] "t0 = $tx_start\nui = $ui\nstart = $settle\nstop = [expr {$stop - 1e-9}]\ncode = $best_code\n"
 puts "lane: running the transistor lane at $corner"
-set lane_log [lane::ngspice $dir lane.sp lane.log]
+lane::ngspice $dir lane.sp lane.log
 
-# Compare bits, eye and energy over the window
+# Compare bits, eye, energy and CPU time over the window
 set measured [exec $python [file join $root scripts lane_measure.py] \
     --slicer [file join $dir lane_slicer.txt] --digital [file join $dir lane_digital.txt] \
     --supply [file join $dir lane_supply.txt] --sent [file join $dir sent.txt] \
+    --log [file join $dir lane.log] \
     --vdd $lane::vdd --t0 $tx_start --ui $ui --start $settle --stop [expr {$stop - 1e-9}]]
 puts $measured
 puts "code = $best_code"
 puts "code_error_ps = [format %.1f $best_error]"
 puts "lane_bits_simulated = $total_bits"
-if {![regexp {Total analysis time \(seconds\) = ([0-9.]+)} $lane_log -> cpu]} {
-    lane::die "the lane log gives no analysis time"
-}
-puts "lane_cpu_s = [format %.0f $cpu]"

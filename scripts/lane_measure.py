@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 import warnings
 
@@ -330,6 +331,35 @@ def measure_energy(time, currents, vdd, ui, start, stop):
     return {"power_mw": power * 1e3, "energy_pj_per_bit": power * ui * 1e12}
 
 
+def read_cpu_seconds(path):
+    # Take the transient's CPU time from the ngspice log ("rusage all")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    lines = [line for line in text.splitlines() if line.startswith("Transient analysis time")]
+    if len(lines) != 1:
+        raise MeasureError(
+            f"{path}: {len(lines)} 'Transient analysis time' lines, expected one")
+    match = re.fullmatch(r"Transient analysis time\s*=\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*",
+                         lines[0])
+    if match is None:
+        raise MeasureError(f"{path}: garbled line {lines[0]!r}")
+    seconds = float(match.group(1))
+    if not seconds > 0:
+        raise MeasureError(f"{path}: the transient took {seconds} s")
+    return seconds
+
+
+def measure_cpu(seconds, bits_compared):
+    if bits_compared <= 0:
+        raise MeasureError("no bits compared, so no CPU time per bit")
+    return {"lane_cpu_s": seconds, "lane_cpu_s_per_bit": seconds / bits_compared}
+
+
 def format_figure(value):
     if isinstance(value, (int, np.integer)):
         return str(int(value))
@@ -349,6 +379,8 @@ def parse_arguments(argv):
                         help="wrdata file of clk250, den0-3, don0-3, een0-3, eon0-3")
     parser.add_argument("--supply",
                         help="wrdata file of the supply source currents")
+    parser.add_argument("--log",
+                        help="ngspice log of the lane run, with the output of 'rusage all'")
     parser.add_argument("--sent", required=True, help="sent bits, one 0 or 1 a line")
     parser.add_argument("--vdd", type=float, default=1.2, help="supply voltage (V)")
     parser.add_argument("--t0", type=float, required=True, help="start of sent bit 0 (s)")
@@ -366,8 +398,8 @@ def parse_arguments(argv):
     if args.eye_only:
         if args.max_delay is None or not args.max_delay > 0:
             parser.error("--eye-only needs a positive --max-delay")
-    elif args.digital is None or args.supply is None:
-        parser.error("--digital and --supply are needed unless --eye-only is given")
+    elif args.digital is None or args.supply is None or args.log is None:
+        parser.error("--digital, --supply and --log are needed unless --eye-only is given")
     return args
 
 
@@ -384,6 +416,8 @@ def run(args):
     # Read the inputs
     sent = read_bits(args.sent)
     report(f"{sent.size} sent bits from {args.sent}")
+    cpu_seconds = read_cpu_seconds(args.log)
+    report(f"{cpu_seconds:.1f} CPU seconds of transient in {args.log}")
     inputs = {}
     for name, path, vectors in (("slicer", args.slicer, 1),
                                 ("digital", args.digital, len(DIGITAL_VECTORS)),
@@ -412,6 +446,9 @@ def run(args):
     # Average the supply power
     time, currents = inputs["supply"]
     figures.update(measure_energy(time, currents, args.vdd, args.ui, args.start, args.stop))
+
+    # Divide the transient's CPU time by the bits compared
+    figures.update(measure_cpu(cpu_seconds, figures["bits_compared"]))
     return figures
 
 

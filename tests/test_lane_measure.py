@@ -27,6 +27,14 @@ START = 60e-9
 STOP = 250e-9
 RUN_END = 290e-9
 SENT_BITS = 600
+CPU_SECONDS = 1316.0
+RUSAGE_LOG = """No. of Data Rows : 15918
+Total analysis time (seconds) = 1320.5
+Transient iterations = 61234
+Transient timepoints = 15918
+Transient analysis time = 1316
+Transient load time = 1150.2
+"""
 
 
 def write_wrdata(path, time, *vectors):
@@ -111,18 +119,19 @@ def supply_wave():
 
 def lane_files(folder):
     sent = prbs7(SENT_BITS)
-    paths = {name: folder / f"{name}.txt" for name in ("slicer", "digital", "supply", "sent")}
+    paths = {name: folder / f"{name}.txt" for name in ("slicer", "digital", "supply", "sent", "log")}
     write_wrdata(paths["slicer"], *slicer_wave(sent))
     time, vectors = digital_wave(sent, 70)
     write_wrdata(paths["digital"], time, *vectors)
     write_wrdata(paths["supply"], *supply_wave())
     paths["sent"].write_text("".join(f"{bit}\n" for bit in sent))
+    paths["log"].write_text(RUSAGE_LOG)
     return paths
 
 
 def arguments(paths):
     return ["--slicer", str(paths["slicer"]), "--digital", str(paths["digital"]),
-            "--supply", str(paths["supply"]), "--sent", str(paths["sent"]),
+            "--supply", str(paths["supply"]), "--sent", str(paths["sent"]), "--log", str(paths["log"]),
             "--vdd", str(VDD), "--t0", str(T0), "--ui", str(UI),
             "--start", str(START), "--stop", str(STOP)]
 
@@ -174,6 +183,8 @@ def test_lane_figures(lane_case, capsys):
     assert figures["eye_delay_ps"] == pytest.approx(4321, abs=8)
     assert figures["power_mw"] == pytest.approx(6.0, rel=1e-6)
     assert figures["energy_pj_per_bit"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["lane_cpu_s"] == pytest.approx(CPU_SECONDS, rel=1e-9)
+    assert figures["lane_cpu_s_per_bit"] == pytest.approx(CPU_SECONDS / (47 * 8), rel=1e-9)
 
 
 def test_command_line(lane_case):
@@ -360,6 +371,52 @@ def test_energy_of_sinking_supply_fails():
     time = np.linspace(0, 100e-9, 11)
     with pytest.raises(MeasureError, match="orientation"):
         lane_measure.measure_energy(time, np.full((11, 1), 5e-3), 1.2, UI, 0, 100e-9)
+
+
+# CPU time per bit
+
+def test_cpu_seconds_from_the_transient_line(tmp_path):
+    print("reading the transient's CPU time, not the total")
+    log = tmp_path / "lane.log"
+    log.write_text(RUSAGE_LOG)
+    assert lane_measure.read_cpu_seconds(log) == pytest.approx(1316.0)
+    log.write_text(RUSAGE_LOG.replace("= 1316", "= 2.5e3"))
+    assert lane_measure.read_cpu_seconds(log) == pytest.approx(2500.0)
+
+
+def test_cpu_per_bit():
+    figures = lane_measure.measure_cpu(600.0, 300)
+    assert figures == {"lane_cpu_s": 600.0, "lane_cpu_s_per_bit": 2.0}
+    with pytest.raises(MeasureError, match="no bits compared"):
+        lane_measure.measure_cpu(600.0, 0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Total analysis time (seconds) = 1320.5\n", "0 'Transient analysis time' lines"),
+    (RUSAGE_LOG + "Transient analysis time = 17\n", "2 'Transient analysis time' lines"),
+    (RUSAGE_LOG.replace("= 1316", "= 13.1.6"), "garbled"),
+    (RUSAGE_LOG.replace("= 1316", "= n/a"), "garbled"),
+    (RUSAGE_LOG.replace("= 1316", "= 0"), "took 0.0 s"),
+])
+def test_bad_cpu_log_fails(tmp_path, text, message):
+    print(f"refusing a log that gives {message}")
+    log = tmp_path / "lane.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        lane_measure.read_cpu_seconds(log)
+
+
+def test_missing_log_fails(lane_case, tmp_path, capsys):
+    paths = dict(lane_case, log=tmp_path / "absent.log")
+    assert "absent.log: no such file" in run_failing(paths, capsys)
+
+
+def test_lane_needs_log(lane_case):
+    print("refusing a lane measurement without its ngspice log")
+    args = arguments(lane_case)
+    index = args.index("--log")
+    with pytest.raises(SystemExit):
+        lane_measure.main(args[:index] + args[index + 2:])
 
 
 # Missing and garbled inputs
