@@ -117,3 +117,76 @@ Code walk too fast for the synchroniser at ss
 ---------------------------------------------
 
 The INL walk holds each code for 2 ns. At ss the bus change for code 12 landed 47 ps before a clock edge, so the synchroniser took it one cycle later than its neighbours, and code 12 was selected for a single cycle whose edge was still stretched by the change. The walk measured that edge, which lies 80 ps off the line. The walk must hold each code for longer than the synchroniser's latency can vary, which is still to be done.
+
+CTLE tails in triode at crossed corners
+---------------------------------------
+
+At the crossed corners the first CTLE peaked only 9.9 dB with fast transistors at 105 C and 1.14 V, and 8.9 dB with slow transistors and bcs rppd and cmim (at least 11 dB). The constant-gm reference raises the tail current as mobility and rppd fall, to 0.60 to 0.65 mA at the hot fast crossing, so the loads dropped more, the second stage's input common mode fell to 0.69 V and its tails sat 60 mV below saturation. At the ss and bcs crossing both stages' tails were short of saturation, and at the locked ss corner the second stage's already was by 40 mV. The tails' low impedance shunted the degeneration, as in the first CTLE failure above.
+
+The reference resistor was lengthened for 0.37 mA a tail at tt, the input pair lengthened to 0.2 um for 60 mV less threshold, the loads shortened to 720 ohm, and the degeneration raised to 1.24 kohm with 0.5 pF, which keeps the zero near 250 MHz. Every tail now stays at least 35 mV inside saturation at the locked and crossed corners, and the peaking is 11.6 to 14.7 dB over all seven. A larger capacitor (zero near 150 MHz) made the peaking less sensitive to the passives, but it over-equalised and the eye pass at tt narrowed from 0.85 to 0.68 UI, so the zero was kept. The gain is lower, so the eye pass at the slicer input gives 0.847 UI and 367 mVppd at tt (0.853 UI and 579 mVppd before), 0.787 UI and 392 mVppd at ss (0.838 UI and 718 mVppd) and 0.871 UI and 350 mVppd at ff.
+
+Deserialiser bench without an operating point when cold
+-------------------------------------------------------
+
+At ss transistors, 1.14 V and -40 C the deserialiser bench stops before its transient: gmin and source stepping and the transient operating point all fail, and the clock nodes come out as nan. The same failure appears at -30 C. With ``.options rshunt=1e12`` (1 Tohm from every node to ground) the operating point converges, so some node there has no DC path but the leakage of off transistors, which is too small at ss and -40 C for the Newton solve. The same deck started from zero (``uic``) runs and captures every bit, with an F0 setup margin of 267 ps. The bench and the cell belong to the deserialiser work, so the case is listed in ``signoff/pending`` and not mended here.
+
+Lane time steps set by the phase sources
+----------------------------------------
+
+The lane at tt cost 2,190 CPU seconds of transient for 264 compared bits (8.3 s a bit). The output of ``rusage all`` put 83% of it in loading the matrix (the PSP103 evaluations) and 13% in factoring and solving with Sparse 1.3, at 108 accepted time points a nanosecond and 3.9 Newton iterations each. Most time points were forced by the eight PULSE phase sources. Each corner of a source is a breakpoint, after which ngspice restarts at first order with a tenth of the gap to the next breakpoint, and the phases have 32 corners a nanosecond.
+
+The phases are now smooth sources (the tanh of a sine, with the mid-supply slope and crossing of the 50 ps ramp), the matrix is factored by KLU, only the written vectors are saved, and trtol is 10. The table gives the transient's CPU seconds of the same lane deck at tt, from ``rusage all``. Variants were first run on the first 45 ns of the deck, then in full on the whole deck, where they were kept only if the bits, eye and energy agreed with the run without them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - First 45 ns (s)
+     - Whole run (s)
+     - s a compared bit
+     - Eye (mVppd, UI)
+     - pJ/bit
+   * - As it was (Sparse, PULSE phases, trtol 7)
+     - 633
+     - 2190
+     - 8.30
+     - 574.5, 0.845
+     - 3.356
+   * - KLU
+     - 554
+     -
+     -
+     -
+     -
+   * - KLU, method=gear
+     - 688
+     -
+     -
+     -
+     -
+   * - KLU, smooth phases, saved vectors
+     - 357
+     - 1215
+     - 4.60
+     - 574.2, 0.852
+     - 3.354
+   * - The same with a 100 ps step cap
+     - 365
+     -
+     -
+     -
+     -
+   * - KLU, smooth phases, saved vectors, trtol 10 (kept)
+     - 292
+     - 949
+     - 3.60
+     - 573.6, 0.849
+     - 3.357
+   * - The same with trtol 15
+     -
+     - 920
+     - 3.48
+     - 572.8, 0.854
+     - 3.358
+
+Every whole run compared 264 bits with no error and the same latency. CPU times on this shared machine vary by about 15% between runs of one deck (the deck as it was took 1,857 s in an earlier run), so a difference of a few percent between whole runs means little. The screening runs were started two at a time. KLU left the time points and iterations unchanged and cut the factor and solve time from 80 to 26 s. Gear took 31% more time points. The step cap never bound. trtol 15 saved only 3% more than 10 and moved the eye more, so 10 was kept. The lane is still about 3.6 CPU seconds a compared bit against a plan of one. The rest is the device count, about 91% of the transient being the evaluation of about 1,950 PSP103 devices.

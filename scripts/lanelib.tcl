@@ -185,14 +185,22 @@ proc lane::transmitter {bits t0 outp outn} {
     return $text
 }
 
-# Eight bench phases, 1 GHz, 125 ps apart, behind 50 ohm
+# Eight bench phases, 1 GHz, 125 ps apart, behind 50 ohm.
+# Each edge is the tanh of a sine with the mid-supply slope of a ramp of phase_edge,
+# crossing mid-supply where that ramp would. A smooth source sets no breakpoints:
+# the corners of eight PULSE sources cut the time step 32 times a nanosecond.
+# A tanh gate holds each phase low until a quarter period before its first edge.
 proc lane::phases {prefix} {
     variable phase_edge
     variable vdd
+    set pi 3.141592653589793
+    set gain [expr {1.0 / ($pi * 1e9 * $phase_edge)}]
     set text "* bench phases\n"
     for {set k 0} {$k < 8} {incr k} {
-        set delay [expr {1e-9 + $k * 125e-12}]
-        append text "Vph$k phs$k 0 PULSE(0 $vdd [format %.4e $delay] $phase_edge $phase_edge [format %.4e [expr {500e-12 - $phase_edge}]] 1n)\n"
+        set mid [expr {1e-9 + $k * 125e-12 + 0.5 * $phase_edge}]
+        set gate [expr {$mid - 250e-12}]
+        append text "Bph$k phs$k 0 V = [expr {0.25 * $vdd}]*(1+tanh((time-[format %.4e $gate])/1e-11))"
+        append text "*(1+tanh([format %.4f $gain]*sin([format %.6e [expr {2 * $pi * 1e9}]]*(time-[format %.4e $mid]))))\n"
         append text "Rph$k phs$k ${prefix}$k 50\n"
     }
     return $text

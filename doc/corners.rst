@@ -1,0 +1,143 @@
+Crossed corners
+===============
+
+The three locked corners (tt, ss and ff) move process, supply, temperature and passives together: ss is slow, hot and at 1.14 V with wcs rppd and cmim, ff is fast, cold and at 1.26 V with bcs ones. The specification's ranges (1.2 V +/- 5%, -40 to 105 C, each of process and passives slow, typical or fast) also allow the crossings below, which the locked corners never reach. Each block bench was run once at each crossing, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - rppd and cmim
+   * - ss_cold
+     - slow
+     - 1.14 V
+     - -40 C
+     - wcs
+   * - ff_hot_low
+     - fast
+     - 1.14 V
+     - 105 C
+     - bcs
+   * - ss_bcs
+     - slow
+     - 1.14 V
+     - 105 C
+     - bcs
+   * - ff_wcs
+     - fast
+     - 1.26 V
+     - -40 C
+     - wcs
+
+The crossings are corners of ``benches/crossings.toml``, a configuration that includes ``signoff/jerphi.toml`` and adds nothing but these four corners. It lies outside ``signoff/``, so CI never runs it, and the locked rows keep their three corners. You run one bench at all four crossings with::
+
+    signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1
+
+Add ``--out build/DIR`` to keep a run, because each call empties its output folder. The slicer bench needs ``--samples 0``, which runs it once at nominal without mismatch. A bench's own parameter can be set with ``--at``, for example ``--at vcm=0.94`` for the slicer's input common mode.
+
+Results
+-------
+
+Every figure comes from the schematics. The pad, CTLE and slicer figures are those of the CTLE as now sized (see "CTLE tails in triode at crossed corners" in the failure notes). The deserialiser figures are from ``benches/deser.sp`` and ``cells/deser4.spice`` as they stood on this branch. The specification sets limits only on the return loss and the peaking. For the other blocks the table gives the condition that the block must meet to work in the lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 40 20 8
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Limit
+     - Result
+   * - pad
+     - ss_cold
+     - return loss 19.9 dB, bias 0.068 mW, centre tap 0.800 V
+     - return loss >= 10 dB
+     - pass
+   * - pad
+     - ff_hot_low
+     - return loss 20.6 dB, bias 0.135 mW, centre tap 0.800 V
+     - return loss >= 10 dB
+     - pass
+   * - pad
+     - ss_bcs
+     - return loss 20.7 dB, bias 0.125 mW, centre tap 0.800 V
+     - return loss >= 10 dB
+     - pass
+   * - pad
+     - ff_wcs
+     - return loss 19.8 dB, bias 0.095 mW, centre tap 0.800 V
+     - return loss >= 10 dB
+     - pass
+   * - ctle
+     - ss_cold
+     - peaking 14.10 dB (first sizing 13.16), 1 dB compression at 1032 mVppd, 1.15 mW
+     - peaking >= 11 dB
+     - pass
+   * - ctle
+     - ff_hot_low
+     - peaking 11.87 dB (first sizing 9.85), 1 dB compression at 1202 mVppd, 2.44 mW
+     - peaking >= 11 dB
+     - pass, was a miss
+   * - ctle
+     - ss_bcs
+     - peaking 11.61 dB (first sizing 8.85), 1 dB compression at 1469 mVppd, 2.14 mW
+     - peaking >= 11 dB
+     - pass, was a miss
+   * - ctle
+     - ff_wcs
+     - peaking 14.69 dB (first sizing 13.57), 1 dB compression at 1271 mVppd, 1.63 mW
+     - peaking >= 11 dB
+     - pass
+   * - slicer
+     - ss_cold
+     - clock to output 221.5 ps at 20 mV (227.9 ps at a 0.94 V input common mode), offset 0.06 mV, kickback 119 mV common mode
+     - decides well inside the 500 ps before its deserialiser captures
+     - pass
+   * - slicer
+     - ff_hot_low
+     - clock to output 146.0 ps, offset 0.00 mV, kickback 163 mV common mode
+     - as above
+     - pass
+   * - slicer
+     - ss_bcs
+     - clock to output 211.0 ps, offset 0.18 mV, kickback 125 mV common mode
+     - as above
+     - pass
+   * - slicer
+     - ff_wcs
+     - clock to output 123.1 ps (121.8 ps at a 1.00 V input common mode), offset 0.00 mV, kickback 161 mV common mode
+     - as above
+     - pass
+   * - deser
+     - ss_cold
+     - no operating point: the deck stops before its transient. From a zero start (the same deck with ``uic``, run by hand) F0 setup margin 267 ps, shift-stage hold 53 ps, load-rank setup margin 652 ps
+     - every capture margin > 0, and the bench runs
+     - fail (bench), listed as ``deser_cold_op`` in ``signoff/pending``
+   * - deser
+     - ff_hot_low
+     - F0 setup margin 351 ps, shift-stage hold 39 ps, load-rank setup margin 615 ps
+     - every capture margin > 0
+     - pass
+   * - deser
+     - ss_bcs
+     - F0 setup margin 278 ps, shift-stage hold 52 ps, load-rank setup margin 679 ps
+     - every capture margin > 0
+     - pass
+   * - deser
+     - ff_wcs
+     - F0 setup margin 378 ps, shift-stage hold 33 ps, load-rank setup margin 596 ps
+     - every capture margin > 0
+     - pass
+
+The pad and CTLE rows come from ``signoff sim benches/crossings.toml ctle pad --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 1``, the first sizing's peaking from the same command run before the change. The slicer rows come from the command above with ``slicer`` (and ``--corner ss_cold --at vcm=0.94`` or ``--corner ff_wcs --at vcm=1.0`` for the common-mode runs, near the CTLE's output there), and the deserialiser rows from the same command with ``deser``.
+
+After the CTLE change the locked corners give 13.43, 13.78 and 12.49 dB of peaking at tt, ss and ff (12.62, 11.94 and 11.74 before) and 21.1, 19.7 and 20.7 dB of return loss (21.3, 19.9 and 20.8 before), from ``signoff sim signoff/jerphi.toml ctle pad --corner tt,ss,ff``.
+
+Rows kept
+---------
+
+The hot fast case of the CTLE is kept as the row ``ctle_peaking_ff_hot`` in ``signoff/jerphi.toml``: the ff corner at 105 C and 1.14 V, which is exactly ff_hot_low. The ss_bcs case can't be a row of that configuration, because rppd and cmim are set by the corner and ``at`` reaches only supply, temperature and parameters, so it stays a run of ``benches/crossings.toml``. The interpolator, its retiming and the clock drivers have not been run at the crossings yet.
