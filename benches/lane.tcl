@@ -163,9 +163,9 @@ set digital "v(clk250)"
 foreach group {den don een eon} {
     for {set i 0} {$i < 4} {incr i} { append digital " v($group$i)" }
 }
-# Factor with KLU and keep only the vectors written out. A truncation error factor of 10
-# instead of 7 saves a fifth of the time points, with the same bits, eye and energy.
-append deck ".options klu trtol=10\n"
+# Factor with KLU and keep only the vectors written out. Keep trtol at 7: at 10 the
+# divider's dynamic nodes came out wrong at ff and clk250 lost edges.
+append deck ".options klu\n"
 append deck ".save v(xfe.sp) v(xfe.sn) $digital i(vvdda) i(vvddc) i(vvddd)\n"
 append deck ".tran 5p [format %.4e $stop] 0 40p uic\n"
 append deck ".control\nrun\n"

@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The three locked corners (tt, ss and ff) move process, supply, temperature and passives together: ss is slow, hot and at 1.14 V with wcs rppd and cmim, ff is fast, cold and at 1.26 V with bcs ones. The specification's ranges (1.2 V +/- 5%, -40 to 105 C, each of process and passives slow, typical or fast) also allow the crossings below, which the locked corners never reach. Each block bench was run once at each crossing, outside CI.
+The three locked corners (tt, ss and ff) move process, supply, temperature and passives together: ss is slow, hot and at 1.14 V with wcs rppd and cmim, ff is fast, cold and at 1.26 V with bcs ones. The specification's ranges (1.2 V +/- 5%, -40 to 105 C, each of process and passives slow, typical or fast) also allow the crossings below, which the locked corners never reach. The benches of the pads, the CTLE, the slicer and the deserialiser were each run once at each crossing, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ Add ``--out build/DIR`` to keep a run, because each call empties its output fold
 Results
 -------
 
-Every figure comes from the schematics. The pad, CTLE and slicer figures are those of the CTLE as now sized (see "CTLE tails in triode at crossed corners" in the failure notes). The deserialiser figures are from ``benches/deser.sp`` and ``cells/deser4.spice`` as they stood on this branch. The specification sets limits only on the return loss and the peaking. For the other blocks the table gives the condition that the block must meet to work in the lane.
+Every figure comes from the schematics. The pad and CTLE figures are those of the CTLE as now sized (see Design failures, "CTLE tails in triode at crossed corners"). The deserialiser figures are from ``benches/deser.sp`` and ``cells/deser4.spice`` as they stood on this branch. The specification sets limits only on the return loss and the peaking. For the other blocks the table gives the condition that the block must meet to work in the lane.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +136,37 @@ Every figure comes from the schematics. The pad, CTLE and slicer figures are tho
 The pad and CTLE rows come from ``signoff sim benches/crossings.toml ctle pad --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 1``, the first sizing's peaking from the same command run before the change. The slicer rows come from the command above with ``slicer`` (and ``--corner ss_cold --at vcm=0.94`` or ``--corner ff_wcs --at vcm=1.0`` for the common-mode runs, near the CTLE's output there), and the deserialiser rows from the same command with ``deser``.
 
 After the CTLE change the locked corners give 13.43, 13.78 and 12.49 dB of peaking at tt, ss and ff (12.62, 11.94 and 11.74 before) and 21.1, 19.7 and 20.7 dB of return loss (21.3, 19.9 and 20.8 before), from ``signoff sim signoff/jerphi.toml ctle pad --corner tt,ss,ff``.
+
+Eye at the slicer input
+-----------------------
+
+The CTLE's lower gain shows in the lane. The lane bench after the change (``signoff sim signoff/jerphi.toml lane --corner tt``, then ``ss`` and ``ff``) gives the figures below, with the lane's new phase sources and solver settings (see Design failures, "Lane time steps set by the phase sources"). Each run compared 264 PRBS7 bits with no error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye height (mVppd)
+     - Eye width (UI)
+     - Energy (pJ/bit)
+     - Before the change
+   * - tt
+     - 364
+     - 0.844
+     - 3.17
+     - 574 mVppd, 0.845 UI, 3.36 pJ/bit
+   * - ss
+     - 388
+     - 0.787
+     - 2.67
+     - 715 mVppd, 0.840 UI, 2.82 pJ/bit
+   * - ff
+     - 350
+     - 0.867
+     - 3.78
+     - 529 mVppd, 0.864 UI, 3.97 pJ/bit
+
+The eye was also folded at the crossings, from the lane bench's eye pass (transmitter, channel, pads, CTLE and four slicers on bench clocks, 300 bits). These decks were made by hand from the eye deck that the lane bench writes, with the crossing's model lines, supply and temperature, so no signoff command made them. The eye was 0.77 to 0.89 UI wide and 326 to 423 mVppd high at every crossing (ss_cold 0.775 UI and 399 mVppd, ff_hot_low 0.880 and 326, ss_bcs 0.887 and 330, ff_wcs 0.771 and 423). With the first sizing the eye at ss_bcs and ff_hot_low was wider and higher (0.906 UI and 596 mVppd, 0.895 UI and 586 mVppd) despite its lower peaking, so the peaking row, not the eye, drove the change.
 
 Rows kept
 ---------

@@ -135,7 +135,7 @@ Lane time steps set by the phase sources
 
 The lane at tt cost 2,190 CPU seconds of transient for 264 compared bits (8.3 s a bit). The output of ``rusage all`` put 83% of it in loading the matrix (the PSP103 evaluations) and 13% in factoring and solving with Sparse 1.3, at 108 accepted time points a nanosecond and 3.9 Newton iterations each. Most time points were forced by the eight PULSE phase sources. Each corner of a source is a breakpoint, after which ngspice restarts at first order with a tenth of the gap to the next breakpoint, and the phases have 32 corners a nanosecond.
 
-The phases are now smooth sources (the tanh of a sine, with the mid-supply slope and crossing of the 50 ps ramp), the matrix is factored by KLU, only the written vectors are saved, and trtol is 10. The table gives the transient's CPU seconds of the same lane deck at tt, from ``rusage all``. Variants were first run on the first 45 ns of the deck, then in full on the whole deck, where they were kept only if the bits, eye and energy agreed with the run without them.
+The phases are now smooth sources (the tanh of a sine, with the mid-supply slope and crossing of the 50 ps ramp), the matrix is factored by KLU, and only the written vectors are saved. The table gives the transient's CPU seconds of the same lane deck at tt (first CTLE sizing), from ``rusage all``. Variants were first run on the first 45 ns of the deck, then on the whole deck, where they were kept only if the bits, eye and energy agreed with the run without them.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,7 @@ The phases are now smooth sources (the tanh of a sine, with the mid-supply slope
      -
      -
      -
-   * - KLU, smooth phases, saved vectors
+   * - KLU, smooth phases, saved vectors (kept)
      - 357
      - 1215
      - 4.60
@@ -176,7 +176,7 @@ The phases are now smooth sources (the tanh of a sine, with the mid-supply slope
      -
      -
      -
-   * - KLU, smooth phases, saved vectors, trtol 10 (kept)
+   * - The same with trtol 10
      - 292
      - 949
      - 3.60
@@ -189,4 +189,4 @@ The phases are now smooth sources (the tanh of a sine, with the mid-supply slope
      - 572.8, 0.854
      - 3.358
 
-Every whole run compared 264 bits with no error and the same latency. CPU times on this shared machine vary by about 15% between runs of one deck (the deck as it was took 1,857 s in an earlier run), so a difference of a few percent between whole runs means little. The screening runs were started two at a time. KLU left the time points and iterations unchanged and cut the factor and solve time from 80 to 26 s. Gear took 31% more time points. The step cap never bound. trtol 15 saved only 3% more than 10 and moved the eye more, so 10 was kept. The lane is still about 3.6 CPU seconds a compared bit against a plan of one. The rest is the device count, about 91% of the transient being the evaluation of about 1,950 PSP103 devices.
+Every whole run at tt compared 264 bits with no error and the same latency. KLU left the time points and iterations unchanged and cut the factor and solve time from 80 to 26 s. Gear took 31% more time points, and the step cap never bound. trtol 10 agreed at tt but not at ff: there clk250 lost edges (periods of 3.5 to 6.0 ns from a clean CKD), the lane found no latency, and the same deck with trtol 7 kept every clk250 period within 3.9 to 4.1 ns over its first 75 ns. The divider's dynamic nodes need the default truncation error, so trtol stays at 7. CPU times on this shared machine vary by about 15% between runs of one deck (the deck as it was took 1,857 s in an earlier run), so a difference of a few percent between whole runs means little. The screening runs were started two at a time. With the kept settings and the resized CTLE the lane took 1,120, 1,063 and 1,638 s at tt, ss and ff (4.2, 4.0 and 6.2 s a compared bit), against 1,857, 1,880 and 2,388 s in the last whole sign-off run. About 91% of the transient is the evaluation of about 1,950 PSP103 devices, so the rest of the saving must come from the device count.
