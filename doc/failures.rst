@@ -123,7 +123,7 @@ CTLE tails in triode at crossed corners
 
 At the crossed corners the first CTLE peaked only 9.9 dB with fast transistors at 105 C and 1.14 V, and 8.9 dB with slow transistors and bcs rppd and cmim (at least 11 dB). The constant-gm reference raises the tail current as mobility and rppd fall, to 0.60 to 0.65 mA at the hot fast crossing, so the loads dropped more, the second stage's input common mode fell to 0.69 V and its tails sat 60 mV below saturation. At the ss and bcs crossing both stages' tails were short of saturation, and at the locked ss corner the second stage's already was by 40 mV. The tails' low impedance shunted the degeneration, as in the first CTLE failure above.
 
-The reference resistor was lengthened for 0.37 mA a tail at tt, the input pair lengthened to 0.2 um for 60 mV less threshold, the loads shortened to 720 ohm, and the degeneration raised to 1.24 kohm with 0.5 pF, which keeps the zero near 250 MHz. Every tail now stays at least 35 mV inside saturation at the locked and crossed corners, and the peaking is 11.6 to 14.7 dB over all seven. A larger capacitor (zero near 150 MHz) made the peaking less sensitive to the passives, but it over-equalised and the eye pass at tt narrowed from 0.85 to 0.68 UI, so the zero was kept. The gain is lower, so the eye pass at the slicer input gives 0.847 UI and 367 mVppd at tt (0.853 UI and 579 mVppd before), 0.787 UI and 392 mVppd at ss (0.838 UI and 718 mVppd) and 0.871 UI and 350 mVppd at ff.
+The reference resistor was lengthened for 0.37 mA a tail at tt, the input pair lengthened to 0.2 um for 60 mV less threshold, the loads shortened to 720 ohm, and the degeneration raised to 1.24 kohm with 0.5 pF, which keeps the zero near 250 MHz. Every tail now stays at least 35 mV inside saturation at the locked and crossed corners, and the peaking is 11.6 to 14.7 dB over the three locked corners and the four crossings. A larger capacitor (zero near 150 MHz) made the peaking less sensitive to the passives, but it over-equalised and the eye pass at tt narrowed from 0.85 to 0.68 UI, so the zero was kept. The gain is lower, so the eye pass at the slicer input gives 0.847 UI and 367 mVppd at tt (0.853 UI and 579 mVppd before), 0.787 UI and 392 mVppd at ss (0.838 UI and 718 mVppd) and 0.871 UI and 350 mVppd at ff.
 
 Deserialiser bench without an operating point when cold
 -------------------------------------------------------
@@ -133,7 +133,7 @@ At ss transistors, 1.14 V and -40 C the deserialiser bench stops before its tran
 Lane time steps set by the phase sources
 ----------------------------------------
 
-The lane at tt cost 2,190 CPU seconds of transient for 264 compared bits (8.3 s a bit). The output of ``rusage all`` put 83% of it in loading the matrix (the PSP103 evaluations) and 13% in factoring and solving with Sparse 1.3, at 108 accepted time points a nanosecond and 3.9 Newton iterations each. Most time points were forced by the eight PULSE phase sources. Each corner of a source is a breakpoint, after which ngspice restarts at first order with a tenth of the gap to the next breakpoint, and the phases have 32 corners a nanosecond.
+The lane at tt cost 2,190 CPU seconds of transient for 264 compared bits (8.3 s a bit). The output of ``rusage all`` put 83% of it in loading the matrix (the PSP103 evaluations) and 13% in factoring and solving with Sparse 1.3, at about 100 accepted time points a nanosecond and 3.9 Newton iterations a time point. Most time points were forced by the eight PULSE phase sources. Each corner of a source is a breakpoint, after which ngspice restarts at first order with a tenth of the gap to the next breakpoint, and the phases have 32 corners a nanosecond.
 
 The phases are now smooth sources (the tanh of a sine, with the mid-supply slope and crossing of the 50 ps ramp), the matrix is factored by KLU, and only the written vectors are saved. The table gives the transient's CPU seconds of the same lane deck at tt (first CTLE sizing), from ``rusage all``. Variants were first run on the first 45 ns of the deck, then on the whole deck, where they were kept only if the bits, eye and energy agreed with the run without them.
 
