@@ -57,7 +57,7 @@ foreach {name delay} {de 0 ee 250e-12 do 500e-12 eo 750e-12} {
     append deck "Rck$name cks$name ck$name 50\n"
     append deck "xs$name sp sn ck$name q$name qb$name vddd 0 strongarm\n"
 }
-append deck ".tran 5p [format %.4e $eye_stop] 0 10p\n"
+append deck ".options klu\n.tran 5p [format %.4e $eye_stop] 0 10p\n"
 append deck ".control\nrun\nwrdata eye_slicer.txt v(sp)-v(sn)\n.endc\n.end\n"
 lane::write_file [file join $dir eye.sp] $deck
 lane::ngspice $dir eye.sp eye.log
@@ -163,27 +163,28 @@ set digital "v(clk250)"
 foreach group {den don een eon} {
     for {set i 0} {$i < 4} {incr i} { append digital " v($group$i)" }
 }
+# Factor with KLU and keep only the vectors written out. Keep trtol at 7: at 10 the
+# divider's dynamic nodes came out wrong at ff and clk250 lost edges.
+append deck ".options klu\n"
+append deck ".save v(xfe.sp) v(xfe.sn) $digital i(vvdda) i(vvddc) i(vvddd)\n"
 append deck ".tran 5p [format %.4e $stop] 0 40p uic\n"
 append deck ".control\nrun\n"
 append deck "wrdata lane_slicer.txt v(xfe.sp)-v(xfe.sn)\n"
 append deck "wrdata lane_digital.txt $digital\n"
-append deck "wrdata lane_supply.txt i(vvdda) i(vvddc) i(vvddd)\nrusage time\n"
+append deck "wrdata lane_supply.txt i(vvdda) i(vvddc) i(vvddd)\nrusage all\n"
 append deck ".endc\n.end\n"
 lane::write_file [file join $dir lane.sp] $deck
 lane::write_file [file join $dir window.txt] "t0 = $tx_start\nui = $ui\nstart = $settle\nstop = [expr {$stop - 1e-9}]\ncode = $best_code\n"
 puts "lane: running the transistor lane at $corner"
-set lane_log [lane::ngspice $dir lane.sp lane.log]
+lane::ngspice $dir lane.sp lane.log
 
-# Compare bits, eye and energy over the window
+# Compare bits, eye, energy and CPU time over the window
 set measured [exec $python [file join $root scripts lane_measure.py] \
     --slicer [file join $dir lane_slicer.txt] --digital [file join $dir lane_digital.txt] \
     --supply [file join $dir lane_supply.txt] --sent [file join $dir sent.txt] \
+    --log [file join $dir lane.log] \
     --vdd $lane::vdd --t0 $tx_start --ui $ui --start $settle --stop [expr {$stop - 1e-9}]]
 puts $measured
 puts "code = $best_code"
 puts "code_error_ps = [format %.1f $best_error]"
 puts "lane_bits_simulated = $total_bits"
-if {![regexp {Total analysis time \(seconds\) = ([0-9.]+)} $lane_log -> cpu]} {
-    lane::die "the lane log gives no analysis time"
-}
-puts "lane_cpu_s = [format %.0f $cpu]"
