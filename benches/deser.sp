@@ -50,6 +50,8 @@ let f0_margin_ps = 1e6
 let f0_hold_ps = 1e6
 let s1_margin_ps = 1e6
 let s1_hold_ps = 1e6
+let shift_margin_ps = 1e6
+let shift_hold_ps = 1e6
 let load_margin_ps = 1e6
 let load_hold_ps = 1e6
 let captures = 0
@@ -109,6 +111,19 @@ while n <= 27
         let s1_hold_ps = min(s1_hold_ps, 1e12*(td - tc))
       end
     end
+    foreach node xeven.s1 xeven.s2 xeven.s3 xodd.s1 xodd.s2 xodd.s3
+      let td = -99
+      meas tran td when v($node)=$&half cross=last from=$&from to=$&tc
+      if td > 0
+        let shift_margin_ps = min(shift_margin_ps, 1e12*(tc - td))
+        let captures = captures + 1
+      end
+      let td = -99
+      meas tran td when v($node)=$&half cross=1 from=$&tc to=$&until
+      if td > 0
+        let shift_hold_ps = min(shift_hold_ps, 1e12*(td - tc))
+      end
+    end
   end
   let n = n + 1
 end
@@ -139,8 +154,12 @@ while n <= 7
 end
 
 * report the worst of each
-if f0_margin_ps > 1e5 or s1_margin_ps > 1e5 or load_margin_ps > 1e5
-  echo "deser: a capture saw no data change"
+if f0_margin_ps > 1e5 or s1_margin_ps > 1e5 or shift_margin_ps > 1e5 or load_margin_ps > 1e5
+  echo "deser: a capture saw no data change before it"
+  quit 1
+end
+if f0_hold_ps > 1e5 or s1_hold_ps > 1e5 or shift_hold_ps > 1e5 or load_hold_ps > 1e5
+  echo "deser: a capture saw no data change after it"
   quit 1
 end
 echo "captures = $&captures"
@@ -148,6 +167,8 @@ echo "f0_margin_ps = $&f0_margin_ps"
 echo "f0_hold_ps = $&f0_hold_ps"
 echo "s1_margin_ps = $&s1_margin_ps"
 echo "s1_hold_ps = $&s1_hold_ps"
+echo "shift_margin_ps = $&shift_margin_ps"
+echo "shift_hold_ps = $&shift_hold_ps"
 echo "load_margin_ps = $&load_margin_ps"
 echo "load_hold_ps = $&load_hold_ps"
 

@@ -8,9 +8,13 @@ XMNF0a f0x d vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.4
 XMPF0c f0y ckf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharges y in the low phase
 XMNF0b f0y f0x f0e vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ discharges y early in the high phase, ahead of the output stage
 XMNF0c f0e ckf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ evaluate
-XMPF0d f0 f0y vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ output pull-up
-XMNF0d f0 f0y f0f vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ weak, keeps the dip small while y is still high
-XMNF0e f0f ckf vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ weak, keeps the dip small while y is still high
+XMPF0d f0q f0y vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ drives the hold delay
+XMNF0d f0q f0y f0f vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the hold delay, which filters the dip while y is still high
+XMNF0e f0f ckf vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the hold delay, which filters the dip while y is still high
+
+* hold delay to S1, which shares the clock with F0 in two of the four deserialisers
+XRF0 f0q f0 vss rppd w=0.5u l=15u b=0 $ 7.9 kohm, holds f0 past the shift edge
+XCF0 f0 vss cap_cmim w=3u l=3u $ 14 fF, about 100 ps with the next stage's gates
 
 * shift stage 1, inverting back to true data
 XMPS1a s1a f0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as in F0
@@ -19,9 +23,13 @@ XMNS1a s1x f0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.
 XMPS1c s1y cks vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as in F0
 XMNS1b s1y s1x s1e vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as in F0
 XMNS1c s1e cks vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as in F0
-XMPS1d s1 s1y vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as in F0
-XMNS1d s1 s1y s1f vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as in F0
-XMNS1e s1f cks vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as in F0
+XMPS1d s1q s1y vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as in F0
+XMNS1d s1q s1y s1f vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as in F0
+XMNS1e s1f cks vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as in F0
+
+* hold delay to S2
+XRS1 s1q s1 vss rppd w=0.5u l=15u b=0 $ 7.9 kohm, holds s1 past the shift edge
+XCS1 s1 vss cap_cmim w=3u l=3u $ 14 fF, about 100 ps with the next stage's gates
 
 * shift stage 2
 XMPS2a s2a s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as in F0
@@ -33,8 +41,12 @@ XMNS2c s2e cks vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMPS2d s2n s2y vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as in F0
 XMNS2d s2n s2y s2f vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as in F0
 XMNS2e s2f cks vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as in F0
-XMPS2f s2 s2n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the shift stages in true polarity
-XMNS2f s2 s2n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeps the shift stages in true polarity
+XMPS2f s2q s2n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ true polarity, drives the hold delay
+XMNS2f s2q s2n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ true polarity, drives the hold delay
+
+* hold delay to S3
+XRS2 s2q s2 vss rppd w=0.5u l=15u b=0 $ 7.9 kohm, holds s2 past the shift edge
+XCS2 s2 vss cap_cmim w=3u l=3u $ 14 fF, about 100 ps with the next stage's gates
 
 * shift stage 3
 XMPS3a s3a s2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as in F0
@@ -46,8 +58,12 @@ XMNS3c s3e cks vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMPS3d s3n s3y vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as in F0
 XMNS3d s3n s3y s3f vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as in F0
 XMNS3e s3f cks vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as in F0
-XMPS3f s3 s3n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the shift stages in true polarity
-XMNS3f s3 s3n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeps the shift stages in true polarity
+XMPS3f s3q s3n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ true polarity, drives the hold delay
+XMNS3f s3q s3n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ true polarity, drives the hold delay
+
+* hold delay to S4
+XRS3 s3q s3 vss rppd w=0.5u l=15u b=0 $ 7.9 kohm, holds s3 past the shift edge
+XCS3 s3 vss cap_cmim w=3u l=3u $ 14 fF, about 100 ps with the next stage's gates
 
 * shift stage 4
 XMPS4a s4a s3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as in F0

@@ -117,3 +117,13 @@ Code walk too fast for the synchroniser at ss
 ---------------------------------------------
 
 The INL walk holds each code for 2 ns. At ss the bus change for code 12 landed 47 ps before a clock edge, so the synchroniser took it one cycle later than its neighbours, and code 12 was selected for a single cycle whose edge was still stretched by the change. The walk measured that edge, which lies 80 ps off the line. The walk must hold each code for longer than the synchroniser's latency can vary, which is still to be done.
+
+Shift stages with no hold margin
+--------------------------------
+
+In the data-even and edge-odd deserialisers the first capture and the shift stages share CKDB, and every shift stage takes the one before it on the same edge. The hold margin at each shift input was only the clock-to-output delay of the stage ahead, 33 ps at ff, 40 ps at tt and 52 ps at ss. Each TSPC output that feeds a stage on the same edge now drives a 7.9 kohm rppd and a 14 fF cmim, which delay the data by about 100 ps at tt and give 125 to 186 ps of hold margin. The RC spreads less over the corners than a gate delay would, so the setup margin into S1 from the half-period capture stays at 263 ps at ss.
+
+Weak TSPC output behind an RC load
+----------------------------------
+
+The first try put the hold delay behind the TSPC output stages as they were. Their 0.4 um NMOS stacks, kept weak to limit the output dip, could not discharge the delay capacitor within the high phase at ss. When the clock fell the output floated, took charge back from the capacitor and sat at 0.46 V, so S1 sampled a mid-rail level with 87 ps of apparent setup margin. The output stages that drive a delay are now 1.6 um and 1.2 um, and the RC filters the deeper dip.
