@@ -1,17 +1,28 @@
-* Clock driver with true and complement outputs
-.subckt clock_driver in ck ckb ckr vdd vss
+* Clock driver with duty-cycle corrector
+.subckt clock_driver in ck ckb ckr rst_n vdd vss
 
-* true branch, inverter and pass gate
-XMPA x1 in vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.4760p ad=0.4760p ps=3.48u pd=3.48u $ rise matched to fall
-XMNA x1 in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2040p ad=0.2040p ps=1.88u pd=1.88u $ with the pass gate, matches the complement branch delay
-XMNT x1 vdd x2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ matches one inverter delay of the complement branch
-XMPT x1 vss x2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ matches one inverter delay of the complement branch
+* The lane presets avg_t1, avg_c1, avg_t, avg_c and trim with .ic from an interpolator
+* run at the same corner, so these nodes must keep their names.
 
-* complement branch, two inverters
-XMPC y1 in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ rise matched to fall
-XMNC y1 in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ two stages, matched to inverter and pass gate
-XMPD y2 y1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ rise matched to fall
-XMND y2 y1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ two stages, matched to inverter and pass gate
+* first stage, trimmed
+XMPA a0 in vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ weak base, keeps the clock alive at either end of the trim
+XMNA a0 in vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.0680p ad=0.0680p ps=1.08u pd=1.08u $ weak base, keeps the clock alive at either end of the trim
+XMPL a0 in pa vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ pull-up leg, wide enough that the trim device sets its strength
+XMPT pa trim vdd vdd sg13_lv_pmos w=16u l=1.5u ng=1 as=5.4400p ad=5.4400p ps=32.68u pd=32.68u $ long, so the leg weakens gradually as trim rises
+XMNL a0 in na vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ pull-down leg, wide enough that the trim device sets its strength
+XMNT na trim vss vss sg13_lv_nmos w=3u l=1.5u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ long, so the leg strengthens gradually as trim rises
+
+* restoring stage, the branches see the same edge at every trim
+XMPB0 b0 a0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ drives the pass gate into x2 and the y2 inverter
+XMNB0 b0 a0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ drives the pass gate into x2 and the y2 inverter
+
+* true branch, pass gate
+XMNP b0 vdd x2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ matches one inverter delay of the complement branch
+XMPP b0 vss x2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ matches one inverter delay of the complement branch
+
+* complement branch, inverter
+XMPY y2 b0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ rise matched to fall
+XMNY y2 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ matched to the pass gate
 
 * cross-coupled pair aligns the two branches
 XMPX1 y2 x2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ weak
@@ -20,10 +31,54 @@ XMPX2 x2 y2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.
 XMNX2 x2 y2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ a third of the branch drive, aligns without fighting
 
 * output drivers
-XMPK ck y2 vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.9040p ad=1.9040p ps=11.88u pd=11.88u $ rise matched to fall
-XMNK ck y2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ 25 ps edges into 40 fF of pins and 20 fF of wire
-XMPB ckb x2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.3800p ad=2.3800p ps=14.68u pd=14.68u $ rise matched to fall
-XMNB ckb x2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ 25 ps edges into 60 fF of pins and 20 fF of wire
+XMPK ck x2 vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.9040p ad=1.9040p ps=11.88u pd=11.88u $ rise matched to fall
+XMNK ck x2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ drives the CKD pins and wire
+XMPB ckb y2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.3800p ad=2.3800p ps=14.68u pd=14.68u $ rise matched to fall
+XMNB ckb y2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ heavier load, the CKDB pins of five deserialiser ranks
 XMPR ckr in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7000p ad=1.7000p ps=10.68u pd=10.68u $ rise matched to fall
-XMNR ckr in vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ 45 fF retime clock pin, whose falling edge opens the select latches
+XMNR ckr in vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ 45 fF retime clock pin, untrimmed so the retime timing does not move
+
+* averages of ck and ckb, two sections each
+XRT1 ck avg_t1 vss rppd w=0.5u l=9u b=0 $ 4.7 kohm, poles near 0.3 ns keep the reset loop damped
+XCT1 avg_t1 vss cap_cmim w=5.8u l=5.8u $ 50 fF
+XRT2 avg_t1 avg_t vss rppd w=0.5u l=9u b=0 $ second section, with the amplifier gates
+XCT2 avg_t vss cap_cmim w=3.6u l=3.6u $ 19 fF, the amplifier gates add to it
+XRC1 ckb avg_c1 vss rppd w=0.5u l=9u b=0 $ as for ck
+XCC1 avg_c1 vss cap_cmim w=5.8u l=5.8u $ as for ck
+XRC2 avg_c1 avg_c vss rppd w=0.5u l=9u b=0 $ as for ck
+XCC2 avg_c vss cap_cmim w=3.6u l=3.6u $ as for ck
+
+* averages divided down, so the slow pair keeps its drain headroom with trim at 0.5 V
+XRDT1 avg_t sen_t vss rppd w=0.5u l=58u b=0 $ 30 kohm
+XRDT2 sen_t vss vss rppd w=0.5u l=173u b=0 $ 90 kohm, 0.42 V common mode
+XRDC1 avg_c sen_c vss rppd w=0.5u l=58u b=0 $ as for avg_t
+XRDC2 sen_c vss vss rppd w=0.5u l=173u b=0 $ as for avg_t
+
+* integrator in operation, slow
+XMS1 ot sen_t os vss sg13_lv_nmos w=1u l=4u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ weak inversion, 4 um2 for offset
+XMS2 trim sen_c os vss sg13_lv_nmos w=1u l=4u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ weak inversion, 4 um2 for offset
+XMS3 ot ot vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ strong inversion, mirror pole well inside the 50 ns loop
+XMS4 trim ot vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ strong inversion, mirror pole well inside the 50 ns loop
+XMS5 os vbias vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ sub-uA tail, sets the loop time constant of 50 ns or more
+XRB vdd vbias vss rppd w=0.5u l=190u b=0 $ 99 kohm, 8 uA reference
+XMS6 vbias vbias vss vss sg13_lv_nmos w=2.7u l=1u ng=1 as=0.9180p ad=0.9180p ps=6.08u pd=6.08u $ reference diode
+XCI trim vss cap_cmim w=12u l=12u $ 216 fF, with the trim gates about 0.45 pF
+
+* integrator in reset, fast
+* The tails conduct only while rst_n is low, and the pass gate lets go of trim when it rises.
+XMF1 ft avg_t fst vss sg13_lv_nmos w=10u l=0.25u ng=1 as=3.4000p ad=3.4000p ps=20.68u pd=20.68u $ short, small gate load on the averages
+XMF2 fast avg_c fsc vss sg13_lv_nmos w=10u l=0.25u ng=1 as=3.4000p ad=3.4000p ps=20.68u pd=20.68u $ short, small gate load on the averages
+XMF3 ft ft vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.7200p ad=2.7200p ps=16.68u pd=16.68u $ mirror pole near 1 ns
+XMF4 fast ft vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.7200p ad=2.7200p ps=16.68u pd=16.68u $ mirror pole near 1 ns
+XMF5 fst vdd fsc vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ degeneration, widens the linear range so the pair does not slew
+XMF6 fst rst_d vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ tail in triode while rst_n is low
+XMF7 fsc rst_d vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ tail in triode while rst_n is low
+XMF8 ft rst_d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ turns the mirror off in operation
+XMF9 fast rst_b trim vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ small, little charge onto trim at release
+XMF10 fast rst_n trim vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, little charge onto trim at release
+XMF11 rst_b rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ reset inverter
+XMF12 rst_b rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1020p ad=0.1020p ps=1.28u pd=1.28u $ reset inverter
+* The amplifier stops only after the pass gate has let go of trim, so its output swing does not reach trim.
+XRRD rst_b rst_d vss rppd w=0.5u l=96u b=0 $ 50 kohm
+XCRD rst_d vss cap_cmim w=5u l=5u $ 37 fF, about 3 ns with the tail gates
 .ends clock_driver
