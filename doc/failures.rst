@@ -127,3 +127,33 @@ Weak TSPC output behind an RC load
 ----------------------------------
 
 The first try put the hold delay behind the TSPC output stages as they were. Their 0.4 um NMOS stacks, kept weak to limit the output dip, could not discharge the delay capacitor within the high phase at ss. When the clock fell the output floated, took charge back from the capacitor and sat at 0.46 V, so S1 sampled a mid-rail level with 87 ps of apparent setup margin. The output stages that drive a delay are now 1.6 um and 1.2 um, and the RC filters the deeper dip.
+
+Trim on both branch inputs moved the skew
+-----------------------------------------
+
+The first corrector trimmed the first inverter of each branch. The pass-gate branch and the inverter branch answered the trim differently, so the sum of the ck and ckb duty cycles moved by 3% across the trim range, and the loop, which only equalises the two averages, would have left both clocks off by half of that. One trimmed inverter now feeds a restoring inverter that drives both branches, and the sum stays within 0.1% over the whole trim range.
+
+Integrator slewing from the rail
+--------------------------------
+
+The first integrator was a weak-inversion amplifier whose tail current the reset raised tenfold. From power-up trim sits at a rail, where the trim curve is flat, and the pair was saturated by its 70 mV linear range, so it slewed for more than 30 ns. On release its mirror gate was still at the reset voltage and pushed trim by about 80 mV. Reset now runs a separate degenerated amplifier that reaches trim through a pass gate, and the amplifier used in operation never changes its bias.
+
+Slow mirror in the slow amplifier
+---------------------------------
+
+A mirror of 1 um by 8 um at 0.3 uA had a pole near 30 ns. After reset its gate was still recovering, which at ss looked like a 67 mV offset and held ck at 47%. The mirror is now 0.5 um by 4 um in strong inversion.
+
+Slow amplifier out of headroom at low trim
+------------------------------------------
+
+At ff with a 54% input trim settles near 0.5 V, and the output device of the slow pair had only 0.11 V across it. The loop then balanced at 40 mV between the averages, which gave 48.2% on ck. The slow pair now takes the averages through a 30 k / 90 k divider, at a common mode of 0.42 V.
+
+Reset loop ringing at ss
+------------------------
+
+With 6.8 kohm averaging sections and the first reset tails, the reset loop came out of the flat end of the trim curve at full slew, overshot to 57% at ss and still rang by 1% when reset was released. Sections of 4.7 kohm, weaker tails and more degeneration cut the overshoot to about 4% and the ringing to within 0.5% by 30 ns at tt. At ss and ff the duty is within 0.5% of its settled value only from 30.5 to 30.8 ns, so the settling row is still open.
+
+Trim range at ff
+----------------
+
+The trim curve is flattest at ff. A 45% or 55% input needs trim from 0.4 V to 0.9 V there, where the fast amplifier's systematic offset reaches 20 mV and the slow pair leaves saturation, and the 55% case settled at 48.2% on ck. The bench drives 46% and 54%, which covers the first cut's 46.5% at ss with margin. A wider input range needs a trim curve that is steeper at ff without being steeper at ss.
