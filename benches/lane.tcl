@@ -15,8 +15,9 @@ lane::spiceinit $dir
 set ui $lane::ui
 set compare_bits 256
 set tx_start 1e-9
-set reset_end 3e-9
-set walk_start 6e-9
+# Reset is held 30 ns, as long as the clock drivers' correctors need in their fast mode
+set reset_end 30e-9
+set walk_start 33e-9
 set walk_phase 0.37e-9
 
 proc include_lines {root header netlist} {

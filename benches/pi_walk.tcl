@@ -32,7 +32,7 @@ proc code_from_lines {index mux} {
 proc schedule {mode} {
     set events {}
     if {$mode eq "inl"} {
-        set t 6.37
+        set t 33.37
         for {set i 1} {$i <= 32} {incr i} {
             lappend events [list $t [expr {$i % 32}]]
             set t [expr {$t + 2.0}]
@@ -41,7 +41,7 @@ proc schedule {mode} {
     }
     # Step the bus more slowly than the longest allowed period, so no cycle takes two codes.
     set interval 1.06
-    set t 6.37
+    set t 33.37
     for {set i 1} {$i <= 32} {incr i} {
         lappend events [list $t [expr {$i % 32}]]
         set t [expr {$t + $interval}]
@@ -126,7 +126,8 @@ proc write_deck {path mode header netlist root} {
         puts -nonewline $f [bus_pwl g$i g$i $events gbit$i]
         puts -nonewline $f [bus_pwl m$i m$i $events mbit$i]
     }
-    puts $f "Vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)"
+    # reset held 30 ns, as long as the clock driver's corrector needs to settle in its fast mode
+    puts $f "Vrst rst_src 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)"
     puts $f "XPrst rst_n rst_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
     puts $f "XNrst rst_n rst_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 
@@ -137,7 +138,7 @@ proc write_deck {path mode header netlist root} {
     puts $f ".tran 20p ${stop}n"
     puts $f ".control"
     puts $f "run"
-    puts $f "meas tran supply_current avg i(Vdd) from=4n to=${stop}n"
+    puts $f "meas tran supply_current avg i(Vdd) from=31n to=${stop}n"
     puts $f "set wr_vecnames"
     puts $f "set wr_singlescale"
     puts $f "wrdata walk.dat $vectors"

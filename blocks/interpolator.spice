@@ -10,7 +10,7 @@ XM3 p3 p7 mx3 mxb3 slot3 vdd vss pi_mux
 * blending and selection
 XB slot0 slot1 slot2 slot3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vdd vss pi_blend
 XS c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 so vdd vss pi_select
-XD so ck ckb ckr vdd vss clock_driver
+XD so ck ckb ckr rst_n vdd vss clock_driver
 
 * code retiming on the buffered output
 XR g0 g1 g2 g3 m0 m1 m2 m3 ckr rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3 vdd vss pi_retime
