@@ -39,12 +39,12 @@ First round
      - With no input transitions a self-synchronising PRBS checker syncs on all zeros, and the sequencer reports lock on a dead link.
      - Blocks the failed-calibration case
      - A run of 7 zeros (PRBS7) or 31 zeros (PRBS31) is loss of sync.
-     - ``logic`` in pending.
+     - ``logic`` bench, case ``failed_calibration`` (all-zero input never locks, the sequencer times out to its failure status and the checker never reports sync).
    * - R6
      - The edge interpolator reset to code 0 while its bus asked for code 8, so its first capture was an 8-code jump with two slots switching.
      - Degrades margin
      - The edge interpolator takes the eight phases rotated by two, so the common reset state of the retiming cell is code 8 of the data clock, and both buses carry the same code.
-     - ``lane`` bench start-up. The reset test of the logic: ``logic`` in pending.
+     - ``lane`` bench start-up, the ``logic`` bench's ``reset`` case and the Icarus reset test (``logic.reset_unknowns``).
    * - R7
      - A forced code written straight to the bus is a step of many codes, which leaves runts on the clock and reaches the divider.
      - Degrades margin and lane settling
@@ -72,7 +72,7 @@ Second round
      - The bus comes from routed logic with no timed relation to the capture edge, so a bit can go metastable with only the high phase to resolve. If it settles late, every select can be low, the output stops, and nothing clocks the registers again until reset.
      - Stops the link
      - Each bus bit passes a two-flop synchroniser on the rising edge of the buffered output before the decode, so the first flop has a full period to resolve. The logic is to drive the bus straight from clk250 flip-flops.
-     - ``retime`` bench (``rank_a_resolve_ps``), ``pi_shift`` bench. Logic part: ``logic`` in pending.
+     - ``retime`` bench (resolution time constant and time left to resolve), ``pi_shift`` bench. The logic drives dg, dm, eg and em straight from clk250 flip-flops (``rtl/pi_mapper.sv``); their timing at the port waits for the flow (``flow`` in pending).
    * - S2
      - Odd edge samples reach the logic one bit late relative to the data, so a vote that reads den, een, don, eon in time order for each index compares half its edges with the wrong transition.
      - Halves the phase detector gain
@@ -82,14 +82,59 @@ Second round
      - The register bus is synchronous to clk250, which the user never receives, so a host writing from its own clock can capture a mix of old and new bits.
      - Wrong gains on a live link
      - clk250 becomes an output port, with the register bus's setup and hold constrained at that port.
-     - ``logic`` and ``flow`` in pending.
+     - ``logic`` bench, case ``registers`` (a write timed against clk250 at the port). The constraint at the port: ``flow`` in pending.
    * - S4
      - IBIS-AMI tools sample half a clock period after each returned clock time, so clock times placed at the sampling instants put a board team's samples on the crossings.
      - Closed eye in users' tools
      - AMI_GetWave is to return each sampling instant less 0.5 UI and keep the true instants for internal use, with a test that reads the library by the IBIS convention.
-     - ``model`` and ``ibis`` in pending.
+     - The library's tests with a known sampling instant on one even and one odd bit, in C++ (``model/test_model.cpp``) and through pyibis-ami (``tests/test_model_ami.py``), and ``scripts/ami_check.py``, which samples half a UI after each clock time. The IBIS reader test: ``ibis`` in pending.
    * - S5
      - Forced UP runs only lengthen the period and never shift a window in the harder direction, where the slot that blends with the selected one switches.
      - Shift rows could pass while DN shifts fail
      - The shift bench runs forced UP and forced DN across all eight window shifts and reports the worst period and pulse of both.
      - ``pi_shift`` bench.
+
+Third round
+-----------
+
+These cases were raised after the first lane ran on every corner, against the interpolator, the duty of its clocks, the lane's cost, the reset state of the buses and the model's clock times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the select latches clocked from the selector's output, a rising select still crossed the selector's AOI22, NAND4 and NOR2 stacks, the local inverter and the latch's PMOS half, five stages of 80 to 106 ps at ss. On a DN step at ss the select of the earlier clock was fully high only after that clock rose, so the next period came out about 941 ps.
+     - Blocks the shift rows
+     - The rising-select path from the selected clock's fall must reach the selector within three to four stages, 70 to 430 ps at every corner. The delay is worked out by hand at ss (``doc/interpolator.rst``) before the selector and latches are redrawn.
+     - ``pi_shift`` bench at every corner, forced UP and DN across all eight window shifts, printing when the select and mux lines move after the selected clock rose, with the project's own rows on that window.
+   * - D2
+     - A passive duty trim has a loop gain near one (22.8 mV between the averages per 1% at ss), so a 3.5% error at ss would fall only to about 1.75%, which puts every data sample 9 to 14 ps off the centre of its bit.
+     - Blocks model_data_margin at ss
+     - Each clock driver holds a corrector with an integrating error amplifier between the averages and the trim, about 50 ns closed loop in operation and about 5 ns under reset, with the amplifier in the mismatch run.
+     - ``clock_driver`` bench (duty at every corner and in 10 mismatch samples, settling, step response) and the ``pi_inl`` bench, which prints the duty of CKD and CKE at every corner and in its mismatch samples against the project's own 49 to 51% rows.
+   * - D3
+     - A 30 ns reset for the corrector, a walk of up to 16 codes and longer code holds in the delay table would take the lane at ff to about an hour of CPU time, and CI past its 60 minutes.
+     - Blocks CI
+     - The lane walks to the nearer of the two equivalent codes, presets the correctors' nodes from its own interpolator run at the same corner, and keeps within about 40 CPU minutes. Every interpolator bench holds reset for 30 ns.
+     - The ``lane`` bench prints its CPU seconds per compared bit (``lane.lane_cpu_s_per_bit``), and CI prints its wall time.
+   * - D4
+     - The plan reset the edge interpolator to code 8 with the slots of an unrotated interpolator, while it takes the phases rotated by two and so resets to its own code 0. Code 8 on eg and em would move four lines at once at reset release, cut a runt on CKE and hold CKE a whole UI after CKD, so every vote would point one way.
+     - Degrades start-up, can stop lock
+     - Both interpolators reset to code 0, both buses always carry the same code, and the logic's reset outputs are code 0 on both.
+     - The ``logic`` bench's ``reset`` case with its assertion that eg equals dg and em equals dm on every edge of every case, and the Icarus reset test (``logic.reset_unknowns``).
+   * - D5
+     - The clock is half rate, so half a clock period after a clock time is a whole UI. A model that returned each sampling instant less 500 ps would make a user's tool sample on the crossings.
+     - Closed eye in users' tools
+     - One clock time per bit, each the sampling instant less 0.5 UI (250 ps), even bits from CKD's rise and odd bits from its fall at the measured duty.
+     - The library's tests with a known instant on one even and one odd bit (``model/test_model.cpp``, ``tests/test_model_ami.py``). The IBIS reader test: ``ibis`` in pending.
+   * - D6
+     - A code step is a change of period, so the shift rows need every step within 31.25 +/- 15.75 ps, which the INL row does not bound. The first cut's steps repeated a four-code pattern (32, 50, 22 and 26 ps at ff) because the first doubler's blend of two slots 125 ps apart landed about 20 ps late when the slot edges were fast.
+     - Blocks shift_period_max at ff
+     - Hold every step within 15.75 ps of 31.25 ps at every corner.
+     - ``pi_inl`` bench, which prints the largest step beside the smallest at every corner, with the project's own row holding the largest within 47 ps.
