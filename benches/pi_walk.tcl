@@ -29,15 +29,23 @@ proc code_from_lines {index mux} {
 
 # Code schedule, a list of {time_ns code}
 
+# A bus change reaches the selects at most three output periods later: rank A takes it on the
+# next retime edge (or the one after, if it resolved to the old value), rank B one period
+# later, and the latches pass it in the low phase after that. The walk holds each code past
+# that and measures only the edges after it.
+set settle_ns 3.35
+set hold_ns 4.5
+
 proc schedule {mode} {
+    global hold_ns
     set events {}
     if {$mode eq "inl"} {
         set t 33.37
         for {set i 1} {$i <= 32} {incr i} {
             lappend events [list $t [expr {$i % 32}]]
-            set t [expr {$t + 2.0}]
+            set t [expr {$t + $hold_ns}]
         }
-        return [list $events [expr {$t + 4.0}]]
+        return [list $events $t]
     }
     # Step the bus more slowly than the longest allowed period, so no cycle takes two codes.
     set interval 1.06
@@ -99,17 +107,6 @@ proc write_deck {path mode header netlist root} {
         puts $f "Cw_pb$k pb$k 0 12f"
     }
 
-    # edge interpolator muxes as the second load, held at its reset state
-    set edge_mux {0 0 0 1}
-    for {set s 0} {$s < 4} {incr s} {
-        set a [expr {($s + 2) % 8}]
-        set b [expr {($s + 6) % 8}]
-        set sel [expr {[lindex $edge_mux $s] ? "vdd" : "0"}]
-        set selb [expr {[lindex $edge_mux $s] ? "0" : "vdd"}]
-        puts $f "XEM$s pb$a pb$b $sel $selb eslot$s vdd 0 pi_mux"
-        puts $f "Cl_eslot$s eslot$s 0 20f"
-    }
-
     # data interpolator
     puts $f "Xdut pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 g0 g1 g2 g3 m0 m1 m2 m3 rst_n ck ckb vdd 0 interpolator"
 
@@ -118,6 +115,26 @@ proc write_deck {path mode header netlist root} {
     puts -nonewline $f [gate_load ckb ckb 19]
     puts $f "Cw_ck ck 0 20f"
     puts $f "Cw_ckb ckb 0 20f"
+
+    if {$mode eq "inl"} {
+        # edge interpolator on the phases rotated by two, same bus, one slicer on each clock
+        puts $f "Xedge pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 g0 g1 g2 g3 m0 m1 m2 m3 rst_n cke ckeb vdd 0 interpolator"
+        puts -nonewline $f [gate_load cke cke 6]
+        puts -nonewline $f [gate_load ckeb ckeb 6]
+        puts $f "Cw_cke cke 0 10f"
+        puts $f "Cw_ckeb ckeb 0 10f"
+    } else {
+        # edge interpolator muxes as the second phase load, held at their reset state
+        set edge_mux {0 0 0 1}
+        for {set s 0} {$s < 4} {incr s} {
+            set a [expr {($s + 2) % 8}]
+            set b [expr {($s + 6) % 8}]
+            set sel [expr {[lindex $edge_mux $s] ? "vdd" : "0"}]
+            set selb [expr {[lindex $edge_mux $s] ? "0" : "vdd"}]
+            puts $f "XEM$s pb$a pb$b $sel $selb eslot$s vdd 0 pi_mux"
+            puts $f "Cl_eslot$s eslot$s 0 20f"
+        }
+    }
 
     # code bus and reset through bench inverters
     for {set i 0} {$i < 4} {incr i} {
@@ -131,10 +148,23 @@ proc write_deck {path mode header netlist root} {
     puts $f "XPrst rst_n rst_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
     puts $f "XNrst rst_n rst_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 
-    set vectors "v(ps0) v(ck) v(ckb) v(xdut.ckr)"
-    for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.sel$k)" }
-    for {set s 0} {$s < 4} {incr s} { append vectors " v(xdut.mx$s) v(xdut.mxb$s)" }
-    for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.c$k)" }
+    set vectors "v(ps0) v(ck) v(ckb)"
+    set instances xdut
+    if {$mode eq "inl"} {
+        append vectors " v(cke) v(ckeb)"
+        lappend instances xedge
+    }
+    foreach x $instances {
+        for {set k 0} {$k < 16} {incr k} { append vectors " v($x.sel$k)" }
+        for {set s 0} {$s < 4} {incr s} { append vectors " v($x.mx$s) v($x.mxb$s)" }
+    }
+    if {$mode eq "inl"} {
+        foreach x $instances {
+            foreach node $::dcc_nodes { append vectors " v($x.xd.$node)" }
+        }
+    } else {
+        for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.c$k)" }
+    }
     puts $f ".tran 20p ${stop}n"
     puts $f ".control"
     puts $f "run"
@@ -147,6 +177,9 @@ proc write_deck {path mode header netlist root} {
     close $f
     return $stop
 }
+
+# clock driver nodes that the lane presets
+set dcc_nodes {avg_t1 avg_c1 avg_t avg_c trim}
 
 # Waveform analysis
 
@@ -216,21 +249,21 @@ proc last_before {list t} {
     return $found
 }
 
-# Decode the code that produced each rising edge of ck from the select lines.
-proc edge_codes {table level} {
+# Decode the code that produced each rising edge of a clock from its select lines.
+proc edge_codes {table level {clock v(ck)} {instance xdut}} {
     set times [column $table time]
     set edges {}
-    foreach t [crossings $times [column $table v(ck)] $level rise] {
+    foreach t [crossings $times [column $table $clock] $level rise] {
         set high {}
         for {set k 0} {$k < 16} {incr k} {
-            if {[value_at $times [column $table v(xdut.sel$k)] $t] > $level} { lappend high $k }
+            if {[value_at $times [column $table v($instance.sel$k)] $t] > $level} { lappend high $k }
         }
         if {[llength $high] != 1} {
-            error "at [format %.1f $t] ps the select lines are not one-hot: $high"
+            error "$instance: at [format %.1f $t] ps the select lines are not one-hot: $high"
         }
         set mux {}
         for {set s 0} {$s < 4} {incr s} {
-            lappend mux [expr {[value_at $times [column $table v(xdut.mx$s)] $t] > $level}]
+            lappend mux [expr {[value_at $times [column $table v($instance.mx$s)] $t] > $level}]
         }
         lappend edges [list $t [code_from_lines [lindex $high 0] $mux]]
     }
@@ -244,36 +277,58 @@ proc wrap {x} {
     return $x
 }
 
-proc analyse_inl {table level} {
+# Steady edges of each code: those after the synchroniser has surely passed it, up to the next change
+proc steady_edges {edges events end} {
+    global settle_ns
+    set steady [dict create]
+    set n [llength $events]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $events $i] t code
+        set from [expr {($t + $settle_ns) * 1000.0}]
+        set to [expr {$i + 1 < $n ? [lindex $events [expr {$i + 1}] 0] * 1000.0 : $end}]
+        set list {}
+        foreach edge $edges {
+            lassign $edge te ce
+            if {$te < $from || $te >= $to} continue
+            if {$ce != $code} {
+                error "at [format %.1f $te] ps the selects show code $ce, expected $code"
+            }
+            lappend list $te
+        }
+        if {[llength $list] == 0} { error "code $code has no steady edge" }
+        dict set steady $code $list
+    }
+    for {set c 0} {$c < 32} {incr c} {
+        if {![dict exists $steady $c]} { error "code $c never reached the clock" }
+    }
+    return $steady
+}
+
+# INL, steps and duty of one interpolator, as a dict of figures
+proc measure_walk {table level events clock clockb instance {reference {}}} {
     global period step
     set times [column $table time]
     set p0 [crossings $times [column $table v(ps0)] $level rise]
-    set edges [edge_codes $table $level]
+    set edges [edge_codes $table $level $clock $instance]
+    set steady [steady_edges $edges $events [lindex $times end]]
 
-    # Take the last edge of the first run of each code.
-    set last [dict create]
-    set previous -1
-    set done {}
-    foreach edge $edges {
-        lassign $edge t code
-        if {$code != $previous && $previous >= 0} { lappend done $previous }
-        if {$code ni $done} { dict set last $code $t }
-        set previous $code
-    }
-    for {set c 0} {$c < 32} {incr c} {
-        if {![dict exists $last $c]} { error "code $c never reached ck" }
-    }
-
-    # Delay from the P0 edge before it, unwrapped against the code-0 delay.
+    # Delay of the last steady edge from the P0 edge before it
     set raw {}
     for {set c 0} {$c < 32} {incr c} {
-        set t [dict get $last $c]
+        set t [lindex [dict get $steady $c] end]
         set ref [last_before $p0 $t]
         if {$ref eq ""} { error "no P0 edge before code $c" }
         lappend raw [expr {$t - $ref}]
     }
+
+    # Unwrap against the code-0 delay, or against a reference code-0 delay and offset
     set d0 [lindex $raw 0]
-    if {$d0 < 150} { set d0 [expr {$d0 + $period}] }
+    if {$reference eq ""} {
+        if {$d0 < 150} { set d0 [expr {$d0 + $period}] }
+    } else {
+        lassign $reference ref_d0 offset
+        set d0 [expr {$ref_d0 + $offset + [wrap [expr {$d0 - $ref_d0 - $offset}]]}]
+    }
     set delay {}
     for {set c 0} {$c < 32} {incr c} {
         set ideal [expr {$c * $step}]
@@ -318,40 +373,92 @@ proc analyse_inl {table level} {
         if {$e > $skew} { set skew $e }
     }
 
-    # Duty cycles over cycles that start and end on the same code
-    set ck_fall [crossings $times [column $table v(ck)] $level fall]
-    set ckb_rise [crossings $times [column $table v(ckb)] $level rise]
-    set ckb_fall [crossings $times [column $table v(ckb)] $level fall]
-    set duty_ck {}
-    set duty_ckb {}
-    for {set i 0} {$i + 1 < [llength $edges]} {incr i} {
-        lassign [lindex $edges $i] r0 c0
-        lassign [lindex $edges [expr {$i + 1}]] r1 c1
-        if {$c0 != $c1} continue
-        set cycle [expr {$r1 - $r0}]
-        set f [first_after $ck_fall $r0]
-        set br [first_after $ckb_rise $r0]
-        if {$f eq "" || $br eq "" || $f > $r1 || $br > $r1} continue
-        set bf [first_after $ckb_fall $br]
-        if {$bf eq ""} continue
-        lappend duty_ck [expr {100.0 * ($f - $r0) / $cycle}]
-        lappend duty_ckb [expr {100.0 * ($bf - $br) / $cycle}]
+    # Duty cycles over steady cycles
+    set fall [crossings $times [column $table $clock] $level fall]
+    set b_rise [crossings $times [column $table $clockb] $level rise]
+    set b_fall [crossings $times [column $table $clockb] $level fall]
+    set duty {}
+    set duty_b {}
+    dict for {code list} $steady {
+        foreach r0 [lrange $list 0 end-1] r1 [lrange $list 1 end] {
+            set cycle [expr {$r1 - $r0}]
+            set f [first_after $fall $r0]
+            set br [first_after $b_rise $r0]
+            if {$f eq "" || $br eq "" || $f > $r1 || $br > $r1} continue
+            set bf [first_after $b_fall $br]
+            if {$bf eq ""} continue
+            lappend duty [expr {100.0 * ($f - $r0) / $cycle}]
+            lappend duty_b [expr {100.0 * ($bf - $br) / $cycle}]
+        }
     }
-    if {[llength $duty_ck] == 0} { error "no steady cycle for the duty cycle" }
+    if {[llength $duty] == 0} { error "$instance: no steady cycle for the duty cycle" }
 
-    puts "pi_walk: INL is taken against the least-squares line"
-    puts [format "inl_ps = %.2f" $inl_max]
-    puts [format "min_step_ps = %.2f" $step_min]
-    puts [format "max_step_ps = %.2f" $step_max]
-    puts [format "skew_ps = %.2f" $skew]
-    puts [format "slope_ps = %.3f" $slope]
-    puts [format "duty_ck_pct = %.2f" [mean $duty_ck]]
-    puts [format "duty_ckb_pct = %.2f" [mean $duty_ckb]]
+    set figures [dict create inl_ps $inl_max min_step_ps $step_min max_step_ps $step_max \
+        skew_ps $skew slope_ps $slope duty_pct [mean $duty] duty_b_pct [mean $duty_b] \
+        delay $delay inl $inl]
+    return $figures
+}
+
+# Mean of a node over the last whole output period
+proc settled_value {table name} {
+    global period
+    set times [column $table time]
+    set values [column $table $name]
+    set end [lindex $times end]
+    set from [expr {$end - $period}]
+    if {$from < [lindex $times 0]} { error "run shorter than one period" }
+    set area 0.0
+    set t0 ""
+    foreach t $times v $values {
+        if {$t0 ne "" && $t > $from} {
+            set ta [expr {max($t0, $from)}]
+            set va [expr {$v0 + ($v - $v0) * ($ta - $t0) / ($t - $t0)}]
+            set area [expr {$area + 0.5 * ($va + $v) * ($t - $ta)}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return [expr {$area / $period}]
+}
+
+proc print_walk {figures prefix} {
+    foreach name {inl_ps min_step_ps max_step_ps skew_ps} {
+        puts [format "%s%s = %.2f" $prefix $name [dict get $figures $name]]
+    }
+    puts [format "%sslope_ps = %.3f" $prefix [dict get $figures slope_ps]]
     for {set c 0} {$c < 32} {incr c} {
-        puts [format "delay_c%02d_ps = %.1f" $c [lindex $delay $c]]
+        puts [format "%sdelay_c%02d_ps = %.1f" $prefix $c [lindex [dict get $figures delay] $c]]
     }
     for {set c 0} {$c < 32} {incr c} {
-        puts [format "inl_c%02d_ps = %.2f" $c [lindex $inl $c]]
+        puts [format "%sinl_c%02d_ps = %.2f" $prefix $c [lindex [dict get $figures inl] $c]]
+    }
+}
+
+proc analyse_inl {table level} {
+    global dcc_nodes
+    set events [lindex [schedule inl] 0]
+    set data [measure_walk $table $level $events v(ck) v(ckb) xdut]
+
+    # The edge clock runs eight codes (250 ps) after the data clock.
+    set d0 [lindex [dict get $data delay] 0]
+    set edge [measure_walk $table $level $events v(cke) v(ckeb) xedge [list $d0 250.0]]
+
+    set settled {}
+    foreach {driver instance} {d xdut e xedge} {
+        foreach node $dcc_nodes {
+            lappend settled "dcc_${driver}_${node}_v" [settled_value $table v($instance.xd.$node)]
+        }
+    }
+
+    puts "pi_walk: INL is taken against the least-squares line, from steady edges only"
+    print_walk $data ""
+    print_walk $edge "edge_"
+    puts [format "duty_ckd_pct = %.2f" [dict get $data duty_pct]]
+    puts [format "duty_ckdb_pct = %.2f" [dict get $data duty_b_pct]]
+    puts [format "duty_cke_pct = %.2f" [dict get $edge duty_pct]]
+    puts [format "duty_ckeb_pct = %.2f" [dict get $edge duty_b_pct]]
+    foreach {name value} $settled {
+        puts [format "%s = %.5f" $name $value]
     }
 }
 
@@ -456,6 +563,7 @@ proc wrap_code {d} {
 
 proc run_walk {mode} {
     global env
+    if {$mode eq "table"} { set mode inl }
     set root [pwd]
     set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "$root/build/pi_analog/walk_$mode"}]
     file mkdir $dir
@@ -500,7 +608,7 @@ proc analyse {mode path} {
     set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
     set level [expr {$vdd / 2.0}]
     set table [read_table $path]
-    if {$mode eq "inl"} {
+    if {$mode eq "inl" || $mode eq "table"} {
         analyse_inl $table $level
     } else {
         set start [expr {[lindex [lindex [lindex [schedule $mode] 0] 0] 0] * 1000.0 - 2000.0}]
@@ -510,8 +618,9 @@ proc analyse {mode path} {
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set mode [lindex $argv 0]
-    if {$mode ni {inl shift}} {
-        puts stderr "usage: pi_walk.tcl inl|shift ?waveform-file?"
+    # table is the inl walk under the name that the model and lane benches call
+    if {$mode ni {inl table shift}} {
+        puts stderr "usage: pi_walk.tcl inl|table|shift ?waveform-file?"
         exit 2
     }
     if {[catch {

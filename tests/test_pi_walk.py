@@ -114,11 +114,69 @@ def run(mode, path):
     return result.returncode, figures, result.stderr
 
 
-def inl_codes():
-    codes = [0] * 6
-    for c in list(range(1, 32)) + [0]:
-        codes += [c, c]
-    return codes + [0, 0]
+def schedule(mode):
+    """Bus events (ns, code) and the settling time from the bench script itself."""
+    script = (
+        f"set argv0 none; source {{{SCRIPT}}}; puts $settle_ns; "
+        f"foreach event [lindex [schedule {mode}] 0] {{ puts $event }}"
+    )
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.split("\n")
+    events = [tuple(float(x) for x in line.split()) for line in lines[1:] if line.strip()]
+    return float(lines[0]), [(t, int(c)) for t, c in events]
+
+
+DCC = {"avg_t1": 0.61, "avg_c1": 0.59, "avg_t": 0.605, "avg_c": 0.595, "trim": 0.47}
+
+
+def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, latency=2.6,
+              corrupt=None):
+    """Waveforms of the inl walk: each code reaches both clocks latency ns after its bus event."""
+    settle, events = schedule("inl")
+    stop = events[-1][0] + (events[-1][0] - events[-2][0])
+    cycles = int(stop) + 1
+    grid = np.arange(0.0, 1000.0 * (cycles + 1), 10.0)
+    p0 = [100.0 + 1000.0 * k for k in range(cycles)]
+
+    def code_at(t):
+        code = 0
+        for te, c in events:
+            if te * 1000.0 + latency * 1000.0 <= t:
+                code = c
+        return code
+
+    columns = {"v(ps0)": square(grid, p0, [t + 500.0 for t in p0])}
+    for clock, inst, delay, high in (("ck", "xdut", data_delay, data_high),
+                                     ("cke", "xedge", edge_delay, edge_high)):
+        codes = [0]
+        rise = [p0[0] + delay(0)]
+        for k in range(1, cycles):
+            codes.append(code_at(rise[-1] + 1000.0))
+            change = (delay(codes[k]) - delay(codes[k - 1]) + 500.0) % 1000.0 - 500.0
+            rise.append(rise[-1] + 1000.0 + change)
+        keep = [k for k in range(cycles) if rise[k] + 1000.0 < grid[-1]]
+        rise = [rise[k] for k in keep]
+        codes = [codes[k] for k in keep]
+        fall = [r + high for r in rise]
+        columns[f"v({clock})"] = square(grid, rise, fall)
+        columns[f"v({clock}b)"] = square(grid, [f + 3.0 for f in fall], [r + 3.0 for r in rise[1:]])
+
+        # Select lines move 600 ps after each rise, towards the code of the next cycle
+        for k in range(16):
+            changes = [(rise[i] + 600.0, int(codes[i + 1] % 16 == k)) for i in range(len(rise) - 1)]
+            if corrupt == (inst, k):
+                changes = [(t, 1) for t, v in changes]
+            columns[f"v({inst}.sel{k})"] = steps(grid, changes, int(codes[0] % 16 == k))
+        for s in range(4):
+            changes = [(rise[i] + 620.0, mux_bits(codes[i + 1])[s]) for i in range(len(rise) - 1)]
+            columns[f"v({inst}.mx{s})"] = steps(grid, changes, mux_bits(codes[0])[s])
+            columns[f"v({inst}.mxb{s})"] = steps(grid, [(t, 1 - v) for t, v in changes],
+                                                  1 - mux_bits(codes[0])[s])
+        for node, value in DCC.items():
+            ripple = 0.01 * np.sin(2 * np.pi * grid / 1000.0)
+            columns[f"v({inst}.xd.{node})"] = value + (0.02 if inst == "xedge" else 0.0) + ripple
+    write_table(path, grid, columns)
 
 
 def expected_inl(delays):
@@ -129,37 +187,134 @@ def expected_inl(delays):
 
 @pytest.mark.parametrize("bump_code, bump", [(5, 14.0), (21, -14.0)])
 def test_inl_known_answer(tmp_path, bump_code, bump):
-    print(f"INL with a {bump} ps bump at code {bump_code}")
+    print(f"INL with a {bump} ps bump at data code {bump_code}, twice the opposite on the edge clock")
     table = np.array([650.0 + c * STEP for c in range(32)])
     table[bump_code] += bump
-    walk_table(tmp_path / "walk.dat", inl_codes(), lambda c: table[c], high=480.0)
-    code, figures, error = run("inl", tmp_path / "walk.dat")
+    edge = np.array([900.0 + c * STEP for c in range(32)])
+    edge[(bump_code + 8) % 32] -= 2 * bump
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: edge[c],
+              data_high=480.0, edge_high=515.0)
+    code, figures, error = run("table", tmp_path / "walk.dat")
     assert code == 0, error
     inl = expected_inl(table)
     assert figures["inl_ps"] == pytest.approx(np.max(np.abs(inl)), abs=0.3)
     assert figures[f"delay_c{bump_code:02d}_ps"] == pytest.approx(table[bump_code], abs=0.3)
+    assert figures["delay_c00_ps"] == pytest.approx(table[0], abs=0.3)
     assert figures["delay_c31_ps"] == pytest.approx(table[31], abs=0.3)
     assert figures["skew_ps"] == pytest.approx(np.max(np.abs(np.roll(inl, -8) - inl)), abs=0.3)
-    # The bump makes the smallest step on one side of it
-    expected_step = STEP - abs(bump)
-    assert figures["min_step_ps"] == pytest.approx(expected_step, abs=0.3)
-    assert figures["duty_ck_pct"] == pytest.approx(48.0, abs=0.3)
-    assert figures["duty_ckb_pct"] == pytest.approx(52.0, abs=0.3)
+    assert figures["min_step_ps"] == pytest.approx(STEP - abs(bump), abs=0.3)
+    assert figures["max_step_ps"] == pytest.approx(STEP + abs(bump), abs=0.3)
+
+    print("edge interpolator, its own table against the same P0")
+    edge_inl = expected_inl(edge)
+    assert figures["edge_inl_ps"] == pytest.approx(np.max(np.abs(edge_inl)), abs=0.3)
+    for c in (0, 7, (bump_code + 8) % 32, 31):
+        assert figures[f"edge_delay_c{c:02d}_ps"] == pytest.approx(edge[c], abs=0.3)
+    assert figures["edge_min_step_ps"] == pytest.approx(STEP - 2 * abs(bump), abs=0.3)
+    assert figures["edge_max_step_ps"] == pytest.approx(STEP + 2 * abs(bump), abs=0.3)
+
+    print("duty cycles of both clocks and their complements")
+    assert figures["duty_ckd_pct"] == pytest.approx(48.0, abs=0.3)
+    assert figures["duty_ckdb_pct"] == pytest.approx(52.0, abs=0.3)
+    assert figures["duty_cke_pct"] == pytest.approx(51.5, abs=0.3)
+    assert figures["duty_ckeb_pct"] == pytest.approx(48.5, abs=0.3)
+
+    print("corrector nodes, mean over the last period")
+    for node, value in DCC.items():
+        assert figures[f"dcc_d_{node}_v"] == pytest.approx(value, abs=1e-3)
+        assert figures[f"dcc_e_{node}_v"] == pytest.approx(value + 0.02, abs=1e-3)
+
+
+def test_inl_and_table_agree(tmp_path):
+    print("inl and table print the same figures")
+    table = np.array([700.0 + c * STEP for c in range(32)])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0)
+    first = run("inl", tmp_path / "walk.dat")
+    second = run("table", tmp_path / "walk.dat")
+    assert first[0] == 0 and second[0] == 0, first[2] + second[2]
+    assert first[1] == second[1]
+    assert len([n for n in first[1] if n.startswith("edge_delay_c")]) == 32
 
 
 def test_negative_step_at_wrap(tmp_path):
     print("negative step from code 31 to code 0")
     table = np.array([650.0 + c * STEP for c in range(32)])
     table[31] += 40.0
-    walk_table(tmp_path / "walk.dat", inl_codes(), lambda c: table[c])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0)
     code, figures, error = run("inl", tmp_path / "walk.dat")
     assert code == 0, error
     assert figures["min_step_ps"] == pytest.approx(STEP - 40.0, abs=0.3)
     assert figures["max_step_ps"] == pytest.approx(STEP + 40.0, abs=0.3)
 
 
+def test_transitional_edges_are_skipped(tmp_path):
+    print("codes that reach the clock late, inside the settling time, still measure")
+    table = np.array([650.0 + c * STEP for c in range(32)])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0, latency=3.2)
+    code, figures, error = run("inl", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures["inl_ps"] == pytest.approx(0.0, abs=0.3)
+    assert figures["min_step_ps"] == pytest.approx(STEP, abs=0.3)
+
+
+def test_code_later_than_settling_fails(tmp_path):
+    print("codes that reach the clock after the settling time must fail")
+    table = np.array([650.0 + c * STEP for c in range(32)])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0, latency=3.9)
+    code, figures, error = run("inl", tmp_path / "walk.dat")
+    assert code != 0
+    assert "inl_ps" not in figures
+
+
+@pytest.mark.parametrize("missing", ["v(ck)", "v(cke)", "v(xedge.xd.trim)"])
+def test_missing_column_fails(tmp_path, missing):
+    print(f"waveform without the {missing} column")
+    inl_table(tmp_path / "walk.dat", lambda c: 650.0 + c * STEP, lambda c: 900.0 + c * STEP)
+    lines = (tmp_path / "walk.dat").read_text().splitlines()
+    names = lines[0].split()
+    index = names.index(missing)
+    kept = [" ".join(f for j, f in enumerate(line.split()) if j != index) for line in lines]
+    (tmp_path / "walk.dat").write_text("\n".join(kept) + "\n")
+    code, figures, error = run("table", tmp_path / "walk.dat")
+    assert code != 0
+    assert "inl_ps" not in figures
+
+
+def test_garbled_input_fails(tmp_path):
+    print("truncated row, bad number, empty file and missing file")
+    inl_table(tmp_path / "walk.dat", lambda c: 650.0 + c * STEP, lambda c: 900.0 + c * STEP)
+    text = (tmp_path / "walk.dat").read_text().splitlines()
+    short = list(text)
+    short[100] = " ".join(short[100].split()[:5])
+    (tmp_path / "bad.dat").write_text("\n".join(short) + "\n")
+    assert run("inl", tmp_path / "bad.dat")[0] != 0
+    garbled = list(text)
+    fields = garbled[200].split()
+    fields[3] = "1.2x"
+    garbled[200] = " ".join(fields)
+    (tmp_path / "garbled.dat").write_text("\n".join(garbled) + "\n")
+    assert run("inl", tmp_path / "garbled.dat")[0] != 0
+    (tmp_path / "empty.dat").write_text("")
+    assert run("inl", tmp_path / "empty.dat")[0] != 0
+    assert run("shift", tmp_path / "none.dat")[0] != 0
+
+
+@pytest.mark.parametrize("instance", ["xdut", "xedge"])
+def test_select_not_one_hot_fails(tmp_path, instance):
+    print(f"two select lines of {instance} high at a clock edge")
+    inl_table(tmp_path / "walk.dat", lambda c: 650.0 + c * STEP, lambda c: 900.0 + c * STEP,
+              corrupt=(instance, 7))
+    code, figures, error = run("inl", tmp_path / "walk.dat")
+    assert code != 0
+    assert "one-hot" in error
+
+
+# The bench releases reset at 30 ns, so the synthetic shift walk starts after that.
+LEAD = 34
+
+
 def shift_codes():
-    codes = [0] * 6
+    codes = [0] * LEAD
     codes += list(range(1, 11)) + list(range(9, -1, -1)) + [0] * 3
     return codes
 
@@ -168,7 +323,7 @@ def shift_codes():
 def test_shift_known_answer(tmp_path, narrow_on):
     print(f"shift walk with a narrow pulse on {narrow_on}")
     codes = shift_codes()
-    narrow = 12
+    narrow = LEAD + 6
 
     def high(i):
         return 430.0 if narrow_on == "ck" and i == narrow else 500.0
@@ -177,7 +332,7 @@ def test_shift_known_answer(tmp_path, narrow_on):
         return 410.0 if narrow_on == "ckb" and i == narrow else 1000.0 - high(i)
 
     def sel_move(i):
-        return {9: 610.0, 17: 905.0}.get(i, 700.0)
+        return {LEAD + 3: 610.0, LEAD + 11: 905.0}.get(i, 700.0)
 
     walk_table(tmp_path / "walk.dat", codes, lambda c: 650.0 + c * STEP, high=high,
                ckb_high=ckb_high, sel_move=sel_move, with_clocks=True)
@@ -193,53 +348,11 @@ def test_shift_known_answer(tmp_path, narrow_on):
     assert figures["code_jump_max"] == 1
 
 
-def test_missing_column_fails(tmp_path):
-    print("waveform without the ck column")
-    walk_table(tmp_path / "walk.dat", inl_codes(), lambda c: 650.0 + c * STEP)
-    lines = (tmp_path / "walk.dat").read_text().splitlines()
-    names = lines[0].split()
-    index = names.index("v(ck)")
-    kept = [" ".join(f for j, f in enumerate(line.split()) if j != index) for line in lines]
-    (tmp_path / "walk.dat").write_text("\n".join(kept) + "\n")
-    code, figures, error = run("inl", tmp_path / "walk.dat")
-    assert code != 0
-    assert "inl_ps" not in figures
-
-
-def test_garbled_input_fails(tmp_path):
-    print("truncated row, empty file and missing file")
-    walk_table(tmp_path / "walk.dat", inl_codes(), lambda c: 650.0 + c * STEP)
-    text = (tmp_path / "walk.dat").read_text().splitlines()
-    text[100] = " ".join(text[100].split()[:5])
-    (tmp_path / "bad.dat").write_text("\n".join(text) + "\n")
-    assert run("inl", tmp_path / "bad.dat")[0] != 0
-    (tmp_path / "empty.dat").write_text("")
-    assert run("inl", tmp_path / "empty.dat")[0] != 0
-    assert run("shift", tmp_path / "none.dat")[0] != 0
-
-
-def test_select_not_one_hot_fails(tmp_path):
-    print("two select lines high at a ck edge")
-    walk_table(tmp_path / "walk.dat", inl_codes(), lambda c: 650.0 + c * STEP)
-    lines = (tmp_path / "walk.dat").read_text().splitlines()
-    names = lines[0].split()
-    index = names.index("v(xdut.sel7)")
-    rows = [lines[0]]
-    for line in lines[1:]:
-        fields = line.split()
-        fields[index] = "1.2"
-        rows.append(" ".join(fields))
-    (tmp_path / "walk.dat").write_text("\n".join(rows) + "\n")
-    code, figures, error = run("inl", tmp_path / "walk.dat")
-    assert code != 0
-    assert "one-hot" in error
-
-
 def test_late_move_is_timed_from_its_own_edge(tmp_path):
     print("select line moving 1010 ps after its clock, after the next clock edge")
     codes = shift_codes()
     walk_table(tmp_path / "walk.dat", codes, lambda c: 650.0 + c * STEP,
-               sel_move=lambda i: 1010.0 if i == 8 else 700.0, with_clocks=True)
+               sel_move=lambda i: 1010.0 if i == LEAD + 2 else 700.0, with_clocks=True)
     code, figures, error = run("shift", tmp_path / "walk.dat")
     assert code == 0, error
     assert figures["sel_move_max_ps"] == pytest.approx(1010.0, abs=0.5)
