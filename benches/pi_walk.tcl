@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 # Interpolator code walk bench
+source [file join [file dirname [info script]] .. scripts lanelib.tcl]
 
 set period 1000.0
 set step [expr {$period / 32.0}]
@@ -98,11 +99,13 @@ proc write_deck {path mode header netlist root} {
     puts $f ".include \"$root/blocks/interpolator.spice\""
     puts $f "Vdd vdd 0 {vdd}"
 
-    # bench phases behind 50 ohm, then the shared phase buffers
+    # Drive the lane's smooth bench phases behind 50 ohm (source nodes ps0 to ps7), so the
+    # delay table holds for the lane's edges and no PULSE corner cuts the time step.
+    set lane::vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 1.2}]
+    puts -nonewline $f [string map {" phs" " ps"} [lane::phases ph]]
+
+    # shared phase buffers
     for {set k 0} {$k < 8} {incr k} {
-        set delay [format %.3f [expr {0.1 + 0.125 * $k}]]
-        puts $f "VP$k ps$k 0 pulse(0 {vdd} ${delay}n 50p 50p 450p 1n)"
-        puts $f "RP$k ps$k ph$k 50"
         puts $f "XPB$k ph$k pb$k vdd 0 phase_buffer"
         puts $f "Cw_pb$k pb$k 0 12f"
     }
@@ -165,6 +168,8 @@ proc write_deck {path mode header netlist root} {
     } else {
         for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.c$k)" }
     }
+    puts $f ".options klu"
+    puts $f ".save $vectors i(Vdd)"
     puts $f ".tran 20p ${stop}n"
     puts $f ".control"
     puts $f "run"
