@@ -260,3 +260,8 @@ Trim range at ff
 ----------------
 
 The trim curve is flattest at ff. A 45% or 55% input needs trim from 0.4 V to 0.9 V there, where the fast amplifier's systematic offset reaches 20 mV and the slow pair leaves saturation, and the 55% case settled at 48.2% on ck. The bench drives 46% and 54%, which covers the first cut's 46.5% at ss with margin. A wider input range needs a trim curve that is steeper at ff without being steeper at ss.
+
+Interpolator walk too slow for the model bench
+----------------------------------------------
+
+With both interpolators in the deck, 4.5 ns held on each code and 30 ns of reset, the walk at tt cost about 25 CPU minutes, which alone took the model bench to 1,666 to 1,813 CPU seconds a corner against a plan of about 10 minutes. Its eight PULSE phases cut the time step at every corner, as in the lane before. The walk now takes the lane's smooth phase sources and factors with KLU, and saves only the vectors it writes. The same deck at tt then took 728 CPU seconds with 9,120 time points, with INL, steps and duty cycles within 1.6 ps and 0.2% of the PULSE run. Every delay grew by 7.4 to 9.9 ps, because the phase buffers answer the rounder edge later, and the table now holds for the lane's own phases. A time-step cap of 40 ps instead of 20 ps took it to 454 CPU seconds but moved single steps by up to 10 ps, so the cap stays at 20 ps.
