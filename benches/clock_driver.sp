@@ -69,7 +69,7 @@ set wr_vecnames
 alterparam pw=466p
 reset
 tran 1p 192n 0 5p
-wrdata clock_driver_low.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c)
+wrdata clock_driver_low.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
 meas tran i_e avg i(vdd_e) from=140n to=158n
 let power_data_uw = -1e6*i_d*v(vdd)[0]
@@ -81,7 +81,7 @@ echo "driver_power_edge_uw = $&power_edge_uw"
 alterparam pw=546p
 reset
 tran 1p 192n 0 5p
-wrdata clock_driver_high.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c)
+wrdata clock_driver_high.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
 meas tran i_e avg i(vdd_e) from=140n to=158n
 let power_data_uw = -1e6*i_d*v(vdd)[0]

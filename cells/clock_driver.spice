@@ -64,12 +64,20 @@ XRB vdd vbias vss rppd w=0.5u l=190u b=0 $ 99 kohm, 8 uA reference
 XMS6 vbias vbias vss vss sg13_lv_nmos w=2.7u l=1u ng=1 as=0.9180p ad=0.9180p ps=6.08u pd=6.08u $ reference diode
 XCI trim vss cap_cmim w=12u l=12u $ 216 fF, with the trim gates about 0.45 pF
 
+* third section for the fast pair
+* The averages still carry about 200 mV of 1 GHz ripple. Through the fast pair it shifted the reset balance
+* and reached trim as a ripple current, whose loss at release moved the duty by up to 0.8%.
+XRT3 avg_t fin_t vss rppd w=0.5u l=9u b=0 $ 4.7 kohm, as the other sections
+XCT3 fin_t vss cap_cmim w=5.8u l=5.8u $ 50 fF, halves the ripple at the pair and adds little lag at ss
+XRC3 avg_c fin_c vss rppd w=0.5u l=9u b=0 $ as for avg_t
+XCC3 fin_c vss cap_cmim w=5.8u l=5.8u $ as for avg_t
+
 * integrator in reset, fast
 * The tails conduct only while rst_n is low, and the pass gate lets go of trim when it rises.
-XMF1 ft avg_t fst vss sg13_lv_nmos w=10u l=0.25u ng=1 as=3.4000p ad=3.4000p ps=20.68u pd=20.68u $ short, small gate load on the averages
-XMF2 fast avg_c fsc vss sg13_lv_nmos w=10u l=0.25u ng=1 as=3.4000p ad=3.4000p ps=20.68u pd=20.68u $ short, small gate load on the averages
-XMF3 ft ft vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.7200p ad=2.7200p ps=16.68u pd=16.68u $ mirror pole near 1 ns
-XMF4 fast ft vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.7200p ad=2.7200p ps=16.68u pd=16.68u $ mirror pole near 1 ns
+XMF1 ft fin_t fst vss sg13_lv_nmos w=10u l=0.25u ng=1 as=3.4000p ad=3.4000p ps=20.68u pd=20.68u $ short, small gate load on the third section
+XMF2 fast fin_c fsc vss sg13_lv_nmos w=10u l=0.25u ng=1 as=3.4000p ad=3.4000p ps=20.68u pd=20.68u $ short, small gate load on the third section
+XMF3 ft ft vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ small, mirror pole above 300 MHz at ss to pay for the third section
+XMF4 fast ft vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ small, mirror pole above 300 MHz at ss to pay for the third section
 XMF5 fst vdd fsc vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ degeneration, widens the linear range so the pair does not slew
 XMF6 fst rst_d vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ tail in triode while rst_n is low
 XMF7 fsc rst_d vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ tail in triode while rst_n is low
@@ -78,6 +86,15 @@ XMF9 fast rst_b trim vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p 
 XMF10 fast rst_n trim vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ small, little charge onto trim at release
 XMF11 rst_b rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ reset inverter
 XMF12 rst_b rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1020p ad=0.1020p ps=1.28u pd=1.28u $ reset inverter
+
+* clamp trim below the flat top of the trim curve in reset
+* From power-up trim sat at the rail, and at ss the loop spent 11 ns slewing where the duty barely moves.
+* The clamp sits 0.25 to 0.3 V under vdd and tracks the PMOS threshold, so it leaks under 0.2 uA at the highest trim in use.
+XMF13 vss vcl fast vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ sinks the fast amplifier's full current 0.15 V above the knee
+XMF14 vcl vcl vclr vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ reference at the clamp's current density, 2 uA
+XRK1 rst_b vclr vss rppd w=0.5u l=120u b=0 $ 63 kohm, sets the clamp level under vdd
+XRK2 vcl vss vss rppd w=0.5u l=306u b=0 $ 160 kohm, the reference current, in reset only
+
 * The amplifier stops only after the pass gate has let go of trim, so its output swing does not reach trim.
 XRRD rst_b rst_d vss rppd w=0.5u l=96u b=0 $ 50 kohm
 XCRD rst_d vss cap_cmim w=5u l=5u $ 37 fF, about 3 ns with the tail gates
