@@ -68,7 +68,7 @@ XCI trim vss cap_cmim w=12u l=12u $ 216 fF, with the trim gates about 0.45 pF
 * The averages still carry about 200 mV of 1 GHz ripple. Through the fast pair it shifted the reset balance
 * and reached trim as a ripple current, whose loss at release moved the duty by up to 0.8%.
 XRT3 avg_t fin_t vss rppd w=0.5u l=9u b=0 $ 4.7 kohm, as the other sections
-XCT3 fin_t vss cap_cmim w=5.8u l=5.8u $ 50 fF, halves the ripple at the pair and adds little lag at ss
+XCT3 fin_t vss cap_cmim w=5.8u l=5.8u $ 50 fF, about halves the ripple at the pair
 XRC3 avg_c fin_c vss rppd w=0.5u l=9u b=0 $ as for avg_t
 XCC3 fin_c vss cap_cmim w=5.8u l=5.8u $ as for avg_t
 
@@ -76,8 +76,8 @@ XCC3 fin_c vss cap_cmim w=5.8u l=5.8u $ as for avg_t
 * The tails conduct only while rst_n is low, and the pass gate lets go of trim when it rises.
 XMF1 ft fin_t fst vss sg13_lv_nmos w=10u l=0.25u ng=1 as=3.4000p ad=3.4000p ps=20.68u pd=20.68u $ short, small gate load on the third section
 XMF2 fast fin_c fsc vss sg13_lv_nmos w=10u l=0.25u ng=1 as=3.4000p ad=3.4000p ps=20.68u pd=20.68u $ short, small gate load on the third section
-XMF3 ft ft vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ small, mirror pole above 300 MHz at ss to pay for the third section
-XMF4 fast ft vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ small, mirror pole above 300 MHz at ss to pay for the third section
+XMF3 ft ft vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ small, a faster mirror pays for the third section's lag at ss
+XMF4 fast ft vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ small, a faster mirror pays for the third section's lag at ss
 XMF5 fst vdd fsc vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ degeneration, widens the linear range so the pair does not slew
 XMF6 fst rst_d vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ tail in triode while rst_n is low
 XMF7 fsc rst_d vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ tail in triode while rst_n is low
@@ -89,8 +89,9 @@ XMF12 rst_b rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1020p ad=0.1020p
 
 * clamp trim below the flat top of the trim curve in reset
 * From power-up trim sat at the rail, and at ss the loop spent 11 ns slewing where the duty barely moves.
-* The clamp sits 0.25 to 0.3 V under vdd and tracks the PMOS threshold, so it leaks under 0.2 uA at the highest trim in use.
-XMF13 vss vcl fast vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ sinks the fast amplifier's full current 0.15 V above the knee
+* The clamp sits 0.25 to 0.3 V under vdd and tracks the PMOS threshold. At tt, ss and ff it leaks under 0.2 uA at the
+* highest trim in use, but with fast transistors at 105 C and 1.14 V it holds trim near 0.75 V, below what a 46% input needs.
+XMF13 vss vcl fast vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ sinks the fast amplifier's full current
 XMF14 vcl vcl vclr vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ reference at the clamp's current density, 2 uA
 XRK1 rst_b vclr vss rppd w=0.5u l=120u b=0 $ 63 kohm, sets the clamp level under vdd
 XRK2 vcl vss vss rppd w=0.5u l=306u b=0 $ 160 kohm, the reference current, in reset only
