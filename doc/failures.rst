@@ -158,7 +158,7 @@ The reference resistor was lengthened for 0.37 mA a tail at tt, the input pair l
 Deserialiser bench without an operating point when cold
 -------------------------------------------------------
 
-At ss transistors, 1.14 V and -40 C the deserialiser bench stops before its transient: gmin and source stepping and the transient operating point all fail, and the clock nodes come out as nan. The same failure appears at -30 C. With ``.options rshunt=1e12`` (1 Tohm from every node to ground) the operating point converges, so some node there has no DC path but the leakage of off transistors, which is too small at ss and -40 C for the Newton solve. The same deck started from zero (``uic``) runs and captures every bit, with an F0 setup margin of 267 ps. The bench and the cell belong to the deserialiser work, so the case is listed in ``signoff/pending`` and not mended here.
+At ss transistors, 1.14 V and -40 C the deserialiser bench stops before its transient: gmin and source stepping and the transient operating point all fail, and the clock nodes come out as nan. The same failure appears at -30 C. With ``.options rshunt=1e12`` (1 Tohm from every node to ground) the operating point converges, so some node there has no DC path but the leakage of off transistors, which is too small at ss and -40 C for the Newton solve. The same deck started from zero (``uic``) runs and captures every bit, with an F0 setup margin of 267 ps. While its clock is low the output of a TSPC stage floats (f0q and the load-rank l nodes), and while its clock is high a y node floats when x is low, so their only DC path was off-transistor leakage, which left the matrix singular. A weak bus holder now keeps f0q, a weak inverter from each q keeps its l node, and a PMOS keeper gated by each stage output holds y high. The bench now finds its operating point at ss_cold and every capture margin there is at least 209 ps.
 
 Lane time steps set by the phase sources
 ----------------------------------------
@@ -265,3 +265,18 @@ Interpolator walk too slow for the model bench
 ----------------------------------------------
 
 With both interpolators in the deck, 4.5 ns held on each code and 30 ns of reset, the walk at tt cost about 25 CPU minutes, which alone took the model bench to 1,666 to 1,813 CPU seconds a corner against a plan of about 10 minutes. Its eight PULSE phases cut the time step at every corner, as in the lane before. The walk now takes the lane's smooth phase sources and factors with KLU, and saves only the vectors it writes. The same deck at tt then took 728 CPU seconds with 9,120 time points, with INL, steps and duty cycles within 1.6 ps and 0.2% of the PULSE run. Every delay grew by 7.4 to 9.9 ps, because the phase buffers answer the rounder edge later, and the table now holds for the lane's own phases. A time-step cap of 40 ps instead of 20 ps took it to 454 CPU seconds but moved single steps by up to 10 ps, so the cap stays at 20 ps.
+
+Ripple at the fast amplifier's inputs
+-------------------------------------
+
+The averaging sections pass about 200 mV of the 1 GHz clock (avg_t swung from 0.35 to 0.78 V at ff). The fast pair rectified this ripple, so the reset loop balanced 10 to 15 mV away from the slow amplifier, and it drove a 1 GHz current into trim that stopped at release. At ff the duty moved by 0.3% with a 54% input and 0.8% with a 46% input. A third 4.7 kohm, 50 fF section (fin_t, fin_c) now feeds the fast pair, and the fast mirror is 4 um by 0.5 um to keep the reset loop's phase margin at ss. The step at release is now 0.2 to 0.5% at ff.
+
+Trim slewing from the rail at power-up
+--------------------------------------
+
+From the operating point at power-up, trim sits at the rail. At ss the reset loop slewed for 11 ns through the flat top of the trim curve, overshot to 53% and was still ringing at release. In reset a PMOS clamp on the fast output now holds trim 0.25 to 0.3 V under vdd. A PMOS diode at the same current density sets it, so it follows the PMOS threshold. A clamp set by a fixed fraction of vdd sat at 0.95 V at ss but 0.80 V at ff, below the trim that ff needs with a 46% input. The clamp still leaks with fast transistors at 105 C and 1.14 V.
+
+Faster reset loop rang at ss
+----------------------------
+
+Doubling the fast tails made the reset loop converge in 12 ns at ff, but at ss the duty swung from 47% to 57% and still rang at release. The loop gain at ss is about twice that at ff, because the trim curve is 2 to 5 times steeper there and the triode tails give only 2.7 times the transconductance at ff. NMOS cascodes biased from a fixed fraction of vdd left the pair without headroom at ss, a 4x pass gate added 0.9% at release, and 100 fF on the slow pair's inputs slowed the reset loop at ss, where the slow amplifier also acts in reset. None of these was kept.
