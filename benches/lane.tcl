@@ -1,8 +1,12 @@
-# Transistor lane bench
+# Model and transistor lane benches
 source [file join [file dirname [info script]] .. scripts lanelib.tcl]
 
+set mode [lindex $argv 0]
+if {[llength $argv] != 1 || $mode ni {model lane}} {
+    lane::die "usage: tclsh benches/lane.tcl model|lane"
+}
 set root [pwd]
-set dir [lane::env SIGNOFF_DIR]
+set dir [file normalize [lane::env SIGNOFF_DIR]]
 set header [lane::env SIGNOFF_HEADER]
 set netlist [lane::env SIGNOFF_NETLIST]
 set corner [lane::env SIGNOFF_CORNER]
@@ -11,14 +15,93 @@ set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 file mkdir $dir
 lane::spiceinit $dir
 
-# Bit budget: settling, then at least 254 compared bits
+proc say {message} {
+    puts "$::mode: $message"
+    flush stdout
+}
+
+# Run a helper, keep its standard error in the run log, fail on a non-zero exit
+proc run_step {name args} {
+    if {[catch {exec {*}$args 2>@stderr} text]} {
+        lane::die "$name failed: $text"
+    }
+    return $text
+}
+
+proc need {table name where} {
+    if {![dict exists $table $name]} { lane::die "$where printed no $name" }
+    return [dict get $table $name]
+}
+
+# Interpolator tables, duty cycles and corrector nodes at this corner.
+# LANE_PI_FIGURES names a file of pi_walk.tcl table figures instead, for work on the
+# bench itself; its figures are not this corner's result.
+set pi_file [file join $dir pi_figures.txt]
+if {[info exists ::env(LANE_PI_FIGURES)] && $::env(LANE_PI_FIGURES) ne ""} {
+    puts stderr "$mode: interpolator figures taken from $::env(LANE_PI_FIGURES), not run at $corner"
+    file copy -force $::env(LANE_PI_FIGURES) $pi_file
+} else {
+    say "interpolator tables at $corner (pi_walk.tcl table)"
+    set pidir [file join $dir pi]
+    file mkdir $pidir
+    set saved $::env(SIGNOFF_DIR)
+    set ::env(SIGNOFF_DIR) $pidir
+    set status [catch {exec tclsh [file join $root benches pi_walk.tcl] table 2>@stderr} pi_text]
+    set ::env(SIGNOFF_DIR) $saved
+    if {$status} { lane::die "pi_walk.tcl table failed: $pi_text" }
+    lane::write_file $pi_file "$pi_text\n"
+}
+set pi [lane::figures [lane::read_file $pi_file]]
+
+# Model parameters from the block runs
+say "model parameters at $corner"
+set params [file join $dir model_params.txt]
+run_step model_params.tcl tclsh [file join $root scripts model_params.tcl] \
+    -dir [file join $dir blocks] -out $params -pi $pi_file
+
+# Board14 impulse response at the pads
+say "board14 impulse response"
+set impulse [file join $dir board14_impulse.txt]
+run_step model_channel.py $python [file join $root scripts model_channel.py] --params $params \
+    --run-dir [file join $dir channel] -o $impulse
+
+# Statistical eye with the loop at 300 ppm; the lock time comes from the logic below
+say "statistical eye on the model"
+set eye [lane::figures [run_step stateye.py $python [file join $root scripts stateye.py] \
+    --params $params --channel [file join $dir channel board14.s4p] --dir [file join $dir eye] \
+    --lock-starts 0]]
+
+# Training of the RTL on the model, in the lane's timing
+say "training of the logic on the model"
+set train [lane::figures [run_step model_train.py $python [file join $root scripts model_train.py] \
+    --params $params --impulse $impulse --dir [file join $dir train]]]
+
+# Model figures, under the model's names on the model bench
+set prefix [expr {$mode eq "model" ? "" : "model_"}]
+foreach name {opening_ui data_margin_ui static_opening_ui ber_at_clock_log10 loop_bit_errors loop_bits_sent
+              assumed_noise_mv assumed_offset_mv assumed_rj_ps assumed_sj_uipp assumed_ppm} {
+    puts "$prefix$name = [need $eye $name stateye.py]"
+}
+foreach name {lock_ui lock_ui_from_0 lock_ui_from_8 lock_ui_from_16 lock_ui_from_24 settled_code lane_code
+              centre_code} {
+    puts "$prefix$name = [need $train $name model_train.py]"
+}
+puts "${prefix}duty_ckd_pct = [need $pi duty_ckd_pct pi_walk.tcl]"
+puts "${prefix}duty_cke_pct = [need $pi duty_cke_pct pi_walk.tcl]"
+if {$mode eq "model"} {
+    puts "model_cpu_s = [format %.1f [lane::child_cpu_seconds]]"
+    exit 0
+}
+
+# Lane timing: a short reset, since the correctors start from their preset, then a few
+# words at code 0 for the vote check and a walk of one code per update
 set ui $lane::ui
 set compare_bits 256
 set tx_start 1e-9
-# Reset is held 30 ns, as long as the clock drivers' correctors need in their fast mode
-set reset_end 30e-9
-set walk_start 33e-9
+set reset_end 3e-9
+set walk_start 20e-9
 set walk_phase 0.37e-9
+set vote_from 12e-9
 
 proc include_lines {root header netlist} {
     set text ".include $header\n.include $netlist\n"
@@ -41,86 +124,17 @@ proc prbs_bits {python root count path} {
     return $bits
 }
 
-# Find the eye centre at the slicer input: analog path alone, slicers clocked by bench clocks
-puts "lane: eye pass at $corner"
-set eye_bits 300
-set bits [prbs_bits $python $root $eye_bits [file join $dir eye_sent.txt]]
-set eye_stop [expr {$tx_start + $eye_bits * $ui}]
-set deck "* lane eye pass\n"
-append deck [include_lines $root $header $netlist]
-append deck "Vvdda vdda 0 $lane::vdd\nVvddd vddd 0 $lane::vdd\n"
-append deck [lane::transmitter $bits $tx_start txp txn]
-append deck "xch txp txn rxp rxn board14\n"
-append deck "xterm rxp rxn vcm vdda 0 rx_term\nxbias vbn vcm vdda 0 rx_bias\n"
-append deck "xctle rxp rxn sp sn vbn vdda 0 ctle\nCw_sp sp 0 20f\nCw_sn sn 0 20f\n"
-foreach {name delay} {de 0 ee 250e-12 do 500e-12 eo 750e-12} {
-    append deck "Vck$name cks$name 0 PULSE(0 $lane::vdd [format %.4e [expr {1e-9 + $delay}]] 40p 40p 460p 1n)\n"
-    append deck "Rck$name cks$name ck$name 50\n"
-    append deck "xs$name sp sn ck$name q$name qb$name vddd 0 strongarm\n"
-}
-append deck ".options klu\n.tran 5p [format %.4e $eye_stop] 0 10p\n"
-append deck ".control\nrun\nwrdata eye_slicer.txt v(sp)-v(sn)\n.endc\n.end\n"
-lane::write_file [file join $dir eye.sp] $deck
-lane::ngspice $dir eye.sp eye.log
-set eye_text [exec $python [file join $root scripts lane_measure.py] --eye-only --max-delay 20e-9 \
-    --slicer [file join $dir eye_slicer.txt] --sent [file join $dir eye_sent.txt] \
-    --t0 $tx_start --ui $ui --start [expr {$tx_start + 40e-9}] --stop [expr {$eye_stop - 1e-9}]]
-# Print the pass under its own names, so that only the lane's eye is judged
-set eye [lane::figures $eye_text]
-dict for {name value} $eye { puts "pass_$name = $value" }
-foreach name {eye_delay_ps eye_phase_ps} {
-    if {![dict exists $eye $name]} { lane::die "eye pass printed no $name" }
-}
-set centre_ps [expr {$tx_start * 1e12 + [dict get $eye eye_delay_ps] + [dict get $eye eye_phase_ps]}]
-
-# Absolute delay from P0 to the slicer clock for every code, same corner
-puts "lane: interpolator delay table at $corner"
-set pidir [file join $dir pi]
-file mkdir $pidir
-set saved $::env(SIGNOFF_DIR)
-set ::env(SIGNOFF_DIR) $pidir
-if {[catch {exec tclsh [file join $root benches pi_walk.tcl] inl 2>@1} pi_text]} {
-    lane::die "pi_walk.tcl inl failed: $pi_text"
-}
-set ::env(SIGNOFF_DIR) $saved
-set pi [lane::figures $pi_text]
-
-# P0 crosses mid-supply half an edge after its start
-set p0_mid_ps [expr {1000.0 + 0.5 * $lane::phase_edge * 1e12}]
-
-# Choose the code whose data clock lands on the eye centre (both edges, half rate).
-# A code and the code sixteen on sample the same eye on opposite edges, so take
-# the shorter walk among the codes within half a step of the best.
-set errors {}
-for {set code 0} {$code < 32} {incr code} {
-    set name [format delay_c%02d_ps $code]
-    if {![dict exists $pi $name]} { lane::die "pi_walk.tcl printed no $name" }
-    set sample_ps [expr {$p0_mid_ps + [dict get $pi $name]}]
-    set error [expr {fmod($sample_ps - $centre_ps + 1e6, 500.0)}]
-    if {$error > 250.0} { set error [expr {500.0 - $error}] }
-    lappend errors $error
-}
-set least [tcl::mathfunc::min {*}$errors]
-set best_code -1
-for {set code 0} {$code < 32} {incr code} {
-    set error [lindex $errors $code]
-    if {$error > $least + 16.0} { continue }
-    set walk [expr {min($code, 32 - $code)}]
-    if {$best_code < 0 || $walk < min($best_code, 32 - $best_code)} {
-        set best_code $code
-        set best_error $error
-    }
-}
-puts "lane: code $best_code, data clock [format %.1f $best_error] ps from the eye centre"
-
-# Lane deck: every block transistors, code reached by a walk of one code per update
-set codes [lane::walk 0 $best_code]
-set walk_end [expr {$walk_start + [llength $codes] * $lane::update}]
+# Walk from code 0 to the nearer of the two codes that sample the trained eye
+set code [expr {int([need $train lane_code model_train.py])}]
+set codes [lane::walk 0 $code]
+set walk_length [expr {[llength $codes] - 1}]
+set toward [expr {$walk_length == 0 ? 0 : (([lindex $codes 1] - [lindex $codes 0] + 32) % 32 == 1 ? 1 : -1)}]
+set walk_end [expr {$walk_start + $walk_length * $lane::update}]
 set settle [expr {$walk_end + 15e-9}]
 set total_bits [expr {int(ceil(($settle - $tx_start) / $ui)) + $compare_bits + 8}]
 set stop [expr {$tx_start + $total_bits * $ui}]
 set bits [prbs_bits $python $root $total_bits [file join $dir sent.txt]]
-puts "lane: $total_bits bits, walk of [expr {[llength $codes] - 1}] codes, window from [format %.1f [expr {$settle * 1e9}]] ns"
+say "code $code, $total_bits bits, walk of $walk_length codes, window from [format %.1f [expr {$settle * 1e9}]] ns"
 
 set deck "* jerphi lane\n"
 append deck [include_lines $root $header $netlist]
@@ -160,32 +174,48 @@ foreach group {den don een eon} {
 }
 append deck "Cl_clk250 clk250 0 20f\n"
 
+# Preset both duty correctors where the interpolator run left them
+append deck [lane::preset $pi]
+
 set digital "v(clk250)"
 foreach group {den don een eon} {
     for {set i 0} {$i < 4} {incr i} { append digital " v($group$i)" }
 }
+set clocks "v(xfe.ckd) v(xfe.cke) v(xfe.xpid.xd.trim) v(xfe.xpie.xd.trim)"
 # Factor with KLU and keep only the vectors written out. Keep trtol at 7: at 10 the
 # divider's dynamic nodes came out wrong at ff and clk250 lost edges.
 append deck ".options klu\n"
-append deck ".save v(xfe.sp) v(xfe.sn) $digital i(vvdda) i(vvddc) i(vvddd)\n"
+append deck ".save v(xfe.sp) v(xfe.sn) $digital $clocks i(vvdda) i(vvddc) i(vvddd)\n"
 append deck ".tran 5p [format %.4e $stop] 0 40p uic\n"
 append deck ".control\nrun\n"
 append deck "wrdata lane_slicer.txt v(xfe.sp)-v(xfe.sn)\n"
 append deck "wrdata lane_digital.txt $digital\n"
+append deck "wrdata lane_clocks.txt $clocks\n"
 append deck "wrdata lane_supply.txt i(vvdda) i(vvddc) i(vvddd)\nrusage all\n"
 append deck ".endc\n.end\n"
 lane::write_file [file join $dir lane.sp] $deck
-lane::write_file [file join $dir window.txt] "t0 = $tx_start\nui = $ui\nstart = $settle\nstop = [expr {$stop - 1e-9}]\ncode = $best_code\n"
-puts "lane: running the transistor lane at $corner"
+set vote_until [expr {$bus_start + ($walk_length - 2) * $lane::update}]
+lane::write_file [file join $dir window.txt] "t0 = $tx_start\nui = $ui\nstart = $settle\nstop = [expr {$stop - 1e-9}]\ncode = $code\nvote_from = $vote_from\nvote_until = $vote_until\n"
+say "running the transistor lane at $corner"
 lane::ngspice $dir lane.sp lane.log
 
-# Compare bits, eye, energy and CPU time over the window
-set measured [exec $python [file join $root scripts lane_measure.py] \
+# The model's slicer input for the same bits
+say "model waveform for the lane's bits"
+run_step model_wave.py $python [file join $root scripts model_wave.py] --params $params --impulse $impulse \
+    --sent [file join $dir sent.txt] --t0 $tx_start --ui $ui --start $settle --stop [expr {$stop - 1e-9}] \
+    -o [file join $dir model_slicer.txt]
+
+# Compare bits, eyes, energy, CPU time and the vote of the walk's early words
+say "measuring"
+set measured [run_step lane_measure.py $python [file join $root scripts lane_measure.py] \
     --slicer [file join $dir lane_slicer.txt] --digital [file join $dir lane_digital.txt] \
     --supply [file join $dir lane_supply.txt] --sent [file join $dir sent.txt] \
-    --log [file join $dir lane.log] \
+    --log [file join $dir lane.log] --model-slicer [file join $dir model_slicer.txt] \
+    --vote-bench [file join $root build logic bench logic_bench] --vote-from $vote_from \
+    --vote-until $vote_until --vote-toward $toward --vote-words [file join $dir vote_words.txt] \
     --vdd $lane::vdd --t0 $tx_start --ui $ui --start $settle --stop [expr {$stop - 1e-9}]]
 puts $measured
-puts "code = $best_code"
-puts "code_error_ps = [format %.1f $best_error]"
+puts "code = $code"
+puts "walk_codes = $walk_length"
 puts "lane_bits_simulated = $total_bits"
+puts "bench_cpu_s = [format %.1f [lane::child_cpu_seconds]]"

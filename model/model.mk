@@ -13,8 +13,11 @@ CH ?= board14
 PARAMS ?= $(MODEL_BUILD)/params_$(CORNER).txt
 EYE_DIR = $(MODEL_BUILD)/eye_$(notdir $(basename $(CH)))_$(CORNER)
 PLOT ?= $(EYE_DIR)/bathtub.png
+MODEL_RUN = build/signoff/model_$(CORNER)
+TRAIN_DIR = $(MODEL_BUILD)/training_$(CORNER)
+TRAIN_PLOT ?= $(TRAIN_DIR)/training.png
 
-.PHONY: model-lib model-test eye ami-check
+.PHONY: model-lib model-test model eye ami-check training
 
 build: model-lib
 test: model-test
@@ -39,6 +42,12 @@ $(MODEL_TEST): model/test_model.cpp $(MODEL_OBJECTS)
 model-test: $(MODEL_TEST) $(MODEL_LIB)
 	$(MODEL_TEST)
 
+# Model bench at one corner; its parameter file is kept for eye, ami-check and training
+model: $(MODEL_LIB) $(PYTHON_READY) logic-bench
+	$(SIM) model --corner $(CORNER) --samples 0 --out $(MODEL_RUN)
+	@mkdir -p $(MODEL_BUILD)
+	cp $(MODEL_RUN)/spec/model/$(CORNER)/model_params.txt $(MODEL_BUILD)/params_$(CORNER).txt
+
 # Statistical eye and bathtub on the model at one corner; CH is board14 or a four-port Touchstone
 eye: $(MODEL_LIB) $(PYTHON_READY)
 	@test -f $(PARAMS) || { echo "make eye: no parameter file $(PARAMS); give PARAMS= from a model bench run" >&2; exit 1; }
@@ -50,3 +59,11 @@ eye: $(MODEL_LIB) $(PYTHON_READY)
 ami-check: $(MODEL_LIB) $(PYTHON_READY)
 	@test -f $(PARAMS) || { echo "make ami-check: no parameter file $(PARAMS); give PARAMS= from a model bench run" >&2; exit 1; }
 	python3 scripts/ami_check.py --params $(PARAMS) --dir $(MODEL_BUILD)/ami_check_$(CORNER)
+
+# Training trace of the logic on the model in the lane's timing, from each of codes 0, 8, 16 and 24
+training: $(MODEL_LIB) $(PYTHON_READY) logic-bench
+	@test -f $(PARAMS) || { echo "make training: no parameter file $(PARAMS); run make model CORNER=$(CORNER) or give PARAMS=" >&2; exit 1; }
+	@mkdir -p $(dir $(TRAIN_PLOT)) $(TRAIN_DIR)
+	python3 scripts/model_channel.py --params $(PARAMS) --run-dir $(TRAIN_DIR)/channel -o $(TRAIN_DIR)/impulse.txt
+	python3 scripts/model_train.py --params $(PARAMS) --impulse $(TRAIN_DIR)/impulse.txt --dir $(TRAIN_DIR) \
+	    --plot $(TRAIN_PLOT) --label "make training CORNER=$(CORNER) PARAMS=$(PARAMS) TRAIN_PLOT=$(TRAIN_PLOT)"

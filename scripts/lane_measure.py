@@ -4,6 +4,7 @@
 import argparse
 import math
 import re
+import subprocess
 import sys
 import warnings
 
@@ -314,6 +315,69 @@ def measure_eye(time, slicer, sent, t0, ui, start, stop, max_delay):
     }
 
 
+def agreement(transistors, model):
+    """Model eye against the transistors' in percent of the transistors' figure."""
+    figures = {}
+    for name, key in (("height_error_pct", "eye_height_mv"), ("width_error_pct", "eye_width_ui")):
+        reference = transistors[key]
+        if not reference > 0:
+            raise MeasureError(f"the transistor eye has {key} = {reference:.4g}, so the model has nothing to match")
+        figures[f"model_{key}"] = model[key]
+        figures[name] = abs(model[key] - reference) / reference * 100
+    return figures
+
+
+def vote_lines(levels):
+    """den don een eon of each word in hex, bit i from output i."""
+    weights = 1 << np.arange(4)
+    groups = [levels[:, 4 * group:4 * group + 4] @ weights for group in range(4)]
+    return [" ".join(f"{int(value):x}" for value in word) for word in np.column_stack(groups)]
+
+
+def parse_votes(text):
+    figures = {}
+    for name in ("cycles", "votes_up", "votes_dn", "net_vote"):
+        match = re.search(rf"^{name} = (-?\d+)$", text, re.MULTILINE)
+        if match is None:
+            raise MeasureError(f"the vote bench printed no '{name} = N' line")
+        figures[name] = int(match.group(1))
+    if figures["net_vote"] != figures["votes_up"] - figures["votes_dn"]:
+        raise MeasureError("the vote bench's net vote is not its UP votes less its DN votes")
+    return figures
+
+
+def run_vote_bench(bench, words_path):
+    try:
+        result = subprocess.run([str(bench), "vote", str(words_path)], capture_output=True, text=True,
+                                timeout=300)
+    except FileNotFoundError:
+        raise MeasureError(f"{bench}: no vote bench, run make build") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError("the vote bench timed out") from None
+    if result.returncode != 0:
+        raise MeasureError(f"the vote bench failed ({result.returncode}): {result.stderr.strip()}")
+    return parse_votes(result.stdout)
+
+
+def vote_direction(levels, toward, bench, words_path):
+    """Net RTL vote over words sampled while the clock is away from the trained code;
+    toward is +1 when the code must rise to reach it, -1 when it must fall."""
+    if toward not in (-1, 1) or levels.shape[0] == 0:
+        report("the vote check has no word sampled more than two codes from the trained code")
+        return {"vote_words_checked": 0, "vote_net": 0, "vote_direction_errors": 1}
+    with open(words_path, "w") as handle:
+        handle.write("# den don een eon of the lane's words before and during the walk\n")
+        handle.write("\n".join(vote_lines(levels)) + "\n")
+    votes = run_vote_bench(bench, words_path)
+    if votes["cycles"] != levels.shape[0]:
+        raise MeasureError(f"the vote bench read {votes['cycles']} words, {levels.shape[0]} were written")
+    return {
+        "vote_words_checked": int(levels.shape[0]),
+        "vote_net": votes["net_vote"],
+        "vote_direction_errors": int(votes["net_vote"] * toward <= 0),
+    }
+
+
 def measure_energy(time, currents, vdd, ui, start, stop):
     # Integrate the total current over the window
     total = currents.sum(axis=1)
@@ -387,6 +451,15 @@ def parse_arguments(argv):
     parser.add_argument("--ui", type=float, required=True, help="unit interval (s)")
     parser.add_argument("--start", type=float, required=True, help="window start (s)")
     parser.add_argument("--stop", type=float, required=True, help="window stop (s)")
+    parser.add_argument("--model-slicer",
+                        help="model waveform at the slicer input for the same bits, folded like the lane's")
+    parser.add_argument("--vote-bench", help="logic bench binary, whose vote mode takes the words")
+    parser.add_argument("--vote-from", type=float, help="first clk250 edge of the vote check (s)")
+    parser.add_argument("--vote-until", type=float,
+                        help="last clk250 edge whose word was sampled more than two codes from the trained code (s)")
+    parser.add_argument("--vote-toward", type=int, choices=(-1, 0, 1),
+                        help="+1 if the walk raises the code, -1 if it lowers it, 0 for no walk")
+    parser.add_argument("--vote-words", help="word file to write for the vote bench")
     parser.add_argument("--max-latency", type=float, default=40e-9,
                         help="longest time from sending a bit to its capture on clk250 (s), "
                              "kept under one pattern period so that the latency is unique")
@@ -400,6 +473,11 @@ def parse_arguments(argv):
             parser.error("--eye-only needs a positive --max-delay")
     elif args.digital is None or args.supply is None or args.log is None:
         parser.error("--digital, --supply and --log are needed unless --eye-only is given")
+    vote = [args.vote_bench, args.vote_from, args.vote_until, args.vote_toward, args.vote_words]
+    if any(value is not None for value in vote):
+        if args.eye_only or any(value is None for value in vote):
+            parser.error("the vote check needs all of --vote-bench, --vote-from, --vote-until, "
+                         "--vote-toward and --vote-words, and the digital file")
     return args
 
 
@@ -419,9 +497,11 @@ def run(args):
     cpu_seconds = read_cpu_seconds(args.log)
     report(f"{cpu_seconds:.1f} CPU seconds of transient in {args.log}")
     inputs = {}
-    for name, path, vectors in (("slicer", args.slicer, 1),
-                                ("digital", args.digital, len(DIGITAL_VECTORS)),
-                                ("supply", args.supply, None)):
+    sources = [("slicer", args.slicer, 1), ("digital", args.digital, len(DIGITAL_VECTORS)),
+               ("supply", args.supply, None)]
+    if args.model_slicer:
+        sources.append(("model", args.model_slicer, 1))
+    for name, path, vectors in sources:
         time, values = read_wrdata(path, vectors)
         check_cover(path, time, args.start, args.stop)
         inputs[name] = (time, values)
@@ -442,6 +522,25 @@ def run(args):
     figures.update(measure_eye(time, slicer[:, 0], sent, args.t0, args.ui,
                                args.start, args.stop, max_delay))
     report(f"slicer eye folded at a delay of {figures['eye_delay_ps']:.1f} ps")
+
+    # Fold the model's slicer input over the same bits and window
+    if args.model_slicer:
+        time, model = inputs["model"]
+        model_eye = measure_eye(time, model[:, 0], sent, args.t0, args.ui, args.start, args.stop, max_delay)
+        report(f"model eye folded at a delay of {model_eye['eye_delay_ps']:.1f} ps")
+        figures.update(agreement(figures, model_eye))
+
+    # Vote the words sampled away from the trained code
+    if args.vote_bench:
+        time, digital = inputs["digital"]
+        threshold = args.vdd / 2
+        edges = rising_crossings(time, digital[:, 0], threshold)
+        edges = edges[(edges >= args.vote_from) & (edges <= args.vote_until)]
+        words = np.column_stack(
+            [np.interp(edges, time, digital[:, column]) for column in range(1, digital.shape[1])])
+        words = (words > threshold).astype(np.int8).reshape(edges.size, 16)
+        figures.update(vote_direction(words, args.vote_toward, args.vote_bench, args.vote_words))
+        report(f"{figures['vote_words_checked']} words voted {figures['vote_net']:+d} net")
 
     # Average the supply power
     time, currents = inputs["supply"]

@@ -227,3 +227,27 @@ proc lane::figures {text} {
     }
     return $result
 }
+
+# Initial conditions for both duty correctors from the interpolator run's settled nodes
+proc lane::preset {figures} {
+    set text "* duty corrector preset\n"
+    foreach {side instance} {d xpid e xpie} {
+        foreach node {avg_t1 avg_c1 avg_t avg_c trim} {
+            set name dcc_${side}_${node}_v
+            if {![dict exists $figures $name]} { lane::die "the interpolator figures hold no $name" }
+            set value [dict get $figures $name]
+            if {$value < 0 || $value > $lane::vdd} { lane::die "$name = $value lies outside the supply" }
+            append text ".ic v(xfe.$instance.xd.$node)=$value\n"
+        }
+    }
+    return $text
+}
+
+# CPU seconds of the finished child processes, ngspice runs included
+proc lane::child_cpu_seconds {} {
+    set fields [split [lindex [split [lane::read_file /proc/[pid]/stat] ")"] end]]
+    set fields [lsearch -all -inline -not -exact $fields ""]
+    set ticks [exec getconf CLK_TCK]
+    # Fields after the command name: state is the first, cutime and cstime the 14th and 15th
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
+}

@@ -522,3 +522,108 @@ def test_eye_only_garbled_slicer_fails(lane_case, tmp_path, capsys):
     paths = corrupted(lane_case, tmp_path, "slicer", lambda lines: lines[:5] + ["1e-9 x\n"] + lines[6:])
     assert lane_measure.main(eye_arguments(paths)) == 1
     assert "lane_measure: error" in capsys.readouterr().err
+
+
+# Model agreement
+
+def test_model_agreement_in_a_whole_run(lane_case, tmp_path, capsys):
+    print("folding a model wave 10% taller and 0.1 UI wider than the lane's")
+    model = tmp_path / "model.txt"
+    write_wrdata(model, *slicer_wave(prbs7(SENT_BITS), amplitude=1.1 * AMPLITUDE, jitter=75e-12))
+    assert lane_measure.main(arguments(lane_case) + ["--model-slicer", str(model)]) == 0
+    figures = figures_from(capsys.readouterr().out)
+    assert figures["model_eye_height_mv"] == pytest.approx(330, rel=0.02)
+    assert figures["height_error_pct"] == pytest.approx(10, abs=0.5)
+    assert figures["model_eye_width_ui"] == pytest.approx(0.7, abs=0.01)
+    assert figures["width_error_pct"] == pytest.approx(100 / 6, abs=1.5)
+
+
+def test_agreement_in_both_orders():
+    lane = {"eye_height_mv": 200.0, "eye_width_ui": 0.8}
+    model = {"eye_height_mv": 150.0, "eye_width_ui": 0.88}
+    forward = lane_measure.agreement(lane, model)
+    assert forward["height_error_pct"] == pytest.approx(25)
+    assert forward["width_error_pct"] == pytest.approx(10)
+    backward = lane_measure.agreement(model, lane)
+    assert backward["height_error_pct"] == pytest.approx(100 / 3)
+    assert backward["width_error_pct"] == pytest.approx(100 * 0.08 / 0.88)
+    assert backward["model_eye_height_mv"] == 200.0
+
+
+def test_agreement_with_a_closed_lane_eye_fails():
+    with pytest.raises(MeasureError, match="nothing to match"):
+        lane_measure.agreement({"eye_height_mv": 0.0, "eye_width_ui": 0.0},
+                               {"eye_height_mv": 100.0, "eye_width_ui": 0.5})
+
+
+def test_garbled_model_wave_fails(lane_case, tmp_path, capsys):
+    model = tmp_path / "model.txt"
+    model.write_text("1e-9 0.1\n2e-9 oops\n")
+    assert lane_measure.main(arguments(lane_case) + ["--model-slicer", str(model)]) == 1
+    assert "garbled" in capsys.readouterr().err
+    assert lane_measure.main(arguments(lane_case) + ["--model-slicer", str(tmp_path / "absent.txt")]) == 1
+
+
+# Vote direction
+
+LOGIC_BENCH = SCRIPTS.parent / "build" / "logic" / "bench" / "logic_bench"
+
+
+def alternating_words(count, early):
+    # Data 1 on even and 0 on odd bits; an early clock takes each edge before its transition
+    row = np.zeros(16, dtype=np.int8)
+    row[0:4] = 1
+    row[8:12] = 1 if early else 0
+    row[12:16] = 0 if early else 1
+    return np.tile(row, (count, 1))
+
+
+def test_vote_lines_bit_order():
+    levels = np.zeros((2, 16), dtype=np.int8)
+    levels[0, 0] = 1
+    levels[0, 7] = 1
+    levels[1, 9] = 1
+    levels[1, 12:16] = 1
+    assert lane_measure.vote_lines(levels) == ["1 8 0 0", "0 0 2 f"]
+
+
+@pytest.mark.parametrize("early, toward, errors", [(True, 1, 0), (True, -1, 1), (False, -1, 0), (False, 1, 1)])
+def test_vote_direction_on_the_rtl(tmp_path, early, toward, errors):
+    print(f"voting {'early' if early else 'late'} words toward {toward:+d} on the RTL")
+    words = tmp_path / "words.txt"
+    figures = lane_measure.vote_direction(alternating_words(6, early), toward, LOGIC_BENCH, words)
+    assert figures["vote_words_checked"] == 6
+    assert figures["vote_net"] == (6 if early else -6)
+    assert figures["vote_direction_errors"] == errors
+    assert words.read_text().splitlines()[1] == ("f 0 f 0" if early else "f 0 0 f")
+
+
+def test_vote_without_words_fails(tmp_path):
+    figures = lane_measure.vote_direction(np.zeros((0, 16), dtype=np.int8), 1, LOGIC_BENCH, tmp_path / "w.txt")
+    assert figures["vote_words_checked"] == 0
+    assert figures["vote_direction_errors"] == 1
+    figures = lane_measure.vote_direction(alternating_words(3, True), 0, LOGIC_BENCH, tmp_path / "w.txt")
+    assert figures["vote_direction_errors"] == 1
+
+
+def test_vote_bench_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no vote bench"):
+        lane_measure.vote_direction(alternating_words(2, True), 1, tmp_path / "absent", tmp_path / "w.txt")
+    with pytest.raises(MeasureError, match="net_vote"):
+        lane_measure.parse_votes("cycles = 2\nvotes_up = 2\nvotes_dn = 0\n")
+    with pytest.raises(MeasureError, match="less its DN"):
+        lane_measure.parse_votes("cycles = 2\nvotes_up = 2\nvotes_dn = 0\nnet_vote = -2\n")
+
+
+def test_vote_words_from_a_whole_run(lane_case, tmp_path, capsys):
+    print("voting the synthetic lane's words between 20 and 60 ns")
+    words = tmp_path / "words.txt"
+    extra = ["--vote-bench", str(LOGIC_BENCH), "--vote-from", "20e-9", "--vote-until", "60e-9",
+             "--vote-toward", "1", "--vote-words", str(words)]
+    assert lane_measure.main(arguments(lane_case) + extra) == 0
+    figures = figures_from(capsys.readouterr().out)
+    assert figures["vote_words_checked"] == 10
+    assert len(words.read_text().splitlines()) == 11
+    assert figures["vote_direction_errors"] in (0, 1)
+    with pytest.raises(SystemExit):
+        lane_measure.parse_arguments(arguments(lane_case) + extra[:4])
