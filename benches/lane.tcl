@@ -11,7 +11,15 @@ set header [lane::env SIGNOFF_HEADER]
 set netlist [lane::env SIGNOFF_NETLIST]
 set corner [lane::env SIGNOFF_CORNER]
 set lane::vdd [lane::env SIGNOFF_VDD]
-set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+# Use the project's Python environment, and pass it on to the parameter script
+if {[info exists ::env(PYTHON)] && $::env(PYTHON) ne ""} {
+    set python $::env(PYTHON)
+} elseif {[file executable [file join $root build venv bin python3]]} {
+    set python [file join $root build venv bin python3]
+} else {
+    set python python3
+}
+set ::env(PYTHON) $python
 file mkdir $dir
 lane::spiceinit $dir
 
