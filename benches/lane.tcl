@@ -146,8 +146,10 @@ say "code $code, $total_bits bits, walk of $walk_length codes, window from [form
 
 set deck "* jerphi lane\n"
 append deck [include_lines $root $header $netlist]
-# Power up from zero, because the latches make the operating point hard to find
-foreach net {vdda vddc vddd vbench} { append deck [lane::supply v$net $net] }
+# Start from the operating point with the corrector nodes held at their preset. Under uic
+# the PSP devices take no initial charge from .ic, so the gate capacitance on trim
+# would share away about half of the preset at the first step.
+foreach net {vdda vddc vddd vbench} { append deck [lane::supply_on v$net $net] }
 append deck [lane::transmitter $bits $tx_start txp txn]
 append deck "xch txp txn rxp rxn board14\n"
 append deck [lane::phases ph]
@@ -194,7 +196,7 @@ set clocks "v(xfe.ckd) v(xfe.cke) v(xfe.xpid.xd.trim) v(xfe.xpie.xd.trim)"
 # divider's dynamic nodes came out wrong at ff and clk250 lost edges.
 append deck ".options klu\n"
 append deck ".save v(xfe.sp) v(xfe.sn) $digital $clocks i(vvdda) i(vvddc) i(vvddd)\n"
-append deck ".tran 5p [format %.4e $stop] 0 40p uic\n"
+append deck ".tran 5p [format %.4e $stop] 0 40p\n"
 append deck ".control\nrun\n"
 append deck "wrdata lane_slicer.txt v(xfe.sp)-v(xfe.sn)\n"
 append deck "wrdata lane_digital.txt $digital\n"

@@ -11,13 +11,6 @@ namespace eval lane {
     variable ramp 0.5e-9
 }
 
-# Supply that ramps up from zero, for a start without an operating point
-proc lane::supply {name net} {
-    variable vdd
-    variable ramp
-    return "$name $net 0 PWL(0 0 [format %.4e $ramp] $vdd)\n"
-}
-
 # Fail loudly
 proc lane::die {message} {
     puts stderr "lane: $message"
@@ -226,6 +219,12 @@ proc lane::figures {text} {
         }
     }
     return $result
+}
+
+# Supply that is on from the start, for a deck that begins at its operating point
+proc lane::supply_on {name net} {
+    variable vdd
+    return "$name $net 0 $vdd\n"
 }
 
 # Initial conditions for both duty correctors from the interpolator run's settled nodes
