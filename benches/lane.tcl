@@ -136,7 +136,11 @@ proc prbs_bits {python root count path} {
 set code [expr {int([need $train lane_code model_train.py])}]
 set codes [lane::walk 0 $code]
 set walk_length [expr {[llength $codes] - 1}]
-set toward [expr {$walk_length == 0 ? 0 : (([lindex $codes 1] - [lindex $codes 0] + 32) % 32 == 1 ? 1 : -1)}]
+# Direction of the walk, or none when no code on it lies more than two from the end
+set toward 0
+if {$walk_length > 2} {
+    set toward [expr {([lindex $codes 1] - [lindex $codes 0] + 32) % 32 == 1 ? 1 : -1}]
+}
 set walk_end [expr {$walk_start + $walk_length * $lane::update}]
 set settle [expr {$walk_end + 15e-9}]
 set total_bits [expr {int(ceil(($settle - $tx_start) / $ui)) + $compare_bits + 8}]

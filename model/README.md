@@ -49,14 +49,74 @@ Run these from the project's root. The first needs `SIGNOFF_HEADER`, `SIGNOFF_NE
 tclsh scripts/model_params.tcl [-dir DIR] [-out FILE] [-pi FIGURES]
 python3 scripts/model_channel.py --params FILE (--touchstone S4P | --run-dir DIR) -o IMPULSE
 python3 scripts/stateye.py --params FILE --channel (board14 | S4P) --dir DIR [--plot PNG]
+python3 scripts/model_train.py --params FILE --impulse IMPULSE --dir DIR [--plot PNG]
 python3 scripts/model_wave.py --params FILE (--impulse IMPULSE | --touchstone S4P) --sent BITS \
     --t0 T0 --ui UI --start START --stop STOP -o WAVE
 python3 scripts/ami_check.py --params FILE --dir DIR
-make eye CH=board14 CORNER=ss PARAMS=FILE [PLOT=PNG]
-make ami-check CORNER=tt PARAMS=FILE
+make model CORNER=ss
+make eye CH=board14 CORNER=ss [PARAMS=FILE] [PLOT=PNG]
+make training CORNER=ss [PARAMS=FILE] [TRAIN_PLOT=PNG]
+make ami-check CORNER=tt [PARAMS=FILE]
 ```
 
-`model_params.tcl` runs the interpolator walk (`benches/pi_walk.tcl table`) unless `-pi` names a file of its figures. `model_channel.py` takes the pads' values from the parameter file and writes h(t) dt at 1 ps from the open-circuit transmitter (50 ohm and 200 fF per side) to the differential pad voltage. `stateye.py` prints `opening_ui`, `data_margin_ui` and `lock_ui` with the noise and jitter that it assumes. `model_wave.py` writes the model's slicer-input waveform as time and voltage columns, which `scripts/lane_measure.py` reads like an ngspice wrdata file. `ami_check.py` loads the library through pyibis-ami, sends 6,000 PRBS31 bits through board14, samples the returned wave half a UI after each clock time as a simulator does, and fails on any error in 2,000 bits after the first 3,000. It also prints the errors of a simulator that would sample half a clock period late, which must be many.
+`model_params.tcl` runs the interpolator walk (`benches/pi_walk.tcl table`) unless `-pi` names a file of its figures. `model_channel.py` takes the pads' values from the parameter file and writes h(t) dt at 1 ps from the open-circuit transmitter (50 ohm and 200 fF per side) to the differential pad voltage. `stateye.py` prints `opening_ui`, `data_margin_ui` and `lock_ui` with the noise and jitter that it assumes. `model_train.py` trains the RTL on the model in the lane's timing (see below). `model_wave.py` writes the model's slicer-input waveform as time and voltage columns, which `scripts/lane_measure.py` reads like an ngspice wrdata file. `ami_check.py` loads the library through pyibis-ami, sends 6,000 PRBS31 bits through board14, samples the returned wave half a UI after each clock time as a simulator does, and fails on any error in 2,000 bits after the first 3,000. It also prints the errors of a simulator that would sample half a clock period late, which must be many.
+
+`make model` runs the model bench at one corner and copies its parameter file to `build/model/params_CORNER.txt`, where `make eye`, `make training` and `make ami-check` look for it by default.
+
+## Model and lane benches
+
+One script serves the two command benches, `tclsh benches/lane.tcl model` and `tclsh benches/lane.tcl lane`. Each corner repeats the block runs, because benches share no results. Both benches do the following at the corner:
+
+1. `pi_walk.tcl table` walks both interpolators and gives the delay tables, the duty cycles and the settled nodes of both duty correctors.
+2. `model_params.tcl` runs the CTLE, slicer and noise decks and writes the parameter file.
+3. `model_channel.py` runs the board14 ladder's AC and writes the impulse response.
+4. `stateye.py` gives the opening and data margin (see Statistical eye), without its own lock time.
+5. `model_train.py` trains the RTL on the model.
+
+The model bench stops there and prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| `opening_ui`, `data_margin_ui` | statistical eye at an estimated 1e-12, with the assumptions printed beside them (`assumed_*`) |
+| `lock_ui` | longest lock time of the RTL from codes 0, 8, 16 and 24, at 300 ppm with 1.5 ps rms random jitter |
+| `settled_code` | code that the RTL settles on from code 0, in the lane's timing without offset or jitter |
+| `lane_code` | the nearer to code 0 of `settled_code` and the code sixteen on |
+| `centre_code` | fractional code at which the model's transmitter puts the lane's bit timing |
+| `duty_ckd_pct`, `duty_cke_pct` | duty cycles passed to the model |
+| `model_cpu_s` | CPU seconds of every process that the bench ran |
+
+The lane bench prints the same figures with the prefix `model_`, then runs the whole transistor lane on `lane_code`.
+
+### Training in the lane's timing
+
+The logic bench (`build/logic/bench/logic_bench train`) closes the Verilator RTL around the model's front end. The front end places its transmitter by a centre code. `model_train.py` chooses that code so that the model's bits start 25 ps before P0 crosses mid-supply, modulo a UI, as the lane's transmitter starts them (bits from 1,000 ps, P0 at 1,025 ps). The code that the RTL settles on from code 0 is then a code of the lane. A code and the code sixteen on sample the same eye on opposite edges, so the lane walks to the nearer one, at most eight codes.
+
+### Lane
+
+The deck holds every block as transistors, with PRBS7 from the bench transmitter through board14 and the pads.
+
+| Time | Event |
+|---|---|
+| 0 | operating point, with the nodes `avg_t1`, `avg_c1`, `avg_t`, `avg_c` and `trim` of both clock drivers held at the interpolator run's settled values |
+| 0 to 3 ns | reset asserted |
+| 3 to 20 ns | code 0 |
+| from 20.37 ns | one code every 4 ns toward `lane_code` |
+| walk end plus 15 ns | start of the compared window, at least 256 bits |
+
+The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step.
+
+| Figure | Meaning |
+|---|---|
+| `bit_errors`, `bits_compared` | PRBS7 bits from the deserialisers against those sent, over the window |
+| `eye_height_mv`, `eye_width_ui` | transistor eye at the slicer input over the window |
+| `model_eye_height_mv`, `model_eye_width_ui` | the model's eye for the same bits and window (`model_wave.py`, without noise) |
+| `height_error_pct`, `width_error_pct` | difference of the two eyes in percent of the transistors' |
+| `vote_words_checked`, `vote_net`, `vote_direction_errors` | vote check, below |
+| `energy_pj_per_bit` | supply energy over the window, bench phases excepted |
+| `lane_cpu_s`, `lane_cpu_s_per_bit` | CPU time of the transient, in all and per compared bit |
+| `bench_cpu_s` | CPU seconds of every process that the bench ran |
+
+The vote check passes the lane's own transistor words to the RTL vote (`logic_bench vote`). It takes every word captured from 12 ns until the bus moves to the code two away from `lane_code`, so each of these words was sampled more than two codes from it. The net vote (UP less DN) must point toward `lane_code`: UP when the walk raises the code, DN when it lowers it. `vote_direction_errors` is 1 when it does not, or when no word qualifies because the walk is shorter than three codes.
 
 ## Statistical eye
 
@@ -64,4 +124,4 @@ The pulse response at the slicer input is the channel's impulse response after t
 
 The sampling phase comes from a model run of 60,000 clk250 cycles with the loop closed, PRBS31 at 300 ppm, 0.1 UIpp of sinusoidal jitter at 1 MHz and 1.5 ps rms of random jitter on the transmitter's edges. The first 6,000 cycles are left out. Even and odd bits keep their own phase histograms, each spread by the 1.5 ps of random jitter, and the bathtub is the mean error ratio of the two against an extra offset of the clock. The opening is the width of the run of offsets at an estimated 1e-12 that holds offset zero, and the data margin is the distance from offset zero to its nearer edge.
 
-The lock time is the longest over 32 starting codes of the first cycle from which the data phase holds within 0.1 UI of its settled mean for 125 cycles, at 300 ppm with random jitter and without the sinusoidal jitter.
+`stateye.py` on its own takes the lock time as the longest over 32 starting codes of the first cycle from which the data phase holds within 0.1 UI of its settled mean for 125 cycles, at 300 ppm with random jitter and without the sinusoidal jitter. The model and lane benches leave that out and take the lock time of the RTL from the logic bench instead.
