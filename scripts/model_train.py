@@ -7,6 +7,7 @@ import re
 import shlex
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -168,9 +169,11 @@ def write_plot(path, trace, corner, lane_code, command):
     ax.set_ylabel("Data interpolator code")
     ax.set_title(f"Training of the logic on the model at {corner}, board14")
     ax.grid(True, alpha=0.4)
-    ax.legend(loc="center right", fontsize=8)
-    fig.text(0.01, 0.01, f"Made by {command}", fontsize=6.5, color="0.25")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    ax.legend(loc="center right", bbox_to_anchor=(1.0, 0.4), fontsize=8)
+    lines = ["Lane timing, PRBS7, no frequency offset or jitter, slicer and CTLE noise on"]
+    lines += textwrap.wrap(f"Made by {command}", 110)
+    fig.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.25")
+    fig.tight_layout(rect=(0, 0.02 + 0.022 * len(lines), 1, 1))
     fig.savefig(path)
     plt.close(fig)
 
