@@ -87,6 +87,15 @@ The model bench stops there and prints these figures.
 
 The lane bench prints the same figures with the prefix `model_`, then runs the whole transistor lane on `lane_code`.
 
+The training trace below shows the RTL on the model at ss, released from each of codes 0, 8, 16 and 24 in the lane's timing. From code 0 it settles on code 4, which the ss lane therefore walks to. Make it with:
+
+```
+make model CORNER=ss
+make training CORNER=ss TRAIN_PLOT=doc/training_ss.png
+```
+
+![Training trace at ss](../doc/training_ss.png)
+
 ### Training in the lane's timing
 
 The logic bench (`build/logic/bench/logic_bench train`) closes the Verilator RTL around the model's front end. The front end places its transmitter by a centre code. `model_train.py` chooses that code so that the model's bits start 25 ps before P0 crosses mid-supply, modulo a UI, as the lane's transmitter starts them (bits from 1,000 ps, P0 at 1,025 ps). The code that the RTL settles on from code 0 is then a code of the lane. A code and the code sixteen on sample the same eye on opposite edges, so the lane walks to the nearer one, at most eight codes.
@@ -123,5 +132,14 @@ The vote check passes the lane's own transistor words to the RTL vote (`logic_be
 The pulse response at the slicer input is the channel's impulse response after the library's CTLE (through `AMI_Init`), with 40 ps transmitter edges and 800 mVppd into a matched load. At each sampling time the intersymbol interference of every other cursor is summed as a density, for random data. The slicer offset and the Gaussian noise of slicer and CTLE give the error ratio at that time.
 
 The sampling phase comes from a model run of 60,000 clk250 cycles with the loop closed, PRBS31 at 300 ppm, 0.1 UIpp of sinusoidal jitter at 1 MHz and 1.5 ps rms of random jitter on the transmitter's edges. The first 6,000 cycles are left out. Even and odd bits keep their own phase histograms, each spread by the 1.5 ps of random jitter, and the bathtub is the mean error ratio of the two against an extra offset of the clock. The opening is the width of the run of offsets at an estimated 1e-12 that holds offset zero, and the data margin is the distance from offset zero to its nearer edge.
+
+The bathtub at ss below comes from the ss parameter file of the model bench. Make it with:
+
+```
+make model CORNER=ss
+make eye CH=board14 CORNER=ss PLOT=doc/bathtub_ss.png
+```
+
+![Bathtub at ss](../doc/bathtub_ss.png)
 
 `stateye.py` on its own takes the lock time as the longest over 32 starting codes of the first cycle from which the data phase holds within 0.1 UI of its settled mean for 125 cycles, at 300 ppm with random jitter and without the sinusoidal jitter. The model and lane benches leave that out and take the lock time of the RTL from the logic bench instead.
