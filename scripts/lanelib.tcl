@@ -238,6 +238,10 @@ proc lane::preset {figures} {
             if {$value < 0 || $value > $lane::vdd} { lane::die "$name = $value lies outside the supply" }
             append text ".ic v(xfe.$instance.xd.$node)=$value\n"
         }
+        # Start the reset filter discharged, as after power-up. At an operating point in
+        # reset it would be charged, and the fast amplifier would pull trim off its preset
+        # before the clock runs.
+        append text ".ic v(xfe.$instance.xd.rst_d)=0\n"
     }
     return $text
 }

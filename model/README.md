@@ -106,13 +106,13 @@ The deck holds every block as transistors, with PRBS7 from the bench transmitter
 
 | Time | Event |
 |---|---|
-| 0 | operating point, with the nodes `avg_t1`, `avg_c1`, `avg_t`, `avg_c` and `trim` of both clock drivers held at the interpolator run's settled values |
+| 0 | operating point, with the nodes `avg_t1`, `avg_c1`, `avg_t`, `avg_c` and `trim` of both clock drivers held at the interpolator run's settled values, and their reset filters (`rst_d`) discharged |
 | 0 to 3 ns | reset asserted |
 | 3 to 20 ns | code 0 |
 | from 20.37 ns | one code every 4 ns toward `lane_code` |
 | walk end plus 15 ns | start of the compared window, at least 256 bits |
 
-The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step.
+The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step. The reset filter starts discharged, as after power-up, because a charged filter turns the fast amplifier on at once, before the clock runs, and it pulled trim 90 mV off its preset at ss in the first 3 ns.
 
 | Figure | Meaning |
 |---|---|
