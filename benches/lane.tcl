@@ -197,8 +197,10 @@ foreach group {den don een eon} {
 }
 set clocks "v(xfe.ckd) v(xfe.cke) v(xfe.xpid.xd.trim) v(xfe.xpie.xd.trim)"
 # Factor with KLU and keep only the vectors written out. Keep trtol at 7: at 10 the
-# divider's dynamic nodes came out wrong at ff and clk250 lost edges.
-append deck ".options klu\n"
+# divider's dynamic nodes came out wrong at ff and clk250 lost edges. The 1 Tohm shunt
+# gives the selector's floating inner nodes a DC path, without which the operating
+# point failed at ff.
+append deck ".options klu rshunt=1e12\n"
 append deck ".save v(xfe.sp) v(xfe.sn) $digital $clocks i(vvdda) i(vvddc) i(vvddd)\n"
 append deck ".tran 5p [format %.4e $stop] 0 40p\n"
 append deck ".control\nrun\n"
