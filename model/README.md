@@ -112,7 +112,7 @@ The deck holds every block as transistors, with PRBS7 from the bench transmitter
 | from 20.37 ns | one code every 4 ns toward `lane_code` |
 | walk end plus 15 ns | start of the compared window, at least 256 bits |
 
-The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step. The reset filter starts discharged, as after power-up, because a charged filter turns the fast amplifier on at once, before the clock runs, and it pulled trim 90 mV off its preset at ss in the first 3 ns.
+The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step. The reset filter starts discharged, as after power-up, because a charged filter turns the fast amplifier on at once, before the clock runs, and it pulled trim 90 mV off its preset at ss in the first 3 ns. A 1 Tohm shunt on every node (`rshunt`) gives the selector's floating inner nodes a DC path, without which the operating point failed at ff.
 
 | Figure | Meaning |
 |---|---|
