@@ -188,8 +188,7 @@ foreach group {den don een eon} {
 }
 append deck "Cl_clk250 clk250 0 20f\n"
 
-# Preset both duty correctors where the interpolator run left them
-append deck [lane::preset $pi]
+# Preset both duty correctors where the interpolator run left them (below)
 
 set digital "v(clk250)"
 foreach group {den don een eon} {
@@ -197,19 +196,31 @@ foreach group {den don een eon} {
 }
 set clocks "v(xfe.ckd) v(xfe.cke) v(xfe.xpid.xd.trim) v(xfe.xpie.xd.trim)"
 # Factor with KLU and keep only the vectors written out. Keep trtol at 7: at 10 the
-# divider's dynamic nodes came out wrong at ff and clk250 lost edges. The 1 Tohm shunt
-# gives the selector's floating inner nodes a DC path, without which the operating
-# point failed at ff.
-append deck ".options klu rshunt=1e12\n"
-append deck ".save v(xfe.sp) v(xfe.sn) $digital $clocks i(vvdda) i(vvddc) i(vvddd)\n"
-append deck ".tran 5p [format %.4e $stop] 0 40p\n"
-append deck ".control\nrun\n"
-append deck "wrdata lane_slicer.txt v(xfe.sp)-v(xfe.sn)\n"
-append deck "wrdata lane_digital.txt $digital\n"
-append deck "wrdata lane_clocks.txt $clocks\n"
-append deck "wrdata lane_supply.txt i(vvdda) i(vvddc) i(vvddd)\nrusage all\n"
-append deck ".endc\n.end\n"
-lane::write_file [file join $dir lane.sp] $deck
+# divider's dynamic nodes came out wrong at ff and clk250 lost edges.
+set control ".save v(xfe.sp) v(xfe.sn) $digital $clocks i(vvdda) i(vvddc) i(vvddd)\n"
+append control ".tran 5p [format %.4e $stop] 0 40p\n"
+append control ".control\nrun\n"
+append control "wrdata lane_slicer.txt v(xfe.sp)-v(xfe.sn)\n"
+append control "wrdata lane_digital.txt $digital\n"
+append control "wrdata lane_clocks.txt $clocks\n"
+append control "wrdata lane_supply.txt i(vvdda) i(vvddc) i(vvddd)\nrusage all\n"
+append control ".endc\n.end\n"
+
+# Find the operating point alone first. When ngspice needs its transient fallback there,
+# the preset is lost, so the deck takes a 1 Tohm shunt on every node and a discharged
+# reset filter instead: either way converged at some corners and not at others.
+set plain "[lane::preset $pi 0].options klu\n"
+lane::write_file [file join $dir lane_op.sp] "$deck$plain.tran 5p 10p 0 40p\n.control\nrun\n.endc\n.end\n"
+if {[lane::op_holds $dir lane_op.sp lane_op.log]} {
+    say "operating point found with the preset held"
+    set shunt 0
+    append deck $plain
+} else {
+    say "operating point needed the transient fallback, so the lane takes the node shunt"
+    set shunt 1
+    append deck "[lane::preset $pi 1].options klu rshunt=1e12\n"
+}
+lane::write_file [file join $dir lane.sp] "$deck$control"
 set vote_until [expr {$bus_start + ($walk_length - 2) * $lane::update}]
 lane::write_file [file join $dir window.txt] "t0 = $tx_start\nui = $ui\nstart = $settle\nstop = [expr {$stop - 1e-9}]\ncode = $code\nvote_from = $vote_from\nvote_until = $vote_until\n"
 say "running the transistor lane at $corner"
@@ -233,5 +244,6 @@ set measured [run_step lane_measure.py $python [file join $root scripts lane_mea
 puts $measured
 puts "code = $code"
 puts "walk_codes = $walk_length"
+puts "node_shunt = $shunt"
 puts "lane_bits_simulated = $total_bits"
 puts "bench_cpu_s = [format %.1f [lane::child_cpu_seconds]]"

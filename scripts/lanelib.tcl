@@ -11,6 +11,21 @@ namespace eval lane {
     variable ramp 0.5e-9
 }
 
+# True when ngspice found the operating point without its transient fallback, which
+# drops every .ic
+proc lane::op_holds {dir deck log} {
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck > $log 2>@1}]
+    cd $here
+    set text [lane::read_file [file join $dir $log]]
+    if {$status || [string match "*Transient op started*" $text]} { return 0 }
+    foreach pattern {{[Ee]rror[ :]} {simulation interrupted} {Timestep too small} {doAnalyses: }} {
+        if {[regexp -line $pattern $text]} { return 0 }
+    }
+    return 1
+}
+
 # Fail loudly
 proc lane::die {message} {
     puts stderr "lane: $message"
@@ -228,7 +243,7 @@ proc lane::supply_on {name net} {
 }
 
 # Initial conditions for both duty correctors from the interpolator run's settled nodes
-proc lane::preset {figures} {
+proc lane::preset {figures {discharged 1}} {
     set text "* duty corrector preset\n"
     foreach {side instance} {d xpid e xpie} {
         foreach node {avg_t1 avg_c1 avg_t avg_c trim} {
@@ -241,7 +256,7 @@ proc lane::preset {figures} {
         # Start the reset filter discharged, as after power-up. At an operating point in
         # reset it would be charged, and the fast amplifier would pull trim off its preset
         # before the clock runs.
-        append text ".ic v(xfe.$instance.xd.rst_d)=0\n"
+        if {$discharged} { append text ".ic v(xfe.$instance.xd.rst_d)=0\n" }
     }
     return $text
 }
