@@ -112,7 +112,7 @@ The deck holds every block as transistors, with PRBS7 from the bench transmitter
 | from 20.37 ns | one code every 4 ns toward `lane_code` |
 | walk end plus 15 ns | start of the compared window, at least 256 bits |
 
-The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step. The bench first finds the operating point alone (`lane_op.sp`). When ngspice needs its transient fallback there, which drops every `.ic`, the lane deck instead takes a 1 Tohm shunt on every node (`rshunt`) and starts both reset filters (`rst_d`) discharged, and prints `node_shunt = 1`. The plain deck converged at tt and ss and failed at ff, and the shunted one converged at ff and fell back at tt and ss. A charged reset filter turns the fast amplifier on before the clock runs, which pulled trim about 90 mV off its preset at ss in the first 3 ns, still with no bit error.
+The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step. The bench first finds the operating point alone (`lane_op.sp`). When ngspice needs its transient fallback there, which drops every `.ic`, the lane deck instead takes a 1 Tohm shunt on every node (`rshunt`) and starts both reset filters (`rst_d`) discharged, and prints `node_shunt = 1`. The plain deck held the preset at ss only, and the shunted one at ff only. At tt both needed the fallback, so the tt lane starts with trim near 0 V, and CKD ran at about 59% duty in the window (0.6 V crossings of the loaded clock), still with no bit error. A charged reset filter turns the fast amplifier on before the clock runs, which pulled trim about 90 mV off its preset at ss in the first 3 ns, also with no bit error.
 
 | Figure | Meaning |
 |---|---|
