@@ -11,11 +11,19 @@ namespace eval lane {
     variable ramp 0.5e-9
 }
 
-# Supply that ramps up from zero, for a start without an operating point
-proc lane::supply {name net} {
-    variable vdd
-    variable ramp
-    return "$name $net 0 PWL(0 0 [format %.4e $ramp] $vdd)\n"
+# True when ngspice found the operating point without its transient fallback, which
+# drops every .ic
+proc lane::op_holds {dir deck log} {
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck > $log 2>@1}]
+    cd $here
+    set text [lane::read_file [file join $dir $log]]
+    if {$status || [string match "*Transient op started*" $text]} { return 0 }
+    foreach pattern {{[Ee]rror[ :]} {simulation interrupted} {Timestep too small} {doAnalyses: }} {
+        if {[regexp -line $pattern $text]} { return 0 }
+    }
+    return 1
 }
 
 # Fail loudly
@@ -226,4 +234,38 @@ proc lane::figures {text} {
         }
     }
     return $result
+}
+
+# Supply that is on from the start, for a deck that begins at its operating point
+proc lane::supply_on {name net} {
+    variable vdd
+    return "$name $net 0 $vdd\n"
+}
+
+# Initial conditions for both duty correctors from the interpolator run's settled nodes
+proc lane::preset {figures {discharged 1}} {
+    set text "* duty corrector preset\n"
+    foreach {side instance} {d xpid e xpie} {
+        foreach node {avg_t1 avg_c1 avg_t avg_c trim} {
+            set name dcc_${side}_${node}_v
+            if {![dict exists $figures $name]} { lane::die "the interpolator figures hold no $name" }
+            set value [dict get $figures $name]
+            if {$value < 0 || $value > $lane::vdd} { lane::die "$name = $value lies outside the supply" }
+            append text ".ic v(xfe.$instance.xd.$node)=$value\n"
+        }
+        # Start the reset filter discharged, as after power-up. At an operating point in
+        # reset it would be charged, and the fast amplifier would pull trim off its preset
+        # before the clock runs.
+        if {$discharged} { append text ".ic v(xfe.$instance.xd.rst_d)=0\n" }
+    }
+    return $text
+}
+
+# CPU seconds of the finished child processes, ngspice runs included
+proc lane::child_cpu_seconds {} {
+    set fields [split [lindex [split [lane::read_file /proc/[pid]/stat] ")"] end]]
+    set fields [lsearch -all -inline -not -exact $fields ""]
+    set ticks [exec getconf CLK_TCK]
+    # Fields after the command name: state is the first, cutime and cstime the 14th and 15th
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
 }
