@@ -280,3 +280,18 @@ Faster reset loop rang at ss
 ----------------------------
 
 Doubling the fast tails made the reset loop converge in 12 ns at ff, but at ss the duty swung from 47% to 57% and still rang at release. The loop gain at ss is about twice that at ff, because the trim curve is 2 to 5 times steeper there and the triode tails give only 2.7 times the transconductance at ff. NMOS cascodes biased from a fixed fraction of vdd left the pair without headroom at ss, a 4x pass gate added 0.9% at release, and 100 fF on the slow pair's inputs slowed the reset loop at ss, where the slow amplifier also acts in reset. None of these was kept.
+
+Corrector preset lost under uic
+-------------------------------
+
+The PSP103 devices start a ``uic`` transient with no charge, whatever ``.ic`` says. In a small deck a trim preset of 0.47 V fell to 0.24 V at the first step, shared onto the gate capacitance of the trim devices, and in the lane it started near 0 V. The lane now sets ``.ic`` at an operating point without ``uic``, with the supplies on from time zero.
+
+Lane operating point at ff
+--------------------------
+
+At ff dynamic and true gmin stepping, source stepping and then the transient fallback all failed, and the run stopped. With 1 Tohm from every node to ground and the corrector's reset filter discharged the operating point converges at ff, but the same deck falls back to the transient start at tt and ss and loses the preset, after which CKD ran at 64% at ss and the words matched no latency. The bench now solves the operating point alone first and takes the shunted deck only where the plain one needs the fallback. At tt both decks still need it (``lane_preset_tt`` in ``signoff/pending``).
+
+Charged reset filter at the operating point
+-------------------------------------------
+
+In reset the operating point charges the corrector's reset filter, so the fast amplifier ran from time zero, before the clock did, and pulled trim 90 mV off its preset at ss. The shunted deck now starts that filter discharged.
