@@ -36,11 +36,14 @@ proc code_from_lines {index mux} {
 set settle_ns 3.35
 set hold_ns 4.5
 
+# first bus change, after the 30 ns reset
+set first_event_ns 33.37
+
 proc schedule {mode} {
-    global hold_ns
+    global hold_ns first_event_ns
     set events {}
     if {$mode eq "inl"} {
-        set t 33.37
+        set t $first_event_ns
         for {set i 1} {$i <= 32} {incr i} {
             lappend events [list $t [expr {$i % 32}]]
             set t [expr {$t + $hold_ns}]
@@ -49,7 +52,7 @@ proc schedule {mode} {
     }
     # Step the bus more slowly than the longest allowed period, so no cycle takes two codes.
     set interval 1.06
-    set t 33.37
+    set t $first_event_ns
     for {set i 1} {$i <= 32} {incr i} {
         lappend events [list $t [expr {$i % 32}]]
         set t [expr {$t + $interval}]
@@ -155,6 +158,7 @@ proc write_deck {path mode header netlist root} {
         lappend instances xedge
     }
     foreach x $instances {
+        if {$mode eq "inl"} { append vectors " v($x.c0)" }
         for {set k 0} {$k < 16} {incr k} { append vectors " v($x.sel$k)" }
         for {set s 0} {$s < 4} {incr s} { append vectors " v($x.mx$s) v($x.mxb$s)" }
     }
@@ -249,23 +253,43 @@ proc last_before {list t} {
     return $found
 }
 
-# Decode the code that produced each rising edge of a clock from its select lines.
+# Delay from the selector input to the clock output, while reset holds code 0
+proc path_delay {table level clock instance} {
+    global first_event_ns
+    set times [column $table time]
+    set c0 [crossings $times [column $table v($instance.c0)] $level rise]
+    set delays {}
+    foreach t [crossings $times [column $table $clock] $level rise] {
+        if {$t < ($first_event_ns - 8.0) * 1000.0 || $t >= $first_event_ns * 1000.0} continue
+        set r [last_before $c0 $t]
+        if {$r ne ""} { lappend delays [expr {$t - $r}] }
+    }
+    if {[llength $delays] < 3} { error "$instance: no steady clock before the walk" }
+    set delays [lsort -real $delays]
+    return [lindex $delays [expr {[llength $delays] / 2}]]
+}
+
+# Decode the code that produced each rising edge of a clock from the select lines, sampled
+# at the rise of the selector input that made the edge.
 proc edge_codes {table level {clock v(ck)} {instance xdut}} {
     set times [column $table time]
+    set delay [path_delay $table $level $clock $instance]
     set edges {}
     foreach t [crossings $times [column $table $clock] $level rise] {
+        set sample [expr {$t - $delay}]
+        if {$sample < [lindex $times 0]} continue
         set high {}
         for {set k 0} {$k < 16} {incr k} {
-            if {[value_at $times [column $table v($instance.sel$k)] $t] > $level} { lappend high $k }
+            if {[value_at $times [column $table v($instance.sel$k)] $sample] > $level} { lappend high $k }
         }
         if {[llength $high] != 1} {
-            error "$instance: at [format %.1f $t] ps the select lines are not one-hot: $high"
+            error "$instance: at [format %.1f $sample] ps the select lines are not one-hot: $high"
         }
         set mux {}
         for {set s 0} {$s < 4} {incr s} {
-            lappend mux [expr {[value_at $times [column $table v($instance.mx$s)] $t] > $level}]
+            lappend mux [expr {[value_at $times [column $table v($instance.mx$s)] $sample] > $level}]
         }
-        lappend edges [list $t [code_from_lines [lindex $high 0] $mux]]
+        lappend edges [list $t [code_from_lines [lindex $high 0] $mux] $sample]
     }
     return $edges
 }
@@ -518,7 +542,7 @@ proc analyse_shift {table level start} {
         }
     }
 
-    # Time line moves from the selected clock edge behind the last ck edge
+    # Time line moves from the last rise of the clock selected before them
     set moves(sel) {}
     set moves(mux) {}
     set lines {}
@@ -529,7 +553,7 @@ proc analyse_shift {table level start} {
             if {$t < $start} continue
             set edge ""
             foreach e $edges {
-                if {[lindex $e 0] >= $t} break
+                if {[lindex $e 2] >= $t} break
                 set edge $e
             }
             if {$edge eq ""} continue
@@ -537,7 +561,7 @@ proc analyse_shift {table level start} {
             if {![info exists rise_of($index)]} {
                 set rise_of($index) [crossings $times [column $table v(xdut.c$index)] $level rise]
             }
-            set clock_rise [last_before $rise_of($index) [lindex $edge 0]]
+            set clock_rise [last_before $rise_of($index) $t]
             if {$clock_rise eq ""} continue
             lappend moves($kind) [expr {$t - $clock_rise}]
         }

@@ -7,13 +7,22 @@ XM1 p1 p5 mx1 mxb1 slot1 vdd vss pi_mux
 XM2 p2 p6 mx2 mxb2 slot2 vdd vss pi_mux
 XM3 p3 p7 mx3 mxb3 slot3 vdd vss pi_mux
 
+* Slow the slot edges, so the first doubler's blend of two slots 125 ps apart stays linear with
+* fast transistors.
+XCs0 slot0 vss cap_cmim w=4.5u l=4.5u
+XCs1 slot1 vss cap_cmim w=4.5u l=4.5u
+XCs2 slot2 vss cap_cmim w=4.5u l=4.5u
+XCs3 slot3 vss cap_cmim w=4.5u l=4.5u
+
 * blending and selection
 XB slot0 slot1 slot2 slot3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vdd vss pi_blend
 XS c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 so vdd vss pi_select
 XD so ck ckb ckr rst_n vdd vss clock_driver
 
-* code retiming on the buffered output
-XR g0 g1 g2 g3 m0 m1 m2 m3 ckr rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3 vdd vss pi_retime
+* code retiming on the buffered output, line latches on the selector inputs
+XR g0 g1 g2 g3 m0 m1 m2 m3 ckr rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3 vdd vss pi_retime
 
 * estimated wire loads
 Cw_slot0 slot0 vss 6f

@@ -98,8 +98,8 @@ def walk_table(path, codes, delay, high=500.0, ckb_high=None, sel_move=None, wit
         columns[f"v(xdut.mxb{s})"] = steps(grid, [(t, 1 - v) for t, v in changes], 1 - mux_bits(codes[0])[s])
     if with_clocks:
         for k in range(16):
-            rises = [clock_rise[i] for i in range(cycles) if codes[i] % 16 == k]
-            rises = sorted(set(rises))
+            # Selector inputs run freely; the walk stays below code 16, so no slot changes.
+            rises = [p + delay(k) - 300.0 for p in p0[:cycles]]
             columns[f"v(xdut.c{k})"] = square(grid, rises, [t + 500.0 for t in rises])
     write_table(path, grid, columns)
 
@@ -127,6 +127,7 @@ def schedule(mode):
     return float(lines[0]), [(t, int(c)) for t, c in events]
 
 
+PATH = 300.0
 DCC = {"avg_t1": 0.61, "avg_c1": 0.59, "avg_t": 0.605, "avg_c": 0.595, "trim": 0.47}
 
 
@@ -160,6 +161,11 @@ def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, la
         codes = [codes[k] for k in keep]
         fall = [r + high for r in rise]
         columns[f"v({clock})"] = square(grid, rise, fall)
+
+        # Selector input 0 runs freely, PATH ps ahead of the clock while code 0 is selected
+        c0 = [p + delay(0) - PATH for p in p0]
+        c0 = [r for r in c0 if grid[0] + 20.0 < r < grid[-1] - 600.0]
+        columns[f"v({inst}.c0)"] = square(grid, c0, [r + 500.0 for r in c0])
         columns[f"v({clock}b)"] = square(grid, [f + 3.0 for f in fall], [r + 3.0 for r in rise[1:]])
 
         # Select lines move 600 ps after each rise, towards the code of the next cycle
@@ -348,15 +354,15 @@ def test_shift_known_answer(tmp_path, narrow_on):
     assert figures["code_jump_max"] == 1
 
 
-def test_late_move_is_timed_from_its_own_edge(tmp_path):
-    print("select line moving 1010 ps after its clock, after the next clock edge")
+def test_late_move_is_timed_from_the_next_rise(tmp_path):
+    print("select line moving 1010 ps after its clock, just after the clock rose again")
     codes = shift_codes()
     walk_table(tmp_path / "walk.dat", codes, lambda c: 650.0 + c * STEP,
                sel_move=lambda i: 1010.0 if i == LEAD + 2 else 700.0, with_clocks=True)
     code, figures, error = run("shift", tmp_path / "walk.dat")
     assert code == 0, error
-    assert figures["sel_move_max_ps"] == pytest.approx(1010.0, abs=0.5)
-    assert figures["sel_move_min_ps"] == pytest.approx(700.0, abs=0.5)
+    assert figures["sel_move_min_ps"] == pytest.approx(10.0, abs=0.5)
+    assert figures["sel_move_max_ps"] == pytest.approx(700.0, abs=0.5)
 
 
 def test_shift_schedule_is_slower_than_the_clock():

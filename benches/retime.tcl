@@ -1,0 +1,343 @@
+#!/usr/bin/env tclsh
+# Synchroniser resolution bench
+
+set period 1000.0
+set reset_ns 3.0
+
+# Data edges of the sweep, a list of offsets in ps from the clock edge of each test
+proc test_times {offsets} {
+    global reset_ns
+    set tests {}
+    set t [expr {($reset_ns + 3.0) * 1000.0}]
+    foreach offset $offsets {
+        lappend tests [list $t $offset]
+        set t [expr {$t + 2000.0}]
+    }
+    return [list $tests [expr {$t + 1000.0}]]
+}
+
+# Clock edge times of the bench clock source, every 1 ns from the start
+proc clock_source {stop} {
+    set points "0 0"
+    for {set t 300.0} {$t < $stop} {set t [expr {$t + 1000.0}]} {
+        append points " [format %.4f [expr {$t - 30.0}]]p 0 [format %.4f [expr {$t + 30.0}]]p {vdd}"
+        append points " [format %.4f [expr {$t + 470.0}]]p {vdd} [format %.4f [expr {$t + 530.0}]]p 0"
+    }
+    return $points
+}
+
+# Bus bit g0 rises at each test's offset and falls in the low phase after it
+proc data_source {tests} {
+    set points "0 {vdd}"
+    foreach test $tests {
+        lassign $test edge offset
+        set rise [expr {$edge + $offset}]
+        set fall [expr {$edge + 700.0}]
+        # The bench inverter restores the polarity, so the source falls when the bit rises.
+        append points " [format %.4f [expr {$rise - 25.0}]]p {vdd} [format %.4f [expr {$rise + 25.0}]]p 0"
+        append points " [format %.4f [expr {$fall - 25.0}]]p 0 [format %.4f [expr {$fall + 25.0}]]p {vdd}"
+    }
+    return $points
+}
+
+proc bench_inverter {name out in} {
+    return "XP$name $out $in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u\nXN$name $out $in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
+}
+
+proc gate_load {name node width} {
+    set area [format %.3f [expr {$width * 0.34}]]
+    set perim [format %.2f [expr {2 * ($width + 0.34)}]]
+    return "XLN$name 0 $node 0 0 sg13_lv_nmos w=${width}u l=0.13u ng=1 as=${area}p ad=${area}p ps=${perim}u pd=${perim}u\nXLP$name vdd $node vdd vdd sg13_lv_pmos w=${width}u l=0.13u ng=1 as=${area}p ad=${area}p ps=${perim}u pd=${perim}u\n"
+}
+
+proc write_deck {path header netlist offsets} {
+    global reset_ns
+    lassign [test_times $offsets] tests stop
+    set f [open $path w]
+    puts $f "* Synchroniser resolution sweep"
+    puts $f ".include \"$header\""
+    puts $f ".include \"$netlist\""
+    puts $f "Vdd vdd 0 {vdd}"
+
+    # retime clock from an inverter pair behind 50 ohm, as the clock driver's retime output
+    puts $f "Vck ck_src 0 pwl([clock_source $stop])"
+    puts $f "Rck ck_src ck_in 50"
+    puts -nonewline $f [bench_inverter ck1 ck_b ck_in]
+    puts $f "XPck2 ck ck_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u"
+    puts $f "XNck2 ck ck_b 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u"
+    puts $f "Cw_ck ck 0 8f"
+
+    # selector inputs, 1 GHz, 31.25 ps apart, from bench inverters
+    for {set k 0} {$k < 16} {incr k} {
+        set delay [format %.3f [expr {0.2 + 0.03125 * $k}]]
+        puts $f "Vc$k c${k}_src 0 pulse({vdd} 0 ${delay}n 100p 100p 400p 1n)"
+        puts -nonewline $f [bench_inverter c$k c$k c${k}_src]
+    }
+
+    # code bus: g0 swept, the other bits held at code 0
+    puts $f "Vg0 g0_src 0 pwl([data_source $tests])"
+    puts -nonewline $f [bench_inverter g0 g0 g0_src]
+    foreach bit {g1 g2 g3 m0 m1 m2} {
+        puts $f "V$bit $bit 0 0"
+    }
+    puts $f "Vm3 m3 0 {vdd}"
+    puts $f "Vrst rst_src 0 pwl(0 {vdd} ${reset_ns}n {vdd} [expr {$reset_ns + 0.05}]n 0)"
+    puts -nonewline $f [bench_inverter rst rst_n rst_src]
+
+    # device under test, lines loaded as the selector and the slot muxes load them
+    set lines ""
+    for {set k 0} {$k < 16} {incr k} { append lines " sel$k" }
+    puts $f "Xdut g0 g1 g2 g3 m0 m1 m2 m3 ck rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15"
+    puts $f "+$lines mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3 vdd 0 pi_retime"
+    for {set k 0} {$k < 16} {incr k} {
+        puts -nonewline $f [gate_load sel$k sel$k 1.7]
+        puts $f "Cw_sel$k sel$k 0 4f"
+    }
+    foreach line {mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3} {
+        puts -nonewline $f [gate_load $line $line 1.35]
+        puts $f "Cw_$line $line 0 4f"
+    }
+
+    # Fine tolerances, so an offset step of a few fs moves the outcome and not the solver.
+    puts $f ".option reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18"
+    puts $f ".tran 0.5p ${stop}p 0 1p"
+    puts $f ".control"
+    puts $f "run"
+    puts $f "set wr_vecnames"
+    puts $f "set wr_singlescale"
+    puts $f "wrdata sweep.dat v(ck) v(xdut.ckl) v(xdut.a_g0_mn) v(xdut.a_g0_mq) v(xdut.a_g0) v(xdut.b_g0_x)"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    return $tests
+}
+
+# Waveform analysis
+
+proc read_table {path} {
+    set f [open $path r]
+    set names [regexp -all -inline {\S+} [gets $f]]
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        close $f
+        error "$path: no column header"
+    }
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    set rows 0
+    while {[gets $f line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != [llength $names]} {
+            close $f
+            error "$path: row [expr {$rows + 1}] has [llength $fields] fields, expected [llength $names]"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} { close $f; error "$path: bad number $value" }
+            dict lappend columns $name [expr {$value * ($name eq "time" ? 1e12 : 1.0)}]
+        }
+        incr rows
+    }
+    close $f
+    if {$rows < 2} { error "$path: no data" }
+    return $columns
+}
+
+proc column {table name} {
+    if {![dict exists $table $name]} { error "missing column $name" }
+    return [dict get $table $name]
+}
+
+proc crossings {times values level direction} {
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set up [expr {$v0 < $level && $v >= $level}]
+        set down [expr {$v0 >= $level && $v < $level}]
+        if {($up && $direction ne "fall") || ($down && $direction ne "rise")} {
+            lappend result [expr {$t0 + ($level - $v0) * ($t - $t0) / ($v - $v0)}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return $result
+}
+
+proc first_after {list t} {
+    foreach x $list {
+        if {$x > $t} { return $x }
+    }
+    return ""
+}
+
+# For each test: the outcome of rank A's master and the time after the clock edge at which its
+# two nodes have parted by 80% of the supply.
+proc resolve {table tests vdd} {
+    set times [column $table time]
+    set mn [column $table v(xdut.a_g0_mn)]
+    set mq [column $table v(xdut.a_g0_mq)]
+    set edges [crossings $times [column $table v(ck)] [expr {$vdd / 2}] rise]
+    set results {}
+    foreach test $tests {
+        lassign $test edge offset
+        set clock [first_after $edges [expr {$edge - 200.0}]]
+        if {$clock eq "" || $clock > $edge + 600.0} { error "no clock edge near [format %.1f $edge] ps" }
+        set parted ""
+        set outcome ""
+        foreach t $times a $mn b $mq {
+            if {$t <= $clock} continue
+            if {$t > $clock + 480.0} break
+            if {abs($a - $b) > 0.8 * $vdd} {
+                set parted [expr {$t - $clock}]
+                set outcome [expr {$a > $b}]
+                break
+            }
+        }
+        if {$parted eq ""} { error "rank A still unresolved 480 ps after the edge at offset $offset ps" }
+        lappend results [list $offset $outcome $parted]
+    }
+    return $results
+}
+
+# Offsets on either side of the change of outcome
+proc bracket {results} {
+    set sorted [lsort -real -index 0 $results]
+    set previous ""
+    foreach r $sorted {
+        if {$previous ne "" && [lindex $r 1] != [lindex $previous 1]} {
+            return [list [lindex $previous 0] [lindex $r 0]]
+        }
+        set previous $r
+    }
+    error "the outcome never changes across the sweep"
+}
+
+# Resolution time constant from the slope of the delay against ln|offset - balance|
+proc fit_tau {results balance low high} {
+    set n 0
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach r $results {
+        lassign $r offset outcome parted
+        set distance [expr {abs($offset - $balance)}]
+        if {$distance < $low || $distance > $high} continue
+        set x [expr {log($distance)}]
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $parted}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $parted}]
+        incr n
+    }
+    if {$n < 6} { error "only $n points in the logarithmic range" }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    if {$slope >= 0} { error "the delay does not grow towards the balance point" }
+    return [expr {-$slope}]
+}
+
+# Time from rank A's output to the rank B edge one period after its capture, less rank B's
+# input stage, measured on a capture far from the balance point
+proc time_left {table tests vdd} {
+    global period
+    set times [column $table time]
+    set level [expr {$vdd / 2}]
+    set edges [crossings $times [column $table v(ck)] $level rise]
+    set outputs [crossings $times [column $table v(xdut.a_g0)] $level rise]
+    set inputs [crossings $times [column $table v(xdut.b_g0_x)] $level fall]
+    set best ""
+    foreach test $tests {
+        lassign $test edge offset
+        if {$offset > -100.0} continue
+        set clock [first_after $edges [expr {$edge - 200.0}]]
+        set out [first_after $outputs $clock]
+        set in [first_after $inputs $out]
+        if {$out eq "" || $in eq ""} continue
+        set next [first_after $edges [expr {$clock + 0.5 * $period}]]
+        if {$next eq "" || $in > $next} { error "rank B input not settled before its edge" }
+        set left [expr {$next - $in}]
+        if {$best eq "" || $left < $best} { set best $left }
+    }
+    if {$best eq ""} { error "no capture far from the balance point" }
+    return $best
+}
+
+# Main
+
+proc simulate {dir name header netlist offsets} {
+    set tests [write_deck "$dir/$name.sp" $header $netlist $offsets]
+    file delete -force "$dir/sweep.dat"
+    puts stderr "retime: $name, [llength $offsets] offsets"
+    set here [pwd]
+    cd $dir
+    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
+        cd $here
+        error "ngspice failed on $name: $message"
+    }
+    set log [read [set f [open $name.log r]]]
+    close $f
+    cd $here
+    if {[regexp -nocase {(timestep too small|simulation interrupted|error:)} $log match]} {
+        error "ngspice reported on $name: $match"
+    }
+    file rename -force "$dir/sweep.dat" "$dir/$name.dat"
+    return $tests
+}
+
+proc steps {from to step} {
+    set list {}
+    set n [expr {int(round(($to - $from) / $step))}]
+    for {set i 0} {$i <= $n} {incr i} { lappend list [expr {$from + $i * $step}] }
+    return $list
+}
+
+proc run_sweep {} {
+    global env
+    set root [pwd]
+    set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "$root/build/retime"}]
+    file mkdir $dir
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+    set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set f [open "$dir/.spiceinit" w]
+    puts $f "set num_threads=1"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $f "osdi '$pdk/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi'"
+    }
+    close $f
+
+    # Narrow the balance point in three sweeps, 10 ps, 0.5 ps and 0.02 ps apart
+    set offsets [steps -160.0 160.0 10.0]
+    set tests [simulate $dir coarse $header $netlist $offsets]
+    set table [read_table "$dir/coarse.dat"]
+    set left [time_left $table $tests $vdd]
+    lassign [bracket [resolve $table $tests $vdd]] a b
+    set tests [simulate $dir medium $header $netlist [steps $a $b 0.5]]
+    lassign [bracket [resolve [read_table "$dir/medium.dat"] $tests $vdd]] a b
+    set tests [simulate $dir fine $header $netlist [steps $a $b 0.02]]
+    lassign [bracket [resolve [read_table "$dir/fine.dat"] $tests $vdd]] a b
+    set balance [expr {($a + $b) / 2}]
+    puts stderr [format "retime: balance point %.3f ps from the clock source edge" $balance]
+
+    # Delays at geometric distances from the balance point, on both sides
+    set offsets {}
+    foreach d {0.1 0.15 0.2 0.3 0.5 0.7 1 1.5 2 3} {
+        lappend offsets [expr {$balance - $d}] [expr {$balance + $d}]
+    }
+    set tests [simulate $dir fit $header $netlist $offsets]
+    set results [resolve [read_table "$dir/fit.dat"] $tests $vdd]
+    set tau [fit_tau $results $balance 0.09 3.1]
+    report $balance $tau $left
+}
+
+proc report {balance tau left} {
+    puts [format "balance_ps = %.3f" $balance]
+    puts [format "tau_ps = %.2f" $tau]
+    puts [format "time_left_ps = %.1f" $left]
+    puts [format "resolution_ratio = %.2f" [expr {$left / $tau}]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {run_sweep} message]} {
+        puts stderr "retime: $message"
+        exit 1
+    }
+}
