@@ -4,11 +4,11 @@
 set period 1000.0
 set reset_ns 3.0
 
-# Data edges of the sweep, a list of offsets in ps from the clock edge of each test
+# Tests of the sweep, each a clock source edge and the offset of the data edge from it
 proc test_times {offsets} {
     global reset_ns
     set tests {}
-    set t [expr {($reset_ns + 3.0) * 1000.0}]
+    set t [expr {($reset_ns + 3.0) * 1000.0 + 300.0}]
     foreach offset $offsets {
         lappend tests [list $t $offset]
         set t [expr {$t + 2000.0}]
@@ -100,7 +100,7 @@ proc write_deck {path header netlist offsets} {
 
     # Fine tolerances, so an offset step of a few fs moves the outcome and not the solver.
     puts $f ".option reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18"
-    puts $f ".tran 0.5p ${stop}p 0 1p"
+    puts $f ".tran 10p ${stop}p"
     puts $f ".control"
     puts $f "run"
     puts $f "set wr_vecnames"
@@ -229,7 +229,22 @@ proc fit_tau {results balance low high} {
     }
     if {$n < 6} { error "only $n points in the logarithmic range" }
     set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    if {$slope >= 0} { error "the delay does not grow towards the balance point" }
+    set intercept [expr {($sy - $slope * $sx) / $n}]
+
+    # A sweep that missed the metastable window shows no logarithmic growth.
+    set mean [expr {$sy / $n}]
+    set total 0.0
+    set residual 0.0
+    foreach r $results {
+        lassign $r offset outcome parted
+        set distance [expr {abs($offset - $balance)}]
+        if {$distance < $low || $distance > $high} continue
+        set total [expr {$total + ($parted - $mean) ** 2}]
+        set residual [expr {$residual + ($parted - $intercept - $slope * log($distance)) ** 2}]
+    }
+    if {$slope > -1.0 || $total <= 0 || $residual / $total > 0.1} {
+        error [format "the delay does not grow as the log of the distance to the balance point (slope %.3f ps)" $slope]
+    }
     return [expr {-$slope}]
 }
 
@@ -304,16 +319,18 @@ proc run_sweep {} {
     }
     close $f
 
-    # Narrow the balance point in three sweeps, 10 ps, 0.5 ps and 0.02 ps apart
-    set offsets [steps -160.0 160.0 10.0]
+    # Narrow the balance point in four sweeps, 20 ps, 1 ps, 0.05 ps and 5 fs apart
+    set offsets [steps -100.0 500.0 20.0]
     set tests [simulate $dir coarse $header $netlist $offsets]
     set table [read_table "$dir/coarse.dat"]
     set left [time_left $table $tests $vdd]
     lassign [bracket [resolve $table $tests $vdd]] a b
-    set tests [simulate $dir medium $header $netlist [steps $a $b 0.5]]
+    set tests [simulate $dir medium $header $netlist [steps $a $b 1.0]]
     lassign [bracket [resolve [read_table "$dir/medium.dat"] $tests $vdd]] a b
-    set tests [simulate $dir fine $header $netlist [steps $a $b 0.02]]
+    set tests [simulate $dir fine $header $netlist [steps $a $b 0.05]]
     lassign [bracket [resolve [read_table "$dir/fine.dat"] $tests $vdd]] a b
+    set tests [simulate $dir finest $header $netlist [steps $a $b 0.005]]
+    lassign [bracket [resolve [read_table "$dir/finest.dat"] $tests $vdd]] a b
     set balance [expr {($a + $b) / 2}]
     puts stderr [format "retime: balance point %.3f ps from the clock source edge" $balance]
 

@@ -1,0 +1,51 @@
+Phase interpolator
+==================
+
+Each interpolator takes the eight bench phases through four slot muxes, two cascaded phase-blending doublers and a 16:1 AND-OR selector, and its clock driver makes the true and complement clocks. The code arrives as a Gray selector code and four slot-mux bits, and the retiming cell turns it into 16 select lines and four pairs of mux lines. Every line is held in a pass-gate latch that drives the selector or a slot mux directly.
+
+Select timing
+-------------
+
+A line may move only while the selected clock and the clock that replaces it are both low. Measured from the rise of the selected clock, that is 570 to 930 ps (after the next clock has fallen at 531 ps and before the previous one rises at 969 ps), so a line must move 70 to 430 ps after the fall of the clock that times it, at every corner.
+
+Each select latch is timed by its own selector input, not by the selector's output. Two small inverters on input k give the latch's NMOS gate (one stage after the input falls) and its PMOS gate (two stages after), so latch k is open while input k is low. A one-code step moves the line of the selected input and the line of a neighbour, whose input is 31.25 ps away, so every moving line is timed by a clock that falls within one step of the selected one. The path no longer runs through the selector, so the selector keeps its three stages (AOI22, NAND4, NOR2) and only its clock path sees them.
+
+The slot-mux lines of slot s are latched on the straight clock of slot s+2. Slot s changes only when the window moves, and at that moment the selected clock is that straight clock or the one a step before it.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The first cut's stage delays were 80 ps at tt, 106 ps at ss and about 60 ps at ff. A pass gate into a select line is taken as half a stage. The rising line passes the PMOS half, so it counts two inverters and the pass gate. The falling line passes the NMOS half one inverter earlier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path after the fall of the latch's own clock
+     - Stages
+     - ss
+     - tt
+     - ff
+   * - Rising line, PMOS half
+     - 2.5
+     - 265 ps
+     - 200 ps
+     - 150 ps
+   * - Falling line, NMOS half
+     - 1.5
+     - 159 ps
+     - 120 ps
+     - 90 ps
+
+Against the rise of the selected clock the worst cases add 469 ps (a DN step, whose new clock falls a step early) or 531 ps (an UP step). The rising line then moves between 619 ps (ff, DN) and 796 ps (ss, UP), and the falling line between 590 ps and 659 ps, inside 570 to 930 ps at every corner. At ff the margin to 570 ps is small, so the first inverter of each pair has a 0.25 um channel, which adds about 30 ps at ff.
+
+The new code must also reach the latch inputs early enough. It is taken by rank B on the retime clock, four stages after the selected clock rose (selector and the clock driver's retime inverter), then passes rank B (two stages) and one NOR gate, eight stages in all. At ss that is 848 ps, after the latches opened, so the line moves when the code arrives, about 900 ps, still inside the window. At ff the code arrives at about 480 ps, before the latches open, and the lines move when they open. Rank B changes its outputs at least four stages after the selected clock rose, while the latches closed one to two local stages after it, which leaves a hold margin of about 150 ps at ff.
+
+Retiming
+--------
+
+Rank A is a static master-slave flip-flop on a buffered copy of the retime clock, so a bit that arrives with the clock regenerates in the master's cross-coupled pair until rank B takes it a period later. The Gray pairs are predecoded between the ranks, where a whole period is available, and rank B holds the eight predecoded lines and the four mux bits. Rank B's dynamic outputs drive the NOR gates of the select decode, which float only while the retime clock is low and the lines are steady. Rank B and the line latches reset to code 0. Rank A has no reset, because the logic holds the bus at code 0 while reset is asserted.
+
+Slot edges
+----------
+
+With fast transistors the slot edges were short next to the 125 ps between slots, so the first doubler's blend landed late and the steps repeated a four-code pattern (32, 50, 22 and 26 ps at ff). Each slot node now carries 30 fF of cmim, which slows the slot edges enough for a linear blend.
