@@ -2,15 +2,16 @@
 # Synchroniser resolution bench
 
 set period 1000.0
-set reset_ns 3.0
+set reset_ns 1.0
 
 # Tests of the sweep, each a clock source edge and the offset of the data edge from it
 proc test_times {offsets} {
     global reset_ns
     set tests {}
-    set t [expr {($reset_ns + 3.0) * 1000.0 + 300.0}]
+    set t [expr {($reset_ns + 1.0) * 1000.0 + 300.0}]
     foreach offset $offsets {
         lappend tests [list $t $offset]
+        # A clock edge with the bit low between tests, so each test starts from the same state.
         set t [expr {$t + 2000.0}]
     }
     return [list $tests [expr {$t + 1000.0}]]
@@ -67,12 +68,10 @@ proc write_deck {path header netlist offsets} {
     puts $f "XNck2 ck ck_b 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u"
     puts $f "Cw_ck ck 0 8f"
 
-    # selector inputs, 1 GHz, 31.25 ps apart, from bench inverters
-    for {set k 0} {$k < 16} {incr k} {
-        set delay [format %.3f [expr {0.2 + 0.03125 * $k}]]
-        puts $f "Vc$k c${k}_src 0 pulse({vdd} 0 ${delay}n 100p 100p 400p 1n)"
-        puts -nonewline $f [bench_inverter c$k c$k c${k}_src]
-    }
+    # selector inputs, one 1 GHz clock for all 16, so the sweep is not paced by 32 edges a period
+    puts $f "Vc c_src 0 pulse({vdd} 0 0.2n 100p 100p 400p 1n)"
+    puts $f "XPc c c_src vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u"
+    puts $f "XNc c c_src 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
 
     # code bus: g0 swept, the other bits held at code 0
     puts $f "Vg0 g0_src 0 pwl([data_source $tests])"
@@ -87,7 +86,7 @@ proc write_deck {path header netlist offsets} {
     # device under test, lines loaded as the selector and the slot muxes load them
     set lines ""
     for {set k 0} {$k < 16} {incr k} { append lines " sel$k" }
-    puts $f "Xdut g0 g1 g2 g3 m0 m1 m2 m3 ck rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15"
+    puts $f "Xdut g0 g1 g2 g3 m0 m1 m2 m3 ck rst_n c c c c c c c c c c c c c c c c"
     puts $f "+$lines mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3 vdd 0 pi_retime"
     for {set k 0} {$k < 16} {incr k} {
         puts -nonewline $f [gate_load sel$k sel$k 1.7]
@@ -98,14 +97,14 @@ proc write_deck {path header netlist offsets} {
         puts $f "Cw_$line $line 0 4f"
     }
 
-    # Fine tolerances, so an offset step of a few fs moves the outcome and not the solver.
-    puts $f ".option reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18"
-    puts $f ".tran 10p ${stop}p"
+    # A tight relative tolerance, so a small offset step moves the outcome and not the solver
+    puts $f ".option reltol=1e-4"
+    puts $f ".tran 20p ${stop}p"
     puts $f ".control"
     puts $f "run"
     puts $f "set wr_vecnames"
     puts $f "set wr_singlescale"
-    puts $f "wrdata sweep.dat v(ck) v(xdut.ckl) v(xdut.a_g0_mn) v(xdut.a_g0_mq) v(xdut.a_g0) v(xdut.b_g0_x)"
+    puts $f "wrdata sweep.dat v(ck) v(xdut.ckl) v(xdut.a_g0_mn) v(xdut.a_g0_mq) v(xdut.plo1) v(xdut.b_lo1_x)"
     puts $f ".endc"
     puts $f ".end"
     close $f
@@ -170,17 +169,17 @@ proc first_after {list t} {
     return ""
 }
 
-# For each test: the outcome of rank A's master and the time after the clock edge at which its
-# two nodes have parted by 80% of the supply.
+# For each test: the outcome of rank A's master and the time after its clock edge (ckl, when
+# the master closes) at which its two nodes have parted by 80% of the supply.
 proc resolve {table tests vdd} {
     set times [column $table time]
     set mn [column $table v(xdut.a_g0_mn)]
     set mq [column $table v(xdut.a_g0_mq)]
-    set edges [crossings $times [column $table v(ck)] [expr {$vdd / 2}] rise]
+    set edges [crossings $times [column $table v(xdut.ckl)] [expr {$vdd / 2}] rise]
     set results {}
     foreach test $tests {
         lassign $test edge offset
-        set clock [first_after $edges [expr {$edge - 200.0}]]
+        set clock [first_after $edges $edge]
         if {$clock eq "" || $clock > $edge + 600.0} { error "no clock edge near [format %.1f $edge] ps" }
         set parted ""
         set outcome ""
@@ -248,15 +247,16 @@ proc fit_tau {results balance low high} {
     return [expr {-$slope}]
 }
 
-# Time from rank A's output to the rank B edge one period after its capture, less rank B's
-# input stage, measured on a capture far from the balance point
+# Time from the settled rank B input stage to the rank B edge one period after rank A's
+# capture, on a capture far from the balance point. Bit g0 rising from code 0 raises the
+# predecoded line plo1, which rank B's flip-flop b_lo1 takes.
 proc time_left {table tests vdd} {
     global period
     set times [column $table time]
     set level [expr {$vdd / 2}]
     set edges [crossings $times [column $table v(ck)] $level rise]
-    set outputs [crossings $times [column $table v(xdut.a_g0)] $level rise]
-    set inputs [crossings $times [column $table v(xdut.b_g0_x)] $level fall]
+    set outputs [crossings $times [column $table v(xdut.plo1)] $level rise]
+    set inputs [crossings $times [column $table v(xdut.b_lo1_x)] $level fall]
     set best ""
     foreach test $tests {
         lassign $test edge offset
@@ -319,7 +319,7 @@ proc run_sweep {} {
     }
     close $f
 
-    # Narrow the balance point in four sweeps, 20 ps, 1 ps, 0.05 ps and 5 fs apart
+    # Narrow the balance point in four sweeps, 20 ps, 1 ps, 0.05 ps and 0.01 ps apart
     set offsets [steps -100.0 500.0 20.0]
     set tests [simulate $dir coarse $header $netlist $offsets]
     set table [read_table "$dir/coarse.dat"]
@@ -329,19 +329,19 @@ proc run_sweep {} {
     lassign [bracket [resolve [read_table "$dir/medium.dat"] $tests $vdd]] a b
     set tests [simulate $dir fine $header $netlist [steps $a $b 0.05]]
     lassign [bracket [resolve [read_table "$dir/fine.dat"] $tests $vdd]] a b
-    set tests [simulate $dir finest $header $netlist [steps $a $b 0.005]]
+    set tests [simulate $dir finest $header $netlist [steps $a $b 0.01]]
     lassign [bracket [resolve [read_table "$dir/finest.dat"] $tests $vdd]] a b
     set balance [expr {($a + $b) / 2}]
     puts stderr [format "retime: balance point %.3f ps from the clock source edge" $balance]
 
     # Delays at geometric distances from the balance point, on both sides
     set offsets {}
-    foreach d {0.1 0.15 0.2 0.3 0.5 0.7 1 1.5 2 3} {
+    foreach d {0.3 0.5 0.7 1 1.5 2 3 5} {
         lappend offsets [expr {$balance - $d}] [expr {$balance + $d}]
     }
     set tests [simulate $dir fit $header $netlist $offsets]
     set results [resolve [read_table "$dir/fit.dat"] $tests $vdd]
-    set tau [fit_tau $results $balance 0.09 3.1]
+    set tau [fit_tau $results $balance 0.25 5.5]
     report $balance $tau $left
 }
 

@@ -38,7 +38,7 @@ The first cut's stage delays were 80 ps at tt, 106 ps at ss and about 60 ps at f
 
 Against the rise of the selected clock the worst cases add 469 ps (a DN step, whose new clock falls a step early) or 531 ps (an UP step). The rising line then moves between 619 ps (ff, DN) and 796 ps (ss, UP), and the falling line between 590 ps and 659 ps, inside 570 to 930 ps at every corner. At ff the margin to 570 ps is small, so the first inverter of each pair has a 0.25 um channel, which adds about 30 ps at ff.
 
-The new code must also reach the latch inputs early enough. It is taken by rank B on the retime clock, four stages after the selected clock rose (selector and the clock driver's retime inverter), then passes rank B (two stages) and one NOR gate, eight stages in all. At ss that is 848 ps, after the latches opened, so the line moves when the code arrives, about 900 ps, still inside the window. At ff the code arrives at about 480 ps, before the latches open, and the lines move when they open. Rank B changes its outputs at least four stages after the selected clock rose, while the latches closed one to two local stages after it, which leaves a hold margin of about 150 ps at ff.
+The new code must also reach the latch inputs early enough. It is taken by rank B on the retime clock, four stages after the selected clock rose (the selector and the clock driver's retime inverter), then passes rank B (two stages) and one NOR gate, seven stages in all. At ss that is 742 ps, after the latches opened, so a line moves when the code arrives, about 800 ps, still inside the window. At ff the code arrives at about 420 ps, before the latches open, and the lines move when they open. Rank B changes its outputs at least six stages after the selected clock rose, while the latches closed one to two local stages after it, which leaves a hold margin of about 200 ps at ff.
 
 Retiming
 --------

@@ -59,15 +59,15 @@ def sweep_table(path, offsets, balance, tau, sense=1, cq=150.0, stage=40.0):
             fall = (grid >= e + cq + stage - 10.0) & (grid < e + 990.0)
             stage_x = np.where(fall, VDD - np.clip((grid - (e + cq + stage - 10.0)) / 20.0, 0.0, 1.0) * VDD,
                                stage_x)
-    columns = {"v(ck)": clock, "v(xdut.ckl)": clock, "v(xdut.a_g0_mn)": mn, "v(xdut.a_g0_mq)": mq,
-               "v(xdut.a_g0)": out, "v(xdut.b_g0_x)": stage_x}
+    columns = {"v(ck)": np.roll(clock, -80), "v(xdut.ckl)": clock, "v(xdut.a_g0_mn)": mn, "v(xdut.a_g0_mq)": mq,
+               "v(xdut.plo1)": out, "v(xdut.b_lo1_x)": stage_x}
     with open(path, "w") as f:
         f.write("time " + " ".join(columns) + "\n")
         np.savetxt(f, np.column_stack([grid * 1e-12] + list(columns.values())), fmt="%.9e")
     return tests
 
 
-def analyse(path, offsets, balance, low=0.09, high=3.1):
+def analyse(path, offsets, balance, low=0.25, high=5.5):
     body = (
         f"set tests [lindex [test_times {{{' '.join(map(str, offsets))}}}] 0]\n"
         f"set table [read_table {{{path}}}]\n"
@@ -81,7 +81,7 @@ def analyse(path, offsets, balance, low=0.09, high=3.1):
 
 def fit_offsets(balance):
     offsets = [-150.0, -120.0]
-    for d in (0.1, 0.15, 0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 3):
+    for d in (0.3, 0.5, 0.7, 1, 1.5, 2, 3, 5):
         offsets += [balance - d, balance + d]
     return offsets
 
@@ -96,10 +96,11 @@ def test_tau_known_answer(tmp_path, tau, sense):
     assert code == 0, error
     figures = figures_of(text)
     assert figures["tau_ps"] == pytest.approx(tau, rel=0.03)
-    assert figures["time_left_ps"] == pytest.approx(1000.0 - 190.0, abs=1.0)
-    assert figures["resolution_ratio"] == pytest.approx(810.0 / tau, rel=0.03)
-    assert figures["bracket"] == pytest.approx(balance - 0.1, abs=1e-6)
-    assert figures["bracket_high"] == pytest.approx(balance + 0.1, abs=1e-6)
+    # rank B clock 40 ps ahead of rank A clock
+    assert figures["time_left_ps"] == pytest.approx(1000.0 - 40.0 - 190.0, abs=1.0)
+    assert figures["resolution_ratio"] == pytest.approx(770.0 / tau, rel=0.03)
+    assert figures["bracket"] == pytest.approx(balance - 0.3, abs=1e-6)
+    assert figures["bracket_high"] == pytest.approx(balance + 0.3, abs=1e-6)
 
 
 def test_time_left_takes_the_slowest_capture(tmp_path):
@@ -109,7 +110,7 @@ def test_time_left_takes_the_slowest_capture(tmp_path):
     sweep_table(tmp_path / "sweep.dat", offsets, balance, 15.0, cq=260.0, stage=70.0)
     code, text, error = analyse(tmp_path / "sweep.dat", offsets, balance)
     assert code == 0, error
-    assert figures_of(text)["time_left_ps"] == pytest.approx(1000.0 - 330.0, abs=1.0)
+    assert figures_of(text)["time_left_ps"] == pytest.approx(1000.0 - 40.0 - 330.0, abs=1.0)
 
 
 def test_no_change_of_outcome_fails(tmp_path):
