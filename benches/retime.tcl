@@ -99,7 +99,7 @@ proc write_deck {path header netlist offsets} {
 
     # A tight relative tolerance, so a small offset step moves the outcome and not the solver
     puts $f ".option reltol=1e-4"
-    puts $f ".tran 20p ${stop}p"
+    puts $f ".tran 5p ${stop}p"
     puts $f ".control"
     puts $f "run"
     puts $f "set wr_vecnames"
@@ -183,14 +183,21 @@ proc resolve {table tests vdd} {
         if {$clock eq "" || $clock > $edge + 600.0} { error "no clock edge near [format %.1f $edge] ps" }
         set parted ""
         set outcome ""
+        set t0 ""
         foreach t $times a $mn b $mq {
-            if {$t <= $clock} continue
-            if {$t > $clock + 480.0} break
-            if {abs($a - $b) > 0.8 * $vdd} {
-                set parted [expr {$t - $clock}]
-                set outcome [expr {$a > $b}]
-                break
+            set gap [expr {abs($a - $b) - 0.8 * $vdd}]
+            if {$t > $clock && $t0 ne ""} {
+                if {$t > $clock + 480.0} break
+                if {$gap > 0} {
+                    # interpolate between samples, the solver's steps are coarser than the effect
+                    set at [expr {$gap0 < 0 ? $t0 + (0 - $gap0) * ($t - $t0) / ($gap - $gap0) : $t0}]
+                    set parted [expr {max($at, $clock) - $clock}]
+                    set outcome [expr {$a > $b}]
+                    break
+                }
             }
+            set t0 $t
+            set gap0 $gap
         }
         if {$parted eq ""} { error "rank A still unresolved 480 ps after the edge at offset $offset ps" }
         lappend results [list $offset $outcome $parted]
@@ -319,7 +326,7 @@ proc run_sweep {} {
     }
     close $f
 
-    # Narrow the balance point in four sweeps, 20 ps, 1 ps, 0.05 ps and 0.01 ps apart
+    # Narrow the balance point in four sweeps, 20 ps, 1 ps, 0.1 ps and 0.01 ps apart
     set offsets [steps -100.0 500.0 20.0]
     set tests [simulate $dir coarse $header $netlist $offsets]
     set table [read_table "$dir/coarse.dat"]
@@ -327,21 +334,22 @@ proc run_sweep {} {
     lassign [bracket [resolve $table $tests $vdd]] a b
     set tests [simulate $dir medium $header $netlist [steps $a $b 1.0]]
     lassign [bracket [resolve [read_table "$dir/medium.dat"] $tests $vdd]] a b
-    set tests [simulate $dir fine $header $netlist [steps $a $b 0.05]]
+    # The balance point moves with the solver's steps by a fraction of a picosecond between runs.
+    set tests [simulate $dir fine $header $netlist [steps [expr {$a - 1.0}] [expr {$b + 1.0}] 0.1]]
     lassign [bracket [resolve [read_table "$dir/fine.dat"] $tests $vdd]] a b
-    set tests [simulate $dir finest $header $netlist [steps $a $b 0.01]]
+    set tests [simulate $dir finest $header $netlist [steps [expr {$a - 0.1}] [expr {$b + 0.1}] 0.01]]
     lassign [bracket [resolve [read_table "$dir/finest.dat"] $tests $vdd]] a b
     set balance [expr {($a + $b) / 2}]
     puts stderr [format "retime: balance point %.3f ps from the clock source edge" $balance]
 
     # Delays at geometric distances from the balance point, on both sides
     set offsets {}
-    foreach d {0.3 0.5 0.7 1 1.5 2 3 5} {
+    foreach d {0.5 0.7 1 1.5 2 3 5 7} {
         lappend offsets [expr {$balance - $d}] [expr {$balance + $d}]
     }
     set tests [simulate $dir fit $header $netlist $offsets]
     set results [resolve [read_table "$dir/fit.dat"] $tests $vdd]
-    set tau [fit_tau $results $balance 0.25 5.5]
+    set tau [fit_tau $results $balance 0.45 7.5]
     report $balance $tau $left
 }
 

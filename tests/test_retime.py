@@ -67,7 +67,7 @@ def sweep_table(path, offsets, balance, tau, sense=1, cq=150.0, stage=40.0):
     return tests
 
 
-def analyse(path, offsets, balance, low=0.25, high=5.5):
+def analyse(path, offsets, balance, low=0.45, high=7.5):
     body = (
         f"set tests [lindex [test_times {{{' '.join(map(str, offsets))}}}] 0]\n"
         f"set table [read_table {{{path}}}]\n"
@@ -81,7 +81,7 @@ def analyse(path, offsets, balance, low=0.25, high=5.5):
 
 def fit_offsets(balance):
     offsets = [-150.0, -120.0]
-    for d in (0.3, 0.5, 0.7, 1, 1.5, 2, 3, 5):
+    for d in (0.5, 0.7, 1, 1.5, 2, 3, 5, 7):
         offsets += [balance - d, balance + d]
     return offsets
 
@@ -99,8 +99,8 @@ def test_tau_known_answer(tmp_path, tau, sense):
     # rank B clock 40 ps ahead of rank A clock
     assert figures["time_left_ps"] == pytest.approx(1000.0 - 40.0 - 190.0, abs=1.0)
     assert figures["resolution_ratio"] == pytest.approx(770.0 / tau, rel=0.03)
-    assert figures["bracket"] == pytest.approx(balance - 0.3, abs=1e-6)
-    assert figures["bracket_high"] == pytest.approx(balance + 0.3, abs=1e-6)
+    assert figures["bracket"] == pytest.approx(balance - 0.5, abs=1e-6)
+    assert figures["bracket_high"] == pytest.approx(balance + 0.5, abs=1e-6)
 
 
 def test_time_left_takes_the_slowest_capture(tmp_path):
