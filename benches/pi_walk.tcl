@@ -269,6 +269,22 @@ proc path_delay {table level clock instance} {
     return [lindex $delays [expr {[llength $delays] / 2}]]
 }
 
+# Delay from P0 to selector input 0, while reset holds code 0
+proc input_delay {table level instance} {
+    global first_event_ns
+    set times [column $table time]
+    set p0 [crossings $times [column $table v(ps0)] $level rise]
+    set delays {}
+    foreach t [crossings $times [column $table v($instance.c0)] $level rise] {
+        if {$t < ($first_event_ns - 8.0) * 1000.0 || $t >= $first_event_ns * 1000.0} continue
+        set r [last_before $p0 $t]
+        if {$r ne ""} { lappend delays [expr {$t - $r}] }
+    }
+    if {[llength $delays] < 3} { error "$instance: no steady selector input before the walk" }
+    set delays [lsort -real $delays]
+    return [lindex $delays [expr {[llength $delays] / 2}]]
+}
+
 # Decode the code that produced each rising edge of a clock from the select lines, sampled
 # at the rise of the selector input that made the edge.
 proc edge_codes {table level {clock v(ck)} {instance xdut}} {
@@ -345,10 +361,13 @@ proc measure_walk {table level events clock clockb instance {reference {}}} {
         lappend raw [expr {$t - $ref}]
     }
 
-    # Unwrap against the code-0 delay, or against a reference code-0 delay and offset
+    # Unwrap against the code-0 delay, or against a reference code-0 delay and offset. The whole
+    # path can be longer than a period, so code 0 is placed by its two halves, each shorter than
+    # one: P0 to the selector input, and the selector input to the clock.
     set d0 [lindex $raw 0]
     if {$reference eq ""} {
-        if {$d0 < 150} { set d0 [expr {$d0 + $period}] }
+        set estimate [expr {[input_delay $table $level $instance] + [path_delay $table $level $clock $instance]}]
+        set d0 [expr {$d0 + $period * round(($estimate - $d0) / $period)}]
     } else {
         lassign $reference ref_d0 offset
         set d0 [expr {$ref_d0 + $offset + [wrap [expr {$d0 - $ref_d0 - $offset}]]}]

@@ -335,9 +335,9 @@ proc run_sweep {} {
     set tests [simulate $dir medium $header $netlist [steps $a $b 1.0]]
     lassign [bracket [resolve [read_table "$dir/medium.dat"] $tests $vdd]] a b
     # The balance point moves with the solver's steps by a fraction of a picosecond between runs.
-    set tests [simulate $dir fine $header $netlist [steps [expr {$a - 1.0}] [expr {$b + 1.0}] 0.1]]
+    set tests [simulate $dir fine $header $netlist [steps [expr {$a - 0.5}] [expr {$b + 0.5}] 0.1]]
     lassign [bracket [resolve [read_table "$dir/fine.dat"] $tests $vdd]] a b
-    set tests [simulate $dir finest $header $netlist [steps [expr {$a - 0.1}] [expr {$b + 0.1}] 0.01]]
+    set tests [simulate $dir finest $header $netlist [steps [expr {$a - 0.05}] [expr {$b + 0.05}] 0.01]]
     lassign [bracket [resolve [read_table "$dir/finest.dat"] $tests $vdd]] a b
     set balance [expr {($a + $b) / 2}]
     puts stderr [format "retime: balance point %.3f ps from the clock source edge" $balance]

@@ -242,6 +242,17 @@ def test_inl_and_table_agree(tmp_path):
     assert len([n for n in first[1] if n.startswith("edge_delay_c")]) == 32
 
 
+def test_delay_longer_than_a_period(tmp_path):
+    print("code-0 delay of 1250 ps, beyond one period from P0")
+    table = np.array([1250.0 + c * STEP for c in range(32)])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0)
+    code, figures, error = run("table", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures["delay_c00_ps"] == pytest.approx(1250.0, abs=0.3)
+    assert figures["delay_c31_ps"] == pytest.approx(table[31], abs=0.3)
+    assert figures["edge_delay_c00_ps"] == pytest.approx(1500.0, abs=0.3)
+
+
 def test_negative_step_at_wrap(tmp_path):
     print("negative step from code 31 to code 0")
     table = np.array([650.0 + c * STEP for c in range(32)])
