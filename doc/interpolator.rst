@@ -49,3 +49,50 @@ Slot edges
 ----------
 
 With fast transistors the slot edges were short next to the 125 ps between slots, so the first doubler's blend landed late and the steps repeated a four-code pattern (32, 50, 22 and 26 ps at ff). Each slot node now carries 30 fF of cmim, which slows the slot edges enough for a linear blend.
+
+Results
+-------
+
+These figures come from single runs of the schematic with ``signoff sim`` at each corner (``--samples 0``). The mismatch samples and the crossed corners were not run for this version.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Select line moves (pi_shift), ps
+     - 619 to 721
+     - 742 to 885
+     - 593 to 689
+   * - Mux line moves (pi_shift), ps
+     - 707 to 730
+     - 743 to 861
+     - 663 to 698
+   * - Longest period, forced UP and DN, ps
+     - 1047.4
+     - 1069.8
+     - 1048.3
+   * - Shortest period, ps
+     - 963.9
+     - 955.7
+     - 957.4
+   * - Narrowest pulse, ps
+     - 456.1
+     - 399.4
+     - 457.6
+   * - INL, ps
+     - 7.0
+     - 18.1
+     - see below
+   * - Smallest and largest step, ps
+     - 19.8, 39.6
+     - 8.6, 55.9
+     - see below
+   * - CKD and CKE duty, %
+     - 49.04, 49.06
+     - 46.12, 46.19
+     - see below
+
+The periods and the narrowest pulse still miss at some corners. The select lines move inside their window, so the error comes from the selector and the blends. After an UP step the first edge from an even selector input, which is the first input of a new AOI22 pair, comes about 9 ps late at tt, while the blended clocks themselves step between 27.8 and 36.6 ps. At ss the 30 fF on the slots makes the first doubler's quarter blends uneven (steps of 8.6 to 55.9 ps), so the slot load needs to be tuned between ss and ff. The duty cycle at ss is that of the clock driver's corrector, whose trim stays at 0.48 V while its two averages are 0.10 V apart.
