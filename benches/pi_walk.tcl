@@ -169,6 +169,8 @@ proc write_deck {path mode header netlist root} {
     } else {
         for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.c$k)" }
     }
+    # Dynamic nodes of the retiming cell leave the operating point nearly singular when cold.
+    puts $f ".option rshunt=1e12"
     puts $f ".tran 20p ${stop}n"
     puts $f ".control"
     puts $f "run"

@@ -98,7 +98,7 @@ proc write_deck {path header netlist offsets} {
     }
 
     # A tight relative tolerance, so a small offset step moves the outcome and not the solver
-    puts $f ".option reltol=1e-4"
+    puts $f ".option reltol=1e-4 rshunt=1e12"
     puts $f ".tran 5p ${stop}p"
     puts $f ".control"
     puts $f "run"
