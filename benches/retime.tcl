@@ -218,35 +218,48 @@ proc bracket {results} {
     error "the outcome never changes across the sweep"
 }
 
-# Resolution time constant from the slope of the delay against ln|offset - balance|
+# Resolution time constant from the slope of the delay against ln|offset - balance|. The two
+# outcomes are fitted with one slope and an intercept each, as their delays differ by a constant.
 proc fit_tau {results balance low high} {
-    set n 0
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach side {0 1} {
+        set xs($side) {}
+        set ys($side) {}
+    }
     foreach r $results {
         lassign $r offset outcome parted
         set distance [expr {abs($offset - $balance)}]
         if {$distance < $low || $distance > $high} continue
-        set x [expr {log($distance)}]
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $parted}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $parted}]
-        incr n
+        lappend xs($outcome) [expr {log($distance)}]
+        lappend ys($outcome) $parted
     }
+    set n [expr {[llength $xs(0)] + [llength $xs(1)]}]
     if {$n < 6} { error "only $n points in the logarithmic range" }
-    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    set intercept [expr {($sy - $slope * $sx) / $n}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach side {0 1} {
+        set m [llength $xs($side)]
+        if {$m == 0} continue
+        set mx [expr {[tcl::mathop::+ 0.0 {*}$xs($side)] / $m}]
+        set my [expr {[tcl::mathop::+ 0.0 {*}$ys($side)] / $m}]
+        set mean_x($side) $mx
+        set mean_y($side) $my
+        foreach x $xs($side) y $ys($side) {
+            set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+            set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        }
+    }
+    if {$sxx <= 0} { error "no spread of distances in the logarithmic range" }
+    set slope [expr {$sxy / $sxx}]
 
     # A sweep that missed the metastable window shows no logarithmic growth.
-    set mean [expr {$sy / $n}]
     set total 0.0
     set residual 0.0
-    foreach r $results {
-        lassign $r offset outcome parted
-        set distance [expr {abs($offset - $balance)}]
-        if {$distance < $low || $distance > $high} continue
-        set total [expr {$total + ($parted - $mean) ** 2}]
-        set residual [expr {$residual + ($parted - $intercept - $slope * log($distance)) ** 2}]
+    foreach side {0 1} {
+        if {![info exists mean_x($side)]} continue
+        foreach x $xs($side) y $ys($side) {
+            set total [expr {$total + ($y - $mean_y($side)) ** 2}]
+            set residual [expr {$residual + ($y - $mean_y($side) - $slope * ($x - $mean_x($side))) ** 2}]
+        }
     }
     if {$slope > -1.0 || $total <= 0 || $residual / $total > 0.1} {
         error [format "the delay does not grow as the log of the distance to the balance point (slope %.3f ps)" $slope]
@@ -326,7 +339,7 @@ proc run_sweep {} {
     }
     close $f
 
-    # Narrow the balance point in four sweeps, 20 ps, 1 ps, 0.1 ps and 0.01 ps apart
+    # Narrow the balance point to 1 ps in two sweeps
     set offsets [steps -100.0 500.0 20.0]
     set tests [simulate $dir coarse $header $netlist $offsets]
     set table [read_table "$dir/coarse.dat"]
@@ -334,22 +347,20 @@ proc run_sweep {} {
     lassign [bracket [resolve $table $tests $vdd]] a b
     set tests [simulate $dir medium $header $netlist [steps $a $b 1.0]]
     lassign [bracket [resolve [read_table "$dir/medium.dat"] $tests $vdd]] a b
-    # The balance point moves with the solver's steps by a fraction of a picosecond between runs.
-    set tests [simulate $dir fine $header $netlist [steps [expr {$a - 0.5}] [expr {$b + 0.5}] 0.1]]
-    lassign [bracket [resolve [read_table "$dir/fine.dat"] $tests $vdd]] a b
-    set tests [simulate $dir finest $header $netlist [steps [expr {$a - 0.05}] [expr {$b + 0.05}] 0.01]]
-    lassign [bracket [resolve [read_table "$dir/finest.dat"] $tests $vdd]] a b
-    set balance [expr {($a + $b) / 2}]
-    puts stderr [format "retime: balance point %.3f ps from the clock source edge" $balance]
 
-    # Delays at geometric distances from the balance point, on both sides
-    set offsets {}
-    foreach d {0.5 0.7 1 1.5 2 3 5 7} {
-        lappend offsets [expr {$balance - $d}] [expr {$balance + $d}]
+    # Take the balance point to 0.1 ps and the delays around it from one run, because the
+    # solver's steps move the balance point by a few tenths of a picosecond between runs.
+    # The first test of a run comes out late, so a far offset goes first.
+    set offsets [concat -100.0 [steps [expr {$a - 1.0}] [expr {$b + 1.0}] 0.1]]
+    foreach d {2 3 5 7 10} {
+        lappend offsets [expr {$a - $d}] [expr {$b + $d}]
     }
-    set tests [simulate $dir fit $header $netlist $offsets]
-    set results [resolve [read_table "$dir/fit.dat"] $tests $vdd]
-    set tau [fit_tau $results $balance 0.45 7.5]
+    set tests [simulate $dir fine $header $netlist $offsets]
+    set results [resolve [read_table "$dir/fine.dat"] $tests $vdd]
+    lassign [bracket $results] a b
+    set balance [expr {($a + $b) / 2}]
+    puts stderr [format "retime: balance point %.2f ps from the clock source edge" $balance]
+    set tau [fit_tau $results $balance 0.45 10.5]
     report $balance $tau $left
 }
 
