@@ -85,14 +85,18 @@ These figures come from single runs of the schematic with ``signoff sim`` at eac
    * - INL, ps
      - 7.0
      - 18.1
-     - see below
+     - 7.8
    * - Smallest and largest step, ps
      - 19.8, 39.6
      - 8.6, 55.9
-     - see below
+     - 18.7, 45.0
    * - CKD and CKE duty, %
      - 49.04, 49.06
      - 46.12, 46.19
-     - see below
+     - 49.39, 49.12
+   * - Rank A time constant, time left and their ratio
+     - 28.7 ps, 711 ps, 24.8
+     - sweep stopped, unresolved 480 ps after the edge
+     - not run
 
-The periods and the narrowest pulse still miss at some corners. The select lines move inside their window, so the error comes from the selector and the blends. After an UP step the first edge from an even selector input, which is the first input of a new AOI22 pair, comes about 9 ps late at tt, while the blended clocks themselves step between 27.8 and 36.6 ps. At ss the 30 fF on the slots makes the first doubler's quarter blends uneven (steps of 8.6 to 55.9 ps), so the slot load needs to be tuned between ss and ff. The duty cycle at ss is that of the clock driver's corrector, whose trim stays at 0.48 V while its two averages are 0.10 V apart.
+The periods and the narrowest pulse still miss at some corners. The select lines move inside their window, so the error comes from the selector and the blends. After an UP step the first edge from an even selector input, which is the first input of a new AOI22 pair, comes about 9 ps late at tt, while the blended clocks themselves step between 27.8 and 36.6 ps. At ss the 30 fF on the slots makes the first doubler's quarter blends uneven (steps of 8.6 to 55.9 ps), so the slot load needs to be tuned between ss and ff. The duty cycle at ss is that of the clock driver's corrector, whose trim stays at 0.48 V while its two averages are 0.10 V apart. Rank A regenerates too slowly for the synchroniser's ratio of 36, because its master nodes carry the slave and, through it, the predecode gates.
