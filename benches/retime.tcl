@@ -199,7 +199,8 @@ proc resolve {table tests vdd} {
             set t0 $t
             set gap0 $gap
         }
-        if {$parted eq ""} { error "rank A still unresolved 480 ps after the edge at offset $offset ps" }
+        # A test still unresolved 480 ps on is kept without an outcome; it must lie at the balance point.
+        if {$parted eq ""} { set outcome -1 }
         lappend results [list $offset $outcome $parted]
     }
     return $results
@@ -210,6 +211,7 @@ proc bracket {results} {
     set sorted [lsort -real -index 0 $results]
     set previous ""
     foreach r $sorted {
+        if {[lindex $r 1] < 0} continue
         if {$previous ne "" && [lindex $r 1] != [lindex $previous 1]} {
             return [list [lindex $previous 0] [lindex $r 0]]
         }
@@ -228,6 +230,10 @@ proc fit_tau {results balance low high} {
     foreach r $results {
         lassign $r offset outcome parted
         set distance [expr {abs($offset - $balance)}]
+        if {$outcome < 0} {
+            if {$distance >= $low} { error "rank A still unresolved 480 ps after the edge at offset $offset ps, [format %.2f $distance] ps from the balance point" }
+            continue
+        }
         if {$distance < $low || $distance > $high} continue
         lappend xs($outcome) [expr {log($distance)}]
         lappend ys($outcome) $parted
@@ -361,6 +367,9 @@ proc run_sweep {} {
     set balance [expr {($a + $b) / 2}]
     puts stderr [format "retime: balance point %.2f ps from the clock source edge" $balance]
     set tau [fit_tau $results $balance 0.45 10.5]
+    set unresolved 0
+    foreach r $results { if {[lindex $r 1] < 0} { incr unresolved } }
+    puts "unresolved_tests = $unresolved"
     report $balance $tau $left
 }
 

@@ -149,3 +149,27 @@ def test_missing_and_garbled_input_fails(tmp_path):
     (tmp_path / "empty.dat").write_text("")
     assert analyse(tmp_path / "empty.dat", offsets, balance)[0] != 0
     assert analyse(tmp_path / "absent.dat", offsets, balance)[0] != 0
+
+
+def test_unresolved_test_at_the_balance_point_is_kept(tmp_path):
+    print("a test 1e-7 ps from the balance point stays metastable past 480 ps")
+    balance = 3.37
+    offsets = fit_offsets(balance) + [balance + 1e-7]
+    sweep_table(tmp_path / "sweep.dat", offsets, balance, 25.0)
+    code, text, error = analyse(tmp_path / "sweep.dat", offsets, balance)
+    assert code == 0, error
+    figures = figures_of(text)
+    assert figures["tau_ps"] == pytest.approx(25.0, rel=0.03)
+    assert figures["bracket"] == pytest.approx(balance - 0.5, abs=1e-6)
+
+
+def test_unresolved_test_away_from_the_balance_point_fails():
+    print("an unresolved test 2 ps from the balance point")
+    results = " ".join(f"{{{d} {int(d > 0)} {200 - 20 * np.log(abs(d)):.3f}}}"
+                       for d in (-5, -3, -1.5, -1, 1, 1.5, 3, 5))
+    code, text, error = tcl(f"puts [fit_tau {{{results} {{2.0 -1 {{}}}}}} 0.0 0.45 10.5]")
+    assert code != 0
+    assert "unresolved" in error
+    code, text, error = tcl(f"puts [fit_tau {{{results}}} 0.0 0.45 10.5]")
+    assert code == 0, error
+    assert float(text) == pytest.approx(20.0, rel=0.01)
