@@ -111,7 +111,7 @@ These cases were raised after the first lane ran on every corner, against the in
    * - D1
      - With the select latches clocked from the selector's output, a rising select still crossed the selector's AOI22, NAND4 and NOR2 stacks, the local inverter and the latch's PMOS half, five stages of 80 to 106 ps at ss. On a DN step at ss the select of the earlier clock was fully high only after that clock rose, so the next period came out about 941 ps.
      - Blocks the shift rows
-     - The rising-select path from the selected clock's fall must reach the selector within three to four stages, 70 to 430 ps at every corner. The delay is worked out by hand at ss (``doc/interpolator.rst``) before the selector and latches are redrawn.
+     - The rising-select path from the selected clock's fall must reach the selector within three to four stages, 70 to 430 ps at every corner. The delay was worked out by hand at ss before the cells were redrawn (Phase interpolator, "Hand calculation"). Each select latch is now timed by its own selector input, two stages for a rising line.
      - ``pi_shift`` bench at every corner, forced UP and DN across all eight window shifts, printing when the select and mux lines move after the selected clock rose, with the project's own rows on that window.
    * - D2
      - A passive duty trim has a loop gain near one (22.8 mV between the averages per 1% at ss), so a 3.5% error at ss would fall only to about 1.75%, which puts every data sample 9 to 14 ps off the centre of its bit.
