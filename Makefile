@@ -34,7 +34,7 @@ test: $(PYTHON_READY) logic-test
 	python3 -m pytest -q tests
 
 # Transistor lane through pads and channel
-lane: $(PYTHON_READY)
+lane: $(PYTHON_READY) model-lib logic-bench
 	$(SIM) lane --corner $(CORNER)
 
 # Interpolator: all codes, then forced UP and DN runs across window shifts
