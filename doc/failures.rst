@@ -295,3 +295,43 @@ Charged reset filter at the operating point
 -------------------------------------------
 
 In reset the operating point charges the corrector's reset filter, so the fast amplifier ran from time zero, before the clock did, and pulled trim 90 mV off its preset at ss. The shunted deck now starts that filter discharged.
+
+Shared-node tristate selector too slow
+--------------------------------------
+
+A selector of one tristate inverter per input onto a shared node put 32 drains and about 150 fF on that node, which swung only 0.3 to 0.9 V at ss. A two-level version took 330 ps to its second level at ss and moved the lines 1,080 to 1,150 ps after the selected clock. Each select latch is now timed by its own selector input, and the selector keeps its first cell.
+
+Walk read the select lines at the clock output
+----------------------------------------------
+
+At ss the clock output comes 683 ps after the selector input that made it, so by then the lines had already moved and the walk saw two lines high. The walk now reads the lines at the selector input's rise that made each edge.
+
+Late code at ss
+---------------
+
+The slowest select input changed about 1,000 ps after the selected clock rose, and a latch still open let its line fall while its clock was high, so the clock lost a pulse. The Gray pairs are now predecoded ahead of rank B, which drives one NOR gate, and the lines move 742 to 894 ps after the selected clock at ss.
+
+Local latch clocks too fast at ff
+---------------------------------
+
+A DN step moved a line 543 ps after the selected clock at ff, before its window opens at 570 ps. The first local inverter of each latch now has a 0.25 um channel, and the earliest move at ff is 594 ps.
+
+Code-0 delay wrapped at ss
+--------------------------
+
+At ss the whole path from P0 to CKD is about 1.3 ns, so the table placed code 0 a period early (315 ps instead of 1,314.6 ps). The walk now places code 0 by its two halves, each shorter than a period.
+
+Resolution sweep depended on its history
+----------------------------------------
+
+With tests back to back, the slave's last value loaded rank A's master and moved the balance point by more than 20 ps. A clock edge with the bit low now separates the tests. Sweeps finer than 0.1 ps could not be compared across runs, so the balance point and the fit come from one run. At ss one test lay so close to the balance point that the master had not parted 480 ps after its edge, which stopped the bench. Such a test is now kept without an outcome, and the bench fails only if it lies in the range of the fit.
+
+Slow regeneration in rank A
+---------------------------
+
+Rank A's master resolved with a time constant of about 40 ps at tt, with its clock buffer 245 ps behind the retime clock. Widening the regenerative pair and the buffer gave 28.7 ps, still short of a ratio of 36 to the time left (``retime_resolution`` in ``signoff/pending``).
+
+Corrector out of range inside the interpolator at ss
+----------------------------------------------------
+
+Inside the interpolator at ss the corrector's trim stops at 0.48 V with its averages 115 mV apart, and CKD runs at 46.2%, CKE at 45.5%. The selector's own duty there lies beyond what the trim reaches, although the clock driver's bench holds 49.1 to 49.7% with 46% and 54% inputs at ss. The rows stay open (``pi_duty_*`` in ``signoff/pending``).
