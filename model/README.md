@@ -87,7 +87,7 @@ The model bench stops there and prints these figures.
 
 The lane bench prints the same figures with the prefix `model_`, then runs the whole transistor lane on `lane_code`.
 
-The training trace below shows the RTL on the model at ss, released from each of codes 0, 8, 16 and 24 in the lane's timing. From code 0 it settles on code 4, which the ss lane therefore walks to. Make it with:
+The training trace below shows the RTL on the model at ss, released from each of codes 0, 8, 16 and 24 in the lane's timing. From code 0 it settles on code 30, two codes down, which the ss lane therefore walks to, and from codes 8 and 16 on code 14, its equivalent on the other clock edge. The parameter file came from one model bench run at ss (`signoff sim signoff/jerphi.toml model --corner ss --samples 0`) on the interpolator with its second select timing, as merged before the landing's CI run. Make it with:
 
 ```
 make model CORNER=ss
@@ -134,7 +134,7 @@ The pulse response at the slicer input is the channel's impulse response after t
 
 The sampling phase comes from a model run of 60,000 clk250 cycles with the loop closed, PRBS31 at 300 ppm, 0.1 UIpp of sinusoidal jitter at 1 MHz and 1.5 ps rms of random jitter on the transmitter's edges. The first 6,000 cycles are left out. Even and odd bits keep their own phase histograms, each spread by the 1.5 ps of random jitter, and the bathtub is the mean error ratio of the two against an extra offset of the clock. The opening is the width of the run of offsets at an estimated 1e-12 that holds offset zero, and the data margin is the distance from offset zero to its nearer edge.
 
-The bathtub at ss below comes from the ss parameter file of the model bench. Make it with:
+The bathtub at ss below comes from the same ss parameter file (opening 0.414 UI, data margin 0.159 UI). Make it with:
 
 ```
 make model CORNER=ss
