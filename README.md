@@ -12,7 +12,7 @@ jerphi is a 2 Gb/s NRZ receiver slice in IHP SG13G2 1.2 V CMOS for links between
                             ^ Gray selector code and slot mux bits, retimed inside each interpolator
 ```
 
-The circuits are hand-written SPICE subcircuits, one leaf block per file in `cells/`, with the reason for each size beside the device. The levels above the leaves (`blocks/`) hold only leaf instances and estimated wire loads. Benches are plain ngspice decks or Tcl scripts that write their decks, all in `benches/`, with shared helpers in `scripts/`. The logic, the IBIS-AMI model and the layout of the interpolator's blending stages are not built yet (see `signoff/pending`).
+The circuits are hand-written SPICE subcircuits, one leaf block per file in `cells/`, with the reason for each size beside the device. The levels above the leaves (`blocks/`) hold only leaf instances and estimated wire loads. Benches are plain ngspice decks or Tcl scripts that write their decks, all in `benches/`, with shared helpers in `scripts/`. The logic (`rtl/`) is synthesisable SystemVerilog, linted by Verilator and parsed by Yosys, and its bench closes the CDR loop of the real RTL around the C++ IBIS-AMI model (`model/`) through DPI. The layout of the interpolator's blending stages, the OpenROAD flow of the logic and the IBIS files are not built yet (see `signoff/pending`).
 
 ## Results
 
@@ -39,14 +39,14 @@ The interpolator's select lines move 904 to 945 ps after the selected clock at t
 
 ## Set-up and use
 
-You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Tcl, Python 3 with venv, and `signoff`, the project's sign-off command. On a fresh machine these two commands do all the set-up (the first call builds a Python environment under `build/venv` from `requirements.txt`):
+You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Tcl, Python 3 with venv, g++, Verilator, Icarus Verilog, Yosys with read_slang, and `signoff`, the project's sign-off command. On a fresh machine these two commands do all the set-up (the first call builds a Python environment under `build/venv` from `requirements.txt`):
 
 ```
-make lane CORNER=tt     # the whole transistor lane through pads and channel at one corner
-make test               # the tests of the project's own measurements and channel generator
+make lane CORNER=tt     # the model at that corner, the logic trained on it, then the whole transistor lane on the logic's code
+make test               # the tests of the logic, the model and the project's own measurements
 ```
 
-Other targets: `make pi CORNER=ff` (all codes, then forced UP and DN runs across window shifts), `make pad`, `make ctle`, `make slicer`, `make deser`, `make retime`, `make channel` (regenerates `channel/board14.spice` and `doc/channel_loss.png`), and `make signoff` (the whole sign-off, as CI runs it). Each bench's run folder is under `build/signoff/`.
+Other targets: `make model CORNER=ss` (block runs, parameter file, statistical eye and the logic trained on the model), `make training CORNER=ss` and `make eye CH=board14 CORNER=ss` after it (see `model/README.md`), `make logic-run` (the logic bench and the reset test), `make pi CORNER=ff` (all codes, then forced UP and DN runs across window shifts), `make pad`, `make ctle`, `make slicer`, `make deser`, `make retime`, `make channel` (regenerates `channel/board14.spice` and `doc/channel_loss.png`), and `make signoff` (the whole sign-off, as CI runs it). Each bench's run folder is under `build/signoff/`.
 
 `signoff` judges every figure against the specification's limits in `signoff/jerphi.limits.toml`, which is a copy of the locked file and is never edited. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. CI (`.ci/run`) installs what it uses, runs `make build` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
@@ -73,4 +73,7 @@ Between the front end (`blocks/front_end.spice`) and the logic run den[3:0], don
 - `doc/datasheet.rst`: block figures per corner, with the run that made each.
 - `doc/design_review.rst`: the failing cases found by reading the plan, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/interpolator.rst`: the interpolator's select timing, with its hand calculation.
+- `doc/corners.rst`: the blocks at the crossed corners that the specification's ranges allow.
+- `model/README.md`: the model, its parameter file, the model and lane benches, the training trace and the bathtub.
 - `doc/channel_loss.png`: differential insertion loss of the board14 channel model.
