@@ -218,7 +218,21 @@ if {[lane::op_holds $dir lane_op.sp lane_op.log]} {
 } else {
     say "operating point needed the transient fallback, so the lane takes the node shunt"
     set shunt 1
-    append deck "[lane::preset $pi 1].options klu rshunt=1e12\n"
+    set shunted "[lane::preset $pi 1].options klu rshunt=1e12\n"
+    lane::write_file [file join $dir lane_op_shunt.sp] "$deck$shunted.tran 5p 10p 0 40p\n.control\nrun\n.endc\n.end\n"
+    if {[lane::op_runs $dir lane_op_shunt.sp lane_op_shunt.log]} {
+        append deck $shunted
+    } else {
+        # Start from zero when neither deck finds an operating point; the preset is lost and
+        # the correctors settle during the walk.
+        say "no operating point with the node shunt either, so the lane starts from zero"
+        set shunt 2
+        foreach net {vdda vddc vddd vbench} {
+            set deck [string map [list "v$net $net 0 $lane::vdd\n" "v$net $net 0 PWL(0 0 0.5n $lane::vdd)\n"] $deck]
+        }
+        append deck ".options klu\n"
+        set control [string map {" 0 40p\n" " 0 40p uic\n"} $control]
+    }
 }
 lane::write_file [file join $dir lane.sp] "$deck$control"
 set vote_until [expr {$bus_start + ($walk_length - 2) * $lane::update}]

@@ -335,3 +335,8 @@ Corrector out of range inside the interpolator at ss
 ----------------------------------------------------
 
 Inside the interpolator at ss the corrector's trim stops at 0.48 V with its averages 115 mV apart, and CKD runs at 46.2%, CKE at 45.5%. The selector's own duty there lies beyond what the trim reaches, although the clock driver's bench holds 49.1 to 49.7% with 46% and 54% inputs at ss. The rows stay open (``pi_duty_*`` in ``signoff/pending``).
+
+Lane without an operating point at tt
+-------------------------------------
+
+With the second corrector (its reset clamp and third averaging section) the CI run's lane at tt found no operating point in either deck: gmin and source stepping failed with a singular matrix at the clamp's resistor, and the transient fallback stopped with its time step too small, so the bench stopped before its transient. The bench now checks the shunted deck's operating point alone as well, and when that fails too it starts the lane from zero with its supplies ramped in 0.5 ns, without the preset, and prints ``node_shunt = 2``. The correctors then settle during the walk.

@@ -26,6 +26,20 @@ proc lane::op_holds {dir deck log} {
     return 1
 }
 
+# Whether a short deck ran to its end, with or without the transient fallback
+proc lane::op_runs {dir deck log} {
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck > $log 2>@1}]
+    cd $here
+    set text [lane::read_file [file join $dir $log]]
+    if {$status} { return 0 }
+    foreach pattern {{[Ee]rror[ :]} {simulation interrupted} {Timestep too small} {could not be simulated}} {
+        if {[regexp -line $pattern $text]} { return 0 }
+    }
+    return 1
+}
+
 # Fail loudly
 proc lane::die {message} {
     puts stderr "lane: $message"

@@ -112,7 +112,7 @@ The deck holds every block as transistors, with PRBS7 from the bench transmitter
 | from 20.37 ns | one code every 4 ns toward `lane_code` |
 | walk end plus 15 ns | start of the compared window, at least 256 bits |
 
-The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step. The bench first finds the operating point alone (`lane_op.sp`). When ngspice needs its transient fallback there, which drops every `.ic`, the lane deck instead takes a 1 Tohm shunt on every node (`rshunt`) and starts both reset filters (`rst_d`) discharged, and prints `node_shunt = 1`. The plain deck held the preset at ss only, and the shunted one at ff only. At tt both needed the fallback, so the tt lane starts with trim near 0 V, and CKD ran at about 59% duty in the window (0.6 V crossings of the loaded clock), still with no bit error. A charged reset filter turns the fast amplifier on before the clock runs, which pulled trim about 90 mV off its preset at ss in the first 3 ns, also with no bit error.
+The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step. The bench first finds the operating point alone (`lane_op.sp`). When ngspice needs its transient fallback there, which drops every `.ic`, the lane deck instead takes a 1 Tohm shunt on every node (`rshunt`) and starts both reset filters (`rst_d`) discharged, and prints `node_shunt = 1`. The plain deck held the preset at ss only, and the shunted one at ff only. With the second corrector neither deck finds an operating point at tt, so the tt lane starts from zero. Earlier, at tt both needed the fallback, so the tt lane started with trim near 0 V, and CKD ran at about 59% duty in the window (0.6 V crossings of the loaded clock), still with no bit error. A charged reset filter turns the fast amplifier on before the clock runs, which pulled trim about 90 mV off its preset at ss in the first 3 ns, also with no bit error.
 
 | Figure | Meaning |
 |---|---|
@@ -124,7 +124,7 @@ The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic`
 | `energy_pj_per_bit` | supply energy over the window, bench phases excepted |
 | `lane_cpu_s`, `lane_cpu_s_per_bit` | CPU time of the transient, in all and per compared bit |
 | `bench_cpu_s` | CPU seconds of every process that the bench ran |
-| `node_shunt` | 1 when the deck needed the node shunt to hold the preset at its operating point |
+| `node_shunt` | 1 when the deck needed the node shunt to hold the preset at its operating point, 2 when neither deck found one and the lane started from zero (`uic`, supplies ramped in 0.5 ns, no preset) |
 
 The vote check passes the lane's own transistor words to the RTL vote (`logic_bench vote`). It takes every word captured from 12 ns until the bus moves to the code two away from `lane_code`, so each of these words was sampled more than two codes from it. The net vote (UP less DN) must point toward `lane_code`: UP when the walk raises the code, DN when it lowers it. `vote_direction_errors` is 1 when it does not, or when no word qualifies because the walk is shorter than three codes.
 
