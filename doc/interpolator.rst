@@ -53,7 +53,7 @@ With fast transistors the slot edges were short next to the 125 ps between slots
 Results
 -------
 
-These figures come from single runs of the schematic with ``signoff sim`` at each corner (``--samples 0``). The mismatch samples and the crossed corners were not run for this version.
+These figures come from one run of ``.ci/run`` on a clean clone of commit f9948f9, on the schematics. The crossed corners were not run for this version.
 
 .. list-table::
    :header-rows: 1
@@ -63,40 +63,40 @@ These figures come from single runs of the schematic with ``signoff sim`` at eac
      - ss
      - ff
    * - Select line moves (pi_shift), ps
-     - 619 to 721
-     - 742 to 885
-     - 593 to 689
+     - 621 to 721
+     - 752 to 894
+     - 594 to 688
    * - Mux line moves (pi_shift), ps
-     - 707 to 730
-     - 743 to 861
-     - 663 to 698
+     - 706 to 750
+     - 740 to 873
+     - 663 to 696
    * - Longest period, forced UP and DN, ps
-     - 1047.4
-     - 1069.8
-     - 1048.3
+     - 1046.0
+     - 1064.2
+     - 1045.0
    * - Shortest period, ps
-     - 963.9
-     - 955.7
-     - 957.4
+     - 964.2
+     - 956.4
+     - 959.9
    * - Narrowest pulse, ps
-     - 456.1
-     - 399.4
-     - 457.6
+     - 455.3
+     - 395.6
+     - 459.1
    * - INL, ps
-     - 7.0
-     - 18.1
-     - 7.8
+     - 6.8
+     - 18.2
+     - 6.9
    * - Smallest and largest step, ps
-     - 19.8, 39.6
-     - 8.6, 55.9
-     - 18.7, 45.0
+     - 20.1, 39.9
+     - 8.5, 56.4
+     - 21.4, 43.1
    * - CKD and CKE duty, %
-     - 49.04, 49.06
-     - 46.12, 46.19
-     - 49.39, 49.12
+     - 49.4, 49.1
+     - 46.2, 45.5
+     - 49.6, 49.3
    * - Rank A time constant, time left and their ratio
      - 28.7 ps, 711 ps, 24.8
-     - sweep stopped, unresolved 480 ps after the edge
-     - not run
+     - 37.5 ps, 589 ps, 15.7
+     - 20.1 ps, 792 ps, 39.4
 
-The periods and the narrowest pulse still miss at some corners. The select lines move inside their window, so the error comes from the selector and the blends. After an UP step the first edge from an even selector input, which is the first input of a new AOI22 pair, comes about 9 ps late at tt, while the blended clocks themselves step between 27.8 and 36.6 ps. At ss the 30 fF on the slots makes the first doubler's quarter blends uneven (steps of 8.6 to 55.9 ps), so the slot load needs to be tuned between ss and ff. The duty cycle at ss is that of the clock driver's corrector, whose trim stays at 0.48 V while its two averages are 0.10 V apart. Rank A regenerates too slowly for the synchroniser's ratio of 36, because its master nodes carry the slave and, through it, the predecode gates.
+The periods and the narrowest pulse hold at tt and ff and miss at ss. The select lines move inside their window, so the error comes from the selector and the blends. After an UP step the first edge from an even selector input, which is the first input of a new AOI22 pair, comes about 9 ps late at tt, while the blended clocks themselves step between 27.8 and 36.6 ps. At ss the 30 fF on the slots makes the first doubler's quarter blends uneven (steps of 8.5 to 56.4 ps), so the slot load needs to be tuned between ss and ff. At ss the clock driver's corrector cannot reach the selector's own duty, and its trim stops at 0.48 V while its two averages are 0.115 V apart. Rank A regenerates too slowly for the synchroniser's ratio of 36 at tt and ss, because its master nodes carry the slave and, through it, the predecode gates.
