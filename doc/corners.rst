@@ -171,4 +171,4 @@ The eye was also folded at the crossings, from the lane bench's eye pass (transm
 Rows kept
 ---------
 
-The hot fast case of the CTLE is kept as the row ``ctle_peaking_ff_hot`` in ``signoff/jerphi.toml``: the ff corner at 105 C and 1.14 V, which is exactly ff_hot_low. The ss_bcs case can't be a row of that configuration, because rppd and cmim are set by the corner and ``at`` reaches only supply, temperature and parameters, so it stays a run of ``benches/crossings.toml``. The clock driver's bench was run at the four crossings with its second corrector (``signoff sim benches/crossings.toml clock_driver --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1``). It holds 49 to 51% at ss_bcs (ck 49.20 to 49.56%, ckb 49.08 to 49.75%, settled in 28.8 ns) and ff_wcs (ck 49.27 to 50.18%, ckb 49.68 to 50.77%, 23.0 ns). At ss_cold the reset loop oscillates (33, 62, 40 and 58%) and the duty settles only after 137 ns, with ckb at 47.75%, which the first corrector did as well. At ff_hot_low a 54% input leaves trim still moving at release, and with a 46% input the reset clamp leaks at 105 C, so ck reaches 47.75% and ckb 52.06%. Both cases stand in ``signoff/pending`` as ``clock_driver_crossings``.
+The hot fast case of the CTLE is kept as the row ``ctle_peaking_ff_hot`` in ``signoff/jerphi.toml``: the ff corner at 105 C and 1.14 V, which is exactly ff_hot_low. The ss_bcs case can't be a row of that configuration, because rppd and cmim are set by the corner and ``at`` reaches only supply, temperature and parameters, so it stays a run of ``benches/crossings.toml``. The clock driver's bench was run at the four crossings with its second corrector (``signoff sim benches/crossings.toml clock_driver --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1``). It holds 49 to 51% at ss_bcs (ck 49.20 to 49.56%, ckb 49.08 to 49.75%, settled in 28.8 ns) and ff_wcs (ck 49.27 to 50.18%, ckb 49.68 to 50.77%, 23.0 ns). At ss_cold the reset loop oscillates (33, 62, 40 and 58%) and the duty settles only after 137 ns, with ckb at 47.75%, which the first corrector did as well. At ff_hot_low a 54% input leaves trim still moving at release, and with a 46% input the reset clamp leaks at 105 C, so ck reaches 47.75% and ckb 52.06%. Both cases stand in ``signoff/pending`` as ``clock_driver_crossings``. The interpolator walk, the window-shift bench and the retime bench have not been run at the crossings, which ``crossings_interpolator`` in ``signoff/pending`` records.

@@ -38,7 +38,7 @@ The pads are terminated in 2 x 50 ohm of rppd to a centre tap that rx_bias holds
 Block figures
 -------------
 
-All figures come from one run of ``signoff run signoff/jerphi.toml`` on a clean clone, on the schematics, with three exceptions that the whole run does not simulate: the deserialiser margins come from the deserialiser bench (``benches/deser.sp``, the deck behind ``make deser``) and the slicer's clock to output at ss and ff from the slicer bench at those corners, both run while the blocks were designed.
+All figures come from one run of ``.ci/run`` on a clean clone of commit f9948f9, on the schematics, except the slicer's clock to output at ss and ff, which comes from the slicer bench at those corners, run while the slicer was designed.
 
 .. list-table::
    :header-rows: 1
@@ -48,29 +48,29 @@ All figures come from one run of ``signoff run signoff/jerphi.toml`` on a clean 
      - ss
      - ff
    * - Pad return loss, lowest to 2 GHz (dB)
-     - 21.3
-     - 19.9
-     - 20.8
+     - 21.1
+     - 19.7
+     - 20.7
    * - CTLE peaking, 1 GHz over DC, both stages (dB)
-     - 12.6
-     - 11.9
-     - 11.7
+     - 13.4
+     - 13.8
+     - 12.5
    * - CTLE DC gain (dB)
-     - 0.2
-     - 1.5
-     - 0.3
+     - -3.7
+     - -4.0
+     - -3.3
    * - CTLE stage 1, 1 dB compression input (mVppd)
-     - 1372
-     - 1304
-     - 1342
+     - 1415
+     - 1459
+     - 1321
    * - CTLE power, both stages (mW)
-     - 2.20
+     - 1.84
+     - 1.72
      - 2.02
-     - 2.43
    * - Bias power (mW)
-     - 0.129
-     - 0.121
-     - 0.144
+     - 0.106
+     - 0.098
+     - 0.120
    * - Slicer clock to output at 20 mV (ps)
      - 158
      - 211
@@ -80,39 +80,92 @@ All figures come from one run of ``signoff run signoff/jerphi.toml`` on a clean 
      - 278
      - 378
    * - Deserialiser load-rank setup margin (ps)
-     - 629
-     - 679
-     - 596
+     - 461
+     - 456
+     - 464
    * - Interpolator INL (ps)
-     - 8.0
-     - 77.8
-     - 12.5
-   * - Interpolator smallest step (ps)
-     - 21.1
-     - -49.7
-     - 20.8
+     - 6.8
+     - 18.2
+     - 6.9
+   * - Interpolator smallest and largest step (ps)
+     - 20.1 / 39.9
+     - 8.5 / 56.4
+     - 21.4 / 43.1
    * - INL(c+8) - INL(c), worst (ps)
-     - 5.6
-     - 78.3
-     - 2.7
+     - 5.4
+     - 13.1
+     - 3.2
    * - Delay from P0 to the slicer clock at code 0 (ps)
+     - 961
+     - 1323
      - 695
-     - 971
-     - 506
-   * - CKD and CKDB duty cycle (%)
-     - 49.1 / 51.1
-     - 46.5 / 53.3
-     - 49.6 / 50.6
-   * - Select lines move after the selected clock (ps)
-     - 904 to 945
-     - 1061 to 1239
-     - 801 to 831
-   * - Interpolator bench power, eight phase buffers and one interpolator (mW)
-     - 2.11
-     - 1.78
-     - 2.59
+   * - CKD and CKDB duty cycle, corrector closed (%)
+     - 49.4 / 50.0
+     - 46.2 / 52.3
+     - 49.6 / 50.1
+   * - CKE and CKEB duty cycle, corrector closed (%)
+     - 49.1 / 50.1
+     - 45.5 / 52.5
+     - 49.3 / 50.1
+   * - Select and mux lines move after the selected clock (ps)
+     - 621 to 750
+     - 740 to 894
+     - 594 to 696
+   * - Longest and shortest period, forced UP and DN (ps)
+     - 1046.0 / 964.2
+     - 1064.2 / 956.4
+     - 1045.0 / 959.9
+   * - Narrowest pulse, forced UP and DN (ps)
+     - 455.3
+     - 395.6
+     - 459.1
+   * - Interpolator walk bench power, eight phase buffers and both interpolators (mW)
+     - 4.74
+     - 3.78
+     - 5.81
 
-The slicer offset over 30 fixed-seed mismatch samples at tt has a mean of -0.19 mV and a sigma of 6.18 mV. The interpolator INL over 10 fixed-seed samples at tt is 25.2 ps at worst, with a smallest step of 10.1 ps.
+The slicer offset over 30 fixed-seed mismatch samples at tt has a mean of -0.19 mV and a sigma of 6.07 mV. Over 10 fixed-seed samples at tt the interpolator INL is 28.3 ps at worst, with a smallest step of 10.7 ps and a largest of 58.4 ps, and CKD's duty spans 46.9 to 50.9% and CKE's 45.9 to 50.7%.
+
+Model
+-----
+
+These figures come from the model bench of the same CI run, which measures the blocks at each corner, writes the model's parameter file, trains the RTL on the model and runs the statistical eye. They are model estimates that assume the slicer and CTLE noise of the block runs, 1.5 ps rms random jitter, 0.1 UIpp of sinusoidal jitter at 1 MHz and 300 ppm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Opening at an estimated 1e-12 (UI)
+     - 0.565
+     - 0.414
+     - 0.634
+   * - Data margin (UI)
+     - 0.247
+     - 0.159
+     - 0.290
+   * - Opening with the sampling phase fixed (UI)
+     - 0.812
+     - 0.764
+     - 0.843
+   * - Lock time of the RTL, worst of codes 0, 8, 16 and 24 (UI)
+     - 688
+     - 456
+     - 232
+   * - Code the RTL settled on from code 0
+     - 8
+     - 30
+     - 0
+   * - Slicer and CTLE noise assumed (mV rms)
+     - 0.71
+     - 0.79
+     - 0.63
+   * - CPU time of the model bench (s)
+     - 978
+     - 877
+     - 1012
 
 Lane
 ----
@@ -166,7 +219,7 @@ The edge order check compares each edge sample with its two neighbouring data bi
 Known limits
 ------------
 
-The interpolator misses its shift rows at every corner and its INL rows at ss. Its select lines move later than the 570 to 930 ps window after the selected clock, because seven stages follow the selected clock's fall. At ss one code (12) of the INL walk lies 80 ps off the line while the other 31 codes stay within 11 ps. Its bus change landed 47 ps before a clock edge, so the synchroniser took it one cycle late, it was selected for one cycle only, and the walk measured its transitional edge. The walk must hold each code longer.
+At ss the interpolator misses three rows. Its select lines move inside their window at every corner, but at ss the blends' steps span 8.5 to 56.4 ps and the duty-cycle corrector cannot reach the selector's own duty inside the interpolator, so CKD runs at 46.2% and CKE at 45.5%. The longest forced-step period there is 1,064 ps and the narrowest pulse 396 ps. The synchroniser's ratio of time left to resolution time constant is below 36 at tt and ss. The duty corrector settles in 30.5 ns at ff, and it fails at two crossed corners. Every open row is listed with its figures in ``signoff/pending``.
 
 Channel used by the benches
 ---------------------------
@@ -176,7 +229,7 @@ board14 is the project's own RLGC ladder for 70 cm of stripline with two connect
 Simulation cost
 ---------------
 
-The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 1,950 transistors. A lane run simulates 320 to 368 bits in 31 to 40 CPU minutes, plus about 6 CPU minutes for its eye pass and the interpolator's delay table. That is about 6 CPU seconds a bit, against a plan of one, so a CI run takes about 70 minutes against its 30-minute aim.
+The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. LANE_COST_SENTENCE Each interpolator walk (both interpolators over 177 ns) takes 13 to 15 CPU minutes, and a CI run holds 22 of them.
 
 Registers
 ---------

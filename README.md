@@ -16,26 +16,35 @@ The circuits are hand-written SPICE subcircuits, one leaf block per file in `cel
 
 ## Results
 
-Every figure below comes from the schematics (nothing is drawn yet), simulated in ngspice 45 with the kit's models by one run of `signoff run signoff/jerphi.toml` on a clean clone, as CI runs it. A lane run is a transient of the whole transistor slice through the bench transmitter, the board14 channel and the pads. It compares 264 PRBS7 bits after settling, which proves no low error rate. ngspice's devices carry no noise in transient.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit f9948f9 (the tree of this landing without its final documents), with `signoff run signoff/jerphi.toml` simulating the schematics in ngspice 45 with the kit's models (nothing is drawn yet). A figure marked "model" comes from the C++ model with parameters from block runs of the schematics at that corner, and is an estimate that assumes the slicer and CTLE noise of those runs, 1.5 ps rms random jitter, 0.1 UIpp of sinusoidal jitter at 1 MHz and 300 ppm. A lane run is a transient of the whole transistor slice through the bench transmitter, the board14 channel and the pads, on the code that the logic settled on in the model, and its compared bits prove no low error rate. ngspice's devices carry no noise in transient.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, lane (264 bits each) | 0 | 0 | 0 | 0 | met |
-| Eye width at the slicer input | >= 0.50 UI | 0.845 | 0.840 | 0.864 | met |
-| Eye height at the slicer input | >= 100 mVppd | 574 | 715 | 529 | met |
-| Energy per bit, lane | <= 15 pJ/bit (stretch 10) at tt | 3.36 | 2.82 | 3.97 | met |
-| CTLE peaking at 1 GHz over DC | >= 11 dB | 12.6 | 11.9 | 11.7 | met |
-| Pad return loss, 10 MHz to 2 GHz | >= 10 dB | 21.3 | 19.9 | 20.8 | met |
-| Interpolator INL, 32 codes | <= 45 ps | 8.0 | 77.8 | 12.5 | missed at ss, pending |
-| Smallest interpolator step | >= 0 ps | 21.1 | -49.7 | 20.8 | missed at ss, pending |
-| INL with mismatch, 10 samples at tt | <= 45 ps | 25.2 worst | | | met |
-| Smallest step with mismatch | >= 0 ps | 10.1 worst | | | met |
-| Longest period, forced UP and DN | <= 1047 ps | 1051 | 1130 | 1054 | missed, pending |
-| Shortest period, forced UP and DN | >= 953 ps | 961 | 836 | 954 | missed at ss, pending |
-| Narrowest pulse, forced UP and DN | >= 400 ps | 467 | 159 | 457 | missed at ss, pending |
-| Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | -18.7 to 18.3 | | | met |
+| PRBS7 bit errors, lane (bits compared) | 0 | LANE_ERR_TT | LANE_ERR_SS | LANE_ERR_FF | LANE_ERR_STATUS |
+| Eye width at the slicer input, lane | >= 0.50 UI | LANE_W_TT | LANE_W_SS | LANE_W_FF | LANE_W_STATUS |
+| Eye height at the slicer input, lane | >= 100 mVppd | LANE_H_TT | LANE_H_SS | LANE_H_FF | LANE_H_STATUS |
+| Model eye against the lane, height and width | <= 20% | LANE_AG_TT | LANE_AG_SS | LANE_AG_FF | LANE_AG_STATUS |
+| Energy per bit, lane | <= 15 pJ/bit (stretch 10) at tt | LANE_E_TT | LANE_E_SS | LANE_E_FF | met |
+| Opening at 1e-12, model | >= 0.20 UI | 0.565 | 0.414 | 0.634 | met |
+| Data margin, model | >= 0.06 UI | 0.247 | 0.159 | 0.290 | met |
+| Lock time, RTL on the model, worst of codes 0, 8, 16, 24 (stretch) | <= 2000 UI | 688 | 456 | 232 | met |
+| Code the logic settled on, model | | 8 | 30 | 0 | |
+| Logic bench cases, failures; reset unknowns | 8 cases, 0; 0 | 8, 0; 0 | | | met |
+| CTLE peaking at 1 GHz over DC | >= 11 dB | 13.4 | 13.8 | 12.5 | met |
+| Pad return loss, 10 MHz to 2 GHz | >= 10 dB | 21.1 | 19.7 | 20.7 | met |
+| Interpolator INL, 32 codes | <= 45 ps | 6.8 | 18.2 | 6.9 | met |
+| Smallest and largest interpolator step | >= 0 ps, <= 47 ps | 20.1, 39.9 | 8.5, 56.4 | 21.4, 43.1 | largest missed at ss, pending |
+| INL and smallest step, 10 mismatch samples at tt | <= 45 ps, >= 0 ps | 28.3, 10.7 worst | | | met |
+| CKD and CKE duty | 49 to 51% | 49.4, 49.1 | 46.2, 45.5 | 49.6, 49.3 | missed at ss, pending |
+| CKD and CKE duty, 10 mismatch samples at tt | 49 to 51% | 46.9 to 50.9, 45.9 to 50.7 | | | missed, pending |
+| Longest period, forced UP and DN | <= 1047 ps | 1046.0 | 1064.2 | 1045.0 | missed at ss, pending |
+| Shortest period, forced UP and DN | >= 953 ps | 964.2 | 956.4 | 959.9 | met |
+| Narrowest pulse, forced UP and DN | >= 400 ps | 455.3 | 395.6 | 459.1 | missed at ss, pending |
+| Select and mux lines move after the selected clock | 570 to 930 ps | 621 to 750 | 740 to 894 | 594 to 696 | met |
+| Synchroniser time left over resolution time constant | >= 36 | 24.8 | 15.7 | 39.4 | missed at tt and ss, pending |
+| Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | mean -0.19, sigma 6.07 | | | met |
 
-The interpolator's select lines move 904 to 945 ps after the selected clock at tt and up to 1,239 ps at ss, outside their 570 to 930 ps window, which is why the shift rows miss (see `doc/failures.rst`). The INL rows miss at ss because the code walk holds each code for 2 ns, and at ss code 12 reached the selector one cycle late, so only a transitional edge of it was measured. The rows of the model, the logic and the flow are not measured because those parts are not built yet. The lane takes its code from the eye at the slicer input and the interpolator's delay table at the same corner, not yet from the logic. A lane run costs about 31 to 40 CPU minutes, so one CI run takes about 70 minutes.
+The select lines of the interpolator now move inside their window at every corner, so the period and pulse rows hold at tt and ff. At ss the blends' steps are uneven (8.5 to 56.4 ps) and the duty-cycle corrector cannot reach the selector's own duty of about 46% inside the interpolator, which leaves the longest period 17 ps and the narrowest pulse 4 ps outside their limits (see `doc/failures.rst`). The lane's vote-direction check ran at tt only, because at ss and ff the logic settled within two codes of the reset code. LANE_CPU_SENTENCE The whole CI run took CI_MINUTES minutes on 8 cores, most of it in the 22 interpolator walks (13 in the INL bench, three each in the model and lane benches and in the corrector fault), each about 13 to 15 CPU minutes.
 
 ## Set-up and use
 
