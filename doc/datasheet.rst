@@ -170,6 +170,8 @@ These figures come from the model bench of the same CI run, which measures the b
 Lane
 ----
 
+The ss and ff columns come from the lanes of the same CI run. The CI run's lane at tt found no operating point and stopped before its transient, so the tt column comes from one later run of the lane bench at tt (``signoff sim signoff/jerphi.toml lane --corner tt --samples 0``) on the bench that then starts from zero.
+
 .. list-table::
    :header-rows: 1
 
@@ -177,42 +179,38 @@ Lane
      - tt
      - ss
      - ff
-   * - Code reached by the walk from reset
-     - 1
-     - 25
-     - 6
+   * - Code the logic settled on, walked to from reset
+     - 8
+     - 30
+     - 0
    * - Bits simulated
-     - 320
-     - 368
-     - 360
+     - 396
+     - 348
+     - 332
    * - PRBS7 bits compared / errors
      - 264 / 0
+     - 256 / 0
      - 264 / 0
-     - 264 / 0
-   * - Edge samples checked / order errors
-     - 130 / 0
-     - 132 / 0
-     - 129 / 0
-   * - Eye height at the slicer input (mVppd)
-     - 574
-     - 715
-     - 529
-   * - Eye width at the slicer input (UI)
-     - 0.845
-     - 0.840
-     - 0.864
-   * - Power of every transistor block, bench phases excepted (mW)
-     - 6.71
-     - 5.64
-     - 7.95
+   * - Eye height at the slicer input, transistors / model (mVppd)
+     - 367 / 358
+     - 386 / 382
+     - 350 / 349
+   * - Eye width at the slicer input, transistors / model (UI)
+     - 0.839 / 0.843
+     - 0.780 / 0.794
+     - 0.865 / 0.874
    * - Energy per bit (pJ/bit)
-     - 3.36
-     - 2.82
-     - 3.97
-   * - CPU time of the transistor run (s)
-     - 1857
-     - 1880
-     - 2388
+     - 3.88
+     - 3.21
+     - 4.59
+   * - CPU time of the transient, in all and per compared bit (s)
+     - 1625 / 6.16
+     - 1145 / 4.47
+     - 1573 / 5.96
+   * - CPU time of the whole lane bench (s)
+     - 2767
+     - 2310
+     - 2906
 
 The edge order check compares each edge sample with its two neighbouring data bits wherever they agree, using the order eon[i], den[i], een[i], don[i] of the four words. The eye is folded over the compared bits at the measured delay from the transmitter. The code walk moves one code every 4 ns, one clk250 update, from the reset code 0.
 
@@ -229,7 +227,7 @@ board14 is the project's own RLGC ladder for 70 cm of stripline with two connect
 Simulation cost
 ---------------
 
-The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. LANE_COST_SENTENCE Each interpolator walk (both interpolators over 177 ns) takes 13 to 15 CPU minutes, and a CI run holds 22 of them.
+The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 332 to 396 bits, of which 256 to 264 are compared, in 1,145 to 1,625 CPU seconds of transient (4.5 to 6.2 s a bit), and the whole lane bench takes 38 to 48 CPU minutes. Each interpolator walk (both interpolators over 177 ns) takes 13 to 15 CPU minutes, and a CI run holds 22 of them.
 
 Registers
 ---------

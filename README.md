@@ -20,11 +20,11 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit f9
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, lane (bits compared) | 0 | LANE_ERR_TT | LANE_ERR_SS | LANE_ERR_FF | LANE_ERR_STATUS |
-| Eye width at the slicer input, lane | >= 0.50 UI | LANE_W_TT | LANE_W_SS | LANE_W_FF | LANE_W_STATUS |
-| Eye height at the slicer input, lane | >= 100 mVppd | LANE_H_TT | LANE_H_SS | LANE_H_FF | LANE_H_STATUS |
-| Model eye against the lane, height and width | <= 20% | LANE_AG_TT | LANE_AG_SS | LANE_AG_FF | LANE_AG_STATUS |
-| Energy per bit, lane | <= 15 pJ/bit (stretch 10) at tt | LANE_E_TT | LANE_E_SS | LANE_E_FF | met |
+| PRBS7 bit errors, lane (bits compared) | 0 | 0 (264)* | 0 (256) | 0 (264) | met |
+| Eye width at the slicer input, lane | >= 0.50 UI | 0.839* | 0.780 | 0.865 | met |
+| Eye height at the slicer input, lane | >= 100 mVppd | 367* | 386 | 350 | met |
+| Model eye against the lane, height and width | <= 20% | 2.5%, 0.5%* | 1.0%, 1.9% | 0.3%, 1.1% | met |
+| Energy per bit, lane | <= 15 pJ/bit (stretch 10) at tt | 3.88* | 3.21 | 4.59 | met |
 | Opening at 1e-12, model | >= 0.20 UI | 0.565 | 0.414 | 0.634 | met |
 | Data margin, model | >= 0.06 UI | 0.247 | 0.159 | 0.290 | met |
 | Lock time, RTL on the model, worst of codes 0, 8, 16, 24 (stretch) | <= 2000 UI | 688 | 456 | 232 | met |
@@ -44,7 +44,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit f9
 | Synchroniser time left over resolution time constant | >= 36 | 24.8 | 15.7 | 39.4 | missed at tt and ss, pending |
 | Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | mean -0.19, sigma 6.07 | | | met |
 
-The select lines of the interpolator now move inside their window at every corner, so the period and pulse rows hold at tt and ff. At ss the blends' steps are uneven (8.5 to 56.4 ps) and the duty-cycle corrector cannot reach the selector's own duty of about 46% inside the interpolator, which leaves the longest period 17 ps and the narrowest pulse 4 ps outside their limits (see `doc/failures.rst`). The lane's vote-direction check ran at tt only, because at ss and ff the logic settled within two codes of the reset code. LANE_CPU_SENTENCE The whole CI run took CI_MINUTES minutes on 8 cores, most of it in the 22 interpolator walks (13 in the INL bench, three each in the model and lane benches and in the corrector fault), each about 13 to 15 CPU minutes.
+The select lines of the interpolator now move inside their window at every corner, so the period and pulse rows hold at tt and ff. At ss the blends' steps are uneven (8.5 to 56.4 ps) and the duty-cycle corrector cannot reach the selector's own duty of about 46% inside the interpolator, which leaves the longest period 17 ps and the narrowest pulse 4 ps outside their limits (see `doc/failures.rst`). The lane's vote-direction check ran at tt only, because at ss and ff the logic settled within two codes of the reset code. The figures marked * come from one later run of the lane bench at tt (`signoff sim signoff/jerphi.toml lane --corner tt --samples 0`), because in the CI run the lane at tt found no operating point with the second duty corrector and stopped before its transient; the bench now starts from zero when neither of its decks converges. The lane costs 4.5 to 6.2 CPU seconds a compared bit in its transient and 38 to 48 CPU minutes as a whole bench. The whole CI run took about 100 minutes on 8 cores, most of it in the 22 interpolator walks (13 in the INL bench, three each in the model and lane benches and in the corrector fault), each about 13 to 15 CPU minutes.
 
 ## Set-up and use
 
