@@ -227,7 +227,7 @@ board14 is the project's own RLGC ladder for 70 cm of stripline with two connect
 Simulation cost
 ---------------
 
-The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 332 to 396 bits, of which 256 to 264 are compared, in 1,145 to 1,625 CPU seconds of transient (4.5 to 6.2 s a bit), and the whole lane bench takes 38 to 48 CPU minutes. Each interpolator walk (both interpolators over 177 ns) takes 13 to 15 CPU minutes, and a CI run holds 22 of them.
+The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 332 to 396 bits, of which 256 to 264 are compared, in 1,145 to 1,625 CPU seconds of transient (4.5 to 6.2 s a bit), and the whole lane bench takes 38 to 48 CPU minutes. Each interpolator walk (both interpolators over 177 ns) takes 13 to 15 CPU minutes, and a CI run holds 19 of them.
 
 Registers
 ---------

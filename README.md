@@ -44,7 +44,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit f9
 | Synchroniser time left over resolution time constant | >= 36 | 24.8 | 15.7 | 39.4 | missed at tt and ss, pending |
 | Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | mean -0.19, sigma 6.07 | | | met |
 
-The select lines of the interpolator now move inside their window at every corner, so the period and pulse rows hold at tt and ff. At ss the blends' steps are uneven (8.5 to 56.4 ps) and the duty-cycle corrector cannot reach the selector's own duty of about 46% inside the interpolator, which leaves the longest period 17 ps and the narrowest pulse 4 ps outside their limits (see `doc/failures.rst`). The lane's vote-direction check ran at tt only, because at ss and ff the logic settled within two codes of the reset code. The figures marked * come from one later run of the lane bench at tt (`signoff sim signoff/jerphi.toml lane --corner tt --samples 0`), because in the CI run the lane at tt found no operating point with the second duty corrector and stopped before its transient; the bench now starts from zero when neither of its decks converges. The lane costs 4.5 to 6.2 CPU seconds a compared bit in its transient and 38 to 48 CPU minutes as a whole bench. The whole CI run took about 100 minutes on 8 cores, most of it in the 22 interpolator walks (13 in the INL bench, three each in the model and lane benches and in the corrector fault), each about 13 to 15 CPU minutes.
+The select lines of the interpolator now move inside their window at every corner, so the period and pulse rows hold at tt and ff. At ss the blends' steps are uneven (8.5 to 56.4 ps) and the duty-cycle corrector cannot reach the selector's own duty of about 46% inside the interpolator, which leaves the longest period 17 ps and the narrowest pulse 4 ps outside their limits (see `doc/failures.rst`). The lane's vote-direction check ran at tt only, because at ss and ff the logic settled within two codes of the reset code. The figures marked * come from one later run of the lane bench at tt (`signoff sim signoff/jerphi.toml lane --corner tt --samples 0`), because in the CI run the lane at tt found no operating point with the second duty corrector and stopped before its transient; the bench now starts from zero when neither of its decks converges. The lane costs 4.5 to 6.2 CPU seconds a compared bit in its transient and 38 to 48 CPU minutes as a whole bench. That CI run took close to two hours on 8 cores, most of it in 22 interpolator walks of 13 to 15 CPU minutes each (13 in the INL bench, three each in the model and lane benches and in the corrector fault). The corrector fault is now held out of the run list, which leaves 19 walks (see `signoff/pending`).
 
 ## Set-up and use
 
