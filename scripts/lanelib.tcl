@@ -11,33 +11,25 @@ namespace eval lane {
     variable ramp 0.5e-9
 }
 
-# True when ngspice found the operating point without its transient fallback, which
-# drops every .ic
-proc lane::op_holds {dir deck log} {
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $deck > $log 2>@1}]
-    cd $here
-    set text [lane::read_file [file join $dir $log]]
-    if {$status || [string match "*Transient op started*" $text]} { return 0 }
-    foreach pattern {{[Ee]rror[ :]} {simulation interrupted} {Timestep too small} {doAnalyses: }} {
-        if {[regexp -line $pattern $text]} { return 0 }
-    }
-    return 1
-}
-
 # Whether a short deck ran to its end, with or without the transient fallback
 proc lane::op_runs {dir deck log} {
     set here [pwd]
     cd $dir
     set status [catch {exec ngspice -b $deck > $log 2>@1}]
     cd $here
-    set text [lane::read_file [file join $dir $log]]
     if {$status} { return 0 }
-    foreach pattern {{[Ee]rror[ :]} {simulation interrupted} {Timestep too small} {could not be simulated}} {
+    set text [lane::read_file [file join $dir $log]]
+    foreach pattern {{[Ee]rror[ :]} {simulation interrupted} {Timestep too small} {could not be simulated} {doAnalyses: }} {
         if {[regexp -line $pattern $text]} { return 0 }
     }
     return 1
+}
+
+# True when ngspice found the operating point without its transient fallback, which
+# drops every .ic
+proc lane::op_holds {dir deck log} {
+    if {![lane::op_runs $dir $deck $log]} { return 0 }
+    return [expr {![string match "*Transient op started*" [lane::read_file [file join $dir $log]]]}]
 }
 
 # Fail loudly
