@@ -101,15 +101,17 @@ if {$mode eq "model"} {
     exit 0
 }
 
-# Lane timing: a short reset, since the correctors start from their preset, then a few
-# words at code 0 for the vote check and a walk of one code per update
+# Set the lane timing
+# The reset is short when the correctors start from their preset, and as long as the
+# interpolator benches' when they don't. After it the bus steps from code 0 to four codes
+# early of the lane's code every 1.5 ns, longer than any output period, so no retime cycle
+# takes two codes.
 set ui $lane::ui
 set compare_bits 256
 set tx_start 1e-9
-set reset_end 3e-9
-set walk_start 20e-9
+set early_codes 4
+set prewalk_step 1.5e-9
 set walk_phase 0.37e-9
-set vote_from 12e-9
 
 proc include_lines {root header netlist} {
     set text ".include $header\n.include $netlist\n"
@@ -132,63 +134,121 @@ proc prbs_bits {python root count path} {
     return $bits
 }
 
-# Walk from code 0 to the nearer of the two codes that sample the trained eye
+# Walk to the nearer of the two codes that sample the trained eye, from four codes early
 set code [expr {int([need $train lane_code model_train.py])}]
-set codes [lane::walk 0 $code]
+set start_code [expr {($code - $early_codes + 32) % 32}]
+set prewalk [lane::walk 0 $start_code]
+set codes [lane::walk $start_code $code]
 set walk_length [expr {[llength $codes] - 1}]
 # Direction of the walk, or none when no code on it lies more than two from the end
 set toward 0
 if {$walk_length > 2} {
     set toward [expr {([lindex $codes 1] - [lindex $codes 0] + 32) % 32 == 1 ? 1 : -1}]
 }
-set walk_end [expr {$walk_start + $walk_length * $lane::update}]
-set settle [expr {$walk_end + 15e-9}]
-set total_bits [expr {int(ceil(($settle - $tx_start) / $ui)) + $compare_bits + 8}]
-set stop [expr {$tx_start + $total_bits * $ui}]
+
+# Plan the schedule for one reset length
+proc lane_plan {reset_end} {
+    global prewalk prewalk_step walk_length walk_phase tx_start ui compare_bits
+    set prewalk_start [expr {$reset_end + 1e-9}]
+    set prewalk_end [expr {$prewalk_start + ([llength $prewalk] - 1) * $prewalk_step}]
+    # Vote on words whose samples all came after the start code passed the retiming (3.35 ns)
+    # and the deserialisers (8 ns), and compare bits from 12 ns after the walk
+    set vote_from [expr {$prewalk_end + 12e-9}]
+    set walk_start [expr {$vote_from + $lane::update}]
+    set bus_start [expr {$walk_start + $walk_phase}]
+    set settle [expr {$walk_start + $walk_length * $lane::update + 12e-9}]
+    set total_bits [expr {int(ceil(($settle - $tx_start) / $ui)) + $compare_bits + 8}]
+    return [dict create reset_end $reset_end prewalk_start $prewalk_start vote_from $vote_from \
+        bus_start $bus_start settle $settle total_bits $total_bits \
+        stop [expr {$tx_start + $total_bits * $ui}] \
+        vote_until [expr {$bus_start + ($walk_length - 2) * $lane::update}]]
+}
+
+# Write the lane deck for a plan, without its options and analysis
+proc lane_deck {plan bits} {
+    global root header netlist tx_start prewalk prewalk_step codes
+    dict with plan {}
+    set deck "* jerphi lane\n"
+    append deck [include_lines $root $header $netlist]
+    foreach net {vdda vddc vddd vbench} { append deck [lane::supply_on v$net $net] }
+    append deck [lane::transmitter $bits $tx_start txp txn]
+    append deck "xch txp txn rxp rxn board14\n"
+    append deck [lane::phases ph]
+
+    # Drive the code bus and reset through bench inverters
+    set schedule [list [list 0 0]]
+    for {set i 1} {$i < [llength $prewalk]} {incr i} {
+        lappend schedule [list [expr {$prewalk_start + $i * $prewalk_step}] [lindex $prewalk $i]]
+    }
+    for {set i 1} {$i < [llength $codes]} {incr i} {
+        lappend schedule [list [expr {$bus_start + $i * $lane::update}] [lindex $codes $i]]
+    }
+    foreach prefix {d e} {
+        for {set line 0} {$line < 8} {incr line} {
+            set net [expr {$line < 4 ? "${prefix}g$line" : "${prefix}m[expr {$line - 4}]"}]
+            set events {}
+            foreach event $schedule {
+                lassign $event t c
+                lappend events [list $t [lindex [lane::bus_bits $c] $line]]
+            }
+            append deck [lane::bus_driver_at $net $net $events]
+        }
+    }
+    append deck [lane::bus_driver rst rst_n {0 1} $reset_end 1]
+
+    append deck "xfe rxp rxn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7\n"
+    append deck "+ dg0 dg1 dg2 dg3 dm0 dm1 dm2 dm3 eg0 eg1 eg2 eg3 em0 em1 em2 em3 rst_n\n"
+    append deck "+ den0 den1 den2 den3 don0 don1 don2 don3 een0 een1 een2 een3 eon0 eon1 eon2 eon3\n"
+    append deck "+ clk250 vdda vddc vddd 0 front_end\n"
+    # Load the outputs like the logic and probes
+    foreach group {den don een eon} {
+        for {set i 0} {$i < 4} {incr i} { append deck "Cl_$group$i $group$i 0 5f\n" }
+    }
+    append deck "Cl_clk250 clk250 0 20f\n"
+    return $deck
+}
+
+# Find the operating point with the correctors preset, on the short reset's deck
+# Under uic the PSP devices take no initial charge from .ic, so the gate capacitance on trim
+# would share away about half of the preset at the first step. The preset therefore holds
+# only when ngspice finds the operating point without its transient fallback, which drops
+# every .ic: first on the plain deck, then with a 1 Tohm shunt on every node and a
+# discharged reset filter.
+set plan [lane_plan 3e-9]
+set deck [lane_deck $plan [prbs_bits $python $root [dict get $plan total_bits] [file join $dir sent.txt]]]
+set probe ".tran 5p 10p 0 40p\n.control\nrun\n.endc\n.end\n"
+set plain "[lane::preset $pi 0].options klu\n"
+set shunted "[lane::preset $pi 1].options klu rshunt=1e12\n"
+lane::write_file [file join $dir lane_op.sp] "$deck$plain$probe"
+set preset_held 1
+if {[lane::op_holds $dir lane_op.sp lane_op.log]} {
+    say "operating point found with the preset held"
+    set shunt 0
+    set options $plain
+} else {
+    set shunt 1
+    set options $shunted
+    lane::write_file [file join $dir lane_op_shunt.sp] "$deck$shunted$probe"
+    if {[lane::op_holds $dir lane_op_shunt.sp lane_op_shunt.log]} {
+        say "operating point found with the node shunt and the preset held"
+    } elseif {[lane::op_runs $dir lane_op_shunt.sp lane_op_shunt.log]} {
+        say "operating point found only by the transient fallback, so the preset is lost"
+        set preset_held 0
+    } else {
+        say "no operating point with the node shunt either, so the lane starts from zero"
+        set preset_held 0
+        set shunt 2
+    }
+}
+
+# Hold the reset as long as the interpolator benches do when the preset is lost
+if {!$preset_held} {
+    set plan [lane_plan 30e-9]
+    set deck [lane_deck $plan [prbs_bits $python $root [dict get $plan total_bits] [file join $dir sent.txt]]]
+}
+dict with plan {}
 set bits [prbs_bits $python $root $total_bits [file join $dir sent.txt]]
-say "code $code, $total_bits bits, walk of $walk_length codes, window from [format %.1f [expr {$settle * 1e9}]] ns"
-
-set deck "* jerphi lane\n"
-append deck [include_lines $root $header $netlist]
-# Start from the operating point with the corrector nodes held at their preset. Under uic
-# the PSP devices take no initial charge from .ic, so the gate capacitance on trim
-# would share away about half of the preset at the first step.
-foreach net {vdda vddc vddd vbench} { append deck [lane::supply_on v$net $net] }
-append deck [lane::transmitter $bits $tx_start txp txn]
-append deck "xch txp txn rxp rxn board14\n"
-append deck [lane::phases ph]
-
-# Code bus and reset through bench inverters
-set steps [expr {int(ceil($stop / $lane::update)) + 2}]
-set bus_levels {}
-for {set line 0} {$line < 8} {incr line} { lappend bus_levels {} }
-for {set step 0} {$step < $steps} {incr step} {
-    set index [expr {min($step, [llength $codes] - 1)}]
-    set code_bits [lane::bus_bits [lindex $codes $index]]
-    for {set line 0} {$line < 8} {incr line} {
-        lset bus_levels $line [concat [lindex $bus_levels $line] [lindex $code_bits $line]]
-    }
-}
-set bus_start [expr {$walk_start + $walk_phase}]
-foreach prefix {d e} {
-    for {set line 0} {$line < 8} {incr line} {
-        set net [expr {$line < 4 ? "${prefix}g$line" : "${prefix}m[expr {$line - 4}]"}]
-        append deck [lane::bus_driver $net $net [lindex $bus_levels $line] $bus_start $lane::update]
-    }
-}
-append deck [lane::bus_driver rst rst_n {0 1} $reset_end 1]
-
-append deck "xfe rxp rxn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7\n"
-append deck "+ dg0 dg1 dg2 dg3 dm0 dm1 dm2 dm3 eg0 eg1 eg2 eg3 em0 em1 em2 em3 rst_n\n"
-append deck "+ den0 den1 den2 den3 don0 don1 don2 don3 een0 een1 een2 een3 eon0 eon1 eon2 eon3\n"
-append deck "+ clk250 vdda vddc vddd 0 front_end\n"
-# Load the outputs like the logic and probes
-foreach group {den don een eon} {
-    for {set i 0} {$i < 4} {incr i} { append deck "Cl_$group$i $group$i 0 5f\n" }
-}
-append deck "Cl_clk250 clk250 0 20f\n"
-
-# Preset both duty correctors where the interpolator run left them (below)
+say "code $code, $total_bits bits, reset until [format %.0f [expr {$reset_end * 1e9}]] ns, walk of $walk_length codes from $start_code, window from [format %.1f [expr {$settle * 1e9}]] ns"
 
 set digital "v(clk250)"
 foreach group {den don een eon} {
@@ -206,36 +266,15 @@ append control "wrdata lane_clocks.txt $clocks\n"
 append control "wrdata lane_supply.txt i(vvdda) i(vvddc) i(vvddd)\nrusage all\n"
 append control ".endc\n.end\n"
 
-# Find the operating point alone first. When ngspice needs its transient fallback there,
-# the preset is lost, so the deck takes a 1 Tohm shunt on every node and a discharged
-# reset filter instead: either way converged at some corners and not at others.
-set plain "[lane::preset $pi 0].options klu\n"
-lane::write_file [file join $dir lane_op.sp] "$deck$plain.tran 5p 10p 0 40p\n.control\nrun\n.endc\n.end\n"
-if {[lane::op_holds $dir lane_op.sp lane_op.log]} {
-    say "operating point found with the preset held"
-    set shunt 0
-    append deck $plain
-} else {
-    say "operating point needed the transient fallback, so the lane takes the node shunt"
-    set shunt 1
-    set shunted "[lane::preset $pi 1].options klu rshunt=1e12\n"
-    lane::write_file [file join $dir lane_op_shunt.sp] "$deck$shunted.tran 5p 10p 0 40p\n.control\nrun\n.endc\n.end\n"
-    if {[lane::op_runs $dir lane_op_shunt.sp lane_op_shunt.log]} {
-        append deck $shunted
-    } else {
-        # Start from zero when neither deck finds an operating point; the preset is lost and
-        # the correctors settle during the walk.
-        say "no operating point with the node shunt either, so the lane starts from zero"
-        set shunt 2
-        foreach net {vdda vddc vddd vbench} {
-            set deck [string map [list "v$net $net 0 $lane::vdd\n" "v$net $net 0 PWL(0 0 0.5n $lane::vdd)\n"] $deck]
-        }
-        append deck ".options klu\n"
-        set control [string map {" 0 40p\n" " 0 40p uic\n"} $control]
+# Start from zero, with the supplies ramped in 0.5 ns, when no deck finds an operating point
+if {$shunt == 2} {
+    foreach net {vdda vddc vddd vbench} {
+        set deck [string map [list "v$net $net 0 $lane::vdd\n" "v$net $net 0 PWL(0 0 0.5n $lane::vdd)\n"] $deck]
     }
+    set options ".options klu\n"
+    set control [string map {" 0 40p\n" " 0 40p uic\n"} $control]
 }
-lane::write_file [file join $dir lane.sp] "$deck$control"
-set vote_until [expr {$bus_start + ($walk_length - 2) * $lane::update}]
+lane::write_file [file join $dir lane.sp] "$deck$options$control"
 lane::write_file [file join $dir window.txt] "t0 = $tx_start\nui = $ui\nstart = $settle\nstop = [expr {$stop - 1e-9}]\ncode = $code\nvote_from = $vote_from\nvote_until = $vote_until\n"
 say "running the transistor lane at $corner"
 lane::ngspice $dir lane.sp lane.log
@@ -258,6 +297,9 @@ set measured [run_step lane_measure.py $python [file join $root scripts lane_mea
 puts $measured
 puts "code = $code"
 puts "walk_codes = $walk_length"
+puts "start_code = $start_code"
 puts "node_shunt = $shunt"
+puts "preset_held = $preset_held"
+puts [format "reset_ns = %.0f" [expr {$reset_end * 1e9}]]
 puts "lane_bits_simulated = $total_bits"
 puts "bench_cpu_s = [format %.1f [lane::child_cpu_seconds]]"

@@ -100,7 +100,10 @@ alterparam vos = $&vos_value
 alterparam overdrive = 20m
 alterparam deser_clock = 1
 reset
-tran 5p 6.7n
+* Start from zero: with the clocks held high the deserialiser's keepers make latches
+* whose operating point failed in 3 of the 30 mismatch samples at tt. Sample 2 gives the
+* same figures either way.
+tran 5p 6.7n 0 5p uic
 let t_ck_rise = -99
 let t_ck_fall = -99
 let t_rise = -99

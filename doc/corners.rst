@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The three locked corners (tt, ss and ff) move process, supply, temperature and passives together: ss is slow, hot and at 1.14 V with wcs rppd and cmim, ff is fast, cold and at 1.26 V with bcs ones. The specification's ranges (1.2 V +/- 5%, -40 to 105 C, each of process and passives slow, typical or fast) also allow the crossings below, which the locked corners never reach. The benches of the pads, the CTLE, the slicer, the deserialiser and the clock driver were each run once at each crossing, outside CI.
+The three locked corners (tt, ss and ff) move process, supply, temperature and passives together: ss is slow, hot and at 1.14 V with wcs rppd and cmim, ff is fast, cold and at 1.26 V with bcs ones. The specification's ranges (1.2 V +/- 5%, -40 to 105 C, each of process and passives slow, typical or fast) also allow the crossings below, which the locked corners never reach. The benches of the pads, the CTLE, the slicer, the deserialiser, the clock driver and the interpolator were each run once at each crossing, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -171,4 +171,64 @@ The eye was also folded at the crossings, from the lane bench's eye pass (transm
 Rows kept
 ---------
 
-The hot fast case of the CTLE is kept as the row ``ctle_peaking_ff_hot`` in ``signoff/jerphi.toml``: the ff corner at 105 C and 1.14 V, which is exactly ff_hot_low. The ss_bcs case can't be a row of that configuration, because rppd and cmim are set by the corner and ``at`` reaches only supply, temperature and parameters, so it stays a run of ``benches/crossings.toml``. The clock driver's bench was run at the four crossings with its second corrector (``signoff sim benches/crossings.toml clock_driver --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1``). It holds 49 to 51% at ss_bcs (ck 49.20 to 49.56%, ckb 49.08 to 49.75%, settled in 28.8 ns) and ff_wcs (ck 49.27 to 50.18%, ckb 49.68 to 50.77%, 23.0 ns). At ss_cold the reset loop oscillates (33, 62, 40 and 58%) and the duty settles only after 137 ns, with ckb at 47.75%, which the first corrector did as well. At ff_hot_low a 54% input leaves trim still moving at release, and with a 46% input the reset clamp leaks at 105 C, so ck reaches 47.75% and ckb 52.06%. Both cases stand in ``signoff/pending`` as ``clock_driver_crossings``. The interpolator walk, the window-shift bench and the retime bench have not been run at the crossings, which ``crossings_interpolator`` in ``signoff/pending`` records.
+The hot fast case of the CTLE is kept as the row ``ctle_peaking_ff_hot`` in ``signoff/jerphi.toml``: the ff corner at 105 C and 1.14 V, which is exactly ff_hot_low. The ss_bcs case can't be a row of that configuration, because rppd and cmim are set by the corner and ``at`` reaches only supply, temperature and parameters, so it stays a run of ``benches/crossings.toml``. The clock driver's bench was run at the four crossings with its second corrector (``signoff sim benches/crossings.toml clock_driver --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1``). It holds 49 to 51% at ss_bcs (ck 49.20 to 49.56%, ckb 49.08 to 49.75%, settled in 28.8 ns) and ff_wcs (ck 49.27 to 50.18%, ckb 49.68 to 50.77%, 23.0 ns). At ss_cold the reset loop oscillates (33, 62, 40 and 58%) and the duty settles only after 137 ns, with ckb at 47.75%, which the first corrector did as well. At ff_hot_low a 54% input leaves trim still moving at release, and with a 46% input the reset clamp leaks at 105 C, so ck reaches 47.75% and ckb 52.06%. Both cases stand in ``signoff/pending`` as ``clock_driver_crossings``. The interpolator's benches at the crossings follow below.
+
+Interpolator
+------------
+
+The interpolator walk, the window-shift bench and the retime bench were run once at each crossing on the interpolator as it stands (second select timing, 30 fF on each slot, second corrector), from ``signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4`` with ``pi_inl``, ``pi_shift`` and ``retime``. Every figure comes from the schematics. The limits are those of the rows at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 12 38
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+     - Limit, and the rows missed
+   * - INL (ps)
+     - 17.6
+     - 6.7
+     - 13.5
+     - 6.2
+     - at most 45, met
+   * - Code steps (ps)
+     - 12.6 to 59.9
+     - 22.7 to 43.1
+     - 13.4 to 50.6
+     - 22.5 to 42.2
+     - at most 47, missed at ss_cold and ss_bcs
+   * - CKD and CKE duty (%)
+     - 46.45, 44.95
+     - 50.56, 50.54
+     - 46.60, 47.12
+     - 49.89, 49.54
+     - 49 to 51, missed at ss_cold and ss_bcs
+   * - Longest and shortest period (ps)
+     - 1067.3, 955.9
+     - 1050.0, 962.2
+     - 1059.1, 959.1
+     - 1044.8, 960.4
+     - at most 1047 and at least 953, the longest missed at ss_cold, ff_hot_low and ss_bcs
+   * - Narrowest pulse (ps)
+     - 392.7
+     - 445.9
+     - 420.3
+     - 457.9
+     - at least 400, missed at ss_cold
+   * - Select and mux lines move (ps after the selected clock)
+     - 705 to 876
+     - 642 to 751
+     - 750 to 891
+     - 597 to 698
+     - 570 to 930, met
+   * - Resolution ratio (time constant, time left)
+     - 8.5 (70.2 ps, 594 ps)
+     - 33.5 (22.1 ps, 740 ps)
+     - 15.7 (37.5 ps, 589 ps)
+     - 39.4 (20.1 ps, 792 ps)
+     - at least 36, missed at ss_cold, ff_hot_low and ss_bcs
+
+The slow crossings repeat the misses of the ss corner with the same causes (uneven first-doubler blends with slow slot edges, the corrector's trim range inside the interpolator, and rank A's regeneration), and cold makes each of them worse: at ss_cold the longest step is 59.9 ps, CKE runs at 44.95% and rank A resolves with a 70 ps time constant, which left six tests of the sweep unresolved. The retime cell has no passives, so ss_bcs and ff_wcs give exactly the figures of ss and ff. ff_hot_low adds two misses to the fast corners: its longest period is 1,050.0 ps, 3 ps over, with steps up to 43.1 ps, and its resolution ratio is 33.5. These cases stand in ``signoff/pending`` as ``crossings_interpolator``, beside the rows they share with ss.

@@ -212,7 +212,7 @@ The ss and ff columns come from the lanes of the same CI run. The CI run's lane 
      - 2310
      - 2906
 
-The edge order check compares each edge sample with its two neighbouring data bits wherever they agree, using the order eon[i], den[i], een[i], don[i] of the four words. The eye is folded over the compared bits at the measured delay from the transmitter. The code walk moves one code every 4 ns, one clk250 update, from the reset code 0.
+The edge order check compares each edge sample with its two neighbouring data bits wherever they agree, using the order eon[i], den[i], een[i], don[i] of the four words. The eye is folded over the compared bits at the measured delay from the transmitter. After the reset the bus steps from code 0 to four codes below the lane's code, one code every 1.5 ns, and the walk then moves one code every 4 ns, one clk250 update. The vote check takes the words sampled while the clock is three and four codes early. The correctors' preset held at no corner (``lane_preset`` in ``signoff/pending``), so each lane held its reset for 30 ns.
 
 Known limits
 ------------

@@ -289,7 +289,7 @@ The PSP103 devices start a ``uic`` transient with no charge, whatever ``.ic`` sa
 Lane operating point at ff
 --------------------------
 
-At ff dynamic and true gmin stepping, source stepping and then the transient fallback all failed, and the run stopped. With 1 Tohm from every node to ground and the corrector's reset filter discharged the operating point converges at ff, but the same deck falls back to the transient start at tt and ss and loses the preset, after which CKD ran at 64% at ss and the words matched no latency. The bench now solves the operating point alone first and takes the shunted deck only where the plain one needs the fallback. At tt both decks still need it (``lane_preset_tt`` in ``signoff/pending``).
+At ff dynamic and true gmin stepping, source stepping and then the transient fallback all failed, and the run stopped. With 1 Tohm from every node to ground and the corrector's reset filter discharged the operating point converges at ff, but the same deck falls back to the transient start at tt and ss and loses the preset, after which CKD ran at 64% at ss and the words matched no latency. The bench now solves the operating point alone first and takes the shunted deck only where the plain one needs the fallback. At tt both decks still need it. The bench took the shunted deck's fallback for a held preset, so the later lanes at ss and ff ran without it as well (see "Corrector preset lost in the shunted deck").
 
 Charged reset filter at the operating point
 -------------------------------------------
@@ -340,3 +340,23 @@ Lane without an operating point at tt
 -------------------------------------
 
 With the second corrector (its reset clamp and third averaging section) the CI run's lane at tt found no operating point in either deck: gmin and source stepping failed with a singular matrix at the clamp's resistor, and the transient fallback stopped with its time step too small, so the bench stopped before its transient. The bench now checks the shunted deck's operating point alone as well, and when that fails too it starts the lane from zero with its supplies ramped in 0.5 ns, without the preset, and prints ``node_shunt = 2``. The correctors then settle during the walk.
+
+Slicer timing run without an operating point
+--------------------------------------------
+
+With the deserialiser's keepers and bus holders in the slicer's load, 3 of the 30 mismatch samples at tt (samples 1, 13 and 30) found no operating point for the timing run, where both deserialiser clocks start high. Each held stage then forms a latch through its keeper, and gmin and source stepping failed with the hold-delay resistor's internal node singular. A 1 Tohm shunt on every node mended those three samples but lost sample 11 in the same way. The timing run now starts from zero (``uic``), because it measures only after five clock periods. Sample 2 gives the same clock-to-output time, kickback and power either way, and samples 1, 11, 13 and 30 now run. The offset search keeps its operating point.
+
+Vote check without early words at ss and ff
+-------------------------------------------
+
+The lane walked from the logic's reset code, code 0, to its code. At ss and ff the logic settled within two codes of code 0 (codes 30 and 0), so no word of the walk was sampled more than two codes early and the vote check had nothing to judge. The lane now steps from code 0 to four codes below its code, one code every 1.5 ns, and then walks up one code per update, so every corner gives words sampled four and three codes early. The check starts 12 ns after the start code is set, because the retiming takes up to 3.35 ns and a word leaves the deserialisers up to 8.1 ns after its first sample. The first check at ss, which started 4 ns after the steps, read late (net -3 on 4 words); its words still held samples taken during the steps, and their even data bits were wrong (see the next note).
+
+Corrector preset lost in the shunted deck
+-----------------------------------------
+
+The lane bench accepted the shunted deck whenever it ran to its end, also when ngspice reached its operating point only through the transient fallback, which drops every ``.ic``. The lanes of the CI run and the later ones at ss and ff therefore started with trim near 0 V after a 3 ns reset, and CKD ran at about 58% at ss (0.57 V crossings of the loaded clock). The compared window had no bit error, but during the walk at ss the even data bits disagreed with the slicer input at their sampling instants in 6 of 16 samples, and the vote check on those words pointed the wrong way (net -3). The bench now checks whether the shunted deck holds the preset as well, and when neither deck does, the lane holds its reset for 30 ns as the interpolator benches do, and prints ``preset_held = 0``.
+
+Odd bits lost at ss with the corrector settled
+----------------------------------------------
+
+With a 30 ns reset the data corrector settles in its fast mode at ss (trim 0.49 V), and CKD then runs at 45 to 47% in the lane's window (0.57 V crossings), as pi_inl reports at ss. In that lane run 17 of 264 bits were wrong, every one an odd bit, each a 1 read as 0 while the slicer input stood near +300 mV. The even bits and the eye at the slicer input (391 mVppd, 0.78 UI) were clean. The same lane with the corrector left near 0 V, at about 58%, had no error. The deserialiser bench with ideal 45% clocks at ss still captures every bit, with 169 ps of setup margin where the odd deserialiser's second stage takes the first stage's output in the high time of CKD (220 ps at 50%), and it loses captures at 42%. The odd slicer's internal nodes were not saved, so the mechanism is not yet confirmed, and the row stays open (``prbs_corners`` in ``signoff/pending``). Both the corrector's range at ss and that stage's window are the places to mend.

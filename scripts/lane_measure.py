@@ -13,7 +13,9 @@ import numpy as np
 BINS = 64
 WORD_BITS = 8
 SEARCH_WORDS = 16
-SEARCH_MISMATCH_LIMIT = 2
+# Any wrong offset of PRBS7 mismatches about half of the searched bits, so an eighth still
+# finds the latency of a lane whose slicer path makes errors
+SEARCH_MISMATCH_LIMIT = 16
 DIGITAL_VECTORS = ["clk250"] + [
     f"{name}{index}" for name in ("den", "don", "een", "eon") for index in range(4)
 ]

@@ -231,6 +231,30 @@ proc lane::bus_driver {name net levels start step} {
     return $text
 }
 
+# Bench-side inverter that drives one bus line from a list of {time level} events, the first
+# at time 0
+proc lane::bus_driver_at {name net events} {
+    variable vdd
+    set edge 50e-12
+    lassign [lindex $events 0] t0 previous
+    set points "0 [expr {$previous ? 0 : $vdd}]"
+    foreach event [lrange $events 1 end] {
+        lassign $event time level
+        if {$time <= $t0 + $edge} { lane::die "bus events for $name are not in time order" }
+        if {$level != $previous} {
+            set v0 [expr {$previous ? 0 : $vdd}]
+            set v1 [expr {$level ? 0 : $vdd}]
+            append points " [format %.4e $time] $v0 [format %.4e [expr {$time + $edge}]] $v1"
+            set previous $level
+        }
+        set t0 $time
+    }
+    set text "Vb$name b$name 0 PWL([lane::wrap $points])\n"
+    append text "XMNb$name $net b$name 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
+    append text "XMPb$name $net b$name vbench vbench sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
+    return $text
+}
+
 # Parse "name = number" lines
 proc lane::figures {text} {
     set result [dict create]

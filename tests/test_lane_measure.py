@@ -224,6 +224,23 @@ def test_one_flipped_bit(word, column):
     assert figures["first_error_bit"] == 37 + 8 * word + position
 
 
+def test_latency_found_with_errors_in_one_path():
+    print("every odd bit 2 flipped in the first 12 words, as a failing odd slicer path would")
+    sent = np.array(prbs7(400), dtype=np.int8)
+    edges, levels = word_levels(sent, 37, 30)
+    levels[:12, 6] ^= 1
+    figures = lane_measure.compare_bits(edges, levels, sent, T0, UI, 40e-9)
+    assert figures["latency_bits"] == 37
+    assert figures["bit_errors"] == 12
+    assert figures["first_error_bit"] == 37 + 5
+
+    print("17 errors in the 16 searched words are too many")
+    levels[12:16, 6] ^= 1
+    levels[0, 7] ^= 1
+    with pytest.raises(MeasureError, match="latency not found"):
+        lane_measure.compare_bits(edges, levels, sent, T0, UI, 40e-9)
+
+
 def test_swapped_data_fails():
     sent = np.array(prbs7(400), dtype=np.int8)
     edges, levels = word_levels(sent, 37, 30)

@@ -98,7 +98,7 @@ make training CORNER=ss TRAIN_PLOT=doc/training_ss.png
 
 ### Training in the lane's timing
 
-The logic bench (`build/logic/bench/logic_bench train`) closes the Verilator RTL around the model's front end. The front end places its transmitter by a centre code. `model_train.py` chooses that code so that the model's bits start 25 ps before P0 crosses mid-supply, modulo a UI, as the lane's transmitter starts them (bits from 1,000 ps, P0 at 1,025 ps). The code that the RTL settles on from code 0 is then a code of the lane. A code and the code sixteen on sample the same eye on opposite edges, so the lane walks to the nearer one, at most eight codes.
+The logic bench (`build/logic/bench/logic_bench train`) closes the Verilator RTL around the model's front end. The front end places its transmitter by a centre code. `model_train.py` chooses that code so that the model's bits start 25 ps before P0 crosses mid-supply, modulo a UI, as the lane's transmitter starts them (bits from 1,000 ps, P0 at 1,025 ps). The code that the RTL settles on from code 0 is then a code of the lane. A code and the code sixteen on sample the same eye on opposite edges, so the lane goes to the nearer one.
 
 ### Lane
 
@@ -107,12 +107,15 @@ The deck holds every block as transistors, with PRBS7 from the bench transmitter
 | Time | Event |
 |---|---|
 | 0 | operating point, with the nodes `avg_t1`, `avg_c1`, `avg_t`, `avg_c` and `trim` of both clock drivers held at the interpolator run's settled values |
-| 0 to 3 ns | reset asserted |
-| 3 to 20 ns | code 0 |
-| from 20.37 ns | one code every 4 ns toward `lane_code` |
-| walk end plus 15 ns | start of the compared window, at least 256 bits |
+| 0 to 3 ns, or 0 to 30 ns without the preset | reset asserted, code 0 |
+| 1 ns after the reset | one code every 1.5 ns, the shorter way from code 0 to the start code, four below `lane_code` |
+| 12 ns after the last of those steps | start of the vote check |
+| one update later, plus 0.37 ns | one code every 4 ns from the start code up to `lane_code` |
+| walk end plus 12 ns | start of the compared window, at least 256 bits |
 
-The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step. The bench first finds the operating point alone (`lane_op.sp`). When ngspice needs its transient fallback there, which drops every `.ic`, the lane deck instead takes a 1 Tohm shunt on every node (`rshunt`) and starts both reset filters (`rst_d`) discharged, and prints `node_shunt = 1`. The plain deck held the preset at ss only, and the shunted one at ff only. With the second corrector neither deck finds an operating point at tt, so the tt lane starts from zero. Earlier, at tt both needed the fallback, so the tt lane started with trim near 0 V, and CKD ran at about 59% duty in the window (0.6 V crossings of the loaded clock), still with no bit error. A charged reset filter turns the fast amplifier on before the clock runs, which pulled trim about 90 mV off its preset at ss in the first 3 ns, also with no bit error.
+The steps to the start code are 1.5 ns apart, longer than any output period, so no retime cycle takes two codes. The lane starts four codes early at every corner, so the vote check always has words sampled more than two codes from `lane_code`. A word leaves the deserialisers 4.2 to 8.1 ns after its first sample (from the ss lane's waveforms), so the vote check starts 12 ns after the start code is set, when the retiming (3.35 ns) and the deserialisers have passed it.
+
+The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step. The preset also holds only when ngspice finds the operating point without its transient fallback, which drops every `.ic`. The bench tries the plain deck first (`lane_op.sp`), then the deck with a 1 Tohm shunt on every node (`rshunt`) and both reset filters (`rst_d`) discharged (`lane_op_shunt.sp`). When neither holds the preset, the lane holds its reset for 30 ns, as the interpolator benches do, so the correctors settle in their fast mode. It runs the shunted deck when that one converges through the fallback, and otherwise starts from zero with its supplies ramped in 0.5 ns. The bench prints `preset_held`, `reset_ns` and `node_shunt` (0 plain, 1 shunted, 2 from zero). Both decks needed the transient fallback at every corner in the runs of this landing, mostly at the deserialisers' held stages and the resistors of the corrector's reset clamp, so the preset was lost everywhere. Before the bench checked the shunted deck's fallback, the lane ran at ss with trim starting near 0 V and a 3 ns reset, and CKD ran at about 58% duty at 0.57 V in the window, still with no bit error in the window but with even data bits wrong during the walk.
 
 | Figure | Meaning |
 |---|---|
@@ -124,9 +127,9 @@ The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic`
 | `energy_pj_per_bit` | supply energy over the window, bench phases excepted |
 | `lane_cpu_s`, `lane_cpu_s_per_bit` | CPU time of the transient, in all and per compared bit |
 | `bench_cpu_s` | CPU seconds of every process that the bench ran |
-| `node_shunt` | 1 when the deck needed the node shunt to hold the preset at its operating point, 2 when neither deck found one and the lane started from zero (`uic`, supplies ramped in 0.5 ns, no preset) |
+| `node_shunt`, `preset_held`, `reset_ns` | which deck ran (0 plain, 1 with the node shunt, 2 from zero under `uic`), whether the correctors' preset held at its operating point, and the reset length |
 
-The vote check passes the lane's own transistor words to the RTL vote (`logic_bench vote`). It takes every word captured from 12 ns until the bus moves to the code two away from `lane_code`, so each of these words was sampled more than two codes from it. The net vote (UP less DN) must point toward `lane_code`: UP when the walk raises the code, DN when it lowers it. `vote_direction_errors` is 1 when it does not, or when no word qualifies because the walk is shorter than three codes.
+The vote check passes the lane's own transistor words to the RTL vote (`logic_bench vote`). It takes every word captured from the start of the vote check until the bus moves to the code two below `lane_code`, so each of these words was sampled more than two codes early. The net vote (UP less DN) must be UP, toward `lane_code`. `vote_direction_errors` is 1 when it is not, or when no word qualifies.
 
 ## Statistical eye
 
