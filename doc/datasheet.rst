@@ -38,7 +38,7 @@ The pads are terminated in 2 x 50 ohm of rppd to a centre tap that rx_bias holds
 Block figures
 -------------
 
-All figures come from one run of ``.ci/run`` on a clean clone of commit f9948f9, on the schematics, except the slicer's clock to output at ss and ff, which comes from the slicer bench at those corners, run while the slicer was designed.
+All figures come from one run of ``.ci/run`` on a clean clone of commit beaee07, on the schematics, except the slicer's clock to output at ss and ff, which comes from the slicer bench at those corners, run while the slicer was designed.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,7 @@ All figures come from one run of ``.ci/run`` on a clean clone of commit f9948f9,
      - 3.78
      - 5.81
 
-The slicer offset over 30 fixed-seed mismatch samples at tt has a mean of -0.19 mV and a sigma of 6.07 mV. Over 10 fixed-seed samples at tt the interpolator INL is 28.3 ps at worst, with a smallest step of 10.7 ps and a largest of 58.4 ps, and CKD's duty spans 46.9 to 50.9% and CKE's 45.9 to 50.7%.
+The slicer offset over 30 fixed-seed mismatch samples at tt has a mean of -0.19 mV and a sigma of 6.18 mV. Over 10 fixed-seed samples at tt the interpolator INL is 28.3 ps at worst, with a smallest step of 10.7 ps and a largest of 58.4 ps, and CKD's duty spans 46.9 to 50.9% and CKE's 45.9 to 50.6%.
 
 Model
 -----
@@ -163,14 +163,14 @@ These figures come from the model bench of the same CI run, which measures the b
      - 0.79
      - 0.63
    * - CPU time of the model bench (s)
-     - 978
-     - 877
-     - 1012
+     - 823
+     - 728
+     - 845
 
 Lane
 ----
 
-The ss and ff columns come from the lanes of the same CI run. The CI run's lane at tt found no operating point and stopped before its transient, so the tt column comes from one later run of the lane bench at tt (``signoff sim signoff/jerphi.toml lane --corner tt --samples 0``) on the bench that then starts from zero.
+Every column comes from the lanes of the same CI run. The correctors' preset held at no corner, so each lane held its reset for 30 ns.
 
 .. list-table::
    :header-rows: 1
@@ -179,45 +179,49 @@ The ss and ff columns come from the lanes of the same CI run. The CI run's lane 
      - tt
      - ss
      - ff
-   * - Code the logic settled on, walked to from reset
-     - 8
-     - 30
-     - 0
+   * - Code the logic settled on, and the walk's start code
+     - 8, 4
+     - 30, 26
+     - 0, 28
    * - Bits simulated
-     - 396
-     - 348
-     - 332
+     - 425
+     - 431
+     - 425
    * - PRBS7 bits compared / errors
      - 264 / 0
-     - 256 / 0
+     - 264 / 17
      - 264 / 0
    * - Eye height at the slicer input, transistors / model (mVppd)
-     - 367 / 358
-     - 386 / 382
+     - 368 / 358
+     - 391 / 382
      - 350 / 349
    * - Eye width at the slicer input, transistors / model (UI)
-     - 0.839 / 0.843
-     - 0.780 / 0.794
-     - 0.865 / 0.874
+     - 0.840 / 0.843
+     - 0.782 / 0.794
+     - 0.863 / 0.874
+   * - Net RTL vote on the words three and four codes early (words)
+     - +3 (3)
+     - +3 (3)
+     - +3 (3)
    * - Energy per bit (pJ/bit)
-     - 3.88
-     - 3.21
-     - 4.59
+     - 3.89
+     - 3.22
+     - 4.61
    * - CPU time of the transient, in all and per compared bit (s)
-     - 1625 / 6.16
-     - 1145 / 4.47
-     - 1573 / 5.96
+     - 1682 / 6.37
+     - 1417 / 5.37
+     - 1887 / 7.15
    * - CPU time of the whole lane bench (s)
-     - 2767
-     - 2310
-     - 2906
+     - 3015
+     - 2889
+     - 3737
 
 The edge order check compares each edge sample with its two neighbouring data bits wherever they agree, using the order eon[i], den[i], een[i], don[i] of the four words. The eye is folded over the compared bits at the measured delay from the transmitter. After the reset the bus steps from code 0 to four codes below the lane's code, one code every 1.5 ns, and the walk then moves one code every 4 ns, one clk250 update. The vote check takes the words sampled while the clock is three and four codes early. The correctors' preset held at no corner (``lane_preset`` in ``signoff/pending``), so each lane held its reset for 30 ns.
 
 Known limits
 ------------
 
-At ss the interpolator misses three rows. Its select lines move inside their window at every corner, but at ss the blends' steps span 8.5 to 56.4 ps and the duty-cycle corrector cannot reach the selector's own duty inside the interpolator, so CKD runs at 46.2% and CKE at 45.5%. The longest forced-step period there is 1,064 ps and the narrowest pulse 396 ps. The synchroniser's ratio of time left to resolution time constant is below 36 at tt and ss. The duty corrector settles in 30.5 ns at ff, and it fails at two crossed corners. Every open row is listed with its figures in ``signoff/pending``.
+At ss the lane loses 17 of 264 bits, all odd, once the data corrector has settled to 46% duty: the odd deserialiser's second stage then misses 1s from its first stage within the high time of CKD. At ss the interpolator also misses three rows. Its select lines move inside their window at every corner, but at ss the blends' steps span 8.5 to 56.4 ps and the duty-cycle corrector cannot reach the selector's own duty inside the interpolator, so CKD runs at 46.2% and CKE at 45.5%. The longest forced-step period there is 1,064 ps and the narrowest pulse 396 ps. The synchroniser's ratio of time left to resolution time constant is below 36 at tt and ss. The duty corrector settles in 30.5 ns at ff, and it fails at two crossed corners. Every open row is listed with its figures in ``signoff/pending``.
 
 Channel used by the benches
 ---------------------------
@@ -227,7 +231,7 @@ board14 is the project's own RLGC ladder for 70 cm of stripline with two connect
 Simulation cost
 ---------------
 
-The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 332 to 396 bits, of which 256 to 264 are compared, in 1,145 to 1,625 CPU seconds of transient (4.5 to 6.2 s a bit), and the whole lane bench takes 38 to 48 CPU minutes. Each interpolator walk (both interpolators over 177 ns) takes 13 to 15 CPU minutes, and a CI run holds 19 of them.
+The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 425 to 431 bits, of which 264 are compared, in 1,417 to 1,887 CPU seconds of transient (5.4 to 7.1 s a compared bit), and the whole lane bench takes 48 to 62 CPU minutes. Each interpolator walk (both interpolators over 177 ns) takes 12 to 15 CPU minutes, and a CI run holds 19 of them. The CI run of commit beaee07 took 98 minutes on 8 cores.
 
 Registers
 ---------

@@ -359,4 +359,6 @@ The lane bench accepted the shunted deck whenever it ran to its end, also when n
 Odd bits lost at ss with the corrector settled
 ----------------------------------------------
 
-With a 30 ns reset the data corrector settles in its fast mode at ss (trim 0.49 V), and CKD then runs at 45 to 47% in the lane's window (0.57 V crossings), as pi_inl reports at ss. In that lane run 17 of 264 bits were wrong, every one an odd bit, each a 1 read as 0 while the slicer input stood near +300 mV. The even bits and the eye at the slicer input (391 mVppd, 0.78 UI) were clean. The same lane with the corrector left near 0 V, at about 58%, had no error. The deserialiser bench with ideal 45% clocks at ss still captures every bit, with 169 ps of setup margin where the odd deserialiser's second stage takes the first stage's output in the high time of CKD (220 ps at 50%), and it loses captures at 42%. The odd slicer's internal nodes were not saved, so the mechanism is not yet confirmed, and the row stays open (``prbs_corners`` in ``signoff/pending``). Both the corrector's range at ss and that stage's window are the places to mend.
+With a 30 ns reset the data corrector settles in its fast mode at ss (trim 0.49 V), and CKD then runs at 45 to 47% in the lane's window (0.57 V crossings), as pi_inl reports at ss. In that lane 17 of 264 bits were wrong, every one an odd bit, each a 1 read as 0 while the slicer input stood near +300 mV. The even bits and the eye at the slicer input (391 mVppd, 0.78 UI) were clean. The same lane with the corrector left near 0 V, at about 58%, had no error.
+
+The ss lane's deck, copied by hand with the odd path's nodes added to its ``.save`` and run with ngspice to 130 ns, shows every odd slicer decision right at the next CKD edge. The loss is in the odd deserialiser, whose first stage is clocked by CKD and whose second stage by CKDB, so the second stage must take the first stage's output within the high time of CKD (about 490 ps from CKD's rise to CKDB's there). For a 1 the first stage pulls its output low through the clocked NMOS stack into the 7.9 kohm and 14 fF hold delay. The delayed line crosses 0.57 V about 296 ps after CKD rises and has reached only 0.31 to 0.36 V when CKDB rises, and the second stage's master, which must pull its dynamic node high through two series PMOS gated by that line, has not done so. A 0 passes, because that master pulls low through one NMOS. The deserialiser bench reports a 169 ps setup margin for this stage with ideal 45% clocks at ss, because it times the line's 0.57 V crossing and not the master's node, so it misses the failure. The row stays open (``prbs_corners`` in ``signoff/pending``). The mends to weigh are a faster first-stage pull-down or a lighter hold delay in the odd deserialiser, a master that decides on the line's level rather than on a slow PMOS charge, a deserialiser bench that times the master's node, and the corrector's range at ss.

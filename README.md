@@ -16,15 +16,16 @@ The circuits are hand-written SPICE subcircuits, one leaf block per file in `cel
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit f9948f9 (the tree of this landing without its final documents), with `signoff run signoff/jerphi.toml` simulating the schematics in ngspice 45 with the kit's models (nothing is drawn yet). A figure marked "model" comes from the C++ model with parameters from block runs of the schematics at that corner, and is an estimate that assumes the slicer and CTLE noise of those runs, 1.5 ps rms random jitter, 0.1 UIpp of sinusoidal jitter at 1 MHz and 300 ppm. A lane run is a transient of the whole transistor slice through the bench transmitter, the board14 channel and the pads, on the code that the logic settled on in the model, and its compared bits prove no low error rate. ngspice's devices carry no noise in transient.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit beaee07 (the tree of this landing without its final documents), with `signoff run signoff/jerphi.toml` simulating the schematics in ngspice 45 with the kit's models (nothing is drawn yet). A figure marked "model" comes from the C++ model with parameters from block runs of the schematics at that corner, and is an estimate that assumes the slicer and CTLE noise of those runs, 1.5 ps rms random jitter, 0.1 UIpp of sinusoidal jitter at 1 MHz and 300 ppm. A lane run is a transient of the whole transistor slice through the bench transmitter, the board14 channel and the pads, on the code that the logic settled on in the model, and its compared bits prove no low error rate. ngspice's devices carry no noise in transient.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, lane (bits compared) | 0 | 0 (264)* | 0 (256) | 0 (264) | met |
-| Eye width at the slicer input, lane | >= 0.50 UI | 0.839* | 0.780 | 0.865 | met |
-| Eye height at the slicer input, lane | >= 100 mVppd | 367* | 386 | 350 | met |
-| Model eye against the lane, height and width | <= 20% | 2.5%, 0.5%* | 1.0%, 1.9% | 0.3%, 1.1% | met |
-| Energy per bit, lane | <= 15 pJ/bit (stretch 10) at tt | 3.88* | 3.21 | 4.59 | met |
+| PRBS7 bit errors, lane (bits compared) | 0 | 0 (264) | 17 (264) | 0 (264) | missed at ss, pending |
+| Eye width at the slicer input, lane | >= 0.50 UI | 0.840 | 0.782 | 0.863 | met |
+| Eye height at the slicer input, lane | >= 100 mVppd | 368 | 391 | 350 | met |
+| Model eye against the lane, height and width | <= 20% | 2.7%, 0.3% | 2.3%, 1.6% | 0.3%, 1.2% | met |
+| Energy per bit, lane | <= 15 pJ/bit (stretch 10) at tt | 3.89 | 3.22 | 4.61 | met |
+| Net RTL vote on the lane's words three and four codes early (words) | toward the code | +3 (3) | +3 (3) | +3 (3) | met |
 | Opening at 1e-12, model | >= 0.20 UI | 0.565 | 0.414 | 0.634 | met |
 | Data margin, model | >= 0.06 UI | 0.247 | 0.159 | 0.290 | met |
 | Lock time, RTL on the model, worst of codes 0, 8, 16, 24 (stretch) | <= 2000 UI | 688 | 456 | 232 | met |
@@ -36,15 +37,15 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit f9
 | Smallest and largest interpolator step | >= 0 ps, <= 47 ps | 20.1, 39.9 | 8.5, 56.4 | 21.4, 43.1 | largest missed at ss, pending |
 | INL and smallest step, 10 mismatch samples at tt | <= 45 ps, >= 0 ps | 28.3, 10.7 worst | | | met |
 | CKD and CKE duty | 49 to 51% | 49.4, 49.1 | 46.2, 45.5 | 49.6, 49.3 | missed at ss, pending |
-| CKD and CKE duty, 10 mismatch samples at tt | 49 to 51% | 46.9 to 50.9, 45.9 to 50.7 | | | missed, pending |
+| CKD and CKE duty, 10 mismatch samples at tt | 49 to 51% | 46.9 to 50.9, 45.9 to 50.6 | | | missed, pending |
 | Longest period, forced UP and DN | <= 1047 ps | 1046.0 | 1064.2 | 1045.0 | missed at ss, pending |
 | Shortest period, forced UP and DN | >= 953 ps | 964.2 | 956.4 | 959.9 | met |
 | Narrowest pulse, forced UP and DN | >= 400 ps | 455.3 | 395.6 | 459.1 | missed at ss, pending |
 | Select and mux lines move after the selected clock | 570 to 930 ps | 621 to 750 | 740 to 894 | 594 to 696 | met |
 | Synchroniser time left over resolution time constant | >= 36 | 24.8 | 15.7 | 39.4 | missed at tt and ss, pending |
-| Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | mean -0.19, sigma 6.07 | | | met |
+| Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | mean -0.19, sigma 6.18 | | | met |
 
-The select lines of the interpolator now move inside their window at every corner, so the period and pulse rows hold at tt and ff. At ss the blends' steps are uneven (8.5 to 56.4 ps) and the duty-cycle corrector cannot reach the selector's own duty of about 46% inside the interpolator, which leaves the longest period 17 ps and the narrowest pulse 4 ps outside their limits (see `doc/failures.rst`). The lane's vote-direction check ran at tt only, because at ss and ff the logic settled within two codes of the reset code. The figures marked * come from one later run of the lane bench at tt (`signoff sim signoff/jerphi.toml lane --corner tt --samples 0`), because in the CI run the lane at tt found no operating point with the second duty corrector and stopped before its transient; the bench now starts from zero when neither of its decks converges. The lane costs 4.5 to 6.2 CPU seconds a compared bit in its transient and 38 to 48 CPU minutes as a whole bench. That CI run took close to two hours on 8 cores, most of it in 22 interpolator walks of 13 to 15 CPU minutes each (13 in the INL bench, three each in the model and lane benches and in the corrector fault). The corrector fault is now held out of the run list, which leaves 19 walks (see `signoff/pending`).
+At ss the lane loses 17 of 264 bits, all odd. Once the lane holds its reset for 30 ns, the data interpolator's duty corrector settles to the 46% duty that the pi_duty row misses at ss, and then the odd deserialiser's second stage no longer takes a 1 from its first stage within the high time of CKD. Every odd slicer decision was right in a rerun with those nodes saved (Design failures, "Odd bits lost at ss with the corrector settled"). Earlier lanes at ss passed only because the corrector's preset was silently lost with a 3 ns reset, leaving CKD near 58%. The preset now holds at no corner, because ngspice finds the lane's operating point only through its transient fallback, which drops every `.ic`, or at tt not at all, so every lane holds its reset for 30 ns. The select lines of the interpolator move inside their window at every corner, so the period and pulse rows hold at tt and ff. At ss the blends' steps are uneven and the corrector cannot reach the selector's own duty inside the interpolator, which leaves the longest period 17 ps and the narrowest pulse 4 ps outside their limits. The lane costs 5.4 to 7.1 CPU seconds a compared bit in its transient and 48 to 62 CPU minutes as a whole bench. The CI run took 98 minutes on 8 cores, against 60 (see `signoff/pending`).
 
 ## Set-up and use
 
