@@ -45,7 +45,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit be
 | Synchroniser time left over resolution time constant | >= 36 | 24.8 | 15.7 | 39.4 | missed at tt and ss, pending |
 | Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | mean -0.19, sigma 6.18 | | | met |
 
-At ss the lane loses 17 of 264 bits, all odd. Once the lane holds its reset for 30 ns, the data interpolator's duty corrector settles to the 46% duty that the pi_duty row misses at ss, and then the odd deserialiser's second stage no longer takes a 1 from its first stage within the high time of CKD. Every odd slicer decision was right in a rerun with those nodes saved (Design failures, "Odd bits lost at ss with the corrector settled"). Earlier lanes at ss passed only because the corrector's preset was silently lost with a 3 ns reset, leaving CKD near 58%. The preset now holds at no corner, because ngspice finds the lane's operating point only through its transient fallback, which drops every `.ic`, or at tt not at all, so every lane holds its reset for 30 ns. The select lines of the interpolator move inside their window at every corner, so the period and pulse rows hold at tt and ff. At ss the blends' steps are uneven and the corrector cannot reach the selector's own duty inside the interpolator, which leaves the longest period 17 ps and the narrowest pulse 4 ps outside their limits. The lane costs 5.4 to 7.1 CPU seconds a compared bit in its transient and 48 to 62 CPU minutes as a whole bench. The CI run took 98 minutes on 8 cores, against 60 (see `signoff/pending`).
+At ss the lane loses 17 of 264 bits, all odd. Once the lane holds its reset for 30 ns, the data interpolator's duty corrector settles to the 46% duty that the pi_duty row misses at ss, and then the odd deserialiser's second stage no longer takes a 1 from its first stage within the high time of CKD. Every odd slicer decision was right in a rerun with those nodes saved, and a wider master in that stage gave no error in a run outside CI that is not part of this landing (Design failures, "Odd bits lost at ss with the corrector settled"). Earlier lanes at ss passed only because the corrector's preset was silently lost with a 3 ns reset, leaving CKD near 58%. The preset now holds at no corner, because ngspice finds the lane's operating point only through its transient fallback, which drops every `.ic`, or at tt not at all, so every lane holds its reset for 30 ns. The select lines of the interpolator move inside their window at every corner, so the period and pulse rows hold at tt and ff. At ss the blends' steps are uneven and the corrector cannot reach the selector's own duty inside the interpolator, which leaves the longest period 17 ps and the narrowest pulse 4 ps outside their limits. The lane costs 5.4 to 7.1 CPU seconds a compared bit in its transient and 48 to 62 CPU minutes as a whole bench. The CI run took 98 minutes on 8 cores, against 60 (see `signoff/pending`).
 
 ## Set-up and use
 
