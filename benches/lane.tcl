@@ -194,7 +194,7 @@ proc lane_deck {plan bits} {
             append deck [lane::bus_driver_at $net $net $events]
         }
     }
-    append deck [lane::bus_driver rst rst_n {0 1} $reset_end 1]
+    append deck [lane::bus_driver_at rst rst_n [list {0 0} [list $reset_end 1]]]
 
     append deck "xfe rxp rxn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7\n"
     append deck "+ dg0 dg1 dg2 dg3 dm0 dm1 dm2 dm3 eg0 eg1 eg2 eg3 em0 em1 em2 em3 rst_n\n"
@@ -247,7 +247,6 @@ if {!$preset_held} {
     set deck [lane_deck $plan [prbs_bits $python $root [dict get $plan total_bits] [file join $dir sent.txt]]]
 }
 dict with plan {}
-set bits [prbs_bits $python $root $total_bits [file join $dir sent.txt]]
 say "code $code, $total_bits bits, reset until [format %.0f [expr {$reset_end * 1e9}]] ns, walk of $walk_length codes from $start_code, window from [format %.1f [expr {$settle * 1e9}]] ns"
 
 set digital "v(clk250)"

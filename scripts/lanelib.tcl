@@ -128,23 +128,6 @@ proc lane::walk {from to} {
     return $codes
 }
 
-# PWL text for a logic level list, one level per slot of length step
-proc lane::pwl_levels {levels start step high edge} {
-    set points "0 [expr {[lindex $levels 0] ? $high : 0}]"
-    set previous [lindex $levels 0]
-    set time $start
-    foreach level [lrange $levels 1 end] {
-        if {$level != $previous} {
-            set v0 [expr {$previous ? $high : 0}]
-            set v1 [expr {$level ? $high : 0}]
-            append points " [format %.4e $time] $v0 [format %.4e [expr {$time + $edge}]] $v1"
-            set previous $level
-        }
-        set time [expr {$time + $step}]
-    }
-    return $points
-}
-
 # Transmitter bit stream as PWL, open-circuit levels around the common mode
 proc lane::pwl_bits {bits t0 ui edge low high} {
     variable ramp
@@ -217,17 +200,6 @@ proc lane::phases {prefix} {
         append text "*(1+tanh([format %.4f $gain]*sin([format %.6e [expr {2 * $pi * 1e9}]]*(time-[format %.4e $mid]))))\n"
         append text "Rph$k phs$k ${prefix}$k 50\n"
     }
-    return $text
-}
-
-# Bench-side inverter that drives one bus line from a PWL source
-proc lane::bus_driver {name net levels start step} {
-    variable vdd
-    set complement {}
-    foreach level $levels { lappend complement [expr {1 - $level}] }
-    set text "Vb$name b$name 0 PWL([lane::wrap [lane::pwl_levels $complement $start $step $vdd 50e-12]])\n"
-    append text "XMNb$name $net b$name 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
-    append text "XMPb$name $net b$name vbench vbench sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
     return $text
 }
 
