@@ -55,6 +55,8 @@ let shift_hold_ps = 1e6
 let load_margin_ps = 1e6
 let load_hold_ps = 1e6
 let captures = 0
+let setups = vector(18)*0
+let holds = vector(18)*0
 
 * first capture, data odd, on CKD
 let n = 1
@@ -69,11 +71,13 @@ while n <= 27
     if td > 0
       let f0_margin_ps = min(f0_margin_ps, 1e12*(tc - td))
       let captures = captures + 1
+      let setups[0] = setups[0] + 1
     end
     let td = -99
     meas tran td when v(q_odd)=$&half cross=1 from=$&tc to=$&until
     if td > 0
       let f0_hold_ps = min(f0_hold_ps, 1e12*(td - tc))
+      let holds[0] = holds[0] + 1
     end
   end
   let n = n + 1
@@ -92,24 +96,33 @@ while n <= 27
     if td > 0
       let f0_margin_ps = min(f0_margin_ps, 1e12*(tc - td))
       let captures = captures + 1
+      let setups[1] = setups[1] + 1
     end
     let td = -99
     meas tran td when v(q_even)=$&half cross=1 from=$&tc to=$&until
     if td > 0
       let f0_hold_ps = min(f0_hold_ps, 1e12*(td - tc))
+      let holds[1] = holds[1] + 1
     end
-    foreach node xeven.f0 xodd.f0
+    let slot = 2
+    * the first shift stage is timed at its master's dynamic node: in the
+    * lane at ss its input line crossed mid-supply in time while this node
+    * had not yet been charged, so the input alone hides a late master
+    foreach node xeven.s1x xodd.s1x
       let td = -99
       meas tran td when v($node)=$&half cross=last from=$&from to=$&tc
       if td > 0
         let s1_margin_ps = min(s1_margin_ps, 1e12*(tc - td))
         let captures = captures + 1
+        let setups[$&slot] = setups[$&slot] + 1
       end
       let td = -99
       meas tran td when v($node)=$&half cross=1 from=$&tc to=$&until
       if td > 0
         let s1_hold_ps = min(s1_hold_ps, 1e12*(td - tc))
+        let holds[$&slot] = holds[$&slot] + 1
       end
+      let slot = slot + 1
     end
     foreach node xeven.s1 xeven.s2 xeven.s3 xodd.s1 xodd.s2 xodd.s3
       let td = -99
@@ -117,12 +130,15 @@ while n <= 27
       if td > 0
         let shift_margin_ps = min(shift_margin_ps, 1e12*(tc - td))
         let captures = captures + 1
+        let setups[$&slot] = setups[$&slot] + 1
       end
       let td = -99
       meas tran td when v($node)=$&half cross=1 from=$&tc to=$&until
       if td > 0
         let shift_hold_ps = min(shift_hold_ps, 1e12*(td - tc))
+        let holds[$&slot] = holds[$&slot] + 1
       end
+      let slot = slot + 1
     end
   end
   let n = n + 1
@@ -136,30 +152,34 @@ while n <= 7
   if tc > 3n
     let from = tc - 1n
     let until = tc + 1n
+    let slot = 10
     foreach node xeven.s1 xeven.s2 xeven.s3 xeven.s4 xodd.s1 xodd.s2 xodd.s3 xodd.s4
       let td = -99
       meas tran td when v($node)=$&half cross=last from=$&from to=$&tc
       if td > 0
         let load_margin_ps = min(load_margin_ps, 1e12*(tc - td))
         let captures = captures + 1
+        let setups[$&slot] = setups[$&slot] + 1
       end
       let td = -99
       meas tran td when v($node)=$&half cross=1 from=$&tc to=$&until
       if td > 0
         let load_hold_ps = min(load_hold_ps, 1e12*(td - tc))
+        let holds[$&slot] = holds[$&slot] + 1
       end
+      let slot = slot + 1
     end
   end
   let n = n + 1
 end
 
 * report the worst of each
-if f0_margin_ps > 1e5 or s1_margin_ps > 1e5 or shift_margin_ps > 1e5 or load_margin_ps > 1e5
-  echo "deser: a capture saw no data change before it"
+if vecmin(setups) < 1
+  echo "deser: a data node saw no data change before any capture"
   quit 1
 end
-if f0_hold_ps > 1e5 or s1_hold_ps > 1e5 or shift_hold_ps > 1e5 or load_hold_ps > 1e5
-  echo "deser: a capture saw no data change after it"
+if vecmin(holds) < 1
+  echo "deser: a data node saw no data change after any capture"
   quit 1
 end
 echo "captures = $&captures"

@@ -21,13 +21,13 @@ XMPF0h f0q f0k vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28
 XMNF0h f0q f0k vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, a few uA against the output stage
 
 * hold delay to S1, which shares the clock with F0 in two of the four deserialisers
-XRF0 f0q f0 vss rppd w=0.5u l=15u b=0 $ 7.9 kohm, holds f0 past the shift edge
-XCF0 f0 vss cap_cmim w=3u l=3u $ 14 fF, about 100 ps with the next stage's gates
+XRF0 f0q f0 vss rppd w=0.5u l=7u b=0 $ 3.7 kohm, holds f0 past the shift edge (164 ps of hold at ff) yet lets the odd deserialiser's S1 master, half a period after F0, settle inside a 44% CKD high time at ss
+XCF0 f0 vss cap_cmim w=3u l=3u $ 14 fF, about 70 ps at tt with the 3.7 kohm and the next stage's gates
 
 * shift stage 1, inverting back to true data
-XMPS1a s1a f0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as in F0
-XMPS1b s1x cks s1a vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as in F0
-XMNS1a s1x f0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as in F0
+XMPS1a s1a f0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ twice F0's: f0 is still falling on its RC hold delay when this master must charge s1x, within CKD's high time at ss
+XMPS1b s1x cks s1a vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ twice F0's, in series with the one above
+XMNS1a s1x f0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ twice F0's, so s1x falls while f0 is still rising on its RC line against the wide PMOS pair
 XMPS1c s1y cks vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as in F0
 XMPS1k s1y s1q vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as in F0
 XMNS1b s1y s1x s1e vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as in F0

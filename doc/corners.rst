@@ -114,26 +114,26 @@ Every figure comes from the schematics. The pad and CTLE figures are those of th
      - pass
    * - deser
      - ss_cold
-     - first cell: no operating point, the deck stopped before its transient. With the keepers and bus holders now in the cell: F0 setup and hold 267 and 710 ps, S1 216 and 243 ps, shift stages 635 and 209 ps, load rank 425 and 379 ps
+     - first cell: no operating point, the deck stopped before its transient. With the keepers and bus holders now in the cell, and with the shorter first hold delay and the wider S1 master of "Odd bits lost at ss with the corrector settled": F0 setup and hold 267 and 710 ps, S1 (at its master's node) 112 and 286 ps, shift stages 635 and 200 ps, load rank 425 and 379 ps
      - every capture margin >= 100 ps, and the bench runs
      - first cell failed (bench), mended (Design failures, "Deserialiser without an operating point at -40 C")
    * - deser
      - ff_hot_low
-     - F0 setup margin 351 ps, shift-stage hold 39 ps, load-rank setup margin 615 ps
-     - every capture margin > 0
+     - F0 setup and hold 351 and 641 ps, S1 288 and 176 ps, shift stages 756 and 160 ps, load rank 462 and 401 ps
+     - every capture margin >= 100 ps
      - pass
    * - deser
      - ss_bcs
-     - F0 setup margin 278 ps, shift-stage hold 52 ps, load-rank setup margin 679 ps
-     - every capture margin > 0
+     - F0 setup and hold 278 and 703 ps, S1 198 and 246 ps, shift stages 676 and 191 ps, load rank 489 and 344 ps
+     - every capture margin >= 100 ps
      - pass
    * - deser
      - ff_wcs
-     - F0 setup margin 378 ps, shift-stage hold 33 ps, load-rank setup margin 596 ps
-     - every capture margin > 0
+     - F0 setup and hold 378 and 612 ps, S1 288 and 181 ps, shift stages 758 and 174 ps, load rank 431 and 416 ps
+     - every capture margin >= 100 ps
      - pass
 
-The pad and CTLE rows come from ``signoff sim benches/crossings.toml ctle pad --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 1``, the first sizing's peaking from the same command run before the change. The slicer rows come from the command above with ``slicer`` (and ``--corner ss_cold --at vcm=0.94`` or ``--corner ff_wcs --at vcm=1.0`` for the common-mode runs, near the CTLE's output there), and the deserialiser rows from the same command with ``deser``.
+The pad and CTLE rows come from ``signoff sim benches/crossings.toml ctle pad --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 1``, the first sizing's peaking from the same command run before the change. The slicer rows come from the command above with ``slicer`` (and ``--corner ss_cold --at vcm=0.94`` or ``--corner ff_wcs --at vcm=1.0`` for the common-mode runs, near the CTLE's output there), and the deserialiser rows from the same command with ``deser``, rerun on 2026-12-21 with the deserialiser cell and bench of that day (the first shift stage timed at its master's dynamic node).
 
 After the CTLE change the locked corners give 13.43, 13.78 and 12.49 dB of peaking at tt, ss and ff (12.62, 11.94 and 11.74 before) and 21.1, 19.7 and 20.7 dB of return loss (21.3, 19.9 and 20.8 before), from ``signoff sim signoff/jerphi.toml ctle pad --corner tt,ss,ff``.
 
