@@ -38,7 +38,7 @@ The pads are terminated in 2 x 50 ohm of rppd to a centre tap that rx_bias holds
 Block figures
 -------------
 
-All figures come from one run of ``.ci/run`` on a clean clone of commit beaee07, on the schematics, except the slicer's clock to output at ss and ff, which comes from the slicer bench at those corners, run while the slicer was designed.
+All figures come from one run of ``.ci/run`` on a clean clone of commit 2c852ac, on the schematics, except the slicer's clock to output at ss and ff, which comes from the slicer bench at those corners, run while the slicer was designed.
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +79,10 @@ All figures come from one run of ``.ci/run`` on a clean clone of commit beaee07,
      - 338
      - 278
      - 378
+   * - Deserialiser S1 setup margin, at its master's dynamic node (ps)
+     - 254
+     - 161
+     - 313
    * - Deserialiser load-rank setup margin (ps)
      - 461
      - 456
@@ -163,14 +167,14 @@ These figures come from the model bench of the same CI run, which measures the b
      - 0.79
      - 0.63
    * - CPU time of the model bench (s)
+     - 881
      - 823
-     - 728
-     - 845
+     - 953
 
 Lane
 ----
 
-Every column comes from the lanes of the same CI run. The correctors' preset held at no corner, so each lane held its reset for 30 ns.
+Every column comes from the lanes of the same CI run. The correctors' preset held at ss, where the lane held its reset for 3 ns. At tt and ff it was lost, so those lanes held their reset for 30 ns.
 
 .. list-table::
    :header-rows: 1
@@ -185,19 +189,19 @@ Every column comes from the lanes of the same CI run. The correctors' preset hel
      - 0, 28
    * - Bits simulated
      - 425
-     - 431
+     - 376
      - 425
    * - PRBS7 bits compared / errors
      - 264 / 0
-     - 264 / 17
+     - 256 / 0
      - 264 / 0
    * - Eye height at the slicer input, transistors / model (mVppd)
      - 368 / 358
-     - 391 / 382
+     - 390 / 382
      - 350 / 349
    * - Eye width at the slicer input, transistors / model (UI)
-     - 0.840 / 0.843
-     - 0.782 / 0.794
+     - 0.838 / 0.843
+     - 0.787 / 0.794
      - 0.863 / 0.874
    * - Net RTL vote on the words three and four codes early (words)
      - +3 (3)
@@ -205,23 +209,23 @@ Every column comes from the lanes of the same CI run. The correctors' preset hel
      - +3 (3)
    * - Energy per bit (pJ/bit)
      - 3.89
-     - 3.22
-     - 4.61
+     - 3.24
+     - 4.62
    * - CPU time of the transient, in all and per compared bit (s)
-     - 1682 / 6.37
-     - 1417 / 5.37
-     - 1887 / 7.15
+     - 1687 / 6.39
+     - 1244 / 4.86
+     - 1964 / 7.44
    * - CPU time of the whole lane bench (s)
-     - 3015
-     - 2889
-     - 3737
+     - 2981
+     - 2384
+     - 3540
 
-The edge order check compares each edge sample with its two neighbouring data bits wherever they agree, using the order eon[i], den[i], een[i], don[i] of the four words. The eye is folded over the compared bits at the measured delay from the transmitter. After the reset the bus steps from code 0 to four codes below the lane's code, one code every 1.5 ns, and the walk then moves one code every 4 ns, one clk250 update. The vote check takes the words sampled while the clock is three and four codes early. The correctors' preset held at no corner (``lane_preset`` in ``signoff/pending``), so each lane held its reset for 30 ns.
+The edge order check compares each edge sample with its two neighbouring data bits wherever they agree, using the order eon[i], den[i], een[i], don[i] of the four words. The eye is folded over the compared bits at the measured delay from the transmitter. After the reset the bus steps from code 0 to four codes below the lane's code, one code every 1.5 ns, and the walk then moves one code every 4 ns, one clk250 update. The vote check takes the words sampled while the clock is three and four codes early. Where the correctors' preset is lost (``lane_preset`` in ``signoff/pending``), the lane holds its reset for 30 ns.
 
 Known limits
 ------------
 
-At ss the lane loses 17 of 264 bits, all odd, once the data corrector has settled to 46% duty: the odd deserialiser's second stage then misses 1s from its first stage within the high time of CKD. At ss the interpolator also misses three rows. Its select lines move inside their window at every corner, but at ss the blends' steps span 8.5 to 56.4 ps and the duty-cycle corrector cannot reach the selector's own duty inside the interpolator, so CKD runs at 46.2% and CKE at 45.5%. The longest forced-step period there is 1,064 ps and the narrowest pulse 396 ps. The synchroniser's ratio of time left to resolution time constant is below 36 at tt and ss. The duty corrector settles in 30.5 ns at ff, and it fails at two crossed corners. Every open row is listed with its figures in ``signoff/pending``.
+At ss the interpolator misses three rows. Its select lines move inside their window at every corner, but at ss the blends' steps span 8.5 to 56.4 ps and the duty-cycle corrector cannot reach the selector's own duty inside the interpolator, so CKD runs at 46.2% and CKE at 45.5%. The longest forced-step period there is 1,064 ps and the narrowest pulse 396 ps. The synchroniser's ratio of time left to resolution time constant is below 36 at tt and ss. The duty corrector settles in 30.5 ns at ff, and it fails at two crossed corners. Every open row is listed with its figures in ``signoff/pending``.
 
 Channel used by the benches
 ---------------------------
@@ -231,7 +235,7 @@ board14 is the project's own RLGC ladder for 70 cm of stripline with two connect
 Simulation cost
 ---------------
 
-The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 425 to 431 bits, of which 264 are compared, in 1,417 to 1,887 CPU seconds of transient (5.4 to 7.1 s a compared bit), and the whole lane bench takes 48 to 62 CPU minutes. Each interpolator walk (both interpolators over 177 ns) takes 12 to 15 CPU minutes, and a CI run holds 19 of them. The CI run of commit beaee07 took 98 minutes on 8 cores.
+The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 376 to 425 bits, of which 256 to 264 are compared, in 1,244 to 1,964 CPU seconds of transient (4.9 to 7.4 s a compared bit), and the whole lane bench takes 40 to 59 CPU minutes. Each interpolator walk (both interpolators over 177 ns) takes 12 to 15 CPU minutes, and a CI run holds 19 of them. The CI run of commit 2c852ac took 100 minutes on 8 cores.
 
 Registers
 ---------

@@ -121,7 +121,7 @@ These cases were raised after the first lane ran on every corner, against the in
    * - D3
      - A 30 ns reset for the corrector, a walk of up to 16 codes and longer code holds in the delay table would take the lane at ff to about an hour of CPU time, and CI past its 60 minutes.
      - Blocks CI
-     - The lane walks to the nearer of the two equivalent codes, presets the correctors' nodes from its own interpolator run at the same corner, and keeps within about 40 CPU minutes. Every interpolator bench holds reset for 30 ns. The preset holds only where ngspice finds the lane's operating point without its transient fallback, which it did at no corner in this landing's runs, so the lane then holds reset for 30 ns too (``lane_preset`` in ``signoff/pending``).
+     - The lane walks to the nearer of the two equivalent codes, presets the correctors' nodes from its own interpolator run at the same corner, and keeps within about 40 CPU minutes. Every interpolator bench holds reset for 30 ns. The preset holds only where ngspice finds the lane's operating point without its transient fallback, which it did only at ss in the CI run of 2c852ac, so at tt and ff the lane holds reset for 30 ns too (``lane_preset`` in ``signoff/pending``).
      - The ``lane`` bench prints its CPU seconds per compared bit (``lane.lane_cpu_s_per_bit``), and CI prints its wall time.
    * - D4
      - The plan reset the edge interpolator to code 8 with the slots of an unrotated interpolator, while it takes the phases rotated by two and so resets to its own code 0. Code 8 on eg and em would move four lines at once at reset release, cut a runt on CKE and hold CKE a whole UI after CKD, so every vote would point one way.

@@ -363,4 +363,4 @@ With a 30 ns reset the data corrector settles in its fast mode at ss (trim 0.49 
 
 The ss lane's deck, copied by hand with the odd path's nodes added to its ``.save`` and run with ngspice to 130 ns, shows every odd slicer decision right at the next CKD edge. The loss is in the odd deserialiser, whose first stage is clocked by CKD and whose second stage by CKDB, so the second stage must take the first stage's output within the high time of CKD (about 490 ps from CKD's rise to CKDB's there). For a 1 the first stage pulls its output low through the clocked NMOS stack into the 7.9 kohm and 14 fF hold delay. The delayed line crosses 0.57 V about 296 ps after CKD rises and has reached only 0.31 to 0.36 V when CKDB rises, and the second stage's master, which must pull its dynamic node high through two series PMOS gated by that line, has not done so. A 0 passes, because that master pulls low through one NMOS. The deserialiser bench reported a 169 ps setup margin for this stage with ideal 45% clocks at ss, because it timed the line's 0.57 V crossing and not the master's node, so it missed the failure.
 
-The bench now times the first shift stage at its master's dynamic node (s1x). On that measure the stage had 68.6 ps of setup at ss with 50% clocks and 29.1 ps with CKD high for 46% of the period (a copy of the bench with its clock pulses shortened). Doubling the master's PMOS pair alone (S1a and S1b, 0.6 to 1.2 um), tried first, gave 0 errors in a copy of the ss lane deck but only 54.9 ps at 50%, because a 0 then had to pull s1x down through the 0.4 um NMOS against the wider pair while the line was still rising. The first hold delay is now 3.7 kohm instead of 7.9 kohm, with the wider PMOS pair and the NMOS doubled to 0.8 um. The bench then gives 160.9 ps at ss with 50% clocks, 123.9 ps with 46% and 104.0 ps with 44%, while the hold margin that the delay exists for is 164.8 ps at ff, where it is smallest (deserialiser bench outside CI). The bench also stops now when any one of its data nodes never changes around a capture, where before a stuck node was hidden by the others of its figure. With the mended cell the lane benches at tt, ss and ff, run with ``signoff sim`` outside CI, compared 264, 256 and 264 bits with no error. At ss the shunted deck held the corrector preset taken from the lane's own interpolator run, where the data corrector had settled at 46.2% duty.
+The bench now times the first shift stage at its master's dynamic node (s1x). On that measure the stage had 68.6 ps of setup at ss with 50% clocks and 29.1 ps with CKD high for 46% of the period (a copy of the bench with its clock pulses shortened). Doubling the master's PMOS pair alone (S1a and S1b, 0.6 to 1.2 um), tried first, gave 0 errors in a copy of the ss lane deck but only 54.9 ps at 50%, because a 0 then had to pull s1x down through the 0.4 um NMOS against the wider pair while the line was still rising. The first hold delay is now 3.7 kohm instead of 7.9 kohm, with the wider PMOS pair and the NMOS doubled to 0.8 um. The bench then gives 160.9 ps at ss with 50% clocks, 123.9 ps with 46% and 104.0 ps with 44%, while the hold margin that the delay exists for is 164.8 ps at ff, where it is smallest (deserialiser bench outside CI). The bench also stops now when any one of its data nodes never changes around a capture, where before a stuck node was hidden by the others of its figure. With the mended cell the lane benches at tt, ss and ff compared 264, 256 and 264 bits with no error, both when run with ``signoff sim`` outside CI and in the CI run of 2c852ac. At ss the shunted deck held the corrector preset taken from the lane's own interpolator run, where the data corrector had settled at 46.2% duty.

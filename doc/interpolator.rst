@@ -53,7 +53,7 @@ With fast transistors the slot edges were short next to the 125 ps between slots
 Results
 -------
 
-These figures come from one run of ``.ci/run`` on a clean clone of commit beaee07, on the schematics. The crossed corners were run once outside CI (Crossed corners, "Interpolator").
+These figures come from one run of ``.ci/run`` on a clean clone of commit 2c852ac, on the schematics. The crossed corners were run once outside CI (Crossed corners, "Interpolator").
 
 .. list-table::
    :header-rows: 1

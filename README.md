@@ -16,15 +16,15 @@ The circuits are hand-written SPICE subcircuits, one leaf block per file in `cel
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit beaee07 (the tree of this landing without its final documents), with `signoff run signoff/jerphi.toml` simulating the schematics in ngspice 45 with the kit's models (nothing is drawn yet). A figure marked "model" comes from the C++ model with parameters from block runs of the schematics at that corner, and is an estimate that assumes the slicer and CTLE noise of those runs, 1.5 ps rms random jitter, 0.1 UIpp of sinusoidal jitter at 1 MHz and 300 ppm. A lane run is a transient of the whole transistor slice through the bench transmitter, the board14 channel and the pads, on the code that the logic settled on in the model, and its compared bits prove no low error rate. ngspice's devices carry no noise in transient.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 2c852ac (the tree of this landing without its final documents), with `signoff run signoff/jerphi.toml` simulating the schematics in ngspice 45 with the kit's models (nothing is drawn yet). A figure marked "model" comes from the C++ model with parameters from block runs of the schematics at that corner, and is an estimate that assumes the slicer and CTLE noise of those runs, 1.5 ps rms random jitter, 0.1 UIpp of sinusoidal jitter at 1 MHz and 300 ppm. A lane run is a transient of the whole transistor slice through the bench transmitter, the board14 channel and the pads, on the code that the logic settled on in the model, and its compared bits prove no low error rate. ngspice's devices carry no noise in transient.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, lane (bits compared) | 0 | 0 (264) | 17 (264) | 0 (264) | missed at ss, pending |
-| Eye width at the slicer input, lane | >= 0.50 UI | 0.840 | 0.782 | 0.863 | met |
-| Eye height at the slicer input, lane | >= 100 mVppd | 368 | 391 | 350 | met |
-| Model eye against the lane, height and width | <= 20% | 2.7%, 0.3% | 2.3%, 1.6% | 0.3%, 1.2% | met |
-| Energy per bit, lane | <= 15 pJ/bit (stretch 10) at tt | 3.89 | 3.22 | 4.61 | met |
+| PRBS7 bit errors, lane (bits compared) | 0 | 0 (264) | 0 (256) | 0 (264) | met |
+| Eye width at the slicer input, lane | >= 0.50 UI | 0.838 | 0.787 | 0.863 | met |
+| Eye height at the slicer input, lane | >= 100 mVppd | 368 | 390 | 350 | met |
+| Model eye against the lane, height and width | <= 20% | 2.7%, 0.5% | 2.1%, 0.9% | 0.2%, 1.3% | met |
+| Energy per bit, lane | <= 15 pJ/bit (stretch 10) at tt | 3.89 | 3.24 | 4.62 | met |
 | Net RTL vote on the lane's words three and four codes early (words) | toward the code | +3 (3) | +3 (3) | +3 (3) | met |
 | Opening at 1e-12, model | >= 0.20 UI | 0.565 | 0.414 | 0.634 | met |
 | Data margin, model | >= 0.06 UI | 0.247 | 0.159 | 0.290 | met |
@@ -45,7 +45,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit be
 | Synchroniser time left over resolution time constant | >= 36 | 24.8 | 15.7 | 39.4 | missed at tt and ss, pending |
 | Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | mean -0.19, sigma 6.18 | | | met |
 
-At ss the lane loses 17 of 264 bits, all odd. Once the lane holds its reset for 30 ns, the data interpolator's duty corrector settles to the 46% duty that the pi_duty row misses at ss, and then the odd deserialiser's second stage no longer takes a 1 from its first stage within the high time of CKD. Every odd slicer decision was right in a rerun with those nodes saved, and a wider master in that stage gave no error in a run outside CI that is not part of this landing (Design failures, "Odd bits lost at ss with the corrector settled"). Earlier lanes at ss passed only because the corrector's preset was silently lost with a 3 ns reset, leaving CKD near 58%. The preset now holds at no corner, because ngspice finds the lane's operating point only through its transient fallback, which drops every `.ic`, or at tt not at all, so every lane holds its reset for 30 ns. The select lines of the interpolator move inside their window at every corner, so the period and pulse rows hold at tt and ff. At ss the blends' steps are uneven and the corrector cannot reach the selector's own duty inside the interpolator, which leaves the longest period 17 ps and the narrowest pulse 4 ps outside their limits. The lane costs 5.4 to 7.1 CPU seconds a compared bit in its transient and 48 to 62 CPU minutes as a whole bench. The CI run took 98 minutes on 8 cores, against 60 (see `signoff/pending`).
+The lane carries PRBS7 with no error at tt, ss and ff. At ss the data corrector settles to the 46% duty that the pi_duty row misses there, and the odd deserialiser's first shift stage must then take its input within the shorter high time of CKD. Its first hold delay was shortened and its master strengthened after it lost 1s there, and the deserialiser bench now times that stage at its master's node, which gives 161 ps of setup margin at ss with 50% clocks (Design failures, "Odd bits lost at ss with the corrector settled"). The correctors' preset held at ss, where ngspice found the lane's operating point with the node shunt and without its transient fallback. At tt and ff it was lost, so those lanes held their reset for 30 ns. The select lines of the interpolator move inside their window at every corner, so the period and pulse rows hold at tt and ff. At ss the blends' steps are uneven and the corrector cannot reach the selector's own duty inside the interpolator, which leaves the longest period 17 ps and the narrowest pulse 4 ps outside their limits. The lane costs 4.9 to 7.4 CPU seconds a compared bit in its transient and 40 to 59 CPU minutes as a whole bench. The CI run took 100 minutes on 8 cores, against 60 (see `signoff/pending`).
 
 ## Set-up and use
 

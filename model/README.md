@@ -115,7 +115,7 @@ The deck holds every block as transistors, with PRBS7 from the bench transmitter
 
 The steps to the start code are 1.5 ns apart, longer than any output period, so no retime cycle takes two codes. The lane starts four codes early at every corner, so the vote check always has words sampled more than two codes from `lane_code`. A word leaves the deserialisers 4.2 to 8.1 ns after its first sample (from the ss lane's waveforms), so the vote check starts 12 ns after the start code is set, when the retiming (3.35 ns) and the deserialisers have passed it.
 
-The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step. The preset also holds only when ngspice finds the operating point without its transient fallback, which drops every `.ic`. The bench tries the plain deck first (`lane_op.sp`), then the deck with a 1 Tohm shunt on every node (`rshunt`) and both reset filters (`rst_d`) discharged (`lane_op_shunt.sp`). When neither holds the preset, the lane holds its reset for 30 ns, as the interpolator benches do, so the correctors settle in their fast mode. It runs the shunted deck when that one converges through the fallback, and otherwise starts from zero with its supplies ramped in 0.5 ns. The bench prints `preset_held`, `reset_ns` and `node_shunt` (0 plain, 1 shunted, 2 from zero). Both decks needed the transient fallback at every corner in the runs of this landing, mostly at the deserialisers' held stages and the resistors of the corrector's reset clamp, so the preset was lost everywhere. Before the bench checked the shunted deck's fallback, the lane ran at ss with trim starting near 0 V and a 3 ns reset, and CKD ran at about 58% duty at 0.57 V in the window, still with no bit error in the window but with even data bits wrong during the walk.
+The preset goes in as `.ic` at the operating point, not under `uic`. Under `uic` the PSP devices take no initial charge from `.ic`, and the trim devices' gate capacitance would share away about half of the preset at the first step. The preset also holds only when ngspice finds the operating point without its transient fallback, which drops every `.ic`. The bench tries the plain deck first (`lane_op.sp`), then the deck with a 1 Tohm shunt on every node (`rshunt`) and both reset filters (`rst_d`) discharged (`lane_op_shunt.sp`). When neither holds the preset, the lane holds its reset for 30 ns, as the interpolator benches do, so the correctors settle in their fast mode. It runs the shunted deck when that one converges through the fallback, and otherwise starts from zero with its supplies ramped in 0.5 ns. The bench prints `preset_held`, `reset_ns` and `node_shunt` (0 plain, 1 shunted, 2 from zero). In the CI run of 2c852ac the shunted deck held the preset at ss. At ff both decks needed the transient fallback, and at tt neither converged, so those lanes started from zero with a 30 ns reset. Before the deserialiser's first hold delay was shortened, both decks needed the fallback at every corner, mostly at the deserialisers' held stages and the resistors of the corrector's reset clamp. Before the bench checked the shunted deck's fallback, the lane ran at ss with trim starting near 0 V and a 3 ns reset, and CKD ran at about 58% duty at 0.57 V in the window, still with no bit error in the window but with even data bits wrong during the walk.
 
 | Figure | Meaning |
 |---|---|
