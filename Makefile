@@ -65,7 +65,7 @@ signoff: $(PYTHON_READY)
 
 include rtl/logic.mk
 
-ibis layout:
+ibis:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -73,3 +73,4 @@ clean:
 	rm -rf build
 
 include model/model.mk
+include layout/layout.mk

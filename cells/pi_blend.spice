@@ -2,38 +2,38 @@
 .subckt pi_blend p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vdd vss
 
 * first doubler, slot s straight and blended with slot s+1
-XMP1h0a h0 p0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h0a h0 p0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h0b h0 p0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h0b h0 p0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h1a h1 p0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h1a h1 p0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h1b h1 p1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h1b h1 p1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h2a h2 p1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h2a h2 p1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h2b h2 p1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h2b h2 p1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h3a h3 p1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h3a h3 p1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h3b h3 p2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h3b h3 p2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h4a h4 p2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h4a h4 p2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h4b h4 p2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h4b h4 p2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h5a h5 p2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h5a h5 p2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h5b h5 p3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h5b h5 p3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h6a h6 p3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h6a h6 p3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h6b h6 p3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h6b h6 p3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h7a h7 p3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h7a h7 p3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
-XMP1h7b h7 p0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.48u pd=2.48u $ rise matched to fall
-XMN1h7b h7 p0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ output edge near 100 ps, slower than the 62 ps it blends
+XMP1h0a h0 p0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h0a h0 p0 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h0b h0 p0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h0b h0 p0 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h1a h1 p0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h1a h1 p0 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h1b h1 p1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h1b h1 p1 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h2a h2 p1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h2a h2 p1 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h2b h2 p1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h2b h2 p1 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h3a h3 p1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h3a h3 p1 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h3b h3 p2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h3b h3 p2 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h4a h4 p2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h4a h4 p2 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h4b h4 p2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h4b h4 p2 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h5a h5 p2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h5a h5 p2 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h5b h5 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h5b h5 p3 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h6a h6 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h6a h6 p3 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h6b h6 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h6b h6 p3 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h7a h7 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h7a h7 p3 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
+XMP1h7b h7 p0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ rise matched to fall
+XMN1h7b h7 p0 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1870p ad=0.1870p ps=1.78u pd=1.78u $ drives 17 fF of drawn track and stubs besides four gates, edge still slower than the 125 ps between the slots it blends
 
 * second doubler
 XMP2c0a c0 h0 vdd vdd sg13_lv_pmos w=1.9u l=0.13u ng=1 as=0.6460p ad=0.6460p ps=4.48u pd=4.48u $ rise matched to fall
