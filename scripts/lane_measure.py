@@ -20,6 +20,10 @@ DIGITAL_VECTORS = ["clk250"] + [
     f"{name}{index}" for name in ("den", "don", "een", "eon") for index in range(4)
 ]
 
+# Columns of the lane's supply file: vdda (pads, bias, CTLE), vddc (phase buffers,
+# interpolators), vddd (slicers, divider, deserialisers)
+SUPPLY_NAMES = ("front_end", "clock", "sampler")
+
 
 class MeasureError(Exception):
     pass
@@ -380,21 +384,37 @@ def vote_direction(levels, toward, bench, words_path):
     }
 
 
-def measure_energy(time, currents, vdd, ui, start, stop):
-    # Integrate the total current over the window
-    total = currents.sum(axis=1)
+def average_power(time, current, vdd, start, stop):
+    # Integrate one current over the window
     inside = (time > start) & (time < stop)
     times = np.concatenate([[start], time[inside], [stop]])
-    values = np.concatenate([[np.interp(start, time, total)], total[inside],
-                             [np.interp(stop, time, total)]])
+    values = np.concatenate([[np.interp(start, time, current)], current[inside],
+                             [np.interp(stop, time, current)]])
     charge = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)
 
     # Supplying sources report negative current
-    power = -vdd * charge / (stop - start)
+    return -vdd * charge / (stop - start)
+
+
+def measure_energy(time, currents, vdd, ui, start, stop, names=None):
+    power = average_power(time, currents.sum(axis=1), vdd, start, stop)
     if power <= 0:
         raise MeasureError(
             f"the supply delivers {power * 1e3:.4g} mW, check the source orientation")
-    return {"power_mw": power * 1e3, "energy_pj_per_bit": power * ui * 1e12}
+    figures = {"power_mw": power * 1e3, "energy_pj_per_bit": power * ui * 1e12}
+
+    # Split the energy by supply, one named column each
+    if names is not None:
+        if len(names) != currents.shape[1]:
+            raise MeasureError(
+                f"{currents.shape[1]} supply currents for {len(names)} supplies {', '.join(names)}")
+        for name, column in zip(names, currents.T):
+            part = average_power(time, column, vdd, start, stop)
+            if part < 0:
+                raise MeasureError(
+                    f"the {name} supply sinks {-part * 1e3:.4g} mW, check the source orientation")
+            figures[f"energy_{name}_pj_per_bit"] = part * ui * 1e12
+    return figures
 
 
 def read_cpu_seconds(path):
@@ -546,7 +566,8 @@ def run(args):
 
     # Average the supply power
     time, currents = inputs["supply"]
-    figures.update(measure_energy(time, currents, args.vdd, args.ui, args.start, args.stop))
+    figures.update(measure_energy(time, currents, args.vdd, args.ui, args.start, args.stop,
+                                  SUPPLY_NAMES))
 
     # Divide the transient's CPU time by the bits compared
     figures.update(measure_cpu(cpu_seconds, figures["bits_compared"]))

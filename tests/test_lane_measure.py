@@ -113,8 +113,9 @@ def supply_wave():
     time = np.concatenate([np.linspace(0, 50e-9, 11), np.linspace(50.5e-9, RUN_END, 50)])
     settling = time < 50.2e-9
     first = np.where(settling, -50e-3, -3e-3)
-    second = np.where(settling, 0.0, -2e-3)
-    return time, first, second
+    second = np.where(settling, 0.0, -1.5e-3)
+    third = np.where(settling, 0.0, -0.5e-3)
+    return time, first, second, third
 
 
 def lane_files(folder):
@@ -183,6 +184,9 @@ def test_lane_figures(lane_case, capsys):
     assert figures["eye_delay_ps"] == pytest.approx(4321, abs=8)
     assert figures["power_mw"] == pytest.approx(6.0, rel=1e-6)
     assert figures["energy_pj_per_bit"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["energy_front_end_pj_per_bit"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["energy_clock_pj_per_bit"] == pytest.approx(0.9, rel=1e-6)
+    assert figures["energy_sampler_pj_per_bit"] == pytest.approx(0.3, rel=1e-6)
     assert figures["lane_cpu_s"] == pytest.approx(CPU_SECONDS, rel=1e-9)
     assert figures["lane_cpu_s_per_bit"] == pytest.approx(CPU_SECONDS / (47 * 8), rel=1e-9)
 
@@ -384,6 +388,37 @@ def test_energy_weights_time():
     assert figures["power_mw"] == pytest.approx(7.2, rel=1e-3)
 
 
+def test_energy_split_by_supply():
+    time = np.linspace(0, 100e-9, 11)
+    currents = np.column_stack([np.full(11, -4e-3), np.full(11, -1e-3), np.full(11, -0.5e-3)])
+    names = ("front_end", "clock", "sampler")
+    figures = lane_measure.measure_energy(time, currents, 1.2, UI, 10e-9, 90e-9, names)
+    assert figures["energy_front_end_pj_per_bit"] == pytest.approx(2.4)
+    assert figures["energy_clock_pj_per_bit"] == pytest.approx(0.6)
+    assert figures["energy_sampler_pj_per_bit"] == pytest.approx(0.3)
+    assert figures["energy_pj_per_bit"] == pytest.approx(3.3)
+
+    # Swapped columns swap the parts
+    swapped = lane_measure.measure_energy(time, currents[:, ::-1], 1.2, UI, 10e-9, 90e-9, names)
+    assert swapped["energy_front_end_pj_per_bit"] == pytest.approx(0.3)
+    assert swapped["energy_sampler_pj_per_bit"] == pytest.approx(2.4)
+
+
+def test_energy_split_needs_every_supply():
+    time = np.linspace(0, 100e-9, 11)
+    currents = np.column_stack([np.full(11, -4e-3), np.full(11, -1e-3)])
+    with pytest.raises(MeasureError, match="2 supply currents for 3 supplies"):
+        lane_measure.measure_energy(time, currents, 1.2, UI, 0, 100e-9,
+                                    ("front_end", "clock", "sampler"))
+
+
+def test_energy_of_one_sinking_supply_fails():
+    time = np.linspace(0, 100e-9, 11)
+    currents = np.column_stack([np.full(11, -4e-3), np.full(11, 1e-3)])
+    with pytest.raises(MeasureError, match="clock supply sinks"):
+        lane_measure.measure_energy(time, currents, 1.2, UI, 0, 100e-9, ("front_end", "clock"))
+
+
 def test_energy_of_sinking_supply_fails():
     time = np.linspace(0, 100e-9, 11)
     with pytest.raises(MeasureError, match="orientation"):
@@ -464,6 +499,12 @@ def test_wrong_column_count_fails(lane_case, tmp_path, capsys):
     edit = lambda lines: [" ".join(line.split()[:-2]) + "\n" for line in lines]  # noqa: E731
     paths = corrupted(lane_case, tmp_path, "digital", edit)
     assert "32 columns, expected 34" in run_failing(paths, capsys)
+
+
+def test_supply_file_short_of_a_supply_fails(lane_case, tmp_path, capsys):
+    edit = lambda lines: [" ".join(line.split()[:-2]) + "\n" for line in lines]  # noqa: E731
+    paths = corrupted(lane_case, tmp_path, "supply", edit)
+    assert "2 supply currents for 3 supplies" in run_failing(paths, capsys)
 
 
 def test_time_columns_disagree_fails(lane_case, tmp_path, capsys):
