@@ -65,9 +65,13 @@ signoff: $(PYTHON_READY)
 
 include rtl/logic.mk
 
-ibis:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# IBIS-AMI kit in build/ibis from the pad bench and the model's parameter files at tt, ss and ff
+ibis: model-lib ibis-pad $(PYTHON_READY)
+	@for corner in $(IBIS_CORNERS); do test -f $(MODEL_BUILD)/params_$$corner.txt || \
+	    { echo "make ibis: no $(MODEL_BUILD)/params_$$corner.txt; run make model CORNER=$$corner" >&2; exit 1; }; done
+	python3 model/ibis.py $(foreach corner,$(IBIS_CORNERS),--pad $(corner)=$(IBIS_PAD_RUN)/spec/pad/$(corner)/run.log \
+	    --params $(corner)=$(MODEL_BUILD)/params_$(corner).txt) \
+	    --library $(MODEL_LIB) --corners signoff/jerphi.limits.toml --out $(IBIS_DIR)
 
 clean:
 	rm -rf build

@@ -33,5 +33,23 @@ meas ac return_loss_db min rl from=1e7 to=2e9
 meas ac return_loss_freq_hz min_at rl from=1e7 to=2e9
 let return_loss_freq_ghz = return_loss_freq_hz/1e9
 print return_loss_freq_ghz
+
+* Impedance seen at the pads, from the reference port's current: z = 100 v / (1 - v).
+* r_term_diff_ohm is its real part at 10 MHz. c_comp_ff is each pad's capacitance,
+* twice the differential one, Im(1/z)/(2 pi f), at 1 GHz (Nyquist at 2 Gb/s).
+let zin = 100*v(rxp,rxn)/(1 - v(rxp,rxn))
+let rin = real(zin)
+let cside = 2*imag(1/zin)/(2*pi*real(frequency))
+meas ac r_term_diff_ohm find rin at=1e7
+meas ac c_comp_f find cside at=1e9
+let c_comp_ff = c_comp_f*1e15
+print c_comp_ff
+
+* Pads' own bias with the reference port removed, the receiver's common mode
+alter rrefp = 1e12
+alter rrefn = 1e12
+op
+let pad_bias_v = (v(rxp) + v(rxn))/2
+print pad_bias_v
 .endc
 .end

@@ -1,4 +1,6 @@
 // IBIS-AMI entry points
+#include <dlfcn.h>
+
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -19,7 +21,10 @@ namespace {
 // Messages for a failed AMI_Init, which has no handle to keep them in
 thread_local std::string init_message;
 
+const char* const kCorners[] = {"tt", "ss", "ff"};
+
 struct AmiSettings {
+    std::string corner;
     std::string params_file;
     uint64_t seed = 1;
     bool noise = true;
@@ -50,6 +55,14 @@ bool read_settings(const char* text, AmiSettings& settings, std::string& error) 
         errno = 0;
         if (node.name == "params_file") {
             settings.params_file = value;
+        } else if (node.name == "corner") {
+            bool known = false;
+            for (const char* corner : kCorners) known = known || value == corner;
+            if (!known) {
+                error = "unknown corner " + value + ", the kit holds tt, ss and ff";
+                return false;
+            }
+            settings.corner = value;
         } else if (node.name == "seed") {
             long long seed = std::strtoll(value.c_str(), &end, 10);
             if (value.empty() || *end || errno || seed < 0) {
@@ -75,11 +88,20 @@ bool read_settings(const char* text, AmiSettings& settings, std::string& error) 
             return false;
         }
     }
-    if (settings.params_file.empty()) {
-        error = "the AMI parameter string names no params_file";
+    if (settings.params_file.empty() && settings.corner.empty()) {
+        error = "the AMI parameter string names no params_file and no corner";
         return false;
     }
     return true;
+}
+
+// Folder of this library, where the kit keeps its parameter files
+std::string library_folder() {
+    Dl_info info;
+    if (!dladdr(reinterpret_cast<void*>(&library_folder), &info) || !info.dli_fname) return ".";
+    std::string path = info.dli_fname;
+    size_t slash = path.rfind('/');
+    return slash == std::string::npos ? "." : path.substr(0, slash);
 }
 
 class AmiModel {
@@ -212,8 +234,15 @@ long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sam
 
     AmiSettings settings;
     if (!read_settings(AMI_parameters_in, settings, error)) return fail(error);
+
+    // An empty params_file takes the kit's file of the corner
+    if (settings.params_file.empty())
+        settings.params_file = library_folder() + "/params_" + settings.corner + ".txt";
     ModelParams params;
     if (!read_params(settings.params_file, params, error)) return fail(error);
+    if (!settings.corner.empty() && params.corner != settings.corner)
+        return fail("the parameter file " + settings.params_file + " is for corner " +
+                    (params.corner.empty() ? std::string("(none)") : params.corner) + ", not " + settings.corner);
 
     // Equalise the victim and every aggressor
     for (long row = 0; row <= aggressors; ++row)

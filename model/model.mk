@@ -12,12 +12,17 @@ MODEL_CXXFLAGS := -O2 -std=c++17 -fPIC -Wall -Wextra -Imodel
 CH ?= board14
 PARAMS ?= $(MODEL_BUILD)/params_$(CORNER).txt
 EYE_DIR = $(MODEL_BUILD)/eye_$(notdir $(basename $(CH)))_$(CORNER)
-PLOT ?= $(EYE_DIR)/bathtub.png
+PLOT ?= $(EYE_DIR)/eye.png
+LANE_DIR ?= build/signoff/jerphi.sim.lane/spec/lane/$(CORNER)
 MODEL_RUN = build/signoff/model_$(CORNER)
 TRAIN_DIR = $(MODEL_BUILD)/training_$(CORNER)
 TRAIN_PLOT ?= $(TRAIN_DIR)/training.png
 
-.PHONY: model-lib model-test model eye ami-check training
+IBIS_DIR := build/ibis
+IBIS_CORNERS := tt ss ff
+IBIS_PAD_RUN := build/signoff/ibis_pad
+
+.PHONY: model-lib model-test model eye ami-check training ibis-pad
 
 build: model-lib
 test: model-test
@@ -50,15 +55,17 @@ model: $(MODEL_LIB) $(PYTHON_READY) logic-bench
 
 # Statistical eye and bathtub on the model at one corner; CH is board14 or a four-port Touchstone
 eye: $(MODEL_LIB) $(PYTHON_READY)
-	@test -f $(PARAMS) || { echo "make eye: no parameter file $(PARAMS); give PARAMS= from a model bench run" >&2; exit 1; }
+	@test -f $(PARAMS) || { echo "make eye: no parameter file $(PARAMS); run make model CORNER=$(CORNER) or give PARAMS=" >&2; exit 1; }
 	@mkdir -p $(dir $(PLOT))
-	python3 scripts/stateye.py --params $(PARAMS) --channel $(CH) --dir $(EYE_DIR) \
-	    --plot $(PLOT) --label "make eye CH=$(CH) CORNER=$(CORNER) PARAMS=$(PARAMS) PLOT=$(PLOT)"
+	python3 scripts/stateye.py --params $(PARAMS) --channel $(CH) --dir $(EYE_DIR) --plot $(PLOT) --eye-plot \
+	    --label "make eye CH=$(CH) CORNER=$(CORNER) PARAMS=$(PARAMS) PLOT=$(PLOT)"
 
-# The library through pyibis-ami on board14, sampled half a UI after each clock time
+# The library through pyibis-ami on board14, sampled half a UI after each clock time, and its eye
+# beside the transistor lane's for the same bits
 ami-check: $(MODEL_LIB) $(PYTHON_READY)
-	@test -f $(PARAMS) || { echo "make ami-check: no parameter file $(PARAMS); give PARAMS= from a model bench run" >&2; exit 1; }
-	python3 scripts/ami_check.py --params $(PARAMS) --dir $(MODEL_BUILD)/ami_check_$(CORNER)
+	@test -f $(PARAMS) || { echo "make ami-check: no parameter file $(PARAMS); run make model CORNER=$(CORNER) or give PARAMS=" >&2; exit 1; }
+	@test -f $(LANE_DIR)/lane_slicer.txt || { echo "make ami-check: no lane run in $(LANE_DIR); run make lane CORNER=$(CORNER) (about an hour) or give LANE_DIR=" >&2; exit 1; }
+	python3 scripts/ami_check.py --params $(PARAMS) --dir $(MODEL_BUILD)/ami_check_$(CORNER) --lane $(LANE_DIR)
 
 # Training trace of the logic on the model in the lane's timing, from each of codes 0, 8, 16 and 24
 training: $(MODEL_LIB) $(PYTHON_READY) logic-bench
@@ -67,3 +74,7 @@ training: $(MODEL_LIB) $(PYTHON_READY) logic-bench
 	python3 scripts/model_channel.py --params $(PARAMS) --run-dir $(TRAIN_DIR)/channel -o $(TRAIN_DIR)/impulse.txt
 	python3 scripts/model_train.py --params $(PARAMS) --impulse $(TRAIN_DIR)/impulse.txt --dir $(TRAIN_DIR) \
 	    --plot $(TRAIN_PLOT) --label "make training CORNER=$(CORNER) PARAMS=$(PARAMS) TRAIN_PLOT=$(TRAIN_PLOT)"
+
+# Pad bench at the kit's corners, for its termination and C_comp
+ibis-pad: $(PYTHON_READY)
+	$(SIM) pad --corner tt,ss,ff --samples 0 -j 2 --out $(IBIS_PAD_RUN)

@@ -305,6 +305,14 @@ void test_ami() {
     check(AMI_Init(impulse.data(), 512, 0, 1e-12, 500e-12, &unknown[0], &out, &handle, &message) == 0 &&
               contains(message, "unknown"),
           "unknown parameter fails");
+    std::string nokit = std::string("(jerphi (corner nokit) (params_file \"") + kGood + "\"))";
+    check(AMI_Init(impulse.data(), 512, 0, 1e-12, 500e-12, &nokit[0], &out, &handle, &message) == 0 &&
+              handle == nullptr && contains(message, "unknown corner nokit"),
+          "unknown corner fails");
+    std::string other_corner = std::string("(jerphi (corner ss) (params_file \"") + kGood + "\"))";
+    check(AMI_Init(impulse.data(), 512, 0, 1e-12, 500e-12, &other_corner[0], &out, &handle, &message) == 0 &&
+              handle == nullptr && contains(message, "is for corner test, not ss"),
+          "parameter file of another corner fails");
     std::string bad_file = params_string(kGarbled);
     check(AMI_Init(impulse.data(), 512, 0, 1e-12, 500e-12, &bad_file[0], &out, &handle, &message) == 0,
           "garbled parameter file fails");

@@ -32,6 +32,9 @@ LOCK_BAND_UI = 0.1
 LOCK_HOLD_CYCLES = 125
 VOLT_STEP = 0.5e-3
 PHASE_STEP_PS = 1.0
+EYE_TIME_STEP_PS = 5.0
+EYE_SPAN_V = 0.35
+EYE_THRESHOLDS = 121
 SEED = 11
 
 
@@ -102,6 +105,19 @@ def ber_at(pulse, dt_ps, t_ps, offset_v, sigma_v):
 
 def ber_curve(pulse, dt_ps, times_ps, offset_v, sigma_v):
     return np.array([ber_at(pulse, dt_ps, t, offset_v, sigma_v) for t in times_ps])
+
+
+def eye_map(pulse, dt_ps, times_ps, thresholds_v, sigma_v):
+    """Bit error ratio of a slicer at each threshold (rows) and sampling time (columns), without jitter."""
+    sigma = max(sigma_v, 1e-6)
+    result = np.empty((thresholds_v.size, times_ps.size))
+    for column, t in enumerate(times_ps):
+        main, others = cursors(pulse, dt_ps, t)
+        volts, density = isi_density(others)
+        one = q_function((main + volts[None, :] - thresholds_v[:, None]) / sigma) @ density
+        zero = q_function((main - volts[None, :] + thresholds_v[:, None]) / sigma) @ density
+        result[:, column] = 0.5 * (one + zero)
+    return result
 
 
 def jitter_weights(phases_ps, rj_ps, grid_ps):
@@ -194,12 +210,30 @@ def lock_cycles(even, odd, band=LOCK_BAND_UI, hold=LOCK_HOLD_CYCLES):
 
 # Plot
 
-def write_plot(path, offsets_ui, ber, bounds, figures, title, command):
+def write_plot(path, offsets_ui, ber, bounds, figures, title, command, eye=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    if eye is None:
+        fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    else:
+        fig, (eye_ax, ax) = plt.subplots(1, 2, figsize=(12.0, 4.6), dpi=100)
+
+    # Statistical eye as contours of the error ratio
+    if eye is not None:
+        times_ui, thresholds_mv, eye_ber = eye
+        levels = np.log10(np.maximum(eye_ber, 1e-30))
+        shade = eye_ax.contourf(times_ui, thresholds_mv, levels, levels=np.arange(-30, 0.5, 1.5), cmap="viridis")
+        lines = eye_ax.contour(times_ui, thresholds_mv, levels, levels=[-12, -9, -6, -3], colors="white",
+                               linewidths=0.8)
+        eye_ax.clabel(lines, fmt=lambda value: f"1e{value:.0f}", fontsize=7)
+        fig.colorbar(shade, ax=eye_ax, label="log10 bit error ratio")
+        eye_ax.set_xlabel("Time from where the CDR samples on average (UI)")
+        eye_ax.set_ylabel("Slicer threshold (mV)")
+        eye_ax.set_title("Statistical eye at the slicer, without jitter")
+
+    # Bathtub against the clock offset
     ax.semilogy(offsets_ui, np.maximum(ber, 1e-30), color="tab:blue", label="model, estimated")
     ax.axhline(TARGET_BER, color="tab:red", linestyle="--", linewidth=1, label="1e-12")
     ax.axvline(0, color="0.4", linewidth=0.8)
@@ -216,7 +250,7 @@ def write_plot(path, offsets_ui, ber, bounds, figures, title, command):
     lines = [f"Slicer and CTLE noise {figures['assumed_noise_mv']:.2f} mV rms, RJ {RJ_PS:g} ps rms, "
              f"SJ {SJ_UIPP:g} UIpp at {SJ_HZ / 1e6:g} MHz, {PPM:g} ppm; "
              f"data margin {figures['data_margin_ui']:.3f} UI"]
-    lines += textwrap.wrap(f"Made by {command}", 120)
+    lines += textwrap.wrap(f"Made by {command}", 120 if eye is None else 220)
     fig.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.25")
     fig.tight_layout(rect=(0, 0.03 + 0.022 * len(lines), 1, 1))
     fig.savefig(path)
@@ -248,7 +282,9 @@ def main(argv=None):
     parser.add_argument("--channel", required=True,
                         help="board14 (runs the ladder's AC in --dir) or a four-port Touchstone file")
     parser.add_argument("--dir", required=True, help="folder for the impulse response and the runs")
-    parser.add_argument("--plot", help="bathtub PNG to write")
+    parser.add_argument("--plot", help="PNG of the bathtub to write")
+    parser.add_argument("--eye-plot", action="store_true",
+                        help="draw the statistical eye beside the bathtub in --plot")
     parser.add_argument("--cycles", type=int, default=LOOP_CYCLES, help="clk250 cycles of the 300 ppm loop run")
     parser.add_argument("--lock-starts", type=int, default=32, help="starting codes for the lock time, 0 for none")
     parser.add_argument("--label", help="command to name on the plot, where a make target ran this")
@@ -345,8 +381,15 @@ def main(argv=None):
            f"{SJ_UIPP:g} UIpp at {SJ_HZ / 1e6:g} MHz, {PPM:g} ppm, the loop's phase from "
            f"{args.cycles - SETTLE_CYCLES} cycles")
     if args.plot:
+        eye = None
+        if args.eye_plot:
+            report("statistical eye map")
+            eye_times = np.arange(centre - UI_PS, centre + UI_PS + EYE_TIME_STEP_PS / 2, EYE_TIME_STEP_PS)
+            thresholds = np.linspace(-EYE_SPAN_V, EYE_SPAN_V, EYE_THRESHOLDS)
+            eye = ((eye_times - centre) / UI_PS, thresholds * 1e3,
+                   eye_map(pulse, dt_ps, eye_times, thresholds, sigma))
         write_plot(args.plot, offsets_ui, ber, bounds, figures,
-                   f"Bathtub of the model at {corner}, {Path(args.channel).stem}", command)
+                   f"Bathtub of the model at {corner}, {Path(args.channel).stem}", command, eye)
         report(f"wrote {args.plot}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

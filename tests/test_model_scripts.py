@@ -174,6 +174,26 @@ def test_ber_without_isi_is_the_gaussian_tail():
     assert ber == pytest.approx(0.5 * (stateye.q_function(4.0) + stateye.q_function(6.0)), rel=1e-6)
 
 
+def test_eye_map_without_isi_is_the_gaussian_tail_at_each_threshold():
+    pulse = np.zeros(3000)
+    pulse[1000:1500] = 0.05
+    times = np.array([1250.0, 2250.0])
+    thresholds = np.array([-0.01, 0.0, 0.01, 0.05])
+    ber = stateye.eye_map(pulse, 1.0, times, thresholds, 0.01)
+    assert ber.shape == (4, 2)
+    assert ber[1, 0] == pytest.approx(stateye.q_function(5.0), rel=1e-6)
+
+    # A threshold off centre helps one bit value and hurts the other, alike on either side
+    expected = 0.5 * (stateye.q_function(4.0) + stateye.q_function(6.0))
+    assert ber[0, 0] == pytest.approx(expected, rel=1e-6)
+    assert ber[2, 0] == pytest.approx(expected, rel=1e-6)
+    assert ber[3, 0] == pytest.approx(0.5 * (0.5 + stateye.q_function(10.0)), rel=1e-6)
+
+    # Outside the pulse nothing is sent, so every threshold is a coin toss or worse
+    assert ber[1, 1] == pytest.approx(0.5, rel=1e-6)
+    assert ber[3, 1] == pytest.approx(0.5, rel=1e-6)
+
+
 def test_opening_and_margin_pick_the_nearer_edge():
     offsets = np.linspace(-0.5, 0.5, 1001)
     for left, right in ((-0.10, 0.25), (-0.25, 0.10)):
@@ -434,3 +454,53 @@ def test_slicer_deck_measures_a_known_sampler(tmp_path):
     assert float(figures["slicer_offset_mv"]) == pytest.approx(5.0, abs=0.3)
     assert float(figures["slicer_aperture_ps"]) == pytest.approx(30.0, abs=1.5)
     assert float(figures["slicer_integration_ps"]) == pytest.approx(36.7, abs=1.5)
+
+
+def write_lane_run(folder, sent, wave, scale):
+    """Lane run folder whose transistor slicer input is the given wave scaled, at 5 ps."""
+    folder.mkdir(parents=True, exist_ok=True)
+    times = np.arange(wave.size) * 1e-12
+    np.savetxt(folder / "lane_slicer.txt", np.column_stack([times, scale * wave])[::5])
+    (folder / "sent.txt").write_text("\n".join(str(bit) for bit in sent) + "\n")
+    (folder / "window.txt").write_text("t0 = 1e-9\nui = 500e-12\nstart = 2e-8\nstop = 9e-8\ncode = 3\n")
+
+
+@pytest.mark.parametrize("scale, height_error", [(1.5, 100 / 3), (0.8, 25.0)])
+def test_ami_check_compares_the_lane_eye_with_the_library(tmp_path, scale, height_error):
+    import ami_check
+
+    # A low-pass channel into the test parameters' CTLE
+    impulse = np.exp(-np.arange(2000) / 100.0)
+    impulse *= 0.5 / impulse.sum()
+    params = str(ROOT / "tests" / "cases" / "model_params_good.txt")
+    ami_params = {"root_name": "jerphi", "params_file": params, "noise": 1}
+    sent = ami_check.prbs31(200)
+    _, wave, _ = ami_check.run_model({**ami_params, "noise": 0}, impulse,
+                                     ami_check.pad_wave(sent, impulse, 1e-9, 1e-7))
+    write_lane_run(tmp_path, sent, wave, scale)
+
+    # The model's eye is the lane's scaled back, so the heights differ by the scale and the widths agree
+    eyes = ami_check.lane_agreement(tmp_path, ami_params, impulse)
+    print(f"test_model_scripts: lane eye {eyes['lane_eye_height_mv']:.1f} mV, "
+          f"model {eyes['model_eye_height_mv']:.1f} mV")
+    assert eyes["lane_eye_height_mv"] == pytest.approx(scale * eyes["model_eye_height_mv"], rel=0.01)
+    assert eyes["height_error_pct"] == pytest.approx(height_error, rel=0.03)
+    assert eyes["width_error_pct"] < 1.0
+    assert 0.3 < eyes["lane_eye_width_ui"] <= 1.0
+
+
+def test_ami_check_fails_on_a_missing_or_garbled_lane_run(tmp_path):
+    import ami_check
+    import lane_measure
+
+    impulse = np.zeros(100)
+    impulse[0] = 0.5
+    ami_params = {"root_name": "jerphi", "params_file": str(ROOT / "tests" / "cases" / "model_params_good.txt"), "noise": 0}
+    sent = ami_check.prbs31(200)
+    write_lane_run(tmp_path, sent, np.zeros(100000), 1.0)
+    (tmp_path / "lane_slicer.txt").unlink()
+    with pytest.raises(lane_measure.MeasureError, match="no such file"):
+        ami_check.lane_agreement(tmp_path, ami_params, impulse)
+    (tmp_path / "window.txt").write_text("t0 = 1e-9\nstart = 2e-8\nstop = 9e-8\n")
+    with pytest.raises(ami_check.CheckError, match="no 'ui = number' line"):
+        ami_check.lane_agreement(tmp_path, ami_params, impulse)

@@ -14,12 +14,28 @@ Time zero of the wave is a rising edge of P0 at mid-swing, the reference of the 
 
 | Name | Value | Default |
 |---|---|---|
-| `params_file` | path of the parameter file, quoted | required |
+| `corner` | `tt`, `ss` or `ff`, the corner of the block runs | none |
+| `params_file` | path of the parameter file, quoted; empty takes `params_CORNER.txt` beside the library | required without `corner` |
 | `seed` | seed of the slicer noise | 1 |
 | `noise` | 1 adds the slicer and CTLE noise at each decision, 0 leaves it out | 1 |
 | `clock_offset_ui` | shift of every sampling instant, late positive | 0 |
 
-The string is an IBIS-AMI tree, for example `(jerphi (params_file "build/model/params_ss.txt") (seed 3))`. An unknown name, an unbalanced parenthesis or a missing or garbled parameter file makes `AMI_Init` return 0 with the reason in its message.
+The string is an IBIS-AMI tree, for example `(jerphi (params_file "build/model/params_ss.txt") (seed 3))` or, in the IBIS kit, `(jerphi (corner "ss") (params_file ""))`. An unknown name, an unbalanced parenthesis, a corner other than `tt`, `ss` and `ff`, a parameter file whose `corner` line differs from `corner`, or a missing or garbled parameter file makes `AMI_Init` return 0 with the reason in its message.
+
+## IBIS kit
+
+`make ibis` writes the kit that board teams load into their channel simulator, in `build/ibis`.
+
+| File | Contents |
+|---|---|
+| `jerphi.ibs` | IBIS 7.0 component `jerphi` with the receiver pins `rxp` and `rxn` as a differential pair, model `jerphi_rx` of type Input, and its `[Algorithmic Model]` for Linux x86_64 |
+| `jerphi.ami` | reserved parameters (`Init_Returns_Impulse` and `GetWave_Exists` true, `Ignore_Bits` 3000) and the parameters above, with `corner` of format Corner |
+| `libjerphi_ami.so` | the library |
+| `params_tt.txt`, `params_ss.txt`, `params_ff.txt` | parameter files of `make model` at each corner |
+
+The Typ, Min and Max columns of the IBIS model hold the tt, ss and ff corners, and `corner` follows the simulator's corner in the same way. C_comp is the exception, because IBIS wants its Min and Max to be the smallest and largest values. C_comp and the termination come from `benches/pad.sp` at each corner. The bench finds the impedance at the pads from its 100 ohm reference port. `r_term_diff_ohm` is its real part at 10 MHz, and `c_comp_ff` is the capacitance of each pad, twice the differential one, at 1 GHz. `pad_bias_v` is the pads' own voltage once the port is removed. The `[GND Clamp]` and `[POWER Clamp]` tables split half the differential termination between ground and supply, so that together they hold the pad at `pad_bias_v` through that resistance. They leave out the ESD diodes' conduction and the high common-mode impedance of the centre tap, and the component has no package.
+
+`make ibis` runs the pad bench at the three corners (`signoff sim signoff/jerphi.toml pad --corner tt,ss,ff --samples 0 --out build/signoff/ibis_pad`) and stops when a parameter file is missing, naming the `make model` command that writes it.
 
 ## Parameter file
 
@@ -52,16 +68,19 @@ python3 scripts/stateye.py --params FILE --channel (board14 | S4P) --dir DIR [--
 python3 scripts/model_train.py --params FILE --impulse IMPULSE --dir DIR [--plot PNG]
 python3 scripts/model_wave.py --params FILE (--impulse IMPULSE | --touchstone S4P) --sent BITS \
     --t0 T0 --ui UI --start START --stop STOP -o WAVE
-python3 scripts/ami_check.py --params FILE --dir DIR
+python3 scripts/ami_check.py --params FILE --dir DIR [--lane LANE_RUN]
+python3 model/ibis.py --pad tt=LOG --pad ss=LOG --pad ff=LOG --params tt=FILE --params ss=FILE \
+    --params ff=FILE --library SO --corners signoff/jerphi.limits.toml --out DIR
 make model CORNER=ss
 make eye CH=board14 CORNER=ss [PARAMS=FILE] [PLOT=PNG]
 make training CORNER=ss [PARAMS=FILE] [TRAIN_PLOT=PNG]
-make ami-check CORNER=tt [PARAMS=FILE]
+make ami-check CORNER=tt [PARAMS=FILE] [LANE_DIR=LANE_RUN]
+make ibis
 ```
 
-`model_params.tcl` runs the interpolator walk (`benches/pi_walk.tcl table`) unless `-pi` names a file of its figures. `model_channel.py` takes the pads' values from the parameter file and writes h(t) dt at 1 ps from the open-circuit transmitter (50 ohm and 200 fF per side) to the differential pad voltage. `stateye.py` prints `opening_ui`, `data_margin_ui` and `lock_ui` with the noise and jitter that it assumes. `model_train.py` trains the RTL on the model in the lane's timing (see below). `model_wave.py` writes the model's slicer-input waveform as time and voltage columns, which `scripts/lane_measure.py` reads like an ngspice wrdata file. `ami_check.py` loads the library through pyibis-ami, sends 6,000 PRBS31 bits through board14, samples the returned wave half a UI after each clock time as a simulator does, and fails on any error in 2,000 bits after the first 3,000. It also prints the errors of a simulator that would sample half a clock period late, which must be many.
+`model_params.tcl` runs the interpolator walk (`benches/pi_walk.tcl table`) unless `-pi` names a file of its figures. `model_channel.py` takes the pads' values from the parameter file and writes h(t) dt at 1 ps from the open-circuit transmitter (50 ohm and 200 fF per side) to the differential pad voltage. `stateye.py` prints `opening_ui`, `data_margin_ui` and `lock_ui` with the noise and jitter that it assumes. `model_train.py` trains the RTL on the model in the lane's timing (see below). `model_wave.py` writes the model's slicer-input waveform as time and voltage columns, which `scripts/lane_measure.py` reads like an ngspice wrdata file. `ami_check.py` loads the library through pyibis-ami, sends 6,000 PRBS31 bits through board14, samples the returned wave half a UI after each clock time as a simulator does, and fails on any error in 2,000 bits after the first 3,000. It also prints the errors of a simulator that would sample half a clock period late, which must be many. With `--lane` it folds the transistor eye of a lane run folder (`window.txt`, `sent.txt` and `lane_slicer.txt`), and the eye of the library's slicer input for the same bits and window without noise, as the lane bench does. It prints both and their difference in percent of the transistors' figure, and fails beyond the specification's 20%.
 
-`make model` runs the model bench at one corner and copies its parameter file to `build/model/params_CORNER.txt`, where `make eye`, `make training` and `make ami-check` look for it by default.
+`make model` runs the model bench at one corner and copies its parameter file to `build/model/params_CORNER.txt`, where `make eye`, `make training`, `make ami-check` and `make ibis` look for it by default. `make ami-check` also needs the lane run of `make lane` at the same corner, which it looks for in `build/signoff/jerphi.sim.lane/spec/lane/CORNER`. The lane takes about an hour. Each target stops with the command to run when its input is missing.
 
 ## Model and lane benches
 
@@ -137,7 +156,9 @@ The pulse response at the slicer input is the channel's impulse response after t
 
 The sampling phase comes from a model run of 60,000 clk250 cycles with the loop closed, PRBS31 at 300 ppm, 0.1 UIpp of sinusoidal jitter at 1 MHz and 1.5 ps rms of random jitter on the transmitter's edges. The first 6,000 cycles are left out. Even and odd bits keep their own phase histograms, each spread by the 1.5 ps of random jitter, and the bathtub is the mean error ratio of the two against an extra offset of the clock. The opening is the width of the run of offsets at an estimated 1e-12 that holds offset zero, and the data margin is the distance from offset zero to its nearer edge.
 
-The bathtub at ss below comes from the same ss parameter file (opening 0.414 UI, data margin 0.159 UI). Make it with:
+`make eye` draws the statistical eye to the left of the bathtub (`stateye.py --eye-plot`). It maps the error ratio against the slicer threshold and the time from the loop's mean sampling instant, over two UI, with the noise but without jitter, and its contours mark 1e-3 to 1e-12.
+
+The bathtub at ss below comes from the same ss parameter file (opening 0.414 UI, data margin 0.159 UI), and was drawn before the statistical eye was added beside it. Make it with:
 
 ```
 make model CORNER=ss
