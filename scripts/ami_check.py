@@ -125,9 +125,26 @@ def read_window(path):
     return values
 
 
+def corner_of(params):
+    try:
+        text = Path(params).read_text()
+    except FileNotFoundError:
+        raise CheckError(f"{params}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{params}: cannot read ({error})") from None
+    corners = [line.split("=", 1)[1].strip() for line in text.splitlines()
+               if line.split("=", 1)[0].strip() == "corner"]
+    if len(corners) != 1:
+        raise CheckError(f"{params}: {len(corners)} corner lines, expected one")
+    return corners[0]
+
+
 def lane_agreement(lane_dir, ami_params, impulse, library=None):
     """Eye of the transistor lane run against the library's slicer input for the same bits and window."""
     lane_dir = Path(lane_dir)
+    lane_corner, model_corner = corner_of(lane_dir / "model_params.txt"), corner_of(ami_params["params_file"])
+    if lane_corner != model_corner:
+        raise CheckError(f"the lane run in {lane_dir} is at {lane_corner}, the parameter file at {model_corner}")
     window = read_window(lane_dir / "window.txt")
     sent = lane_measure.read_bits(lane_dir / "sent.txt")
     time, values = lane_measure.read_wrdata(lane_dir / "lane_slicer.txt", 1)

@@ -463,6 +463,7 @@ def write_lane_run(folder, sent, wave, scale):
     np.savetxt(folder / "lane_slicer.txt", np.column_stack([times, scale * wave])[::5])
     (folder / "sent.txt").write_text("\n".join(str(bit) for bit in sent) + "\n")
     (folder / "window.txt").write_text("t0 = 1e-9\nui = 500e-12\nstart = 2e-8\nstop = 9e-8\ncode = 3\n")
+    (folder / "model_params.txt").write_text("# lane's own parameters\ncorner = test\n")
 
 
 @pytest.mark.parametrize("scale, height_error", [(1.5, 100 / 3), (0.8, 25.0)])
@@ -503,4 +504,9 @@ def test_ami_check_fails_on_a_missing_or_garbled_lane_run(tmp_path):
         ami_check.lane_agreement(tmp_path, ami_params, impulse)
     (tmp_path / "window.txt").write_text("t0 = 1e-9\nstart = 2e-8\nstop = 9e-8\n")
     with pytest.raises(ami_check.CheckError, match="no 'ui = number' line"):
+        ami_check.lane_agreement(tmp_path, ami_params, impulse)
+
+    # A lane run at another corner than the parameter file
+    (tmp_path / "model_params.txt").write_text("corner = nokit\n")
+    with pytest.raises(ami_check.CheckError, match="at nokit, the parameter file at test"):
         ami_check.lane_agreement(tmp_path, ami_params, impulse)
