@@ -135,6 +135,10 @@ def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
         status, _ = write_kit(tmp_path, pads={**pads, "ss": tmp_path / name})
         assert status == 1 and "c_comp_ff" in capsys.readouterr().err
 
+    # A pad bias above the supply
+    status, _ = write_kit(tmp_path, pads={**pads, "ff": pad_log(tmp_path, "ff", 90.0, 260.0, 1.5)})
+    assert status == 1 and "outside the supply" in capsys.readouterr().err
+
     # A parameter file of another corner
     params = {corner: params_for(corner, tmp_path) for corner in ibis.CORNERS}
     status, _ = write_kit(tmp_path, params={**params, "ff": params["ss"]})
