@@ -35,16 +35,19 @@ test: $(PYTHON_READY) logic-test
 
 # Transistor lane through pads and channel
 lane: $(PYTHON_READY) model-lib logic-bench
-	$(SIM) lane --corner $(CORNER)
+	$(SIM) lane --corner $(CORNER) --out $(LANE_RUN)
 
 # Interpolator: all codes, then forced UP and DN runs across window shifts
 pi: pi-inl pi-shift
 
+# Mismatch samples run where their rows have them, at tt
+SAMPLES = $(if $(filter tt,$(CORNER)),,--samples 0)
+
 pi-inl: $(PYTHON_READY)
-	$(SIM) pi_inl --corner $(CORNER)
+	$(SIM) pi_inl --corner $(CORNER) $(SAMPLES) --out build/signoff/pi_inl_$(CORNER)
 
 pi-shift: $(PYTHON_READY)
-	$(SIM) pi_shift --corner $(CORNER)
+	$(SIM) pi_shift --corner $(CORNER) $(SAMPLES) --out build/signoff/pi_shift_$(CORNER)
 
 # Block benches
 pad:
@@ -66,9 +69,7 @@ signoff: $(PYTHON_READY)
 include rtl/logic.mk
 
 # IBIS-AMI kit in build/ibis from the pad bench and the model's parameter files at tt, ss and ff
-ibis: model-lib ibis-pad $(PYTHON_READY)
-	@for corner in $(IBIS_CORNERS); do test -f $(MODEL_BUILD)/params_$$corner.txt || \
-	    { echo "make ibis: no $(MODEL_BUILD)/params_$$corner.txt; run make model CORNER=$$corner" >&2; exit 1; }; done
+ibis: model-lib ibis-pad $(PYTHON_READY) $(foreach corner,$(IBIS_CORNERS),$(MODEL_BUILD)/params_$(corner).txt)
 	python3 model/ibis.py $(foreach corner,$(IBIS_CORNERS),--pad $(corner)=$(IBIS_PAD_RUN)/spec/pad/$(corner)/run.log \
 	    --params $(corner)=$(MODEL_BUILD)/params_$(corner).txt) \
 	    --library $(MODEL_LIB) --corners signoff/jerphi.limits.toml --out $(IBIS_DIR)

@@ -13,7 +13,8 @@ CH ?= board14
 PARAMS ?= $(MODEL_BUILD)/params_$(CORNER).txt
 EYE_DIR = $(MODEL_BUILD)/eye_$(notdir $(basename $(CH)))_$(CORNER)
 PLOT ?= $(EYE_DIR)/eye.png
-LANE_DIR ?= build/signoff/jerphi.sim.lane/spec/lane/$(CORNER)
+LANE_RUN = build/signoff/lane_$(CORNER)
+LANE_DIR ?= $(LANE_RUN)/spec/lane/$(CORNER)
 MODEL_RUN = build/signoff/model_$(CORNER)
 TRAIN_DIR = $(MODEL_BUILD)/training_$(CORNER)
 TRAIN_PLOT ?= $(TRAIN_DIR)/training.png
@@ -53,23 +54,29 @@ model: $(MODEL_LIB) $(PYTHON_READY) logic-bench
 	@mkdir -p $(MODEL_BUILD)
 	cp $(MODEL_RUN)/spec/model/$(CORNER)/model_params.txt $(MODEL_BUILD)/params_$(CORNER).txt
 
+# Parameter file of one corner, from its model bench run when it is missing
+$(MODEL_BUILD)/params_%.txt:
+	@echo "make: no $@, running the model bench at $* first (about 17 CPU minutes)"
+	$(MAKE) model CORNER=$*
+
+# Lane run of one corner when it is missing; a missed row still leaves its waveforms
+$(LANE_DIR)/lane_slicer.txt:
+	@echo "make: no lane run in $(LANE_DIR), running make lane CORNER=$(CORNER) first (about an hour)"
+	$(MAKE) lane CORNER=$(CORNER) || test -f $@
+
 # Statistical eye and bathtub on the model at one corner; CH is board14 or a four-port Touchstone
-eye: $(MODEL_LIB) $(PYTHON_READY)
-	@test -f $(PARAMS) || { echo "make eye: no parameter file $(PARAMS); run make model CORNER=$(CORNER) or give PARAMS=" >&2; exit 1; }
+eye: $(MODEL_LIB) $(PYTHON_READY) $(PARAMS)
 	@mkdir -p $(dir $(PLOT))
 	python3 scripts/stateye.py --params $(PARAMS) --channel $(CH) --dir $(EYE_DIR) --plot $(PLOT) --eye-plot \
 	    --label "make eye CH=$(CH) CORNER=$(CORNER) PARAMS=$(PARAMS) PLOT=$(PLOT)"
 
 # The library through pyibis-ami on board14, sampled half a UI after each clock time, and its eye
 # beside the transistor lane's for the same bits
-ami-check: $(MODEL_LIB) $(PYTHON_READY)
-	@test -f $(PARAMS) || { echo "make ami-check: no parameter file $(PARAMS); run make model CORNER=$(CORNER) or give PARAMS=" >&2; exit 1; }
-	@test -f $(LANE_DIR)/lane_slicer.txt || { echo "make ami-check: no lane run in $(LANE_DIR); run make lane CORNER=$(CORNER) (about an hour) or give LANE_DIR=" >&2; exit 1; }
+ami-check: $(MODEL_LIB) $(PYTHON_READY) $(PARAMS) $(LANE_DIR)/lane_slicer.txt
 	python3 scripts/ami_check.py --params $(PARAMS) --dir $(MODEL_BUILD)/ami_check_$(CORNER) --lane $(LANE_DIR)
 
 # Training trace of the logic on the model in the lane's timing, from each of codes 0, 8, 16 and 24
-training: $(MODEL_LIB) $(PYTHON_READY) logic-bench
-	@test -f $(PARAMS) || { echo "make training: no parameter file $(PARAMS); run make model CORNER=$(CORNER) or give PARAMS=" >&2; exit 1; }
+training: $(MODEL_LIB) $(PYTHON_READY) logic-bench $(PARAMS)
 	@mkdir -p $(dir $(TRAIN_PLOT)) $(TRAIN_DIR)
 	python3 scripts/model_channel.py --params $(PARAMS) --run-dir $(TRAIN_DIR)/channel -o $(TRAIN_DIR)/impulse.txt
 	python3 scripts/model_train.py --params $(PARAMS) --impulse $(TRAIN_DIR)/impulse.txt --dir $(TRAIN_DIR) \
