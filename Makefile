@@ -74,3 +74,4 @@ clean:
 
 include model/model.mk
 include layout/layout.mk
+include flow/flow.mk

@@ -1,0 +1,6 @@
+# Logic through the stock OpenROAD flow
+
+.PHONY: flow
+
+flow:
+	sh flow/run_flow.sh
