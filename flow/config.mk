@@ -21,7 +21,7 @@ export GPL_TIMING_DRIVEN = 0
 
 # Repair at both corners
 export CORNERS = slow fast
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.05
 
 # Liberty's fanout limit of 8 binds the clock tree too

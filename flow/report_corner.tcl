@@ -39,8 +39,9 @@ if { [need_env FLOW_MODE] eq "timing" } {
   report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -digits 4 > $out/paths_$corner.rpt
   report_checks -path_delay min -group_path_count 5 -fields {slew cap fanout} -digits 4 >> $out/paths_$corner.rpt
 } else {
-  # clk250 at 250 MHz, random front-end words, register bus and reset idle
-  set_power_activity -input -activity 0.0
+  # Set clk250 at 250 MHz, random front-end words, register bus idle and reset released
+  set_power_activity -input -density 0
   set_power_activity -input_ports [get_ports {den[*] don[*] een[*] eon[*]}] -activity 0.5
+  set_power_activity -input_ports [get_ports rst_n] -density 0 -duty 1.0
   report_power -digits 4 > $out/power_$corner.rpt
 }
