@@ -22,12 +22,12 @@ set words [get_ports {den[*] don[*] een[*] eon[*]}]
 set_input_delay -clock clk250 -clock_fall -max 0.5 $words
 set_input_delay -clock clk250 -clock_fall -min 0.0 $words
 
-# Register bus, timed at the clk250 pin: setup 2.5 ns, hold 0 ns
+# Register bus, timed at the clk250 pin: setup 2.5 ns, hold 0 ns, outputs valid 2.5 ns after the edge
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
 set_input_delay -clock clk250 -max 1.5 $register_inputs
 set_input_delay -clock clk250 -min 0.0 $register_inputs
 set register_outputs [get_ports {reg_rdata[*] locked fault}]
-set_output_delay -clock clk250 -max 2.0 $register_outputs
+set_output_delay -clock clk250 -max 1.5 $register_outputs
 set_output_delay -clock clk250 -min 0.0 $register_outputs
 
 # Code bus to the interpolators, settled within 1.5 ns of clk250 at the pin
