@@ -11,9 +11,6 @@ export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/rtl/, reset_sync.sv bbpd_vote
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# ABC maps on the typical Liberty, so it is given the slow corner's share of the period
-export ABC_CLOCK_PERIOD_IN_PS = 2000
-
 # Floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
