@@ -32,14 +32,18 @@ def report(message):
     print(f"ibis: {message}", flush=True)
 
 
-def read_pad_log(path):
-    """r_term_diff_ohm, c_comp_ff and pad_bias_v from an ngspice log of benches/pad.sp."""
+def read_text(path):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise KitError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise KitError(f"{path}: cannot read ({error})") from None
+
+
+def read_pad_log(path):
+    """r_term_diff_ohm, c_comp_ff and pad_bias_v from an ngspice log of benches/pad.sp."""
+    text = read_text(path)
     figures = {}
     for name in PAD_FIGURES:
         found = re.findall(rf"^{name}\s*=\s*({NUMBER})(?:\s|$)", text, re.MULTILINE)
@@ -55,12 +59,7 @@ def read_pad_log(path):
 
 def read_params_corner(path):
     """The corner line of a model parameter file."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise KitError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
     corners = re.findall(r"^\s*corner\s*=\s*(\S+)\s*(?:#.*)?$", text, re.MULTILINE)
     if len(corners) != 1:
         raise KitError(f"{path}: {len(corners)} corner lines, expected one")
