@@ -8,7 +8,7 @@ PYTHON_READY := $(VENV)/ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build channel-check test lane pi pi-inl pi-shift pad ctle slicer deser retime channel signoff eye ibis ami-check layout clean
+.PHONY: all build channel-check test lane pi pi-inl pi-shift pad ctle slicer deser retime channel signoff spec-rows eye ibis ami-check layout clean
 
 all: build test
 
@@ -65,6 +65,12 @@ deser retime:
 # Whole sign-off, as CI runs it
 signoff: $(PYTHON_READY)
 	signoff run $(CONFIG)
+
+# Datasheet table of every row, from the run folders of a whole sign-off; LABEL names the run
+spec-rows:
+	@test -n "$(LABEL)" || { echo "make spec-rows: give LABEL=, the run that made build/signoff" >&2; exit 1; }
+	python3 scripts/spec_rows.py --run build/signoff --config $(CONFIG) signoff/pi_blend.toml \
+	    --pending signoff/pending --label "$(LABEL)" --out doc/spec_rows.rst
 
 include rtl/logic.mk
 

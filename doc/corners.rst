@@ -176,7 +176,7 @@ The hot fast case of the CTLE is kept as the row ``ctle_peaking_ff_hot`` in ``si
 Interpolator
 ------------
 
-The interpolator walk, the window-shift bench and the retime bench were run once at each crossing on the interpolator as it stands (second select timing, 30 fF on each slot, second corrector), from ``signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4`` with ``pi_inl``, ``pi_shift`` and ``retime``. Every figure comes from the schematics. The limits are those of the rows at the locked corners.
+The interpolator walk, the window-shift bench and the retime bench were run once at each crossing on the interpolator as it stands (second select timing, 30 fF on each slot, second corrector), from ``signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4`` with ``pi_inl``, ``pi_shift`` and ``retime``. Every figure comes from the schematics. These runs predate the drawn blending stages, with their wider first doubler and the 14 fF slot cmim, and have not been repeated on the extracted block. The limits are those of the rows at the locked corners.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 jerphi datasheet
 ================
 
-jerphi receives 2 Gb/s NRZ on a DC-coupled differential pair and delivers four 4-bit words (data and edge samples, even and odd) at 250 MHz to its logic. This sheet gives the figures of the blocks that are built. Every figure comes from the schematics (no block is drawn yet), simulated in ngspice 45 with the kit's models, and names the run that made it.
+jerphi receives 2 Gb/s NRZ on a DC-coupled differential pair and delivers four 4-bit words (data and edge samples, even and odd) at 250 MHz to its logic. This sheet gives the figures of the blocks that are built. Every figure comes from ngspice 45 with the kit's models and names the run that made it. The blending stages of both interpolators (pi_blend) are simulated from their extracted layout wherever an interpolator is in the bench, and every other block from its schematic.
 
 Operating conditions
 --------------------
@@ -30,6 +30,13 @@ Operating conditions
      - -40 C
      - best case
 
+Specification rows
+------------------
+
+Every row of the specification and every row of the project's own at each corner where it is judged. Rows that are open stand in ``signoff/pending`` with their reasons and attempts, and stretch rows gate nothing.
+
+.. include:: spec_rows.rst
+
 Input
 -----
 
@@ -38,7 +45,7 @@ The pads are terminated in 2 x 50 ohm of rppd to a centre tap that rx_bias holds
 Block figures
 -------------
 
-All figures come from one run of ``.ci/run`` on a clean clone of commit 2c852ac, on the schematics, except the slicer's clock to output at ss and ff, which comes from the slicer bench at those corners, run while the slicer was designed.
+All figures come from one run of ``.ci/run`` on a clean clone of commit 15323a6, except the slicer's clock to output at ss and ff, which comes from the slicer bench at those corners, run while the slicer was designed. The interpolator rows are on the extracted blending stages, and the other rows on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -88,47 +95,79 @@ All figures come from one run of ``.ci/run`` on a clean clone of commit 2c852ac,
      - 456
      - 464
    * - Interpolator INL (ps)
-     - 6.8
-     - 18.2
-     - 6.9
+     - 7.6
+     - 11.8
+     - 7.8
    * - Interpolator smallest and largest step (ps)
-     - 20.1 / 39.9
-     - 8.5 / 56.4
-     - 21.4 / 43.1
+     - 19.7 / 40.2
+     - 14.8 / 48.4
+     - 20.9 / 43.0
    * - INL(c+8) - INL(c), worst (ps)
-     - 5.4
-     - 13.1
-     - 3.2
+     - 4.6
+     - 9.7
+     - 3.5
    * - Delay from P0 to the slicer clock at code 0 (ps)
-     - 961
-     - 1323
-     - 695
+     - 941
+     - 1304
+     - 682
    * - CKD and CKDB duty cycle, corrector closed (%)
-     - 49.4 / 50.0
-     - 46.2 / 52.3
-     - 49.6 / 50.1
+     - 49.6 / 49.9
+     - 46.9 / 51.6
+     - 49.7 / 50.1
    * - CKE and CKEB duty cycle, corrector closed (%)
-     - 49.1 / 50.1
-     - 45.5 / 52.5
-     - 49.3 / 50.1
+     - 49.3 / 49.8
+     - 48.0 / 50.1
+     - 49.5 / 49.9
    * - Select and mux lines move after the selected clock (ps)
-     - 621 to 750
-     - 740 to 894
+     - 621 to 735
+     - 749 to 889
      - 594 to 696
    * - Longest and shortest period, forced UP and DN (ps)
-     - 1046.0 / 964.2
-     - 1064.2 / 956.4
-     - 1045.0 / 959.9
+     - 1046.4 / 963.4
+     - 1054.6 / 961.1
+     - 1045.3 / 961.4
    * - Narrowest pulse, forced UP and DN (ps)
-     - 455.3
-     - 395.6
-     - 459.1
+     - 454.1
+     - 437.9
+     - 459.0
    * - Interpolator walk bench power, eight phase buffers and both interpolators (mW)
-     - 4.74
-     - 3.78
-     - 5.81
+     - 5.02
+     - 4.07
+     - 6.13
 
-The slicer offset over 30 fixed-seed mismatch samples at tt has a mean of -0.19 mV and a sigma of 6.18 mV. Over 10 fixed-seed samples at tt the interpolator INL is 28.3 ps at worst, with a smallest step of 10.7 ps and a largest of 58.4 ps, and CKD's duty spans 46.9 to 50.9% and CKE's 45.9 to 50.6%.
+The slicer offset over 30 fixed-seed mismatch samples at tt has a mean of -0.19 mV and a sigma of 6.18 mV. Over 10 fixed-seed samples at tt the interpolator INL is 23.0 ps at worst, with a smallest step of 12.9 ps and a largest of 60.0 ps, and CKD's duty spans 48.4 to 50.5% and CKE's 47.1 to 50.5%.
+
+Blending stages layout
+----------------------
+
+The blending stages of both interpolators (pi_blend) are the one drawn block. ``layout/pi_blend.tcl`` places the kit's Magic device generators and wires them with straight straps, and ``make layout`` draws it under ``build/layout/``, extracts it with ``signoff extract`` (capacitance only) and redraws the picture below. Every bench that holds an interpolator simulates that extracted netlist in place of the schematic, and the other blocks stay schematics.
+
+.. image:: pi_blend_layout.png
+   :width: 100%
+
+The 16 second-doubler units sit in one row of columns 2.1 um wide, N devices above and P devices below a channel of eight h tracks, and the 8 first-doubler units span two columns each above a channel of four slot tracks. Each track runs the whole width between vss shields 0.4 um away, each gate stub crosses its whole channel, and each output crosses the h channel on Metal4 and leaves on Metal2 at the bottom edge, so every slot, h node and output sees the same wire whatever its place, and the wrap from c15 to c0 costs nothing extra. A dummy column at each end gives c0 and c15 the neighbours of the others. The stubs of c0 and c15 that sit on h0 face those dummy columns instead of a stub of their own node, which is why h0 carries 0.8 fF more wire than the other h nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size (um)
+     - 41.4 x 26.0 (1,074.7 um2)
+   * - Devices
+     - 128 transistors, 12 dummies with every terminal on a rail
+   * - DRC in the kit's deck, LVS against ``cells/pi_blend.spice``
+     - no error; match, 22 ports
+   * - Wire on each output c0 to c15 (fF)
+     - 3.00 (2.95 on c0 and c15)
+   * - Wire on each h node (fF)
+     - 17.05 (17.82 on h0, 17.12 on h7)
+   * - Wire on each slot input (fF)
+     - 12.25 (12.44 on p0)
+   * - All wire of the block (fF)
+     - 209.4
+
+The blend bench drives pi_blend's extracted netlist alone from four slot drivers, each the stack of a slot mux leg widened to give the 170 ps slot edge (10 to 90%) that the blend row assumes at tt, into 14 fF of slot cmim and 3 fF of wire, with its outputs loaded by the selector's input gates and the retiming clock inverter, and measures the 16 output delays against a straight line over one slot spacing. In the CI run of commit 15323a6 the blend INL is 5.70, 8.15 and 8.92 ps at tt, ss and ff (limit 20 ps), with steps of 20.6 to 39.4, 18.7 to 39.1 and 24.3 to 46.1 ps. Its slot edges rise in 170, 242 and 113 ps from 10 to 90%. The mux's own leg gives about 340 ps at tt in the interpolator, so the bench judges the blend's own symmetry and not the interpolator's steps, which pi_inl measures.
 
 Model
 -----
@@ -143,21 +182,21 @@ These figures come from the model bench of the same CI run, which measures the b
      - ss
      - ff
    * - Opening at an estimated 1e-12 (UI)
-     - 0.565
-     - 0.414
-     - 0.634
+     - 0.567
+     - 0.431
+     - 0.628
    * - Data margin (UI)
-     - 0.247
-     - 0.159
-     - 0.290
+     - 0.243
+     - 0.183
+     - 0.288
    * - Opening with the sampling phase fixed (UI)
      - 0.812
      - 0.764
      - 0.843
    * - Lock time of the RTL, worst of codes 0, 8, 16 and 24 (UI)
-     - 688
-     - 456
-     - 232
+     - 696
+     - 184
+     - 280
    * - Code the RTL settled on from code 0
      - 8
      - 30
@@ -166,10 +205,10 @@ These figures come from the model bench of the same CI run, which measures the b
      - 0.71
      - 0.79
      - 0.63
-   * - CPU time of the model bench (s)
-     - 881
-     - 823
-     - 953
+   * - CPU time of the model bench, its own process and every child (s)
+     - 622
+     - 573
+     - 650
 
 Lane
 ----
@@ -193,39 +232,126 @@ Every column comes from the lanes of the same CI run. The correctors' preset hel
      - 425
    * - PRBS7 bits compared / errors
      - 264 / 0
-     - 256 / 0
+     - 264 / 0
      - 264 / 0
    * - Eye height at the slicer input, transistors / model (mVppd)
-     - 368 / 358
-     - 390 / 382
+     - 367 / 358
+     - 392 / 382
      - 350 / 349
    * - Eye width at the slicer input, transistors / model (UI)
-     - 0.838 / 0.843
-     - 0.787 / 0.794
-     - 0.863 / 0.874
+     - 0.839 / 0.843
+     - 0.784 / 0.794
+     - 0.866 / 0.874
    * - Net RTL vote on the words three and four codes early (words)
      - +3 (3)
      - +3 (3)
      - +3 (3)
-   * - Energy per bit (pJ/bit)
-     - 3.89
-     - 3.24
-     - 4.62
-   * - CPU time of the transient, in all and per compared bit (s)
-     - 1687 / 6.39
-     - 1244 / 4.86
-     - 1964 / 7.44
-   * - CPU time of the whole lane bench (s)
-     - 2981
-     - 2384
-     - 3540
+   * - Energy per bit, vdda, vddc and vddd (pJ/bit)
+     - 4.02
+     - 3.38
+     - 4.77
+   * - Transient analysis time as ngspice reports it, in all and per compared bit (s)
+     - 1310 / 4.96
+     - 973 / 3.69
+     - 1526 / 5.78
+   * - CPU time of the whole lane bench, its own process and every child (s)
+     - 2229
+     - 1792
+     - 2458
+
+ngspice's transient analysis time counts elapsed time, so it depends on how busy the machine is. In the CI run of 1fc4fe4 the same lanes reported 1,844, 1,387 and 2,144 s, and their benches 3,330, 2,739 and 3,651 CPU s.
 
 The edge order check compares each edge sample with its two neighbouring data bits wherever they agree, using the order eon[i], den[i], een[i], don[i] of the four words. The eye is folded over the compared bits at the measured delay from the transmitter. After the reset the bus steps from code 0 to four codes below the lane's code, one code every 1.5 ns, and the walk then moves one code every 4 ns, one clk250 update. The vote check takes the words sampled while the clock is three and four codes early. Where the correctors' preset is lost (``lane_preset`` in ``signoff/pending``), the lane holds its reset for 30 ns.
+
+Energy by block
+---------------
+
+The lane draws its three supply pins apart, so its energy splits by block. The logic is not in the lane, and its figure is the flow's estimate from the routed netlist (see Logic below), which assumes that the front-end words toggle in half the clk250 cycles, the register bus is idle and OpenSTA propagates the activity inside. The transistor figures come from the lanes of the CI run of commit 15323a6, averaged over the compared bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (supply)
+     - tt
+     - ss
+     - ff
+   * - Termination, bias and CTLE (vdda), transistors (pJ/bit)
+     - 0.97
+     - 0.91
+     - 1.07
+   * - Phase buffers, interpolators and clock drivers (vddc), transistors (pJ/bit)
+     - 2.54
+     - 2.04
+     - 3.09
+   * - Slicers, clock divider and deserialisers (vddd), transistors (pJ/bit)
+     - 0.51
+     - 0.44
+     - 0.60
+   * - Lane, the three together (pJ/bit)
+     - 4.02
+     - 3.38
+     - 4.77
+   * - Logic with its clk250 tree, routed netlist at the typical corner, estimate (pJ/bit)
+     - 13.2
+     -
+     -
+
+The logic's estimate is larger than the whole lane. The energy row of the specification is judged on the lane's figure alone, so ``energy_logic`` in ``signoff/pending`` lists the gap.
+
+Logic
+-----
+
+The logic is placed and routed by the kit's stock OpenROAD flow (``make flow``, ``flow/run_flow.sh``), which reads the SystemVerilog through slang, repairs setup and hold at the slow and fast corners, and routes with the platform's own settings. The routed design is then timed at each corner's Liberty with its extracted parasitics, scaled by 1.11 at the slow corner and 0.89 at the fast one, and a 5% derate. The constraints (``flow/constraint.sdc``) give clk250 its 4 ns period and word_clk as clk250 divided by two, the register bus 2.5 ns of setup and no hold at the clk250 pin with read data and status valid 2.5 ns after the edge, and the front-end words 0 to 0.5 ns after clk250 falls. The interpolator bus (dg, dm, eg and em) leaves clk250 flip-flops and must settle within 1.5 ns of the clk250 edge at the pin. The figures come from the flow bench of the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells, of them flip-flops
+     - 3,207, 344
+   * - Cell area, utilisation
+     - 49,147 um2, 50%
+   * - Routing violations
+     - 0
+   * - Worst setup and hold slack, slow corner, 5% derate (ns)
+     - 0.025, 0.205
+   * - Worst setup and hold slack, fast corner, 5% derate (ns)
+     - 0.827, 0.056
+   * - Power at 250 MHz, typical corner, estimate (mW)
+     - 26.5 (sequential 9.3, combinational 12.3, clock tree 4.9)
+
+IBIS-AMI kit
+------------
+
+``make ibis`` writes the kit into ``build/ibis``: ``jerphi.ibs`` (IBIS 7.0), ``jerphi.ami``, ``libjerphi_ami.so`` for Linux x86_64, and the model's parameter files at tt, ss and ff. The component jerphi has the pins rxp and rxn as a differential pair on the Input model jerphi_rx, with die pads only and no package. The Typ, Min and Max columns hold the tt, ss and ff corners, and the AMI parameter ``corner`` follows the simulator's corner in the same way, except for C_comp, whose Min and Max are its smallest and largest values. The figures below come from the pad bench on the schematics in the CI run of commit 15323a6. C_comp includes the CTLE input, so it is larger than the 200 fF of pad and ESD alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (Typ)
+     - ss (Min)
+     - ff (Max)
+   * - Differential termination at 10 MHz (ohm)
+     - 99.70
+     - 108.71
+     - 91.28
+   * - C_comp, each pad at 1 GHz (fF)
+     - 281.1
+     - 298.0
+     - 263.4
+   * - Pads' own bias (V)
+     - 0.800
+     - 0.761
+     - 0.840
+
+The clamp tables hold the linear termination and leave out the ESD diodes' conduction and the centre tap's common-mode impedance. ``AMI_Init`` returns 0 with a message for a garbled parameter string, an unknown corner (such as nokit), or a parameter file of another corner. The tests load the kit through pyibis-ami, and a reader that samples each returned clock time plus 0.5 UI recovers 2,000 PRBS31 bits on board14 with no error.
 
 Known limits
 ------------
 
-At ss the interpolator misses three rows. Its select lines move inside their window at every corner, but at ss the blends' steps span 8.5 to 56.4 ps and the duty-cycle corrector cannot reach the selector's own duty inside the interpolator, so CKD runs at 46.2% and CKE at 45.5%. The longest forced-step period there is 1,064 ps and the narrowest pulse 396 ps. The synchroniser's ratio of time left to resolution time constant is below 36 at tt and ss. The duty corrector settles in 30.5 ns at ff, and it fails at two crossed corners. Every open row is listed with its figures in ``signoff/pending``.
+At ss the interpolator misses three rows on the extracted blending stages. Its select lines move inside their window at every corner, but at ss the code steps span 14.8 to 48.4 ps and the duty-cycle corrector cannot reach the selector's own duty inside the interpolator, so CKD runs at 46.9% and CKE at 48.0%. The longest forced-step period there is 1,055 ps. The synchroniser's ratio of time left to resolution time constant is below 36 at tt and ss. The duty corrector settles in 30.5 ns at ff, and it fails at two crossed corners, which were run on the schematic of the blending stages before they were drawn. The swapped-corrector patch is caught by the clock driver's duty row but not by the model's rows, because the model bench stops at ss on the broken clock. The logic's estimated power is larger than the lane's own energy and is not in the energy row's figure. Every open row is listed with its figures in ``signoff/pending``.
 
 Channel used by the benches
 ---------------------------
@@ -235,7 +361,7 @@ board14 is the project's own RLGC ladder for 70 cm of stripline with two connect
 Simulation cost
 ---------------
 
-The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 376 to 425 bits, of which 256 to 264 are compared, in 1,244 to 1,964 CPU seconds of transient (4.9 to 7.4 s a compared bit), and the whole lane bench takes 40 to 59 CPU minutes. Each interpolator walk (both interpolators over 177 ns) takes 12 to 15 CPU minutes, and a CI run holds 19 of them. The CI run of commit 2c852ac took 100 minutes on 8 cores.
+The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 376 to 425 bits, of which 264 are compared, and ngspice reported 973 to 1,526 s of transient analysis time for them (3.7 to 5.8 s a compared bit). That time is elapsed time, so it grows when the machine is busy: the CI run of 1fc4fe4 reported 1,387 to 2,144 s. The whole lane bench took 30 to 41 CPU minutes. Each interpolator walk (both interpolators over 177 ns) took 9 to 11 minutes of wall time in the CI run of 15323a6, which holds 19 of them, and the logic's flow took about 15 minutes. That CI run took 77 minutes on 8 cores (spec group 3,236 s, faults 1,149 s), and the final run of this landing CI_FINAL.
 
 Registers
 ---------

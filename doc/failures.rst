@@ -364,3 +364,17 @@ With a 30 ns reset the data corrector settles in its fast mode at ss (trim 0.49 
 The ss lane's deck, copied by hand with the odd path's nodes added to its ``.save`` and run with ngspice to 130 ns, shows every odd slicer decision right at the next CKD edge. The loss is in the odd deserialiser, whose first stage is clocked by CKD and whose second stage by CKDB, so the second stage must take the first stage's output within the high time of CKD (about 490 ps from CKD's rise to CKDB's there). For a 1 the first stage pulls its output low through the clocked NMOS stack into the 7.9 kohm and 14 fF hold delay. The delayed line crosses 0.57 V about 296 ps after CKD rises and has reached only 0.31 to 0.36 V when CKDB rises, and the second stage's master, which must pull its dynamic node high through two series PMOS gated by that line, has not done so. A 0 passes, because that master pulls low through one NMOS. The deserialiser bench reported a 169 ps setup margin for this stage with ideal 45% clocks at ss, because it timed the line's 0.57 V crossing and not the master's node, so it missed the failure.
 
 The bench now times the first shift stage at its master's dynamic node (s1x). On that measure the stage had 68.6 ps of setup at ss with 50% clocks and 29.1 ps with CKD high for 46% of the period (a copy of the bench with its clock pulses shortened). Doubling the master's PMOS pair alone (S1a and S1b, 0.6 to 1.2 um), tried first, gave 0 errors in a copy of the ss lane deck but only 54.9 ps at 50%, because a 0 then had to pull s1x down through the 0.4 um NMOS against the wider pair while the line was still rising. The first hold delay is now 3.7 kohm instead of 7.9 kohm, with the wider PMOS pair and the NMOS doubled to 0.8 um. The bench then gives 160.9 ps at ss with 50% clocks, 123.9 ps with 46% and 104.0 ps with 44%, while the hold margin that the delay exists for is 164.8 ps at ff, where it is smallest (deserialiser bench outside CI). The bench also stops now when any one of its data nodes never changes around a capture, where before a stuck node was hidden by the others of its figure. With the mended cell the lane benches at tt, ss and ff compared 264, 256 and 264 bits with no error, both when run with ``signoff sim`` outside CI and in the CI run of 2c852ac. At ss the shunted deck held the corrector preset taken from the lane's own interpolator run, where the data corrector had settled at 46.2% duty.
+
+Blending stages short of the rails at ss once drawn
+---------------------------------------------------
+
+The first layout of pi_blend ran each slot track and each h track the whole width of the block between vss shields 0.22 um away, put a vss stub between every two columns of the second doubler, and took each output strap across the channel on Metal2 between its own unit's gate stubs. Its extraction gave 32.0 fF of wire on each h node (23.8 fF of it to the shields, and 2.4 fF to the even output between its stubs, which switches the other way), 22.9 fF on each slot and 4.0 fF on each output. The first doubler had been sized with no wire on its outputs. In the blend bench at ss its h nodes swung only from 0.25 to 1.02 V, and the outputs had not reached a steady period within 5 ns. In the code walk at tt CKD's duty fell to 45.7% and the largest step rose to 51.2 ps.
+
+The tracks then moved to 0.4 um from their shields, the column stubs went (the stubs that face each other across a column boundary are on the same h node), and the output straps now cross the channel on Metal4. That left 17.0 fF on each h node, 12.3 fF on each slot and 3.0 fF on each output. With the first doubler still at 0.9 and 0.4 um and the slot cmim at 30 fF, the code walk at ss dropped CKD cycles. Its slots swung from 0.21 to 0.95 V and its h nodes from 0.39 to 1.10 V, where the schematic's swung from 0.17 to 0.97 V and from 0.11 to 1.13 V in the same deck, and at tt CKE's duty was 48.8%.
+
+The first doubler is now 1.2 and 0.55 um, and the slot cmim 14 fF instead of 30 fF, so that each slot keeps the first cut's total load. The same ss deck then swings the slots from 0.11 to 1.03 V and the h nodes from 0.05 to 1.13 V. A wider first doubler (1.35 and 0.6 um) gave nearly the same figures at ss, but a longest forced-step period of 1,047.1 ps at tt, where the narrower one gives 1,046.4 ps. These runs were made with ``signoff sim`` of pi_inl, pi_shift and the blend bench outside CI, and the ss swings in copies of the pi_inl deck cut to 45 ns with the slot and h nodes saved.
+
+Logic short of setup at the slow corner on the first constraints
+----------------------------------------------------------------
+
+The first constraints gave the register bus 2 ns of input delay at the clk250 pin, which leaves 2 ns of setup, and gave the status outputs no more than the period less their output delay. At the slow corner with a 5% derate the routed logic then had -0.168 ns of setup on a reg_addr path, where the flow had put a hold-delay cell, and, once that was mended, -0.26 ns on locked and fault. The register bus now needs 2.5 ns of setup at the pin and gets its read data and status 2.5 ns after the edge, which a host that times its writes against the clk250 it receives can meet. The routed logic then has 0.025 ns of setup slack at the slow corner, the least of the four slacks, on the interpolator bus (dg[3]). Timing-driven global placement in the stock flow stops in OpenSTA (an assertion in the required-time update while it removes buffers) when word_clk is declared on its port, so placement is driven by wire length alone, and clock-tree building, repair and routing run with that clock declared. These runs were made with the flow bench outside CI.

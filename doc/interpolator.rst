@@ -48,12 +48,12 @@ Rank A is a static master-slave flip-flop on a buffered copy of the retime clock
 Slot edges
 ----------
 
-With fast transistors the slot edges were short next to the 125 ps between slots, so the first doubler's blend landed late and the steps repeated a four-code pattern (32, 50, 22 and 26 ps at ff). Each slot node now carries 30 fF of cmim, which slows the slot edges enough for a linear blend.
+With fast transistors the slot edges were short next to the 125 ps between slots, so the first doubler's blend landed late and the steps repeated a four-code pattern (32, 50, 22 and 26 ps at ff). Each slot node was then given 30 fF of cmim, which slows the slot edges enough for a linear blend. The drawn blending stages hold 12 fF of slot track, and their first doubler is wider for the wire on its own outputs, so the cmim is now 14 fF and each slot keeps about the same load. The slot mux gives edges of about 340 ps (10 to 90%) at tt with that load.
 
 Results
 -------
 
-These figures come from one run of ``.ci/run`` on a clean clone of commit 2c852ac, on the schematics. The crossed corners were run once outside CI (Crossed corners, "Interpolator").
+These figures come from one run of ``.ci/run`` on a clean clone of commit 15323a6, with the blending stages extracted from their layout and the other cells as schematics. The crossed corners were run once outside CI on the schematics, before the blending stages were drawn (Crossed corners, "Interpolator").
 
 .. list-table::
    :header-rows: 1
@@ -63,40 +63,40 @@ These figures come from one run of ``.ci/run`` on a clean clone of commit 2c852a
      - ss
      - ff
    * - Select line moves (pi_shift), ps
-     - 621 to 721
-     - 752 to 894
+     - 621 to 727
+     - 749 to 889
      - 594 to 688
    * - Mux line moves (pi_shift), ps
-     - 706 to 750
-     - 740 to 873
-     - 663 to 696
+     - 709 to 735
+     - 766 to 862
+     - 660 to 696
    * - Longest period, forced UP and DN, ps
-     - 1046.0
-     - 1064.2
-     - 1045.0
+     - 1046.4
+     - 1054.6
+     - 1045.3
    * - Shortest period, ps
-     - 964.2
-     - 956.4
-     - 959.9
+     - 963.4
+     - 961.1
+     - 961.4
    * - Narrowest pulse, ps
-     - 455.3
-     - 395.6
-     - 459.1
+     - 454.1
+     - 437.9
+     - 459.0
    * - INL, ps
-     - 6.8
-     - 18.2
-     - 6.9
+     - 7.6
+     - 11.8
+     - 7.8
    * - Smallest and largest step, ps
-     - 20.1, 39.9
-     - 8.5, 56.4
-     - 21.4, 43.1
+     - 19.7, 40.2
+     - 14.8, 48.4
+     - 20.9, 43.0
    * - CKD and CKE duty, %
-     - 49.4, 49.1
-     - 46.2, 45.5
      - 49.6, 49.3
+     - 46.9, 48.0
+     - 49.7, 49.5
    * - Rank A time constant, time left and their ratio
      - 28.7 ps, 711 ps, 24.8
      - 37.5 ps, 589 ps, 15.7
      - 20.1 ps, 792 ps, 39.4
 
-The periods and the narrowest pulse hold at tt and ff and miss at ss. The select lines move inside their window, so the error comes from the selector and the blends. After an UP step the first edge from an even selector input, which is the first input of a new AOI22 pair, comes about 9 ps late at tt, while the blended clocks themselves step between 27.8 and 36.6 ps. At ss the 30 fF on the slots makes the first doubler's quarter blends uneven (steps of 8.5 to 56.4 ps), so the slot load needs to be tuned between ss and ff. At ss the clock driver's corrector cannot reach the selector's own duty, and its trim stops at 0.48 V while its two averages are 0.115 V apart. Rank A regenerates too slowly for the synchroniser's ratio of 36 at tt and ss, because its master nodes carry the slave and, through it, the predecode gates.
+The periods hold at tt and ff and miss at ss, and the narrowest pulse holds at every corner. The select lines move inside their window, so the error comes from the selector and the blends. After an UP step the first edge from an even selector input, which is the first input of a new AOI22 pair, comes about 9 ps late at tt, while the blended clocks themselves stepped between 27.8 and 36.6 ps on the schematic. At ss the first doubler's quarter blends are uneven (steps of 14.8 to 48.4 ps, 8.5 to 56.4 ps on the schematic with 30 fF on the slots), so the slot load and the first doubler's drive need to be tuned between ss and ff. At ss the clock driver's corrector cannot reach the selector's own duty (in the CI run of 2c852ac, on the schematics, its trim stopped at 0.48 V while its two averages were 0.115 V apart). Rank A regenerates too slowly for the synchroniser's ratio of 36 at tt and ss, because its master nodes carry the slave and, through it, the predecode gates.

@@ -2,7 +2,7 @@
 
 The model is the IBIS-AMI library `build/model/libjerphi_ami.so`, built by `make build` with g++ (C++17, `-O2`). Its `AMI_Init` applies the CTLE to the impulse response that the simulator passes in. `AMI_GetWave` runs the CTLE, four slicers with one offset and Gaussian noise, the two interpolators from their absolute delay tables and duty cycles, and the CDR loop (`CdrLoop`, the bit-exact copy of the RTL), and it returns one clock time per bit. The same code serves the logic bench through the front-end interface in `frontend.h`.
 
-Every figure that the model produces is an estimate from block runs of the schematic at one corner. The model carries no transistor noise other than the slicer's and the CTLE's, and it carries no nonlinearity.
+Every figure that the model produces is an estimate from block runs at one corner, on the schematics and on the extracted blending stages of the interpolators. The model carries no transistor noise other than the slicer's and the CTLE's, and it carries no nonlinearity.
 
 ## Clock times
 
@@ -35,7 +35,7 @@ The string is an IBIS-AMI tree, for example `(jerphi (params_file "build/model/p
 
 The Typ, Min and Max columns of the IBIS model hold the tt, ss and ff corners, and `corner` follows the simulator's corner in the same way. C_comp is the exception, because IBIS wants its Min and Max to be the smallest and largest values. C_comp and the termination come from `benches/pad.sp` at each corner. The bench finds the impedance at the pads from its 100 ohm reference port. `r_term_diff_ohm` is its real part at 10 MHz, and `c_comp_ff` is the capacitance of each pad, twice the differential one, at 1 GHz. `pad_bias_v` is the pads' own voltage once the port is removed. The `[GND Clamp]` and `[POWER Clamp]` tables split half the differential termination between ground and supply, so that together they hold the pad at `pad_bias_v` through that resistance. They leave out the ESD diodes' conduction and the high common-mode impedance of the centre tap, and the component has no package.
 
-`make ibis` runs the pad bench at the three corners (`signoff sim signoff/jerphi.toml pad --corner tt,ss,ff --samples 0 --out build/signoff/ibis_pad`) and stops when a parameter file is missing, naming the `make model` command that writes it.
+`make ibis` runs the pad bench at the three corners (`signoff sim signoff/jerphi.toml pad --corner tt,ss,ff --samples 0 --out build/signoff/ibis_pad`), and the model bench at each corner whose parameter file is missing.
 
 ## Parameter file
 
@@ -80,7 +80,7 @@ make ibis
 
 `model_params.tcl` runs the interpolator walk (`benches/pi_walk.tcl table`) unless `-pi` names a file of its figures. `model_channel.py` takes the pads' values from the parameter file and writes h(t) dt at 1 ps from the open-circuit transmitter (50 ohm and 200 fF per side) to the differential pad voltage. `stateye.py` prints `opening_ui`, `data_margin_ui` and `lock_ui` with the noise and jitter that it assumes. `model_train.py` trains the RTL on the model in the lane's timing (see below). `model_wave.py` writes the model's slicer-input waveform as time and voltage columns, which `scripts/lane_measure.py` reads like an ngspice wrdata file. `ami_check.py` loads the library through pyibis-ami, sends 6,000 PRBS31 bits through board14, samples the returned wave half a UI after each clock time as a simulator does, and fails on any error in 2,000 bits after the first 3,000. It also prints the errors of a simulator that would sample half a clock period late, which must be many. With `--lane` it folds the transistor eye of a lane run folder (`window.txt`, `sent.txt` and `lane_slicer.txt`), and the eye of the library's slicer input for the same bits and window without noise, as the lane bench does. It prints both and their difference in percent of the transistors' figure, and fails beyond the specification's 20%.
 
-`make model` runs the model bench at one corner and copies its parameter file to `build/model/params_CORNER.txt`, where `make eye`, `make training`, `make ami-check` and `make ibis` look for it by default. `make ami-check` also needs the lane run of `make lane` at the same corner, which it looks for in `build/signoff/jerphi.sim.lane/spec/lane/CORNER`. The lane takes about an hour. Each target stops with the command to run when its input is missing.
+`make model` runs the model bench at one corner and copies its parameter file to `build/model/params_CORNER.txt`, where `make eye`, `make training`, `make ami-check` and `make ibis` look for it by default. When that file is missing, each of them runs `make model` at that corner first (about 17 CPU minutes), and `make ibis` does so at tt, ss and ff. `make ami-check` also needs the lane run of `make lane` at the same corner, which it looks for in `build/signoff/lane_CORNER/spec/lane/CORNER` and runs first when it is missing (about an hour). `PARAMS=` and `LANE_DIR=` point them at other runs.
 
 ## Model and lane benches
 
