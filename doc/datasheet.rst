@@ -346,7 +346,7 @@ IBIS-AMI kit
      - 0.761
      - 0.840
 
-The clamp tables hold the linear termination and leave out the ESD diodes' conduction and the centre tap's common-mode impedance. ``AMI_Init`` returns 0 with a message for a garbled parameter string, an unknown corner (such as nokit), or a parameter file of another corner. The tests load the kit through pyibis-ami, and a reader that samples each returned clock time plus 0.5 UI recovers 2,000 PRBS31 bits on board14 with no error.
+The clamp tables hold the linear termination and leave out the ESD diodes' conduction and the centre tap's common-mode impedance. ``AMI_Init`` returns 0 with a message for a garbled parameter string, an unknown corner (such as nokit), or a parameter file of another corner. The tests load the kit through pyibis-ami, and a reader that samples each returned clock time plus 0.5 UI recovers 2,000 PRBS31 bits on board14 with no error. ``make ami-check CORNER=tt``, run on the tt model and lane folders of the CI run of commit 15323a6, recovered 2,000 PRBS31 bits with no error at half a UI after each clock time (322 errors at a whole UI), and its eye at the slicer input differed from the transistor lane's by 2.4% in height (358.2 against 367.2 mVppd) and 0.4% in width (0.843 against 0.840 UI).
 
 Known limits
 ------------
@@ -361,7 +361,7 @@ board14 is the project's own RLGC ladder for 70 cm of stripline with two connect
 Simulation cost
 ---------------
 
-The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 376 to 425 bits, of which 264 are compared, and ngspice reported 973 to 1,526 s of transient analysis time for them (3.7 to 5.8 s a compared bit). That time is elapsed time, so it grows when the machine is busy: the CI run of 1fc4fe4 reported 1,387 to 2,144 s. The whole lane bench took 30 to 41 CPU minutes. Each interpolator walk (both interpolators over 177 ns) took 9 to 11 minutes of wall time in the CI run of 15323a6, which holds 19 of them, and the logic's flow took about 15 minutes. That CI run took 77 minutes on 8 cores (spec group 3,236 s, faults 1,149 s), and the final run of this landing CI_FINAL.
+The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 376 to 425 bits, of which 264 are compared, and ngspice reported 973 to 1,526 s of transient analysis time for them (3.7 to 5.8 s a compared bit). That time is elapsed time, so it grows when the machine is busy: the CI run of 1fc4fe4 reported 1,387 to 2,144 s. The whole lane bench took 30 to 41 CPU minutes. Each interpolator walk (both interpolators over 177 ns) took 9 to 11 minutes of wall time in the CI run of 15323a6, which holds 19 of them, and the logic's flow took about 15 minutes. That CI run took 77 minutes on 8 cores (spec group 3,236 s, faults 1,149 s), and the final run of this landing, on commit 1f5cc1d with three more fault entries, took 94 minutes (spec group 3,502 s, faults 1,848 s).
 
 Registers
 ---------
