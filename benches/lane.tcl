@@ -115,7 +115,7 @@ set walk_phase 0.37e-9
 
 proc include_lines {root header netlist} {
     set text ".include $header\n.include $netlist\n"
-    foreach block {ctle interpolator front_end} {
+    foreach block {ctle interpolator clock_load front_end} {
         append text ".include [file join $root blocks $block.spice]\n"
     }
     append text ".include [file join $root channel board14.spice]\n"

@@ -40,26 +40,8 @@ xpid pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 dg0 dg1 dg2 dg3 dm0 dm1 dm2 dm3 rst_n ckd c
 + vddc vss interpolator
 xpie pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 eg0 eg1 eg2 eg3 em0 em1 em2 em3 rst_n cke ckeb
 + vddc vss interpolator
-* estimated wire loads: clock spines to slicers, deserialisers and divider
-Cw_ckd ckd vss 15f
-Cw_ckdb ckdb vss 20f
-Cw_cke cke vss 10f
-Cw_ckeb ckeb vss 10f
-
-* slicers
-xsde sp sn ckd qde qdeb vddd vss strongarm
-xsdo sp sn ckdb qdo qdob vddd vss strongarm
-xsee sp sn cke qee qeeb vddd vss strongarm
-xseo sp sn ckeb qeo qeob vddd vss strongarm
-
-* divider
-xdiv ckd clk250 clk250b vddd vss clock_divider
-* estimated wire load: load clock to four deserialisers
-Cw_clk250b clk250b vss 10f
-
-* deserialisers, first capture on the clock opposite the slicer's
-xdde qde ckdb ckdb clk250b den0 den1 den2 den3 vddd vss deser4
-xddo qdo ckd  ckdb clk250b don0 don1 don2 don3 vddd vss deser4
-xdee qee ckd  ckdb clk250b een0 een1 een2 een3 vddd vss deser4
-xdeo qeo ckdb ckdb clk250b eon0 eon1 eon2 eon3 vddd vss deser4
+* slicers, divider and deserialisers with the clock wires, the load that every
+* interpolator and clock-driver bench also instantiates
+xck sp sn ckd ckdb cke ckeb den0 den1 den2 den3 don0 don1 don2 don3
++ een0 een1 een2 een3 eon0 eon1 eon2 eon3 clk250 vddd vss clock_load
 .ends front_end
