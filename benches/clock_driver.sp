@@ -1,4 +1,5 @@
 * jerphi clock driver bench: duty-cycle corrector
+.include "$ROOT/blocks/clock_load.spice"
 
 .param pw=466p rlev={vdd}
 .param release=30n tstep=160n
@@ -37,21 +38,33 @@ XNR rst_n rst_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 Xd in_d ck_d ckb_d ckr_d rst_n vdd_d 0 clock_driver
 Xe in_e ck_e ckb_e ckr_e rst_n vdd_e 0 clock_driver
 
-* CKD: slicer, two first captures, divider, wire
-XLN_ck_d 0 ck_d 0 0 sg13_lv_nmos w=15.1u l=0.13u ng=1 as=5.134p ad=5.134p ps=30.88u pd=30.88u
-XLP_ck_d vdd ck_d vdd vdd sg13_lv_pmos w=6.3u l=0.13u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u
-Cw_ck_d ck_d 0 15f
-* CKDB: slicer, two first captures, the shift stages of four deserialisers, wire
-XLN_ckb_d 0 ckb_d 0 0 sg13_lv_nmos w=38u l=0.13u ng=1 as=12.92p ad=12.92p ps=76.68u pd=76.68u
-XLP_ckb_d vdd ckb_d vdd vdd sg13_lv_pmos w=22.8u l=0.13u ng=1 as=7.752p ad=7.752p ps=46.28u pd=46.28u
-Cw_ckb_d ckb_d 0 20f
-* CKE and CKEB: one slicer each, wire
-XLN_ck_e 0 ck_e 0 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XLP_ck_e vdd ck_e vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Cw_ck_e ck_e 0 10f
-XLN_ckb_e 0 ckb_e 0 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XLP_ckb_e vdd ckb_e vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Cw_ckb_e ckb_e 0 10f
+* the lane's slicer, capture and divider pins with their wires
+* The slicer inputs sit at the CTLE's output common mode behind its output resistance,
+* 10 mV apart so that every slicer resolves.
+Vsp sp_src 0 {0.92+5m}
+Vsn sn_src 0 {0.92-5m}
+XRsp sp_src sp 0 rppd w=2u l=5.3u b=0 $ 720 ohm, the CTLE's load resistor
+XRsn sn_src sn 0 rppd w=2u l=5.3u b=0 $ 720 ohm, the CTLE's load resistor
+Xload sp sn ck_d ckb_d ck_e ckb_e den0 den1 den2 den3 don0 don1 don2 don3
++ een0 een1 een2 een3 eon0 eon1 eon2 eon3 clk250 vdd 0 clock_load
+* word lines, the lane's logic inputs
+Cl_den0 den0 0 5f
+Cl_den1 den1 0 5f
+Cl_den2 den2 0 5f
+Cl_den3 den3 0 5f
+Cl_don0 don0 0 5f
+Cl_don1 don1 0 5f
+Cl_don2 don2 0 5f
+Cl_don3 don3 0 5f
+Cl_een0 een0 0 5f
+Cl_een1 een1 0 5f
+Cl_een2 een2 0 5f
+Cl_een3 een3 0 5f
+Cl_eon0 eon0 0 5f
+Cl_eon1 eon1 0 5f
+Cl_eon2 eon2 0 5f
+Cl_eon3 eon3 0 5f
+Cl_clk250 clk250 0 5f
 * retime clock pins and wire
 XLN_ckr_d 0 ckr_d 0 0 sg13_lv_nmos w=9.7u l=0.13u ng=1 as=3.298p ad=3.298p ps=20.08u pd=20.08u
 XLP_ckr_d vdd ckr_d vdd vdd sg13_lv_pmos w=25u l=0.13u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u
@@ -59,6 +72,9 @@ Cw_ckr_d ckr_d 0 8f
 XLN_ckr_e 0 ckr_e 0 0 sg13_lv_nmos w=9.7u l=0.13u ng=1 as=3.298p ad=3.298p ps=20.08u pd=20.08u
 XLP_ckr_e vdd ckr_e vdd vdd sg13_lv_pmos w=25u l=0.13u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u
 Cw_ckr_e ckr_e 0 8f
+
+* The divider and deserialisers hold dynamic nodes, so the operating point needs a shunt.
+.option rshunt=1e12
 
 .control
 set num_threads=1

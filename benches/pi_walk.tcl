@@ -87,10 +87,12 @@ proc bus_pwl {name node events bitproc} {
     return "V$name ${node}_src 0 pwl($points)\nXP$name $node ${node}_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u\nXN$name $node ${node}_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
 }
 
-proc gate_load {name node width} {
-    set area [format %.3f [expr {$width * 0.34}]]
-    set perim [format %.2f [expr {2 * ($width + 0.34)}]]
-    return "XN$name 0 $node 0 0 sg13_lv_nmos w=${width}u l=0.13u ng=1 as=${area}p ad=${area}p ps=${perim}u pd=${perim}u\nXP$name vdd $node vdd vdd sg13_lv_pmos w=${width}u l=0.13u ng=1 as=${area}p ad=${area}p ps=${perim}u pd=${perim}u\n"
+proc inverter {name out in wp wn} {
+    set ap [format %.3f [expr {$wp * 0.34}]]
+    set an [format %.3f [expr {$wn * 0.34}]]
+    set pp [format %.2f [expr {2 * ($wp + 0.34)}]]
+    set pn [format %.2f [expr {2 * ($wn + 0.34)}]]
+    return "XP$name $out $in vdd vdd sg13_lv_pmos w=${wp}u l=0.13u ng=1 as=${ap}p ad=${ap}p ps=${pp}u pd=${pp}u\nXN$name $out $in 0 0 sg13_lv_nmos w=${wn}u l=0.13u ng=1 as=${an}p ad=${an}p ps=${pn}u pd=${pn}u\n"
 }
 
 proc write_deck {path mode header netlist root} {
@@ -100,6 +102,7 @@ proc write_deck {path mode header netlist root} {
     puts $f ".include \"$header\""
     puts $f ".include \"$netlist\""
     puts $f ".include \"$root/blocks/interpolator.spice\""
+    puts $f ".include \"$root/blocks/clock_load.spice\""
     puts $f "Vdd vdd 0 {vdd}"
 
     # Drive the lane's smooth bench phases behind 50 ohm (source nodes ps0 to ps7), so the
@@ -116,19 +119,23 @@ proc write_deck {path mode header netlist root} {
     # data interpolator
     puts $f "Xdut pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 g0 g1 g2 g3 m0 m1 m2 m3 rst_n ck ckb vdd 0 interpolator"
 
-    # slicer and deserialiser clock pins as gate loads, plus wire
-    puts -nonewline $f [gate_load ck ck 13]
-    puts -nonewline $f [gate_load ckb ckb 19]
-    puts $f "Cw_ck ck 0 20f"
-    puts $f "Cw_ckb ckb 0 20f"
+    # the lane's slicer, capture and divider pins, slicer inputs at the CTLE's output common
+    # mode behind its load resistor and 10 mV apart so that every slicer resolves
+    puts $f "Vsp sp_src 0 0.925"
+    puts $f "Vsn sn_src 0 0.915"
+    puts $f "XRsp sp_src sp 0 rppd w=2u l=5.3u b=0"
+    puts $f "XRsn sn_src sn 0 rppd w=2u l=5.3u b=0"
+    set words {}
+    foreach group {den don een eon} {
+        for {set i 0} {$i < 4} {incr i} { lappend words $group$i }
+    }
+    puts $f "Vddd vddd 0 {vdd}"
+    puts $f "Xload sp sn ck ckb cke ckeb $words clk250 vddd 0 clock_load"
+    foreach word [concat $words clk250] { puts $f "Cl_$word $word 0 5f" }
 
     if {$mode eq "inl"} {
-        # edge interpolator on the phases rotated by two, same bus, one slicer on each clock
+        # edge interpolator on the phases rotated by two, same bus
         puts $f "Xedge pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 g0 g1 g2 g3 m0 m1 m2 m3 rst_n cke ckeb vdd 0 interpolator"
-        puts -nonewline $f [gate_load cke cke 6]
-        puts -nonewline $f [gate_load ckeb ckeb 6]
-        puts $f "Cw_cke cke 0 10f"
-        puts $f "Cw_ckeb ckeb 0 10f"
     } else {
         # edge interpolator muxes as the second phase load, held at their reset state
         set edge_mux {0 0 0 1}
@@ -140,6 +147,12 @@ proc write_deck {path mode header netlist root} {
             puts $f "XEM$s pb$a pb$b $sel $selb eslot$s vdd 0 pi_mux"
             puts $f "Cl_eslot$s eslot$s 0 20f"
         }
+
+        # edge clocks for the edge slicers, P2 and P6 through bench inverters
+        puts -nonewline $f [inverter cke1 cke_n pb2 1 0.5]
+        puts -nonewline $f [inverter cke2 cke cke_n 6 3]
+        puts -nonewline $f [inverter ckeb1 ckeb_n pb6 1 0.5]
+        puts -nonewline $f [inverter ckeb2 ckeb ckeb_n 6 3]
     }
 
     # code bus and reset through bench inverters
@@ -172,7 +185,8 @@ proc write_deck {path mode header netlist root} {
     } else {
         for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.c$k)" }
     }
-    # Dynamic nodes of the retiming cell leave the operating point nearly singular when cold.
+    # Dynamic nodes of the retiming cell, divider and deserialisers leave the operating point
+    # nearly singular when cold.
     puts $f ".option rshunt=1e12"
     puts $f ".options klu"
     puts $f ".save $vectors i(Vdd)"
