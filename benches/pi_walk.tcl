@@ -457,8 +457,24 @@ proc measure_walk {table level events clock clockb instance {reference {}}} {
     }
     if {[llength $duty] == 0} { error "$instance: no steady cycle for the duty cycle" }
 
+    # Half-rate phase error, the complement's rise less the true rise less half a period.
+    # The figure is the per-code mean of largest magnitude, sign kept, so the worst code.
+    set half_worst ""
+    dict for {code list} $steady {
+        set errors {}
+        foreach r0 $list {
+            set br [first_after $b_rise $r0]
+            if {$br eq "" || $br - $r0 >= $period} continue
+            lappend errors [expr {$br - $r0 - $period / 2.0}]
+        }
+        if {[llength $errors] == 0} { error "$instance: code $code has no complement rise after its steady edges" }
+        set m [mean $errors]
+        if {$half_worst eq "" || abs($m) > abs($half_worst)} { set half_worst $m }
+    }
+
     set figures [dict create inl_ps $inl_max min_step_ps $step_min max_step_ps $step_max \
         skew_ps $skew slope_ps $slope duty_pct [mean $duty] duty_b_pct [mean $duty_b] \
+        half_phase_ps $half_worst \
         delay $delay inl $inl]
     return $figures
 }
@@ -521,6 +537,8 @@ proc analyse_inl {table level} {
     puts [format "duty_ckdb_pct = %.2f" [dict get $data duty_b_pct]]
     puts [format "duty_cke_pct = %.2f" [dict get $edge duty_pct]]
     puts [format "duty_ckeb_pct = %.2f" [dict get $edge duty_b_pct]]
+    puts [format "half_phase_ckd_ps = %.2f" [dict get $data half_phase_ps]]
+    puts [format "half_phase_cke_ps = %.2f" [dict get $edge half_phase_ps]]
     foreach {name value} $settled {
         puts [format "%s = %.5f" $name $value]
     }

@@ -132,7 +132,7 @@ DCC = {"avg_t1": 0.61, "avg_c1": 0.59, "avg_t": 0.605, "avg_c": 0.595, "trim": 0
 
 
 def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, latency=2.6,
-              corrupt=None):
+              corrupt=None, data_half=None, edge_half=None):
     """Waveforms of the inl walk: each code reaches both clocks latency ns after its bus event."""
     settle, events = schedule("inl")
     stop = events[-1][0] + (events[-1][0] - events[-2][0])
@@ -148,8 +148,8 @@ def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, la
         return code
 
     columns = {"v(ps0)": square(grid, p0, [t + 500.0 for t in p0])}
-    for clock, inst, delay, high in (("ck", "xdut", data_delay, data_high),
-                                     ("cke", "xedge", edge_delay, edge_high)):
+    for clock, inst, delay, high, half in (("ck", "xdut", data_delay, data_high, data_half),
+                                           ("cke", "xedge", edge_delay, edge_high, edge_half)):
         codes = [0]
         rise = [p0[0] + delay(0)]
         for k in range(1, cycles):
@@ -166,7 +166,12 @@ def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, la
         c0 = [p + delay(0) - PATH for p in p0]
         c0 = [r for r in c0 if grid[0] + 20.0 < r < grid[-1] - 600.0]
         columns[f"v({inst}.c0)"] = square(grid, c0, [r + 500.0 for r in c0])
-        columns[f"v({clock}b)"] = square(grid, [f + 3.0 for f in fall], [r + 3.0 for r in rise[1:]])
+        if half is None:
+            b_rise = [f + 3.0 for f in fall]
+        else:
+            # Complement rises half a period plus the code's half-rate phase error after the clock
+            b_rise = [r + 500.0 + half(c) for r, c in zip(rise, codes)]
+        columns[f"v({clock}b)"] = square(grid, b_rise, [r + 3.0 for r in rise[1:]])
 
         # Select lines move 600 ps after each rise, towards the code of the next cycle
         for k in range(16):
@@ -231,6 +236,39 @@ def test_inl_known_answer(tmp_path, bump_code, bump):
         assert figures[f"dcc_e_{node}_v"] == pytest.approx(value + 0.02, abs=1e-3)
 
 
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_half_phase_known_answer(tmp_path, order):
+    print(f"half-rate phase error per code, {order}")
+    table = np.array([650.0 + c * STEP for c in range(32)])
+    settle, events = schedule("inl")
+    first, last = events[0][1], events[-1][1]
+    if order == "worst first":
+        data = {first: -8.0, last: 5.0}
+        edge = {first: 9.0, last: -4.0}
+    else:
+        data = {first: 5.0, last: -8.0}
+        edge = {first: -4.0, last: 9.0}
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
+              data_half=lambda c: data.get(c, 3.0), edge_half=lambda c: edge.get(c, -1.0))
+    code, figures, error = run("table", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures["half_phase_ckd_ps"] == pytest.approx(-8.0, abs=0.3)
+    assert figures["half_phase_cke_ps"] == pytest.approx(9.0, abs=0.3)
+
+
+def test_half_phase_every_code(tmp_path):
+    print("half-rate phase error of one sign on every code, the duty off by 2%")
+    table = np.array([650.0 + c * STEP for c in range(32)])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
+              data_high=480.0, edge_high=520.0, data_half=lambda c: 6.0 + 0.1 * c,
+              edge_half=lambda c: -6.0 - 0.1 * c)
+    code, figures, error = run("inl", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures["half_phase_ckd_ps"] == pytest.approx(9.1, abs=0.3)
+    assert figures["half_phase_cke_ps"] == pytest.approx(-9.1, abs=0.3)
+    assert figures["duty_ckd_pct"] == pytest.approx(48.0, abs=0.3)
+
+
 def test_inl_and_table_agree(tmp_path):
     print("inl and table print the same figures")
     table = np.array([700.0 + c * STEP for c in range(32)])
@@ -283,7 +321,7 @@ def test_code_later_than_settling_fails(tmp_path):
     assert "inl_ps" not in figures
 
 
-@pytest.mark.parametrize("missing", ["v(ck)", "v(cke)", "v(xedge.xd.trim)"])
+@pytest.mark.parametrize("missing", ["v(ck)", "v(cke)", "v(ckb)", "v(ckeb)", "v(xedge.xd.trim)"])
 def test_missing_column_fails(tmp_path, missing):
     print(f"waveform without the {missing} column")
     inl_table(tmp_path / "walk.dat", lambda c: 650.0 + c * STEP, lambda c: 900.0 + c * STEP)
@@ -295,6 +333,7 @@ def test_missing_column_fails(tmp_path, missing):
     code, figures, error = run("table", tmp_path / "walk.dat")
     assert code != 0
     assert "inl_ps" not in figures
+    assert "half_phase_ckd_ps" not in figures and "half_phase_cke_ps" not in figures
 
 
 def test_garbled_input_fails(tmp_path):
