@@ -1,17 +1,17 @@
 * jerphi clock driver bench: duty-cycle corrector
 .include "$ROOT/blocks/clock_load.spice"
 
-.param pw=466p rlev={vdd}
+.param pw=466p rlev={vdd} amp={vdd}
 .param release=30n tstep=160n
 
-* supplies, each driver on its own for power
-Vdd vdd 0 {vdd}
-Vdd_d vdd_d 0 {vdd}
-Vdd_e vdd_e 0 {vdd}
+* supplies ramped from zero, each driver on its own for power
+Vdd vdd 0 pwl(0 0 0.5n {vdd})
+Vdd_d vdd_d 0 pwl(0 0 0.5n {vdd})
+Vdd_e vdd_e 0 pwl(0 0 0.5n {vdd})
 
 * 1 GHz source behind 50 ohm, one code (31.25 ps) late after tstep
-Va src_a 0 pulse(0 {vdd} 0.2n 50p 50p {pw-50p} 1n {tstep/1n})
-Vb src src_a pulse(0 {vdd} {0.2n+tstep+31.25p} 50p 50p {pw-50p} 1n)
+Va src_a 0 pulse(0 {amp} 0.2n 50p 50p {pw-50p} 1n {tstep/1n})
+Vb src src_a pulse(0 {amp} {0.2n+tstep+31.25p} 50p 50p {pw-50p} 1n)
 Rs_d src g_d 50
 Rs_e src g_e 50
 
@@ -73,43 +73,70 @@ XLN_ckr_e 0 ckr_e 0 0 sg13_lv_nmos w=9.7u l=0.13u ng=1 as=3.298p ad=3.298p ps=20
 XLP_ckr_e vdd ckr_e vdd vdd sg13_lv_pmos w=25u l=0.13u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u
 Cw_ckr_e ckr_e 0 8f
 
-* The divider and deserialisers hold dynamic nodes, so the operating point needs a shunt.
-.option rshunt=1e12
+* Every run starts from zero (uic), because the dynamic nodes of the divider and the
+* deserialisers leave no operating point at ss.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* slow integrator tails, for their saturation margin
+save all @n.xd.xms5.nsg13_lv_nmos[vds] @n.xd.xms5.nsg13_lv_nmos[vdss]
++ @n.xe.xms5.nsg13_lv_nmos[vds] @n.xe.xms5.nsg13_lv_nmos[vdss]
+
 * input duty 46%, from power-up with reset held
 alterparam pw=466p
 reset
-tran 1p 192n 0 5p
+tran 1p 192n 0 5p uic
 wrdata clock_driver_low.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
 meas tran i_e avg i(vdd_e) from=140n to=158n
-let power_data_uw = -1e6*i_d*v(vdd)[0]
-let power_edge_uw = -1e6*i_e*v(vdd)[0]
+meas tran vsupply avg v(vdd) from=140n to=158n
+let power_data_uw = -1e6*i_d*vsupply
+let power_edge_uw = -1e6*i_e*vsupply
 echo "driver_power_data_uw = $&power_data_uw"
 echo "driver_power_edge_uw = $&power_edge_uw"
+meas tran tail_vds_d avg @n.xd.xms5.nsg13_lv_nmos[vds] from=140n to=158n
+meas tran tail_vdsat_d avg @n.xd.xms5.nsg13_lv_nmos[vdss] from=140n to=158n
+meas tran tail_vds_e avg @n.xe.xms5.nsg13_lv_nmos[vds] from=140n to=158n
+meas tran tail_vdsat_e avg @n.xe.xms5.nsg13_lv_nmos[vdss] from=140n to=158n
+let slow_tail_margin_mv = 1e3*(tail_vds_d - tail_vdsat_d)
+if tail_vds_e - tail_vdsat_e < tail_vds_d - tail_vdsat_d
+  let slow_tail_margin_mv = 1e3*(tail_vds_e - tail_vdsat_e)
+end
+echo "slow_tail_margin_mv = $&slow_tail_margin_mv"
 
 * input duty 54%
 alterparam pw=546p
 reset
-tran 1p 192n 0 5p
+tran 1p 192n 0 5p uic
 wrdata clock_driver_high.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
 meas tran i_e avg i(vdd_e) from=140n to=158n
-let power_data_uw = -1e6*i_d*v(vdd)[0]
-let power_edge_uw = -1e6*i_e*v(vdd)[0]
+meas tran vsupply avg v(vdd) from=140n to=158n
+let power_data_uw = -1e6*i_d*vsupply
+let power_edge_uw = -1e6*i_e*vsupply
 echo "driver_power_data_uw = $&power_data_uw"
 echo "driver_power_edge_uw = $&power_edge_uw"
+meas tran tail_vds_d avg @n.xd.xms5.nsg13_lv_nmos[vds] from=140n to=158n
+meas tran tail_vdsat_d avg @n.xd.xms5.nsg13_lv_nmos[vdss] from=140n to=158n
+meas tran tail_vds_e avg @n.xe.xms5.nsg13_lv_nmos[vds] from=140n to=158n
+meas tran tail_vdsat_e avg @n.xe.xms5.nsg13_lv_nmos[vdss] from=140n to=158n
+let slow_tail_margin_mv = 1e3*(tail_vds_d - tail_vdsat_d)
+if tail_vds_e - tail_vdsat_e < tail_vds_d - tail_vdsat_d
+  let slow_tail_margin_mv = 1e3*(tail_vds_e - tail_vdsat_e)
+end
+echo "slow_tail_margin_mv = $&slow_tail_margin_mv"
 
 * static current with reset released and the input held, the corrector's bias
 alterparam rlev=0
+alterparam amp=0
 reset
-op
-let corrector_power_uw = -1e6*i(vdd_d)*v(vdd)
+tran 5p 20n 0 20p uic
+meas tran i_d avg i(vdd_d) from=15n to=20n
+meas tran vsupply avg v(vdd) from=15n to=20n
+let corrector_power_uw = -1e6*i_d*vsupply
 echo "corrector_power_uw = $&corrector_power_uw"
 .endc
 .end

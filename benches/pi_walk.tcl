@@ -103,7 +103,7 @@ proc write_deck {path mode header netlist root} {
     puts $f ".include \"$netlist\""
     puts $f ".include \"$root/blocks/interpolator.spice\""
     puts $f ".include \"$root/blocks/clock_load.spice\""
-    puts $f "Vdd vdd 0 {vdd}"
+    puts $f "Vdd vdd 0 pwl(0 0 0.5n {vdd})"
 
     # Drive the lane's smooth bench phases behind 50 ohm (source nodes ps0 to ps7), so the
     # delay table holds for the lane's edges and no PULSE corner cuts the time step.
@@ -129,7 +129,7 @@ proc write_deck {path mode header netlist root} {
     foreach group {den don een eon} {
         for {set i 0} {$i < 4} {incr i} { lappend words $group$i }
     }
-    puts $f "Vddd vddd 0 {vdd}"
+    puts $f "Vddd vddd 0 pwl(0 0 0.5n {vdd})"
     puts $f "Xload sp sn ck ckb cke ckeb $words clk250 vddd 0 clock_load"
     foreach word [concat $words clk250] { puts $f "Cl_$word $word 0 5f" }
 
@@ -185,12 +185,12 @@ proc write_deck {path mode header netlist root} {
     } else {
         for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.c$k)" }
     }
-    # Dynamic nodes of the retiming cell, divider and deserialisers leave the operating point
-    # nearly singular when cold.
-    puts $f ".option rshunt=1e12"
+    # Start from zero with the supplies ramped, because the dynamic nodes of the retiming cell,
+    # the divider and the deserialisers leave no operating point at ss. The 30 ns reset
+    # settles the corrector from there.
     puts $f ".options klu"
     puts $f ".save $vectors i(Vdd)"
-    puts $f ".tran 20p ${stop}n"
+    puts $f ".tran 20p ${stop}n uic"
     puts $f ".control"
     puts $f "run"
     puts $f "meas tran supply_current avg i(Vdd) from=31n to=${stop}n"

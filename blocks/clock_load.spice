@@ -20,6 +20,12 @@ xseo sp sn ckeb qeo qeob vddd vss strongarm
 
 * divider
 xdiv ckd clk250 clk250b vddd vss clock_divider
+
+* CKD balance load
+* CKDB drives the shift stages of all four deserialisers, about three times CKD's gate.
+* The balance load evens them, so one driver cell with equal outputs keeps CKDB's rise
+* half a period after CKD's for both clock pairs.
+xbal ckd vddd vss clock_balance
 * estimated wire load: load clock to four deserialisers
 Cw_clk250b clk250b vss 10f
 

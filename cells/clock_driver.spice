@@ -8,7 +8,7 @@
 XMPA a0 in vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ weak base, keeps the clock alive at either end of the trim
 XMNA a0 in vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.0680p ad=0.0680p ps=1.08u pd=1.08u $ weak base, keeps the clock alive at either end of the trim
 XMPL a0 in pa vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ pull-up leg, wide enough that the trim device sets its strength
-XMPT pa trim vdd vdd sg13_lv_pmos w=16u l=1.5u ng=1 as=5.4400p ad=5.4400p ps=32.68u pd=32.68u $ long, so the leg weakens gradually as trim rises
+XMPT pa trim vdd vdd sg13_lv_pmos w=16u l=1.5u ng=2 as=5.4400p ad=3.0400p ps=33.36u pd=16.76u $ long, so the leg weakens gradually as trim rises, two 8u fingers inside the model's width range with pa shared between them
 XMNL a0 in na vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ pull-down leg, wide enough that the trim device sets its strength
 XMNT na trim vss vss sg13_lv_nmos w=3u l=1.5u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ long, so the leg strengthens gradually as trim rises
 
@@ -31,10 +31,10 @@ XMPX2 x2 y2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3060p ad=0.3060p ps=2.
 XMNX2 x2 y2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u $ a third of the branch drive, aligns without fighting
 
 * output drivers
-XMPK ck x2 vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.9040p ad=1.9040p ps=11.88u pd=11.88u $ rise matched to fall
-XMNK ck x2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ drives the CKD pins and wire
+XMPK ck x2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.3800p ad=2.3800p ps=14.68u pd=14.68u $ rise matched to fall
+XMNK ck x2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ as ckb, whose load the balance load on CKD matches
 XMPB ckb y2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.3800p ad=2.3800p ps=14.68u pd=14.68u $ rise matched to fall
-XMNB ckb y2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ heavier load, the CKDB pins of five deserialiser ranks
+XMNB ckb y2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.0200p ad=1.0200p ps=6.68u pd=6.68u $ the CKDB pins of the odd slicer, two captures and every shift stage
 XMPR ckr in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7000p ad=1.7000p ps=10.68u pd=10.68u $ rise matched to fall
 XMNR ckr in vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ 45 fF retime clock pin, untrimmed so the retime timing does not move
 
@@ -55,13 +55,13 @@ XRDC1 avg_c sen_c vss rppd w=0.5u l=58u b=0 $ as for avg_t
 XRDC2 sen_c vss vss rppd w=0.5u l=173u b=0 $ as for avg_t
 
 * integrator in operation, slow
-XMS1 ot sen_t os vss sg13_lv_nmos w=1u l=4u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ weak inversion, 4 um2 for offset
-XMS2 trim sen_c os vss sg13_lv_nmos w=1u l=4u ng=1 as=0.3400p ad=0.3400p ps=2.68u pd=2.68u $ weak inversion, 4 um2 for offset
+XMS1 ot sen_t os vss sg13_lv_nmos w=4u l=4u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ deep weak inversion, a low gate-source voltage leaves the tail its drain headroom, 16 um2 for offset
+XMS2 trim sen_c os vss sg13_lv_nmos w=4u l=4u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ as XMS1
 XMS3 ot ot vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ strong inversion, mirror pole well inside the 50 ns loop
 XMS4 trim ot vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ strong inversion, mirror pole well inside the 50 ns loop
-XMS5 os vbias vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ sub-uA tail, sets the loop time constant of 50 ns or more
+XMS5 os vbias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.6800p ad=0.6800p ps=4.68u pd=4.68u $ sub-uA tail, sets the loop time constant of 50 ns or more, wide for a low saturation voltage
 XRB vdd vbias vss rppd w=0.5u l=190u b=0 $ 99 kohm, 8 uA reference
-XMS6 vbias vbias vss vss sg13_lv_nmos w=2.7u l=1u ng=1 as=0.9180p ad=0.9180p ps=6.08u pd=6.08u $ reference diode
+XMS6 vbias vbias vss vss sg13_lv_nmos w=10.8u l=1u ng=2 as=3.6720p ad=2.0520p ps=22.96u pd=11.56u $ reference diode, four times the tail's width ratio as before
 XCI trim vss cap_cmim w=12u l=12u $ 216 fF, with the trim gates about 0.45 pF
 
 * third section for the fast pair
