@@ -314,7 +314,8 @@ proc edge_codes {table level {clock v(ck)} {instance xdut}} {
     set edges {}
     foreach t [crossings $times [column $table $clock] $level rise] {
         set sample [expr {$t - $delay}]
-        if {$sample < [lindex $times 0]} continue
+        # Skip edges of the supply ramp, before the bench phases start
+        if {$sample < [lindex $times 0] || $t < 1000.0} continue
         set high {}
         for {set k 0} {$k < 16} {incr k} {
             if {[value_at $times [column $table v($instance.sel$k)] $sample] > $level} { lappend high $k }
