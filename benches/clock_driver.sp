@@ -81,13 +81,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* slow integrator tails, for their saturation margin
-save all @n.xd.xms5.nsg13_lv_nmos[vds] @n.xd.xms5.nsg13_lv_nmos[vdss]
-+ @n.xe.xms5.nsg13_lv_nmos[vds] @n.xe.xms5.nsg13_lv_nmos[vdss]
-
 * input duty 46%, from power-up with reset held
 alterparam pw=466p
 reset
+* keep the slow integrator tails' operating point, which reset drops
+save all @n.xd.xms5.nsg13_lv_nmos[vds] @n.xd.xms5.nsg13_lv_nmos[vdss] @n.xe.xms5.nsg13_lv_nmos[vds] @n.xe.xms5.nsg13_lv_nmos[vdss]
 tran 1p 192n 0 5p uic
 wrdata clock_driver_low.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
@@ -105,11 +103,18 @@ let slow_tail_margin_mv = 1e3*(tail_vds_d - tail_vdsat_d)
 if tail_vds_e - tail_vdsat_e < tail_vds_d - tail_vdsat_d
   let slow_tail_margin_mv = 1e3*(tail_vds_e - tail_vdsat_e)
 end
-echo "slow_tail_margin_mv = $&slow_tail_margin_mv"
+* A lost vector measures as zero, so print no figure then.
+if tail_vdsat_d > 0 & tail_vdsat_e > 0
+  echo "slow_tail_margin_mv = $&slow_tail_margin_mv"
+else
+  echo "clock_driver: no operating point of the slow tails"
+end
 
 * input duty 54%
 alterparam pw=546p
 reset
+* keep the slow integrator tails' operating point, which reset drops
+save all @n.xd.xms5.nsg13_lv_nmos[vds] @n.xd.xms5.nsg13_lv_nmos[vdss] @n.xe.xms5.nsg13_lv_nmos[vds] @n.xe.xms5.nsg13_lv_nmos[vdss]
 tran 1p 192n 0 5p uic
 wrdata clock_driver_high.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
@@ -127,7 +132,12 @@ let slow_tail_margin_mv = 1e3*(tail_vds_d - tail_vdsat_d)
 if tail_vds_e - tail_vdsat_e < tail_vds_d - tail_vdsat_d
   let slow_tail_margin_mv = 1e3*(tail_vds_e - tail_vdsat_e)
 end
-echo "slow_tail_margin_mv = $&slow_tail_margin_mv"
+* A lost vector measures as zero, so print no figure then.
+if tail_vdsat_d > 0 & tail_vdsat_e > 0
+  echo "slow_tail_margin_mv = $&slow_tail_margin_mv"
+else
+  echo "clock_driver: no operating point of the slow tails"
+end
 
 * static current with reset released and the input held, the corrector's bias
 alterparam rlev=0

@@ -61,7 +61,7 @@ XMS3 ot ot vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u 
 XMS4 trim ot vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ strong inversion, mirror pole well inside the 50 ns loop
 XMS5 os vbias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.6800p ad=0.6800p ps=4.68u pd=4.68u $ sub-uA tail, sets the loop time constant of 50 ns or more, wide for a low saturation voltage
 XRB vdd vbias vss rppd w=0.5u l=190u b=0 $ 99 kohm, 8 uA reference
-XMS6 vbias vbias vss vss sg13_lv_nmos w=10.8u l=1u ng=2 as=3.6720p ad=2.0520p ps=22.96u pd=11.56u $ reference diode, four times the tail's width ratio as before
+XMS6 vbias vbias vss vss sg13_lv_nmos w=10.8u l=1u ng=2 as=3.6720p ad=2.0520p ps=22.96u pd=11.56u $ reference diode, widened with the tail so the current ratio stays
 XCI trim vss cap_cmim w=12u l=12u $ 216 fF, with the trim gates about 0.45 pF
 
 * third section for the fast pair
