@@ -75,6 +75,7 @@ Cw_ckr_e ckr_e 0 8f
 
 * Every run starts from zero (uic), because the dynamic nodes of the divider and the
 * deserialisers leave no operating point at ss.
+.options klu
 
 .control
 set num_threads=1

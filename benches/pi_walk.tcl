@@ -49,7 +49,8 @@ proc schedule {mode} {
             lappend events [list $t [expr {$i % 32}]]
             set t [expr {$t + $hold_ns}]
         }
-        return [list $events $t]
+        # one more period, so the last code's steady edge has its complement rise
+        return [list $events [expr {$t + 1.0}]]
     }
     # Step the bus more slowly than the longest allowed period, so no cycle takes two codes.
     set interval 1.06
