@@ -269,6 +269,27 @@ def test_half_phase_every_code(tmp_path):
     assert figures["duty_ckd_pct"] == pytest.approx(48.0, abs=0.3)
 
 
+def test_supply_ramp_edges_are_skipped(tmp_path):
+    print("clock glitch during the supply ramp, before any select line is up")
+    table = np.array([650.0 + c * STEP for c in range(32)])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0)
+    lines = (tmp_path / "walk.dat").read_text().splitlines()
+    names = lines[0].split()
+    rows = [[float(x) for x in line.split()] for line in lines[1:]]
+    for row in rows:
+        if row[0] < 60e-12:
+            for j, name in enumerate(names):
+                if name in ("v(ck)", "v(cke)"):
+                    row[j] = VDD if 10e-12 <= row[0] < 40e-12 else 0.0
+                elif ".sel" in name:
+                    row[j] = 0.0
+    text = [lines[0]] + [" ".join(f"{x:.9e}" for x in row) for row in rows]
+    (tmp_path / "walk.dat").write_text("\n".join(text) + "\n")
+    code, figures, error = run("inl", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures["inl_ps"] == pytest.approx(0.0, abs=0.3)
+
+
 def test_inl_and_table_agree(tmp_path):
     print("inl and table print the same figures")
     table = np.array([700.0 + c * STEP for c in range(32)])
