@@ -277,10 +277,10 @@ def test_supply_ramp_edges_are_skipped(tmp_path):
     names = lines[0].split()
     rows = [[float(x) for x in line.split()] for line in lines[1:]]
     for row in rows:
-        if row[0] < 60e-12:
+        if row[0] < 500e-12:
             for j, name in enumerate(names):
                 if name in ("v(ck)", "v(cke)"):
-                    row[j] = VDD if 10e-12 <= row[0] < 40e-12 else 0.0
+                    row[j] = VDD if 400e-12 <= row[0] < 450e-12 else 0.0
                 elif ".sel" in name:
                     row[j] = 0.0
     text = [lines[0]] + [" ".join(f"{x:.9e}" for x in row) for row in rows]
