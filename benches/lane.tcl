@@ -41,7 +41,7 @@ proc need {table name where} {
     return [dict get $table $name]
 }
 
-# Interpolator tables, duty cycles and corrector nodes at this corner.
+# Interpolator tables, duty cycles, half-rate phase errors and corrector nodes at this corner.
 # LANE_PI_FIGURES names a file of pi_walk.tcl table figures instead, for work on the
 # bench itself; its figures are not this corner's result.
 set pi_file [file join $dir pi_figures.txt]
@@ -96,6 +96,8 @@ foreach name {lock_ui lock_ui_from_0 lock_ui_from_8 lock_ui_from_16 lock_ui_from
 }
 puts "${prefix}duty_ckd_pct = [need $pi duty_ckd_pct pi_walk.tcl]"
 puts "${prefix}duty_cke_pct = [need $pi duty_cke_pct pi_walk.tcl]"
+puts "${prefix}half_phase_ckd_ps = [need $pi half_phase_ckd_ps pi_walk.tcl]"
+puts "${prefix}half_phase_cke_ps = [need $pi half_phase_cke_ps pi_walk.tcl]"
 if {$mode eq "model"} {
     puts "model_cpu_s = [format %.1f [lane::child_cpu_seconds]]"
     exit 0

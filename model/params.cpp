@@ -99,7 +99,7 @@ bool parse_params(const std::string& text, ModelParams& params, std::string& err
         "corner", "ctle_dc_gain", "ctle_zero_hz", "ctle_pole_hz", "ctle_fit_error_db",
         "ctle_fit_error_deg", "ctle_noise_mv", "pad_r_diff_ohm", "pad_c_side_ff",
         "slicer_offset_mv", "slicer_noise_mv", "slicer_aperture_ps", "slicer_integration_ps",
-        "deser_latency_cycles", "retime_latency_cycles", "duty_ckd_pct", "duty_cke_pct"};
+        "deser_latency_cycles", "retime_latency_cycles", "half_phase_ckd_ps", "half_phase_cke_ps"};
     for (int code = 0; code < kCodes; ++code) {
         known.insert(code_name("delay", code));
         known.insert(code_name("edge_delay", code));
@@ -151,8 +151,8 @@ bool parse_params(const std::string& text, ModelParams& params, std::string& err
         !number_of("slicer_aperture_ps", result.slicer_aperture_ps) ||
         !number_of("deser_latency_cycles", deser) ||
         !number_of("retime_latency_cycles", retime) ||
-        !number_of("duty_ckd_pct", result.duty_ckd_pct) ||
-        !number_of("duty_cke_pct", result.duty_cke_pct))
+        !number_of("half_phase_ckd_ps", result.half_phase_ckd_ps) ||
+        !number_of("half_phase_cke_ps", result.half_phase_cke_ps))
         return false;
     for (int code = 0; code < kCodes; ++code) {
         if (!number_of(code_name("delay", code), result.delay_ps[code]) ||
@@ -192,9 +192,8 @@ bool parse_params(const std::string& text, ModelParams& params, std::string& err
     }
     result.deser_latency_cycles = static_cast<int>(deser);
     result.retime_latency_cycles = static_cast<int>(retime);
-    if (!(result.duty_ckd_pct > 30 && result.duty_ckd_pct < 70 && result.duty_cke_pct > 30 &&
-          result.duty_cke_pct < 70)) {
-        error = "a duty cycle is outside 30 to 70%";
+    if (!(std::fabs(result.half_phase_ckd_ps) <= 100 && std::fabs(result.half_phase_cke_ps) <= 100)) {
+        error = "a half-rate phase error is outside +/-100 ps";
         return false;
     }
     for (int code = 0; code < kCodes; ++code) {

@@ -21,8 +21,8 @@ struct ModelParams {
     double slicer_aperture_ps = 0;
     int deser_latency_cycles = 0;
     int retime_latency_cycles = 0;
-    double duty_ckd_pct = 0;
-    double duty_cke_pct = 0;
+    double half_phase_ckd_ps = 0;
+    double half_phase_cke_ps = 0;
     double delay_ps[kCodes] = {};
     double edge_delay_ps[kCodes] = {};
 

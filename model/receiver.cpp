@@ -43,9 +43,9 @@ PeriodInstants ClockModel::instants(long period) const {
     PeriodInstants at;
     at.period = period;
     at.data_even = start + data_delay_;
-    at.data_odd = start + data_delay_ + params_.duty_ckd_pct / 100 * kClockPeriodPs;
+    at.data_odd = start + data_delay_ + kClockPeriodPs / 2 + params_.half_phase_ckd_ps;
     at.edge_even = start + edge_delay_;
-    at.edge_odd = start + edge_delay_ + params_.duty_cke_pct / 100 * kClockPeriodPs;
+    at.edge_odd = start + edge_delay_ + kClockPeriodPs / 2 + params_.half_phase_cke_ps;
     return at;
 }
 

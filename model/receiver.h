@@ -23,8 +23,8 @@ struct PeriodInstants {
     long period = 0;
     double data_even = 0;  // CKD rise
     double edge_even = 0;  // CKE rise
-    double data_odd = 0;   // CKD fall
-    double edge_odd = 0;   // CKE fall
+    double data_odd = 0;   // CKDB rise
+    double edge_odd = 0;   // CKEB rise
 };
 
 // Decisions of one CKD period
@@ -36,7 +36,7 @@ struct PeriodSamples {
     bool edge_odd = false;
 };
 
-// Interpolator clocks: each code's absolute delay, the duty cycles and the aperture
+// Interpolator clocks: each code's absolute delay, the half-rate phase errors and the aperture
 class ClockModel {
 public:
     ClockModel(const ModelParams& params, double offset_ps);

@@ -57,7 +57,8 @@ void test_params() {
     std::string error;
     check(read_params(kGood, params, error), "good parameter file reads: " + error);
     near(params.delay_ps[31], 700 + 31 * 31.25, 1e-9, "delay of code 31");
-    near(params.duty_ckd_pct, 48, 1e-12, "CKD duty");
+    near(params.half_phase_ckd_ps, -20, 1e-12, "CKDB phase");
+    near(params.half_phase_cke_ps, 0, 1e-12, "CKEB phase");
     check(params.ctle_pole_hz.size() == 2 && params.ctle_zero_hz.size() == 1, "CTLE lists");
     near(params.decision_noise_mv(), 0.5, 1e-12, "noise of slicer and CTLE in power");
     check(!read_params("tests/cases/no_such_file.txt", params, error) && error.find("cannot read") != std::string::npos,
@@ -67,8 +68,32 @@ void test_params() {
     read_text(kGood, text);
     check(!parse_params(text + "slicer_gain = 3\n", params, error) && error.find("unknown") != std::string::npos,
           "unknown name fails");
-    check(!parse_params(text + "duty_cke_pct = 50\n", params, error) && error.find("twice") != std::string::npos,
+    check(!parse_params(text + "half_phase_cke_ps = 0\n", params, error) && error.find("twice") != std::string::npos,
           "repeated name fails");
+    check(!parse_params(text + "duty_ckd_pct = 48\n", params, error) && error.find("unknown") != std::string::npos,
+          "duty cycle of an older file fails");
+
+    // Half-rate phase: missing, garbled and out of range
+    auto replaced = [&](const std::string& line, const std::string& by) {
+        std::string changed = text;
+        size_t at = changed.find(line);
+        if (at != std::string::npos) changed.replace(at, line.size(), by);
+        return changed;
+    };
+    check(!parse_params(replaced("half_phase_ckd_ps = -20\n", ""), params, error) &&
+              error.find("missing parameter half_phase_ckd_ps") != std::string::npos,
+          "missing CKDB phase fails");
+    check(!parse_params(replaced("half_phase_cke_ps = 0\n", "half_phase_cke_ps = 0ps\n"), params, error) &&
+              error.find("not a number") != std::string::npos,
+          "garbled CKEB phase fails");
+    check(!parse_params(replaced("half_phase_ckd_ps = -20\n", "half_phase_ckd_ps = -100.5\n"), params, error) &&
+              error.find("half-rate phase") != std::string::npos,
+          "CKDB phase beyond -100 ps fails");
+    check(!parse_params(replaced("half_phase_cke_ps = 0\n", "half_phase_cke_ps = 100.5\n"), params, error) &&
+              error.find("half-rate phase") != std::string::npos,
+          "CKEB phase beyond 100 ps fails");
+    check(parse_params(replaced("half_phase_ckd_ps = -20\n", "half_phase_ckd_ps = -100\n"), params, error),
+          "CKDB phase of -100 ps reads: " + error);
     check(!parse_params(text + "just words\n", params, error), "line without '=' fails");
     check(!parse_params("", params, error) && error.find("missing") != std::string::npos, "empty file fails");
 }
@@ -145,6 +170,7 @@ void test_ctle() {
 void test_clock_and_words() {
     std::puts("test_model: clock instants and word packing");
     ModelParams params = good_params();
+    params.half_phase_cke_ps = 12.5;
 
     // Fractional codes and the wrap
     near(table_delay(params.delay_ps, 2.5), 700 + 2.5 * 31.25, 1e-9, "fractional code");
@@ -153,9 +179,9 @@ void test_clock_and_words() {
     ClockModel clock(params, 0.0);
     PeriodInstants at = clock.instants(2);
     near(at.data_even, 2000 + 700 + 20, 1e-9, "CKD rise plus aperture");
-    near(at.data_odd, 2000 + 700 + 480 + 20, 1e-9, "CKD fall at 48% duty");
+    near(at.data_odd, 2000 + 700 + 500 - 20 + 20, 1e-9, "CKDB rise 20 ps early");
     near(at.edge_even, 2000 + 950 + 20, 1e-9, "CKE rise");
-    near(at.edge_odd, 2000 + 950 + 500 + 20, 1e-9, "CKE fall at 50% duty");
+    near(at.edge_odd, 2000 + 950 + 500 + 12.5 + 20, 1e-9, "CKEB rise 12.5 ps late");
 
     // Code 31 from code 0 is one step earlier, and back again
     clock.set_code(31, 31);
@@ -185,7 +211,7 @@ void test_clock_and_words() {
         check(words[0].den == 0x2 && words[0].don == 0x4 && words[0].een == 0x8 && words[0].eon == 0,
               "first word: den bit 1, don bit 2, een bit 3");
         check(words[1].den == 0 && words[1].don == 0 && words[1].een == 0 && words[1].eon == 0x2,
-              "second word: CKE fall of period 4 is eon bit 1 of the next word");
+              "second word: CKEB rise of period 4 is eon bit 1 of the next word");
     }
 }
 
@@ -242,7 +268,7 @@ void test_frontend() {
         Bus bus = bus_for_code(0);
         jfe_cycle(link, bus.dg, bus.dm, bus.eg, bus.em, &den, &don, &een, &eon);
         jfe_cycle(link, bus.dg, bus.dm, bus.eg, bus.em, &den, &don, &een, &eon);
-        // Odd bits sample 2% of a period early at 48% duty: 20 ps, 0.04 UI
+        // CKDB rises 20 ps early, so odd bits sample 0.04 UI early and the mean is 0.02 UI early
         near(jfe_phase_error_ui(link), offset - 0.02, 0.005, "phase error with offset " + std::to_string(offset));
         check(jfe_bits_sent(link) == 8, "eight data bits in one word");
         check(jfe_cycle(link, 5, 5, 5, 5, &den, &don, &een, &eon) == -1 && contains(jfe_last_error(), "invalid"),
@@ -326,12 +352,12 @@ void test_ami() {
     check(impulse[1] != 0.0, "equalised impulse has a tail");
     near(sum, 1.0, 0.05, "equalised impulse sums to the DC gain");
 
-    // Clock times: sampling instant less half a UI, even from CKD rise, odd from its fall
+    // Clock times: sampling instant less half a UI, even from CKD's rise, odd from CKDB's
     const long size = 20000;
     std::vector<double> wave(size, 0.1), clocks(size / 500 + 16, 0.0);
     check(AMI_GetWave(wave.data(), size, clocks.data(), &out, handle) == 1, "GetWave runs");
     near(clocks[0], (700 + 20 - 250) * 1e-12, 1e-15, "even bit clock time");
-    near(clocks[1], (700 + 480 + 20 - 250) * 1e-12, 1e-15, "odd bit clock time at 48% duty");
+    near(clocks[1], (700 + 500 - 20 + 20 - 250) * 1e-12, 1e-15, "odd bit clock time, CKDB 20 ps early");
     near(clocks[2], (1700 + 20 - 250) * 1e-12, 1e-15, "next even bit");
     long count = 0;
     while (count < static_cast<long>(clocks.size()) && clocks[count] >= 0) ++count;

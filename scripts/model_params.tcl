@@ -91,11 +91,11 @@ proc write_pair {netlist path} {
     write_text $path ".subckt slicer_pair xp xn inp inn clk vss\n[join $devices \n]\n.ends slicer_pair\n"
 }
 
-# Interpolator delay tables and duty cycles, as name = value lines
+# Interpolator delay tables and half-rate phase errors, as name = value lines
 proc pi_table {pi_text} {
     set pi [figures $pi_text]
     set table ""
-    foreach name {duty_ckd_pct duty_cke_pct} { append table "$name = [need $pi $name pi_walk.tcl]\n" }
+    foreach name {half_phase_ckd_ps half_phase_cke_ps} { append table "$name = [need $pi $name pi_walk.tcl]\n" }
     foreach prefix {delay edge_delay} {
         for {set code 0} {$code < 32} {incr code} {
             set name [format ${prefix}_c%02d_ps $code]
@@ -217,5 +217,5 @@ puts "slicer_offset_mv = [format %.4f $offset]"
 puts "slicer_noise_mv = [format %.4f $slicer_noise]"
 puts "slicer_aperture_ps = [format %.2f $aperture]"
 puts "slicer_integration_ps = [format %.2f $integration]"
-puts "duty_ckd_pct = [need $pi duty_ckd_pct pi_walk.tcl]"
-puts "duty_cke_pct = [need $pi duty_cke_pct pi_walk.tcl]"
+puts "half_phase_ckd_ps = [need $pi half_phase_ckd_ps pi_walk.tcl]"
+puts "half_phase_cke_ps = [need $pi half_phase_cke_ps pi_walk.tcl]"

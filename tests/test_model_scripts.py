@@ -346,7 +346,7 @@ def test_ami_check_fails_on_a_missing_parameter_file(tmp_path):
 
 def pi_figures(path, drop=None):
     lines = [line for line in GOOD.read_text().splitlines()
-             if line.startswith(("delay_", "edge_delay_", "duty_")) and not (drop and line.startswith(drop))]
+             if line.startswith(("delay_", "edge_delay_", "half_phase_")) and not (drop and line.startswith(drop))]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -365,6 +365,22 @@ def test_model_params_rejects_an_incomplete_interpolator_table(tmp_path):
     assert result.returncode == 1
     assert "printed no edge_delay_c05_ps" in result.stderr
     assert not (tmp_path / "run" / "ctle.sp").exists(), "the table is checked before any block run"
+
+
+def test_model_params_needs_both_half_rate_phases(tmp_path):
+    for name in ("half_phase_ckd_ps", "half_phase_cke_ps"):
+        result = run_params(tmp_path, pi_figures(tmp_path / "pi.txt", drop=name))
+        assert result.returncode == 1
+        assert f"printed no {name}" in result.stderr
+        assert not (tmp_path / "run" / "ctle.sp").exists()
+
+
+def test_model_params_rejects_a_garbled_half_rate_phase(tmp_path):
+    text = pi_figures(tmp_path / "pi.txt").read_text().replace("half_phase_cke_ps = 0", "half_phase_cke_ps = 0,5")
+    (tmp_path / "pi.txt").write_text(text)
+    result = run_params(tmp_path, tmp_path / "pi.txt")
+    assert result.returncode == 1
+    assert "printed no half_phase_cke_ps" in result.stderr
 
 
 def test_model_params_fails_when_ngspice_fails(tmp_path):

@@ -1,12 +1,12 @@
 # jerphi AMI model
 
-The model is the IBIS-AMI library `build/model/libjerphi_ami.so`, built by `make build` with g++ (C++17, `-O2`). Its `AMI_Init` applies the CTLE to the impulse response that the simulator passes in. `AMI_GetWave` runs the CTLE, four slicers with one offset and Gaussian noise, the two interpolators from their absolute delay tables and duty cycles, and the CDR loop (`CdrLoop`, the bit-exact copy of the RTL), and it returns one clock time per bit. The same code serves the logic bench through the front-end interface in `frontend.h`.
+The model is the IBIS-AMI library `build/model/libjerphi_ami.so`, built by `make build` with g++ (C++17, `-O2`). Its `AMI_Init` applies the CTLE to the impulse response that the simulator passes in. `AMI_GetWave` runs the CTLE, four slicers with one offset and Gaussian noise, the two interpolators from their absolute delay tables and half-rate phase errors, and the CDR loop (`CdrLoop`, the bit-exact copy of the RTL), and it returns one clock time per bit. The same code serves the logic bench through the front-end interface in `frontend.h`.
 
 Every figure that the model produces is an estimate from block runs at one corner, on the schematics and on the extracted blending stages of the interpolators. The model carries no transistor noise other than the slicer's and the CTLE's, and it carries no nonlinearity.
 
 ## Clock times
 
-A simulator samples each bit half a UI after its clock time, so each clock time is the bit's sampling instant less 250 ps. Even bits are sampled at the rise of CKD and odd bits at its fall, at the measured duty cycle, each plus the slicer's aperture. The clock is half rate, so a clock time of half its period before the sample would put every sample on a crossing. The true instants stay inside the model.
+A simulator samples each bit half a UI after its clock time, so each clock time is the bit's sampling instant less 250 ps. Even bits are sampled at the rise of CKD and odd bits at the rise of CKDB, half a period later plus the measured half-rate phase error, each plus the slicer's aperture. The odd slicers fire on the complement clock, so CKD's duty cycle does not enter the model. The edge samples follow CKE and CKEB in the same way. The clock is half rate, so a clock time of half its period before the sample would put every sample on a crossing. The true instants stay inside the model.
 
 Time zero of the wave is a rising edge of P0 at mid-swing, the reference of the interpolator's delay table. The loop starts from reset at code 0, with the acquire gains for `kAcquireCycles` clk250 cycles and the track gains after that, as the sequencer applies them.
 
@@ -53,7 +53,7 @@ The Typ, Min and Max columns of the IBIS model hold the tt, ss and ff corners, a
 | `slicer_integration_ps` | ps | from the clock to the start of regeneration (latch common mode 0.4 V below the supply) |
 | `slicer_noise_mv` | mV rms | density of the input pair at 1 GHz (`benches/model_noise.sp`) over a bandwidth of 1/(2 x integration time) |
 | `deser_latency_cycles`, `retime_latency_cycles` | clk250 cycles | latency of the deserialisers and of the retiming synchroniser |
-| `duty_ckd_pct`, `duty_cke_pct` | % | duty cycles of CKD and CKE from `pi_walk.tcl table` |
+| `half_phase_ckd_ps`, `half_phase_cke_ps` | ps | rise of CKDB less the rise of CKD less 500 ps, and the same for CKEB and CKE, from `pi_walk.tcl table`; within +/-100 ps |
 | `delay_c00_ps` to `delay_c31_ps` | ps | P0 at mid-swing to the rise of CKD, each code |
 | `edge_delay_c00_ps` to `edge_delay_c31_ps` | ps | P0 at mid-swing to the rise of CKE, each code |
 
@@ -86,7 +86,7 @@ make ibis
 
 One script serves the two command benches, `tclsh benches/lane.tcl model` and `tclsh benches/lane.tcl lane`. Each corner repeats the block runs, because benches share no results. Both benches do the following at the corner:
 
-1. `pi_walk.tcl table` walks both interpolators and gives the delay tables, the duty cycles and the settled nodes of both duty correctors.
+1. `pi_walk.tcl table` walks both interpolators and gives the delay tables, the duty cycles, the half-rate phase errors and the settled nodes of both duty correctors.
 2. `model_params.tcl` runs the CTLE, slicer and noise decks and writes the parameter file.
 3. `model_channel.py` runs the board14 ladder's AC and writes the impulse response.
 4. `stateye.py` gives the opening and data margin (see Statistical eye), without its own lock time.
@@ -101,7 +101,8 @@ The model bench stops there and prints these figures.
 | `settled_code` | code that the RTL settles on from code 0, in the lane's timing without offset or jitter |
 | `lane_code` | the nearer to code 0 of `settled_code` and the code sixteen on |
 | `centre_code` | fractional code at which the model's transmitter puts the lane's bit timing |
-| `duty_ckd_pct`, `duty_cke_pct` | duty cycles passed to the model |
+| `duty_ckd_pct`, `duty_cke_pct` | duty cycles of CKD and CKE from the walk, for reference |
+| `half_phase_ckd_ps`, `half_phase_cke_ps` | half-rate phase errors passed to the model |
 | `model_cpu_s` | CPU seconds of every process that the bench ran |
 
 The lane bench prints the same figures with the prefix `model_`, then runs the whole transistor lane on `lane_code`.
