@@ -51,6 +51,37 @@ proc gate_load {name node width} {
     return "XLN$name 0 $node 0 0 sg13_lv_nmos w=${width}u l=0.13u ng=1 as=${area}p ad=${area}p ps=${perim}u pd=${perim}u\nXLP$name vdd $node vdd vdd sg13_lv_pmos w=${width}u l=0.13u ng=1 as=${area}p ad=${area}p ps=${perim}u pd=${perim}u\n"
 }
 
+# Selector inputs, the bus bits other than g0, reset and the retiming cell with its line loads
+proc device_under_test {clock reset_ns} {
+    # selector inputs, one 1 GHz clock for all 16, so the sweep is not paced by 32 edges a period
+    set text "Vc c_src 0 pulse({vdd} 0 0.2n 100p 100p 400p 1n)\n"
+    append text "XPc c c_src vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u\n"
+    append text "XNc c c_src 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
+
+    # other bits held at code 0
+    foreach bit {g1 g2 g3 m0 m1 m2} {
+        append text "V$bit $bit 0 0\n"
+    }
+    append text "Vm3 m3 0 {vdd}\n"
+    append text "Vrst rst_src 0 pwl(0 {vdd} ${reset_ns}n {vdd} [expr {$reset_ns + 0.05}]n 0)\n"
+    append text [bench_inverter rst rst_n rst_src]
+
+    # device under test, lines loaded as the selector and the slot muxes load them
+    set lines ""
+    for {set k 0} {$k < 16} {incr k} { append lines " sel$k" }
+    append text "Xdut g0 g1 g2 g3 m0 m1 m2 m3 $clock rst_n c c c c c c c c c c c c c c c c\n"
+    append text "+$lines mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3 vdd 0 pi_retime\n"
+    for {set k 0} {$k < 16} {incr k} {
+        append text [gate_load sel$k sel$k 1.7]
+        append text "Cw_sel$k sel$k 0 4f\n"
+    }
+    foreach line {mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3} {
+        append text [gate_load $line $line 1.35]
+        append text "Cw_$line $line 0 4f\n"
+    }
+    return $text
+}
+
 proc write_deck {path header netlist offsets} {
     global reset_ns
     lassign [test_times $offsets] tests stop
@@ -68,34 +99,10 @@ proc write_deck {path header netlist offsets} {
     puts $f "XNck2 ck ck_b 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u"
     puts $f "Cw_ck ck 0 8f"
 
-    # selector inputs, one 1 GHz clock for all 16, so the sweep is not paced by 32 edges a period
-    puts $f "Vc c_src 0 pulse({vdd} 0 0.2n 100p 100p 400p 1n)"
-    puts $f "XPc c c_src vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u"
-    puts $f "XNc c c_src 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
-
     # code bus: g0 swept, the other bits held at code 0
     puts $f "Vg0 g0_src 0 pwl([data_source $tests])"
     puts -nonewline $f [bench_inverter g0 g0 g0_src]
-    foreach bit {g1 g2 g3 m0 m1 m2} {
-        puts $f "V$bit $bit 0 0"
-    }
-    puts $f "Vm3 m3 0 {vdd}"
-    puts $f "Vrst rst_src 0 pwl(0 {vdd} ${reset_ns}n {vdd} [expr {$reset_ns + 0.05}]n 0)"
-    puts -nonewline $f [bench_inverter rst rst_n rst_src]
-
-    # device under test, lines loaded as the selector and the slot muxes load them
-    set lines ""
-    for {set k 0} {$k < 16} {incr k} { append lines " sel$k" }
-    puts $f "Xdut g0 g1 g2 g3 m0 m1 m2 m3 ck rst_n c c c c c c c c c c c c c c c c"
-    puts $f "+$lines mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3 vdd 0 pi_retime"
-    for {set k 0} {$k < 16} {incr k} {
-        puts -nonewline $f [gate_load sel$k sel$k 1.7]
-        puts $f "Cw_sel$k sel$k 0 4f"
-    }
-    foreach line {mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3} {
-        puts -nonewline $f [gate_load $line $line 1.35]
-        puts $f "Cw_$line $line 0 4f"
-    }
+    puts -nonewline $f [device_under_test ck $reset_ns]
 
     # A tight relative tolerance, so a small offset step moves the outcome and not the solver
     puts $f ".option reltol=1e-4 rshunt=1e12"
@@ -104,11 +111,85 @@ proc write_deck {path header netlist offsets} {
     puts $f "run"
     puts $f "set wr_vecnames"
     puts $f "set wr_singlescale"
-    puts $f "wrdata sweep.dat v(ck) v(xdut.ckl) v(xdut.a_g0_mn) v(xdut.a_g0_mq) v(xdut.plo1) v(xdut.b_lo1_x)"
+    puts $f "wrdata sweep.dat v(ck) v(g0) v(xdut.ckl) v(xdut.a_g0_mn) v(xdut.a_g0_mq) v(xdut.plo1) v(xdut.b_lo1_x)"
     puts $f ".endc"
     puts $f ".end"
     close $f
     return $tests
+}
+
+# Launch deck: the chip's own path from the selector output to rank A's input
+
+# reset long enough for the clock driver's corrector to settle in its fast mode
+set launch_reset_ns 30.0
+set launch_stop_ns 47.0
+set launch_flop sg13g2_dfrbp_1
+
+# A capture is clean when rank A's master has parted within this time of its clock edge
+set clean_ps 50.0
+
+# One subcircuit from the kit's standard-cell netlist
+proc kit_cell {path name} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    if {![regexp -lineanchor -nocase "^\\.subckt $name .*?^\\.ends\[^\\n\]*" $text cell]} {
+        error "no cell $name in $path"
+    }
+    return $cell
+}
+
+proc write_launch_deck {path header netlist root flop} {
+    global launch_reset_ns launch_stop_ns launch_flop
+    set f [open $path w]
+    puts $f "* Code bus launch from clk250"
+    puts $f ".include \"$header\""
+    puts $f ".include \"$netlist\""
+    puts $f ".include \"$root/blocks/clock_load.spice\""
+    puts $f $flop
+    puts $f "Vdd vdd 0 {vdd}"
+
+    # 1 GHz source behind 50 ohm, then stand-ins for the selector's last two stages
+    puts $f "Vsrc src 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)"
+    puts $f "Rs src g 50"
+    puts $f "XPG h g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+    puts $f "XNG h g 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u"
+    puts $f "Ch h 0 10f"
+    puts $f "XPO so h vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+    puts $f "XNO so h 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u"
+    puts $f "Cw_so so 0 3f"
+
+    # data clock driver, its retime copy on the retiming cell
+    puts $f "Xdrv so ck ckb ckr rst_n vdd 0 clock_driver"
+    puts $f "Cw_ckr ckr 0 8f"
+
+    # lane clock loads and divider, edge clocks held low so their slicers stay idle
+    set words ""
+    foreach word {den don een eon} {
+        for {set i 0} {$i < 4} {incr i} { append words " $word$i" }
+    }
+    puts $f "Xload vdd 0 ck ckb 0 0$words clk250 vdd 0 clock_load"
+
+    # logic flop toggling on every clk250 rise, so the bit steps once per update, each way in turn
+    puts $f "Cw_clk250 clk250 0 20f"
+    puts $f "Xff g0 g0n clk250 g0n rst_n vdd 0 $launch_flop"
+    puts $f "* estimated route from the logic's output to rank A"
+    puts $f "Cw_g0 g0 0 30f"
+    puts -nonewline $f [device_under_test ckr $launch_reset_ns]
+
+    # Start from power-up, because the operating point with the divider, the deserialisers and the
+    # toggling flop does not converge at ss. The reset covers the settling.
+    puts $f ".option rshunt=1e12"
+    puts $f ".options klu"
+    puts $f ".tran 5p ${launch_stop_ns}n uic"
+    puts $f ".control"
+    puts $f "run"
+    puts $f "set wr_vecnames"
+    puts $f "set wr_singlescale"
+    puts $f "wrdata sweep.dat v(ckr) v(g0) v(clk250)"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
 }
 
 # Waveform analysis
@@ -300,12 +381,107 @@ proc time_left {table tests vdd} {
     return $best
 }
 
+# Lead of each test's bus edge at rank A's input on the rise of the retime clock at its pin,
+# with the outcome and delay that resolve found for the test
+proc skews {table tests results vdd} {
+    set times [column $table time]
+    set level [expr {$vdd / 2}]
+    set clocks [crossings $times [column $table v(ck)] $level rise]
+    set bits [crossings $times [column $table v(g0)] $level rise]
+    if {[llength $tests] != [llength $results]} { error "[llength $results] results for [llength $tests] tests" }
+    set list {}
+    foreach test $tests result $results {
+        lassign $test edge offset
+        lassign $result - outcome parted
+        set clock [first_after $clocks [expr {$edge - 200.0}]]
+        set bit [first_after $bits [expr {$edge + $offset - 100.0}]]
+        if {$clock eq "" || $clock > $edge + 200.0} { error "no retime clock rise at the test at [format %.1f $edge] ps" }
+        if {$bit eq "" || $bit > $edge + $offset + 200.0} { error "no bus edge at the test at [format %.1f $edge] ps" }
+        lappend list [list [expr {$clock - $bit}] $outcome $parted]
+    }
+    return $list
+}
+
+# Setup and hold requirements of rank A, from the sweep's skews. A test is clean when rank A
+# takes a definite value and its master has parted within clean ps of its clock edge. Walking
+# in from the earliest bus edge, the setup requirement is the smallest lead on the clock whose
+# test and all earlier ones are clean. Walking in from the latest, the hold requirement is the
+# smallest lag after the clock whose test and all later ones are clean.
+proc requirements {skews clean} {
+    if {[llength $skews] < 4} { error "only [llength $skews] tests for the setup and hold requirements" }
+    set sorted [lsort -real -decreasing -index 0 $skews]
+    set early [lindex $sorted 0 1]
+    set late [lindex $sorted end 1]
+    if {$early < 0 || $late < 0 || $early == $late} { error "the sweep does not reach a clean capture of each value" }
+    set setup ""
+    foreach s $sorted {
+        lassign $s skew outcome parted
+        if {$outcome != $early || $parted > $clean} break
+        set setup $skew
+    }
+    set hold ""
+    foreach s [lreverse $sorted] {
+        lassign $s skew outcome parted
+        if {$outcome != $late || $parted > $clean} break
+        set hold [expr {-$skew}]
+    }
+    if {$setup eq "" || $hold eq ""} { error "no clean capture at an end of the sweep" }
+    return [list $setup $hold]
+}
+
+# For the launched bus: its arrival at rank A's input after the last rise of the retime clock,
+# rank A's setup and hold margins there, and the window of arrivals after the clk250 rise at
+# the flop that keeps both margins at least margin ps. Returns the earliest and latest
+# arrival, the smallest setup and hold margins, and the window.
+proc launch_margins {table start setup hold margin vdd} {
+    set times [column $table time]
+    set level [expr {$vdd / 2}]
+    set clocks [crossings $times [column $table v(ckr)] $level rise]
+    set launches [crossings $times [column $table v(clk250)] $level rise]
+    set rises [crossings $times [column $table v(g0)] $level rise]
+    set falls [crossings $times [column $table v(g0)] $level fall]
+    set edges {}
+    foreach t [concat $rises $falls] { if {$t >= $start} { lappend edges $t } }
+    set risen 0
+    set fallen 0
+    foreach t $rises { if {$t >= $start} { incr risen } }
+    foreach t $falls { if {$t >= $start} { incr fallen } }
+    if {$risen == 0 || $fallen == 0} { error "the launched bit does not both rise and fall after [format %.1f $start] ps" }
+    set first ""
+    foreach t [lsort -real $edges] {
+        set previous ""
+        foreach c $clocks { if {$c <= $t} { set previous $c } }
+        set next [first_after $clocks $t]
+        set launch ""
+        foreach c $launches { if {$c <= $t} { set launch $c } }
+        if {$previous eq "" || $next eq "" || $launch eq ""} {
+            error "bus edge at [format %.1f $t] ps without a retime clock rise on each side and a clk250 rise before it"
+        }
+        set arrival [expr {$t - $previous}]
+        set setup_margin [expr {$next - $t - $setup}]
+        set hold_margin [expr {$t - $previous - $hold}]
+        set after [expr {$t - $launch}]
+        set low [expr {$after - ($hold_margin - $margin)}]
+        set high [expr {$after + ($setup_margin - $margin)}]
+        if {$first eq ""} {
+            lassign [list $arrival $arrival $setup_margin $hold_margin $low $high] early late worst_setup worst_hold window_low window_high
+            set first $t
+            continue
+        }
+        set early [expr {min($early, $arrival)}]
+        set late [expr {max($late, $arrival)}]
+        set worst_setup [expr {min($worst_setup, $setup_margin)}]
+        set worst_hold [expr {min($worst_hold, $hold_margin)}]
+        set window_low [expr {max($window_low, $low)}]
+        set window_high [expr {min($window_high, $high)}]
+    }
+    return [list $early $late $worst_setup $worst_hold $window_low $window_high]
+}
+
 # Main
 
-proc simulate {dir name header netlist offsets} {
-    set tests [write_deck "$dir/$name.sp" $header $netlist $offsets]
+proc run_spice {dir name} {
     file delete -force "$dir/sweep.dat"
-    puts stderr "retime: $name, [llength $offsets] offsets"
     set here [pwd]
     cd $dir
     if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
@@ -319,6 +495,12 @@ proc simulate {dir name header netlist offsets} {
         error "ngspice reported on $name: $match"
     }
     file rename -force "$dir/sweep.dat" "$dir/$name.dat"
+}
+
+proc simulate {dir name header netlist offsets} {
+    set tests [write_deck "$dir/$name.sp" $header $netlist $offsets]
+    puts stderr "retime: $name, [llength $offsets] offsets"
+    run_spice $dir $name
     return $tests
 }
 
@@ -350,9 +532,14 @@ proc run_sweep {} {
     set tests [simulate $dir coarse $header $netlist $offsets]
     set table [read_table "$dir/coarse.dat"]
     set left [time_left $table $tests $vdd]
-    lassign [bracket [resolve $table $tests $vdd]] a b
+    set results [resolve $table $tests $vdd]
+    set all_skews [skews $table $tests $results $vdd]
+    lassign [bracket $results] a b
     set tests [simulate $dir medium $header $netlist [steps $a $b 1.0]]
-    lassign [bracket [resolve [read_table "$dir/medium.dat"] $tests $vdd]] a b
+    set table [read_table "$dir/medium.dat"]
+    set results [resolve $table $tests $vdd]
+    set all_skews [concat $all_skews [skews $table $tests $results $vdd]]
+    lassign [bracket $results] a b
 
     # Take the balance point to 0.1 ps and the delays around it from one run, because the
     # solver's steps move the balance point by a few tenths of a picosecond between runs.
@@ -362,7 +549,9 @@ proc run_sweep {} {
         lappend offsets [expr {$a - $d}] [expr {$b + $d}]
     }
     set tests [simulate $dir fine $header $netlist $offsets]
-    set results [resolve [read_table "$dir/fine.dat"] $tests $vdd]
+    set table [read_table "$dir/fine.dat"]
+    set results [resolve $table $tests $vdd]
+    set all_skews [concat $all_skews [skews $table $tests $results $vdd]]
     lassign [bracket $results] a b
     set balance [expr {($a + $b) / 2}]
     puts stderr [format "retime: balance point %.2f ps from the clock source edge" $balance]
@@ -371,6 +560,17 @@ proc run_sweep {} {
     foreach r $results { if {[lindex $r 1] < 0} { incr unresolved } }
     puts "unresolved_tests = $unresolved"
     report $balance $tau $left
+
+    # Rank A's requirements from all three sweeps, then the chip's own launch against them
+    global clean_ps launch_reset_ns launch_flop
+    lassign [requirements $all_skews $clean_ps] setup hold
+    set flop [kit_cell "$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" $launch_flop]
+    write_launch_deck "$dir/launch.sp" $header $netlist $root $flop
+    puts stderr "retime: launch from clk250"
+    run_spice $dir launch
+    set start [expr {($launch_reset_ns + 1.0) * 1000.0}]
+    set figures [launch_margins [read_table "$dir/launch.dat"] $start $setup $hold 100.0 $vdd]
+    report_launch $setup $hold {*}$figures
 }
 
 proc report {balance tau left} {
@@ -378,6 +578,17 @@ proc report {balance tau left} {
     puts [format "tau_ps = %.2f" $tau]
     puts [format "time_left_ps = %.1f" $left]
     puts [format "resolution_ratio = %.2f" [expr {$left / $tau}]]
+}
+
+proc report_launch {setup hold early late setup_margin hold_margin low high} {
+    puts [format "rank_a_setup_ps = %.1f" $setup]
+    puts [format "rank_a_hold_ps = %.1f" $hold]
+    puts [format "bus_arrival_early_ps = %.1f" $early]
+    puts [format "bus_arrival_late_ps = %.1f" $late]
+    puts [format "rank_a_setup_margin_ps = %.1f" $setup_margin]
+    puts [format "rank_a_hold_margin_ps = %.1f" $hold_margin]
+    puts [format "bus_window_low_ps = %.1f" $low]
+    puts [format "bus_window_high_ps = %.1f" $high]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

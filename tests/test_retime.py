@@ -44,7 +44,10 @@ def sweep_table(path, offsets, balance, tau, sense=1, cq=150.0, stage=40.0):
     mq = np.full_like(grid, VDD / 2)
     out = np.zeros_like(grid)
     stage_x = np.full_like(grid, VDD)
+    bit = np.zeros_like(grid)
     for edge, offset in tests:
+        bit = np.where((grid >= edge + offset + 15.0) & (grid < edge + 700.0),
+                       np.clip((grid - (edge + offset + 15.0)) / 20.0, 0.0, 1.0) * VDD, bit)
         e = edge + 60.0
         resolve = 200.0 - tau * np.log(abs(offset - balance))
         one = (offset < balance) == (sense > 0)
@@ -59,7 +62,7 @@ def sweep_table(path, offsets, balance, tau, sense=1, cq=150.0, stage=40.0):
             fall = (grid >= e + cq + stage - 10.0) & (grid < e + 990.0)
             stage_x = np.where(fall, VDD - np.clip((grid - (e + cq + stage - 10.0)) / 20.0, 0.0, 1.0) * VDD,
                                stage_x)
-    columns = {"v(ck)": np.roll(clock, -80), "v(xdut.ckl)": clock, "v(xdut.a_g0_mn)": mn, "v(xdut.a_g0_mq)": mq,
+    columns = {"v(ck)": np.roll(clock, -80), "v(g0)": bit, "v(xdut.ckl)": clock, "v(xdut.a_g0_mn)": mn, "v(xdut.a_g0_mq)": mq,
                "v(xdut.plo1)": out, "v(xdut.b_lo1_x)": stage_x}
     with open(path, "w") as f:
         f.write("time " + " ".join(columns) + "\n")
@@ -173,3 +176,136 @@ def test_unresolved_test_away_from_the_balance_point_fails():
     code, text, error = tcl(f"puts [fit_tau {{{results}}} 0.0 0.45 10.5]")
     assert code == 0, error
     assert float(text) == pytest.approx(20.0, rel=0.01)
+
+
+def tcl_list(rows):
+    return " ".join("{" + " ".join(str(x) for x in row) + "}" for row in rows)
+
+
+def test_skews_known_answer(tmp_path):
+    print("bus edge 25 ps after each offset, clock pin 20 ps after each source edge")
+    balance = 3.37
+    offsets = fit_offsets(balance)
+    sweep_table(tmp_path / "sweep.dat", offsets, balance, 12.0)
+    body = (f"set tests [lindex [test_times {{{' '.join(map(str, offsets))}}}] 0]\n"
+            f"set table [read_table {{{tmp_path / 'sweep.dat'}}}]\n"
+            f"foreach s [skews $table $tests [resolve $table $tests {VDD}] {VDD}] {{ puts $s }}")
+    code, text, error = tcl(body)
+    assert code == 0, error
+    rows = [line.split() for line in text.splitlines()]
+    assert len(rows) == len(offsets)
+    for offset, (skew, outcome, parted) in zip(offsets, rows):
+        assert float(skew) == pytest.approx(20.0 - offset - 25.0, abs=0.5)
+        assert int(outcome) == int(offset < balance)
+
+
+def window_skews(low, high, early_outcome=1):
+    """Unclean tests between low and high lead; the early side takes early_outcome."""
+    rows = []
+    for skew in np.arange(-100.0, 100.5, 1.0):
+        outcome = early_outcome if skew > (low + high) / 2 else 1 - early_outcome
+        parted = 120.0 if low < skew < high else 0.0
+        rows.append((f"{skew:.1f}", outcome, parted))
+    return rows
+
+
+@pytest.mark.parametrize("early_outcome", [1, 0])
+@pytest.mark.parametrize("order", ["forward", "reversed", "shuffled"])
+def test_requirements_known_answer(order, early_outcome):
+    print(f"unclean between 5 ps lag and 25 ps lead, {order} order, early outcome {early_outcome}")
+    rows = window_skews(-6.0, 26.0, early_outcome)
+    if order == "reversed":
+        rows.reverse()
+    elif order == "shuffled":
+        rows = [rows[i] for i in np.random.default_rng(7).permutation(len(rows))]
+    code, text, error = tcl(f"puts [requirements {{{tcl_list(rows)}}} 50.0]")
+    assert code == 0, error
+    setup, hold = (float(x) for x in text.split())
+    assert setup == pytest.approx(26.0)
+    assert hold == pytest.approx(6.0)
+
+
+def test_requirements_slow_capture_is_not_clean():
+    print("a test 40.5 ps early that parts 60 ps after the clock moves the setup requirement out")
+    rows = window_skews(-6.0, 26.0) + [("40.5", 1, 60.0)]
+    code, text, error = tcl(f"puts [requirements {{{tcl_list(rows)}}} 50.0]")
+    assert code == 0, error
+    assert float(text.split()[0]) == pytest.approx(41.0)
+    rows = window_skews(-6.0, 26.0) + [("-30.5", 0, 60.0)]
+    code, text, error = tcl(f"puts [requirements {{{tcl_list(rows)}}} 50.0]")
+    assert code == 0, error
+    assert float(text.split()[1]) == pytest.approx(31.0)
+
+
+def test_requirements_without_both_outcomes_fail():
+    print("one outcome only, an unresolved end, too few tests")
+    rows = [(f"{s:.1f}", 1, 0.0) for s in range(-50, 50, 5)]
+    assert tcl(f"puts [requirements {{{tcl_list(rows)}}} 50.0]")[0] != 0
+    rows = window_skews(-6.0, 26.0)
+    rows[-1] = (rows[-1][0], -1, "{}")
+    assert tcl(f"puts [requirements {{{tcl_list(rows)}}} 50.0]")[0] != 0
+    assert tcl("puts [requirements {{10 1 0} {-10 0 0}} 50.0]")[0] != 0
+
+
+def launch_table(path, bus_edges, clock_first=330.0, launch_first=31210.0, columns=None):
+    """Retime clock rising at clock_first + k ns, clk250 every 4 ns, bus edges at given times."""
+    grid = np.arange(0.0, 60000.0, 1.0)
+
+    def square(first, period, high):
+        phase = np.mod(grid - first + 20.0, period)
+        return np.clip(np.minimum(phase, high + 40.0 - phase) / 40.0, 0.0, 1.0) * VDD
+
+    bit = np.zeros_like(grid)
+    level = 0.0
+    for t in bus_edges:
+        level = VDD - level
+        ramp = np.clip((grid - (t - 20.0)) / 40.0, 0.0, 1.0)
+        bit = np.where(grid >= t - 20.0, (VDD - level) + (2 * level - VDD) * ramp, bit)
+    table = {"v(ckr)": square(clock_first, 1000.0, 500.0), "v(g0)": bit,
+             "v(clk250)": square(launch_first, 4000.0, 2000.0)}
+    if columns is not None:
+        table = {name: table[name] for name in columns}
+    with open(path, "w") as f:
+        f.write("time " + " ".join(table) + "\n")
+        np.savetxt(f, np.column_stack([grid * 1e-12] + list(table.values())), fmt="%.9e")
+
+
+def margins(path, setup=30.0, hold=-10.0, start=31000.0):
+    code, text, error = tcl(f"puts [launch_margins [read_table {{{path}}}] {start} {setup} {hold} 100.0 {VDD}]")
+    return code, text, error
+
+
+@pytest.mark.parametrize("order", ["rise first", "fall first"])
+def test_launch_margins_known_answer(tmp_path, order):
+    print(f"two bus edges 450 and 620 ps after a retime clock rise, the {order} arriving earlier")
+    # clock rises at 35330 and 39330 ps; edges at 35780 (450 ps on) and 39950 (620 ps on)
+    edges = [35780.0, 39950.0] if order == "rise first" else [35950.0, 39780.0]
+    launch_table(tmp_path / "launch.dat", edges)
+    code, text, error = margins(tmp_path / "launch.dat")
+    assert code == 0, error
+    early, late, setup_margin, hold_margin, low, high = (float(x) for x in text.split())
+    assert early == pytest.approx(450.0, abs=0.5)
+    assert late == pytest.approx(620.0, abs=0.5)
+    # setup: 380 ps to the next rise less 30; hold: 450 ps after the rise less -10
+    assert setup_margin == pytest.approx(380.0 - 30.0, abs=0.5)
+    assert hold_margin == pytest.approx(450.0 + 10.0, abs=0.5)
+    # after clk250 (35210, 39210): 570 and 740 ps; window 570 - 360 and 740 + 250
+    if order == "rise first":
+        assert low == pytest.approx(570.0 - 360.0, abs=0.5)
+        assert high == pytest.approx(740.0 + 250.0, abs=0.5)
+
+
+def test_launch_margins_missing_and_garbled_input_fails(tmp_path):
+    print("missing clock column, a bit that never falls, an edge after the last clock, garbled row")
+    launch_table(tmp_path / "noclock.dat", [35780.0, 39950.0], columns=["v(g0)", "v(clk250)"])
+    assert margins(tmp_path / "noclock.dat")[0] != 0
+    launch_table(tmp_path / "rise.dat", [35780.0])
+    assert margins(tmp_path / "rise.dat")[0] != 0
+    launch_table(tmp_path / "late.dat", [35780.0, 59800.0])
+    assert margins(tmp_path / "late.dat")[0] != 0
+    launch_table(tmp_path / "good.dat", [35780.0, 39950.0])
+    lines = (tmp_path / "good.dat").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "#", 1)
+    (tmp_path / "garbled.dat").write_text("\n".join(lines) + "\n")
+    assert margins(tmp_path / "garbled.dat")[0] != 0
+    assert margins(tmp_path / "absent.dat")[0] != 0
