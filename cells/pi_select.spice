@@ -1,111 +1,106 @@
 * One-hot 16:1 clock selector
 .subckt pi_select in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out vdd vss
 
-* Each series network is built twice in opposite orders, so every input sees nearly the
-* same stack position.
+* Each series network is built twice in opposite orders, so every input sees the
+* same stack position and the selector delay does not depend on the code.
 
-* pairs of inputs half a period apart
-* A partner edge 31 ps behind the selected one shares charge with the falling pair node, and
-* only in steady cycles, which made the first edge after a select rose 13 ps late at ss. Half
-* a period apart, the partner moves only after the selected edge has passed.
-* A pair's place in the NAND4 stacks still moves its delay by about 2 ps at ss, so the
-* half-way input of each window, which follows the largest step, takes the fastest lower place.
+* pairs of inputs
 XMPA0 t0 in0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPS0 t0 sel0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPB0 o0 in8 t0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPT0 o0 sel8 t0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPC0 r0 in8 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPU0 r0 sel8 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB0 o0 in1 t0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT0 o0 sel1 t0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC0 r0 in1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU0 r0 sel1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPD0 o0 in0 r0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPV0 o0 sel0 r0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMNA0 o0 in0 u0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
 XMNS0 u0 sel0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB0 o0 in8 v0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT0 v0 sel8 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMPA1 t1 in3 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPS1 t1 sel3 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPB1 o1 in11 t1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPT1 o1 sel11 t1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPC1 r1 in11 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPU1 r1 sel11 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPD1 o1 in3 r1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPV1 o1 sel3 r1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA1 o1 in3 u1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS1 u1 sel3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB1 o1 in11 v1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT1 v1 sel11 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMPA2 t2 in1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPS2 t2 sel1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPB2 o2 in9 t2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPT2 o2 sel9 t2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPC2 r2 in9 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPU2 r2 sel9 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPD2 o2 in1 r2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPV2 o2 sel1 r2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA2 o2 in1 u2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS2 u2 sel1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB2 o2 in9 v2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT2 v2 sel9 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMPA3 t3 in2 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPS3 t3 sel2 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPB3 o3 in10 t3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPT3 o3 sel10 t3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPC3 r3 in10 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPU3 r3 sel10 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPD3 o3 in2 r3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPV3 o3 sel2 r3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA3 o3 in2 u3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS3 u3 sel2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB3 o3 in10 v3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT3 v3 sel10 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMPA4 t4 in4 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPS4 t4 sel4 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPB4 o4 in12 t4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPT4 o4 sel12 t4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPC4 r4 in12 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPU4 r4 sel12 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPD4 o4 in4 r4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPV4 o4 sel4 r4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA4 o4 in4 u4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS4 u4 sel4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB4 o4 in12 v4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT4 v4 sel12 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMPA5 t5 in7 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPS5 t5 sel7 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPB5 o5 in15 t5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPT5 o5 sel15 t5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPC5 r5 in15 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPU5 r5 sel15 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPD5 o5 in7 r5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPV5 o5 sel7 r5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA5 o5 in7 u5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS5 u5 sel7 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB5 o5 in15 v5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT5 v5 sel15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMPA6 t6 in5 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPS6 t6 sel5 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNB0 o0 in1 v0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT0 v0 sel1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA1 t1 in2 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS1 t1 sel2 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB1 o1 in3 t1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT1 o1 sel3 t1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC1 r1 in3 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU1 r1 sel3 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD1 o1 in2 r1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV1 o1 sel2 r1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA1 o1 in2 u1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS1 u1 sel2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB1 o1 in3 v1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT1 v1 sel3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA2 t2 in4 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS2 t2 sel4 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB2 o2 in5 t2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT2 o2 sel5 t2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC2 r2 in5 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU2 r2 sel5 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD2 o2 in4 r2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV2 o2 sel4 r2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA2 o2 in4 u2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS2 u2 sel4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB2 o2 in5 v2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT2 v2 sel5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA3 t3 in6 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS3 t3 sel6 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB3 o3 in7 t3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT3 o3 sel7 t3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC3 r3 in7 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU3 r3 sel7 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD3 o3 in6 r3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV3 o3 sel6 r3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA3 o3 in6 u3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS3 u3 sel6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB3 o3 in7 v3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT3 v3 sel7 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA4 t4 in8 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS4 t4 sel8 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB4 o4 in9 t4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT4 o4 sel9 t4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC4 r4 in9 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU4 r4 sel9 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD4 o4 in8 r4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV4 o4 sel8 r4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA4 o4 in8 u4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS4 u4 sel8 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB4 o4 in9 v4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT4 v4 sel9 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA5 t5 in10 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS5 t5 sel10 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB5 o5 in11 t5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT5 o5 sel11 t5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC5 r5 in11 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU5 r5 sel11 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD5 o5 in10 r5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV5 o5 sel10 r5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA5 o5 in10 u5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS5 u5 sel10 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB5 o5 in11 v5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT5 v5 sel11 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA6 t6 in12 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS6 t6 sel12 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPB6 o6 in13 t6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPT6 o6 sel13 t6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPC6 r6 in13 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPU6 r6 sel13 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPD6 o6 in5 r6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPV6 o6 sel5 r6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA6 o6 in5 u6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS6 u6 sel5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPD6 o6 in12 r6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV6 o6 sel12 r6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA6 o6 in12 u6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS6 u6 sel12 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
 XMNB6 o6 in13 v6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
 XMNT6 v6 sel13 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMPA7 t7 in6 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPS7 t7 sel6 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPB7 o7 in14 t7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPT7 o7 sel14 t7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPC7 r7 in14 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPU7 r7 sel14 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPD7 o7 in6 r7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMPV7 o7 sel6 r7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA7 o7 in6 u7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS7 u7 sel6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB7 o7 in14 v7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT7 v7 sel14 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMPA7 t7 in14 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPS7 t7 sel14 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPB7 o7 in15 t7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPT7 o7 sel15 t7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPC7 r7 in15 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPU7 r7 sel15 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPD7 o7 in14 r7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMPV7 o7 sel14 r7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
+XMNA7 o7 in14 u7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNS7 u7 sel14 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNB7 o7 in15 v7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNT7 v7 sel15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
 
 * groups of eight
 XMPG00 g0 o0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ one input is active at a time, rise matched to the stack fall
