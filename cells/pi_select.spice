@@ -13,10 +13,10 @@ XMPC0 r0 in1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2
 XMPU0 r0 sel1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPD0 o0 in0 r0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPV0 o0 sel0 r0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA0 o0 in0 u0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS0 u0 sel0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB0 o0 in1 v0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT0 v0 sel1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNA0 u0 in0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNS0 o0 sel0 u0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNB0 v0 in1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNT0 o0 sel1 v0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
 XMPA1 t1 in2 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPS1 t1 sel2 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPB1 o1 in3 t1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
@@ -25,10 +25,10 @@ XMPC1 r1 in3 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2
 XMPU1 r1 sel3 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPD1 o1 in2 r1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPV1 o1 sel2 r1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA1 o1 in2 u1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS1 u1 sel2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB1 o1 in3 v1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT1 v1 sel3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNA1 u1 in2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNS1 o1 sel2 u1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNB1 v1 in3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNT1 o1 sel3 v1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
 XMPA2 t2 in4 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPS2 t2 sel4 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPB2 o2 in5 t2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
@@ -37,10 +37,10 @@ XMPC2 r2 in5 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2
 XMPU2 r2 sel5 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPD2 o2 in4 r2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPV2 o2 sel4 r2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA2 o2 in4 u2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS2 u2 sel4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB2 o2 in5 v2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT2 v2 sel5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNA2 u2 in4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNS2 o2 sel4 u2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNB2 v2 in5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNT2 o2 sel5 v2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
 XMPA3 t3 in6 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPS3 t3 sel6 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPB3 o3 in7 t3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
@@ -49,10 +49,10 @@ XMPC3 r3 in7 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2
 XMPU3 r3 sel7 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPD3 o3 in6 r3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPV3 o3 sel6 r3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA3 o3 in6 u3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS3 u3 sel6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB3 o3 in7 v3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT3 v3 sel7 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNA3 u3 in6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNS3 o3 sel6 u3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNB3 v3 in7 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNT3 o3 sel7 v3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
 XMPA4 t4 in8 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPS4 t4 sel8 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPB4 o4 in9 t4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
@@ -61,10 +61,10 @@ XMPC4 r4 in9 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2
 XMPU4 r4 sel9 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPD4 o4 in8 r4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPV4 o4 sel8 r4 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA4 o4 in8 u4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS4 u4 sel8 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB4 o4 in9 v4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT4 v4 sel9 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNA4 u4 in8 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNS4 o4 sel8 u4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNB4 v4 in9 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNT4 o4 sel9 v4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
 XMPA5 t5 in10 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPS5 t5 sel10 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPB5 o5 in11 t5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
@@ -73,10 +73,10 @@ XMPC5 r5 in11 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=
 XMPU5 r5 sel11 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPD5 o5 in10 r5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPV5 o5 sel10 r5 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA5 o5 in10 u5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS5 u5 sel10 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB5 o5 in11 v5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT5 v5 sel11 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNA5 u5 in10 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNS5 o5 sel10 u5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNB5 v5 in11 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNT5 o5 sel11 v5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
 XMPA6 t6 in12 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPS6 t6 sel12 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPB6 o6 in13 t6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
@@ -85,10 +85,10 @@ XMPC6 r6 in13 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=
 XMPU6 r6 sel13 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPD6 o6 in12 r6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPV6 o6 sel12 r6 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA6 o6 in12 u6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS6 u6 sel12 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB6 o6 in13 v6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT6 v6 sel13 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNA6 u6 in12 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNS6 o6 sel12 u6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNB6 v6 in13 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNT6 o6 sel13 v6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
 XMPA7 t7 in14 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPS7 t7 sel14 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPB7 o7 in15 t7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
@@ -97,10 +97,10 @@ XMPC7 r7 in15 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=
 XMPU7 r7 sel15 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPD7 o7 in14 r7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPV7 o7 sel14 r7 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
-XMNA7 o7 in14 u7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNS7 u7 sel14 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNB7 o7 in15 v7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
-XMNT7 v7 sel15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ input above select, same for every input
+XMNA7 u7 in14 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNS7 o7 sel14 u7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNB7 v7 in15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
+XMNT7 o7 sel15 v7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u $ select above input, so an unselected input never reaches the pair node
 
 * groups of eight
 XMPG00 g0 o0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.8160p ad=0.8160p ps=5.48u pd=5.48u $ one input is active at a time, rise matched to the stack fall
