@@ -5,6 +5,8 @@
 * same stack position and the selector delay does not depend on the code.
 
 * pairs of inputs
+* With the input device above the select, an unselected partner shared charge with the falling
+* pair node in steady cycles only, and the first edge after a select rose came 13 ps late at ss.
 XMPA0 t0 in0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPS0 t0 sel0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
 XMPB0 o0 in1 t0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.3740p ad=0.3740p ps=2.88u pd=2.88u $ half of the pull-up, order swapped in the other half
