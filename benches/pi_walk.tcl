@@ -43,28 +43,30 @@ set first_event_ns 33.37
 proc schedule {mode} {
     global hold_ns first_event_ns
     set events {}
-    if {$mode eq "inl"} {
-        set t $first_event_ns
-        for {set i 1} {$i <= 32} {incr i} {
-            lappend events [list $t [expr {$i % 32}]]
-            set t [expr {$t + $hold_ns}]
-        }
-        return [list $events $t]
-    }
-    # Step the bus more slowly than the longest allowed period, so no cycle takes two codes.
-    set interval 1.06
     set t $first_event_ns
     for {set i 1} {$i <= 32} {incr i} {
         lappend events [list $t [expr {$i % 32}]]
-        set t [expr {$t + $interval}]
+        set t [expr {$t + $hold_ns}]
     }
-    set t [expr {$t + 3.0}]
-    for {set i 1} {$i <= 32} {incr i} {
-        lappend events [list $t [expr {(32 - $i) % 32}]]
-        set t [expr {$t + $interval}]
-    }
-    return [list $events [expr {$t + 4.0}]]
+    return [list $events $t]
 }
+
+# Shift walk, one code per clk250 cycle from the first rise after reset
+# The logic steps at most once per clk250 cycle, so the walk steps at exactly that rate,
+# which gives the slowest-settling codes their longest periods.
+proc shift_codes {} {
+    set codes {0}
+    # forced UP through all eight window moves, then forced DN back through them
+    for {set i 1} {$i <= 32} {incr i} { lappend codes [expr {$i % 32}] }
+    for {set i 1} {$i <= 32} {incr i} { lappend codes [expr {(32 - $i) % 32}] }
+    # dither across the boundary from window 0 to window 1
+    lappend codes 1 2 3
+    for {set i 0} {$i < 8} {incr i} { lappend codes 4 3 }
+    lappend codes 3 3
+    return $codes
+}
+
+set reset_ns 30.0
 
 # Deck
 
@@ -94,13 +96,31 @@ proc gate_load {name node width} {
 }
 
 proc write_deck {path mode header netlist root} {
-    lassign [schedule $mode] events stop
+    global reset_ns
+    if {$mode eq "shift"} {
+        # Allow each cycle a code's step, and a cycle for the first rise after reset.
+        set events {}
+        set stop [format %.1f [expr {$reset_ns + 4.1 * ([llength [shift_codes]] + 2)}]]
+    } else {
+        lassign [schedule $mode] events stop
+    }
     set f [open $path w]
     puts $f "* Interpolator code walk, $mode"
     puts $f ".include \"$header\""
     puts $f ".include \"$netlist\""
     puts $f ".include \"$root/blocks/interpolator.spice\""
-    puts $f "Vdd vdd 0 {vdd}"
+    if {$mode eq "shift"} {
+        set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        puts $f ".include \"$root/blocks/clock_load.spice\""
+        puts $f ".include \"$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\""
+    }
+    if {$mode eq "shift"} {
+        # Ramp the supply and start from zero, because the divider and deserialiser loops
+        # leave no operating point.
+        puts $f "Vdd vdd 0 pwl(0 0 0.5n {vdd})"
+    } else {
+        puts $f "Vdd vdd 0 {vdd}"
+    }
 
     # Drive the lane's smooth bench phases behind 50 ohm (source nodes ps0 to ps7), so the
     # delay table holds for the lane's edges and no PULSE corner cuts the time step.
@@ -116,11 +136,19 @@ proc write_deck {path mode header netlist root} {
     # data interpolator
     puts $f "Xdut pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 g0 g1 g2 g3 m0 m1 m2 m3 rst_n ck ckb vdd 0 interpolator"
 
-    # slicer and deserialiser clock pins as gate loads, plus wire
-    puts -nonewline $f [gate_load ck ck 13]
-    puts -nonewline $f [gate_load ckb ckb 19]
-    puts $f "Cw_ck ck 0 20f"
-    puts $f "Cw_ckb ckb 0 20f"
+    if {$mode eq "shift"} {
+        # slicers, deserialisers and the divider that makes clk250, edge clocks held low
+        puts $f "Xload vdd vdd ck ckb 0 0 den0 den1 den2 den3 don0 don1 don2 don3"
+        puts $f "+ een0 een1 een2 een3 eon0 eon1 eon2 eon3 clk250 vdd 0 clock_load"
+        # logic clock input and wire, as in the lane
+        puts $f "Cl_clk250 clk250 0 20f"
+    } else {
+        # slicer and deserialiser clock pins as gate loads, plus wire
+        puts -nonewline $f [gate_load ck ck 13]
+        puts -nonewline $f [gate_load ckb ckb 19]
+        puts $f "Cw_ck ck 0 20f"
+        puts $f "Cw_ckb ckb 0 20f"
+    }
 
     if {$mode eq "inl"} {
         # edge interpolator on the phases rotated by two, same bus, one slicer on each clock
@@ -142,12 +170,19 @@ proc write_deck {path mode header netlist root} {
         }
     }
 
-    # code bus and reset through bench inverters
-    for {set i 0} {$i < 4} {incr i} {
-        proc gbit$i {code} "return \[expr {(\[gray \[expr {\$code % 16}\]\] >> $i) & 1}\]"
-        proc mbit$i {code} "return \[lindex \[mux_bits \$code\] $i\]"
-        puts -nonewline $f [bus_pwl g$i g$i $events gbit$i]
-        puts -nonewline $f [bus_pwl m$i m$i $events mbit$i]
+    if {$mode eq "shift"} {
+        # code bus launched from clk250 through bench flops
+        set states [file join [file dirname $path] launch_states.txt]
+        lane::launch_states $states [shift_codes]
+        puts -nonewline $f [lane::launch_bus $states clk250 rst_n vdd [list $::bus_pins]]
+    } else {
+        # code bus through bench inverters
+        for {set i 0} {$i < 4} {incr i} {
+            proc gbit$i {code} "return \[expr {(\[gray \[expr {\$code % 16}\]\] >> $i) & 1}\]"
+            proc mbit$i {code} "return \[lindex \[mux_bits \$code\] $i\]"
+            puts -nonewline $f [bus_pwl g$i g$i $events gbit$i]
+            puts -nonewline $f [bus_pwl m$i m$i $events mbit$i]
+        }
     }
     # reset held 30 ns, as long as the clock driver's corrector needs to settle in its fast mode
     puts $f "Vrst rst_src 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)"
@@ -171,12 +206,14 @@ proc write_deck {path mode header netlist root} {
         }
     } else {
         for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.c$k)" }
+        append vectors " v(clk250) v(rst_n)"
+        foreach node [concat $::launch_nodes $::bus_pins] { append vectors " v($node)" }
     }
     # Dynamic nodes of the retiming cell leave the operating point nearly singular when cold.
     puts $f ".option rshunt=1e12"
     puts $f ".options klu"
     puts $f ".save $vectors i(Vdd)"
-    puts $f ".tran 20p ${stop}n"
+    puts $f ".tran 20p ${stop}n[expr {$mode eq "shift" ? " 0 20p uic" : ""}]"
     puts $f ".control"
     puts $f "run"
     puts $f "meas tran supply_current avg i(Vdd) from=31n to=${stop}n"
@@ -191,6 +228,10 @@ proc write_deck {path mode header netlist root} {
 
 # clock driver nodes that the lane presets
 set dcc_nodes {avg_t1 avg_c1 avg_t avg_c trim}
+
+# code bus pins in launch order, and the launch flops' inputs
+set bus_pins {g0 g1 g2 g3 m0 m1 m2 m3}
+set launch_nodes {launch_d0 launch_d1 launch_d2 launch_d3 launch_d4 launch_d5 launch_d6 launch_d7}
 
 # Waveform analysis
 
@@ -661,8 +702,15 @@ proc analyse {mode path} {
     if {$mode eq "inl" || $mode eq "table"} {
         analyse_inl $table $level
     } else {
-        set start [expr {[lindex [lindex [lindex [schedule $mode] 0] 0] 0] * 1000.0 - 2000.0}]
+        set launch [lane::check_launch $table $level [shift_codes] v(clk250) v(rst_n) \
+            [lmap node $::launch_nodes {string cat v( $node )}] [list [lmap pin $::bus_pins {string cat v( $pin )}]]]
+        set start [expr {[dict get $launch first_step_ps] - 2000.0}]
         analyse_shift $table $level $start
+        puts "launch_cycles = [dict get $launch cycles]"
+        puts "launch_steps = [dict get $launch steps]"
+        puts [format "launch_d_margin_ps = %.1f" [dict get $launch d_margin_ps]]
+        puts [format "launch_delay_min_ps = %.1f" [dict get $launch delay_min_ps]]
+        puts [format "launch_delay_max_ps = %.1f" [dict get $launch delay_max_ps]]
     }
 }
 

@@ -271,3 +271,261 @@ proc lane::child_cpu_seconds {} {
     # Fields after the command name: state is the first, cutime and cstime the 14th and 15th
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
 }
+
+# Write the bench state machine's table: state k presents the bus bits of codes(k) and steps
+# to state k+1 at each clk250 rise, then holds at the last code. Bits that reset high (m3 at
+# code 0) are stored inverted, because their flop drives the pin from Q_N.
+proc lane::launch_states {path codes} {
+    set reset [lane::bus_bits 0]
+    set text "* code sequence, one state per clk250 cycle\n"
+    set last [expr {[llength $codes] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set bits {}
+        foreach bit [lane::bus_bits [lindex $codes $k]] r $reset {
+            lappend bits "[expr {$bit ^ $r}]s"
+        }
+        append text "$k [join $bits " "] 0 -> [expr {min($k + 1, $last)}]\n"
+    }
+    lane::write_file $path $text
+}
+
+# Bench flops that launch the code bus from clk250, as the logic does. The state machine is
+# bench stimulus. It moves the flops' D inputs 2 ns after each clk250 rise, half a cycle from
+# either edge, so every code change reaches the pins only through a flop. Each bus is a list of eight pin nets.
+proc lane::launch_bus {state_file clock rst_n supply buses} {
+    variable vdd
+    set reset [lane::bus_bits 0]
+    set text "* code bus launch\n"
+    append text "Vlaunch_zero launch_zero 0 0\n"
+    append text "Alaunch_in \[$clock $rst_n launch_zero\] \[launch_dclk launch_drst_n launch_dzero\] launch_adc\n"
+    append text "Alaunch_rst launch_drst_n launch_drst launch_inv\n"
+    set states {}
+    set dnodes {}
+    for {set i 0} {$i < 8} {incr i} {
+        lappend states launch_s$i
+        lappend dnodes launch_d$i
+    }
+    append text "Alaunch_fsm \[launch_dzero\] launch_dclk launch_drst \[$states\] launch_fsm\n"
+    append text "Alaunch_out \[$states\] \[$dnodes\] launch_dac\n"
+    append text ".model launch_adc adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=1e-12 fall_delay=1e-12)\n"
+    append text ".model launch_inv d_inverter(rise_delay=1e-11 fall_delay=1e-11)\n"
+    append text ".model launch_fsm d_state(clk_delay=2e-9 reset_delay=1e-11 state_file=\"$state_file\" reset_state=0)\n"
+    append text ".model launch_dac dac_bridge(out_low=0 out_high=$vdd t_rise=1e-10 t_fall=1e-10)\n"
+
+    # Clock tree of five buffer levels, as the routed logic has
+    set node $clock
+    for {set level 1} {$level <= 5} {incr level} {
+        append text "Xlaunch_ct$level launch_ck$level $node $supply 0 sg13g2_buf_4\n"
+        set node launch_ck$level
+    }
+    # estimated wire load: clock leaf to eight flops
+    append text "Cw_launch_ck $node 0 10f\n"
+
+    # Flops reset with the front end, one per bus bit, and the logic's output buffer per pin
+    for {set i 0} {$i < 8} {incr i} {
+        set q [expr {[lindex $reset $i] ? "launch_qn$i" : "launch_q$i"}]
+        append text "Xlaunch_ff$i launch_q$i launch_qn$i $node launch_d$i $rst_n $supply 0 sg13g2_dfrbp_1\n"
+        foreach pins $buses {
+            set pin [lindex $pins $i]
+            append text "Xlaunch_ob_$pin $pin $q $supply 0 sg13g2_buf_2\n"
+            # estimated wire load: 200 um of routed bus from the logic's edge to the interpolator pins
+            append text "Cw_launch_$pin $pin 0 40f\n"
+        }
+    }
+    return $text
+}
+
+# Whitespace table with a time column, as ngspice's wrdata writes it with wr_vecnames and
+# wr_singlescale, as a dict of columns with the time in ps
+proc lane::read_table {path} {
+    set f [open $path r]
+    set names [regexp -all -inline {\S+} [gets $f]]
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        close $f
+        error "$path: no column header"
+    }
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    set rows 0
+    while {[gets $f line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != [llength $names]} {
+            close $f
+            error "$path: row [expr {$rows + 1}] has [llength $fields] fields, expected [llength $names]"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} { close $f; error "$path: bad number $value" }
+            dict lappend columns $name [expr {$value * ($name eq "time" ? 1e12 : 1.0)}]
+        }
+        incr rows
+    }
+    close $f
+    if {$rows < 2} { error "$path: no data" }
+    return $columns
+}
+
+proc lane::column {table name} {
+    if {![dict exists $table $name]} { error "missing column $name" }
+    return [dict get $table $name]
+}
+
+proc lane::crossings {times values level direction} {
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set up [expr {$v0 < $level && $v >= $level}]
+        set down [expr {$v0 >= $level && $v < $level}]
+        if {($up && $direction ne "fall") || ($down && $direction ne "rise")} {
+            lappend result [expr {$t0 + ($level - $v0) * ($t - $t0) / ($v - $v0)}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return $result
+}
+
+proc lane::sample {times values t} {
+    set lo 0
+    set hi [expr {[llength $times] - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $times $mid] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    return [lindex $values $lo]
+}
+
+# Code of one bus from its eight line levels
+proc lane::code_of_bits {bits} {
+    set g 0
+    for {set i 0} {$i < 4} {incr i} { set g [expr {$g | ([lindex $bits $i] << $i)}] }
+    set position $g
+    for {set shift 1} {$shift < 4} {incr shift} { set position [expr {$position ^ ($g >> $shift)}] }
+    set slot [expr {$position / 4}]
+    set window [expr {$slot + 4 * [lindex $bits [expr {4 + $slot}]]}]
+    return [expr {4 * $window + $position % 4}]
+}
+
+# Check the launched bus against its schedule from the simulated waveforms: no flop D moves
+# within guard ps of a clk250 rise, every cycle shows the scheduled code at every bus, and
+# no cycle takes two codes or misses a step. The first scheduled cycle is the one that starts
+# at the first clk250 rise after reset, or the next one when the release came too close to
+# that rise for the state machine to see it. Raises an error on any fault, and returns the
+# figures of the launch.
+proc lane::check_launch {table level codes clock rst_n dnodes buses {guard 200.0}} {
+    set times [lane::column $table time]
+    set vdd [expr {2.0 * $level}]
+    set rises [lane::crossings $times [lane::column $table $clock] $level rise]
+    set release [lindex [lane::crossings $times [lane::column $table $rst_n] $level rise] 0]
+    if {$release eq ""} { error "launch: reset is never released" }
+    set cycle_starts {}
+    foreach r $rises { if {$r > $release} { lappend cycle_starts $r } }
+    if {[llength $cycle_starts] < 2} { error "launch: fewer than two clk250 rises after reset" }
+
+    # Flop inputs clear of every clk250 rise
+    set margin 1e9
+    foreach name $dnodes {
+        foreach t [lane::crossings $times [lane::column $table $name] $level both] {
+            foreach r $rises {
+                set distance [expr {abs($t - $r)}]
+                if {$distance < $guard} {
+                    error [format "launch: %s moved at %.1f ps, %.1f ps from the clk250 rise at %.1f ps" \
+                        $name $t $distance $r]
+                }
+                if {$distance < $margin} { set margin $distance }
+            }
+        }
+    }
+
+    # Code of each bus in each whole cycle, read late in the cycle
+    set cycles [expr {[llength $cycle_starts] - 1}]
+    set seen {}
+    set delay_min 1e9
+    set delay_max -1e9
+    foreach pins $buses {
+        set list {}
+        for {set k 0} {$k < $cycles} {incr k} {
+            set from [lindex $cycle_starts $k]
+            set to [lindex $cycle_starts [expr {$k + 1}]]
+            set t [expr {$from + 0.75 * ($to - $from)}]
+            set bits {}
+            foreach pin $pins {
+                set values [lane::column $table $pin]
+                set v [lane::sample $times $values $t]
+                if {$v > 0.2 * $vdd && $v < 0.8 * $vdd} {
+                    error [format "launch: %s is at %.3f V at %.1f ps" $pin $v $t]
+                }
+                lappend bits [expr {$v > $level}]
+                set moves {}
+                foreach x [lane::crossings $times $values $level both] {
+                    if {$x > $from && $x <= $to} { lappend moves $x }
+                }
+                if {[llength $moves] > 1} {
+                    error [format "launch: %s moved %d times in the clk250 cycle from %.1f ps" \
+                        $pin [llength $moves] $from]
+                }
+                foreach x $moves {
+                    set delay [expr {$x - $from}]
+                    if {$delay < $delay_min} { set delay_min $delay }
+                    if {$delay > $delay_max} { set delay_max $delay }
+                }
+            }
+            lappend list [lane::code_of_bits $bits]
+        }
+        lappend seen $list
+    }
+
+    # Align the schedule on the first step that the pins show
+    set first_step ""
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        if {[lindex $codes $k] != [lindex $codes 0]} { set first_step $k; break }
+    }
+    set offset 0
+    if {$first_step ne ""} {
+        set list [lindex $seen 0]
+        set moved ""
+        for {set k 0} {$k < $cycles} {incr k} {
+            if {[lindex $list $k] != [lindex $codes 0]} { set moved $k; break }
+        }
+        if {$moved eq ""} { error "launch: the bus never left code [lindex $codes 0]" }
+        set offset [expr {$moved - $first_step}]
+        if {$offset < 0 || $offset > 1} {
+            error [format "launch: the first step came in cycle %d, scheduled for cycle %d" $moved $first_step]
+        }
+    }
+    if {$cycles - $offset < [llength $codes]} {
+        error "launch: the run ended after [expr {$cycles - $offset}] of [llength $codes] scheduled cycles"
+    }
+
+    # Compare every cycle with the schedule
+    set last [expr {[llength $codes] - 1}]
+    set steps 0
+    foreach pins $buses list $seen {
+        set steps 0
+        for {set k 0} {$k < $cycles} {incr k} {
+            set expected [lindex $codes [expr {max(0, min($k - $offset, $last))}]]
+            set code [lindex $list $k]
+            set from [format %.1f [lindex $cycle_starts $k]]
+            if {$k > 0} {
+                set previous [lindex $list [expr {$k - 1}]]
+                set was [lindex $codes [expr {max(0, min($k - 1 - $offset, $last))}]]
+                set jump [expr {(($code - $previous + 16) % 32 + 32) % 32 - 16}]
+                if {abs($jump) > 1} {
+                    error "launch: [lindex $pins 0] bus took $jump codes in the cycle from $from ps"
+                }
+                if {$expected != $was && $code == $previous} {
+                    error "launch: [lindex $pins 0] bus did not step to $expected in the cycle from $from ps"
+                }
+                if {$jump != 0} { incr steps }
+            }
+            if {$code != $expected} {
+                error "launch: [lindex $pins 0] bus shows code $code in the cycle from $from ps, scheduled $expected"
+            }
+        }
+    }
+    if {$first_step ne "" && $delay_min > $delay_max} { error "launch: no bus line moved" }
+    set first_move [expr {$first_step eq "" ? "" : [lindex $cycle_starts [expr {$first_step + $offset}]]}]
+    return [dict create cycles $cycles steps $steps offset $offset d_margin_ps $margin \
+        delay_min_ps $delay_min delay_max_ps $delay_max first_step_ps $first_move]
+}

@@ -1,8 +1,11 @@
-"""Lane deck helper tests: the code walk and the bus drivers of the lane bench"""
+"""Lane deck helper tests: the code walk, the bus drivers and the bus launch check"""
 
 import re
 import subprocess
 from pathlib import Path
+
+import numpy as np
+import pytest
 
 LANELIB = Path(__file__).resolve().parent.parent / "scripts" / "lanelib.tcl"
 
@@ -54,3 +57,224 @@ def test_bus_driver_at_refuses_events_out_of_order():
     result = tcl("puts [lane::bus_driver_at x net {{0 0} {8e-9 1} {6e-9 0}}]")
     assert result.returncode != 0
     assert "not in time order" in result.stderr
+
+
+# Launch check
+
+VDD = 1.2
+EDGE = 20.0
+PERIOD = 4000.0
+
+
+def gray(k):
+    return k ^ (k >> 1)
+
+
+def bus_bits(code):
+    window = code // 4
+    bits = [(gray(code % 16) >> i) & 1 for i in range(4)]
+    mux = [0, 0, 0, 0]
+    for j in range(window - 1, window + 3):
+        j %= 8
+        mux[j % 4] = int(j >= 4)
+    return bits + mux
+
+
+def ramp(grid, changes, initial):
+    """Rail-to-rail line that takes level v at each (t, v), with EDGE ps ramps."""
+    knots_t, knots_v, level = [grid[0]], [initial * VDD], initial
+    for t, v in sorted(changes):
+        if v == level:
+            continue
+        knots_t += [t - EDGE / 2, t + EDGE / 2]
+        knots_v += [level * VDD, v * VDD]
+        level = v
+    knots_t.append(grid[-1])
+    knots_v.append(level * VDD)
+    return np.interp(grid, knots_t, knots_v)
+
+
+def launch_table(path, codes, release=3000.0, first_rise=5000.0, d_delay=2000.0, launch=None,
+                 extra_cycles=3, pin_changes=None, offset=0):
+    """clk250, reset, flop inputs and one bus of pins for a schedule of one code per cycle.
+
+    launch(line) gives each line's delay from the rise; pin_changes replaces the pins' events."""
+    cycles = len(codes) + offset + extra_cycles
+    rises = [first_rise + k * PERIOD for k in range(cycles)]
+    grid = np.arange(0.0, rises[-1] + PERIOD, 5.0)
+    columns = {
+        "v(clk250)": ramp(grid, [(r, 1) for r in rises] + [(r + PERIOD / 2, 0) for r in rises], 0),
+        "v(rst_n)": ramp(grid, [(release, 1)], 0),
+    }
+    reset = bus_bits(0)
+    for line in range(8):
+        # The state machine steps at each rise after the release and stores reset-high bits inverted.
+        d = [(rises[k + offset] + d_delay, bus_bits(codes[k + 1])[line] ^ reset[line])
+             for k in range(len(codes) - 1)]
+        columns[f"v(launch_d{line})"] = ramp(grid, d, 0)
+        delay = launch(line) if launch else 600.0
+        if pin_changes is not None:
+            pins = pin_changes(line, rises)
+        else:
+            pins = [(rises[k + offset] + delay, bus_bits(codes[k])[line]) for k in range(1, len(codes))]
+        columns[f"v(p{line})"] = ramp(grid, pins, reset[line])
+    names = ["time"] + list(columns)
+    data = np.column_stack([grid * 1e-12] + [columns[n] for n in columns])
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        np.savetxt(f, data, fmt="%.9e")
+
+
+def check(path, codes):
+    dnodes = " ".join(f"v(launch_d{i})" for i in range(8))
+    pins = " ".join(f"v(p{i})" for i in range(8))
+    body = ("if {[catch {\n"
+            f"set table [lane::read_table {{{path}}}]\n"
+            f"set r [lane::check_launch $table 0.6 {{{' '.join(map(str, codes))}}} v(clk250) v(rst_n) "
+            f"{{{dnodes}}} [list {{{pins}}}]]\n"
+            "} message]} { puts stderr $message; exit 1 }\n"
+            "dict for {k v} $r { puts \"$k = $v\" }")
+    result = tcl(body)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+SCHEDULE = [0, 1, 2, 3, 4, 5, 4, 3, 4, 3, 3, 2, 1, 0, 31, 30, 31, 0, 0]
+
+
+def test_launch_known_answer(tmp_path):
+    print("one code per cycle across window moves both ways, line delays 550 to 720 ps")
+    launch_table(tmp_path / "bus.dat", SCHEDULE, launch=lambda line: 550.0 + 20.0 * line + (50.0 if line == 7 else 0))
+    code, figures, error = check(tmp_path / "bus.dat", SCHEDULE)
+    assert code == 0, error
+    assert figures["steps"] == 16
+    assert figures["offset"] == 0
+    assert figures["d_margin_ps"] == pytest.approx(2000.0, abs=1.0)
+    assert figures["delay_min_ps"] == pytest.approx(550.0, abs=1.0)
+    assert figures["delay_max_ps"] == pytest.approx(740.0, abs=1.0)
+    assert figures["first_step_ps"] == pytest.approx(5000.0 + PERIOD, abs=1.0)
+
+
+def test_launch_release_close_to_a_rise_shifts_by_one_cycle(tmp_path):
+    print("state machine that missed the first rise: the schedule starts a cycle later")
+    launch_table(tmp_path / "bus.dat", SCHEDULE, offset=1)
+    code, figures, error = check(tmp_path / "bus.dat", SCHEDULE)
+    assert code == 0, error
+    assert figures["offset"] == 1
+    assert figures["first_step_ps"] == pytest.approx(5000.0 + 2 * PERIOD, abs=1.0)
+
+
+def test_launch_two_cycles_late_fails(tmp_path):
+    print("first step two cycles after its schedule")
+    launch_table(tmp_path / "bus.dat", SCHEDULE, offset=2)
+    code, figures, error = check(tmp_path / "bus.dat", SCHEDULE)
+    assert code != 0
+    assert "first step" in error
+
+
+@pytest.mark.parametrize("d_delay, passes", [(250.0, True), (150.0, False), (PERIOD - 250.0, True),
+                                             (PERIOD - 150.0, False)])
+def test_launch_flop_input_near_a_rise(tmp_path, d_delay, passes):
+    print(f"flop inputs moving {d_delay:.0f} ps after each rise")
+    launch_table(tmp_path / "bus.dat", SCHEDULE, d_delay=d_delay)
+    code, figures, error = check(tmp_path / "bus.dat", SCHEDULE)
+    if passes:
+        assert code == 0, error
+        assert figures["d_margin_ps"] == pytest.approx(250.0, abs=1.0)
+    else:
+        assert code != 0
+        assert "from the clk250 rise" in error
+
+
+def test_launch_two_codes_in_a_cycle_fails(tmp_path):
+    print("g0 moves three times in the cycle that steps from 2 to 3")
+
+    def pins(line, rises):
+        events = [(rises[k] + 600.0, bus_bits(SCHEDULE[k])[line]) for k in range(1, len(SCHEDULE))]
+        if line == 0:
+            events += [(rises[3] + 1500.0, 1), (rises[3] + 2500.0, 0)]
+        return events
+
+    launch_table(tmp_path / "bus.dat", SCHEDULE, pin_changes=pins)
+    code, figures, error = check(tmp_path / "bus.dat", SCHEDULE)
+    assert code != 0
+    assert "moved 3 times" in error
+
+
+@pytest.mark.parametrize("skip", ["up", "down"])
+def test_launch_jump_of_two_codes_fails(tmp_path, skip):
+    print(f"bus that skips a code going {skip}")
+    codes = list(SCHEDULE)
+    at = 3 if skip == "up" else 13
+    shown = codes[:at] + [codes[at + 1]] + codes[at + 1:]
+    launch_table(tmp_path / "bus.dat", shown)
+    code, figures, error = check(tmp_path / "bus.dat", codes)
+    assert code != 0
+    assert ("took 2 codes" if skip == "up" else "took -2 codes") in error
+
+
+def test_launch_missed_step_fails(tmp_path):
+    print("bus that holds code 4 for a cycle meant to step back to 3")
+    shown = list(SCHEDULE)
+    shown[6] = 5
+    launch_table(tmp_path / "bus.dat", shown)
+    code, figures, error = check(tmp_path / "bus.dat", SCHEDULE)
+    assert code != 0
+    assert "did not step to 4" in error
+
+
+def test_launch_short_run_fails(tmp_path):
+    print("run that ends before the last scheduled step")
+    launch_table(tmp_path / "bus.dat", SCHEDULE[:-4], extra_cycles=0)
+    code, figures, error = check(tmp_path / "bus.dat", SCHEDULE)
+    assert code != 0
+    assert "run ended" in error
+
+
+def test_launch_mid_level_line_fails(tmp_path):
+    print("a pin that sits at mid-supply")
+    launch_table(tmp_path / "bus.dat", SCHEDULE)
+    lines = (tmp_path / "bus.dat").read_text().splitlines()
+    index = lines[0].split().index("v(p5)")
+    out = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        fields[index] = "0.6"
+        out.append(" ".join(fields))
+    (tmp_path / "bus.dat").write_text("\n".join(out) + "\n")
+    code, figures, error = check(tmp_path / "bus.dat", SCHEDULE)
+    assert code != 0
+    assert "v(p5) is at 0.600 V" in error
+
+
+def test_launch_missing_or_garbled_input_fails(tmp_path):
+    print("missing flop input column, garbled number, missing file")
+    launch_table(tmp_path / "bus.dat", SCHEDULE)
+    lines = (tmp_path / "bus.dat").read_text().splitlines()
+    index = lines[0].split().index("v(launch_d3)")
+    kept = [" ".join(f for j, f in enumerate(line.split()) if j != index) for line in lines]
+    (tmp_path / "missing.dat").write_text("\n".join(kept) + "\n")
+    code, figures, error = check(tmp_path / "missing.dat", SCHEDULE)
+    assert code != 0
+    assert "missing column v(launch_d3)" in error
+    fields = lines[50].split()
+    fields[2] = "0.6.1"
+    lines[50] = " ".join(fields)
+    (tmp_path / "garbled.dat").write_text("\n".join(lines) + "\n")
+    assert check(tmp_path / "garbled.dat", SCHEDULE)[0] != 0
+    assert check(tmp_path / "none.dat", SCHEDULE)[0] != 0
+
+
+def test_launch_states_store_reset_high_bits_inverted(tmp_path):
+    print("state table for codes 0, 1, 4: m3 is stored inverted")
+    result = tcl(f"lane::launch_states {{{tmp_path / 's.txt'}}} {{0 1 4}}")
+    assert result.returncode == 0, result.stderr
+    rows = [line.split() for line in (tmp_path / "s.txt").read_text().splitlines() if not line.startswith("*")]
+    assert rows[0] == ["0"] + ["0s"] * 8 + ["0", "->", "1"]
+    assert rows[1] == ["1", "1s"] + ["0s"] * 7 + ["0", "->", "2"]
+    # code 4: gray 0110, slots 0 to 3 at P0 to P3, so every mux bit is 0 and m3 is stored as 1
+    assert rows[2] == ["2", "0s", "1s", "1s", "0s", "0s", "0s", "0s", "1s", "0", "->", "2"]

@@ -65,10 +65,11 @@ def write_table(path, grid, columns):
         np.savetxt(f, data, fmt="%.9e")
 
 
-def walk_table(path, codes, delay, high=500.0, ckb_high=None, sel_move=None, with_clocks=False):
+def walk_table(path, codes, delay, high=500.0, ckb_high=None, sel_move=None, with_clocks=False,
+               extra=None, grid_step=5.0):
     """Waveforms of one ck edge per cycle i, at P0 edge i plus delay(code i)."""
     cycles = len(codes)
-    grid = np.arange(0.0, 1000.0 * (cycles + 2), 5.0)
+    grid = np.arange(0.0, 1000.0 * (cycles + 2), grid_step)
     p0 = [100.0 + 1000.0 * i for i in range(cycles + 2)]
     ck_rise = [p0[0] + delay(codes[0])]
     for i in range(1, cycles):
@@ -98,9 +99,12 @@ def walk_table(path, codes, delay, high=500.0, ckb_high=None, sel_move=None, wit
         columns[f"v(xdut.mxb{s})"] = steps(grid, [(t, 1 - v) for t, v in changes], 1 - mux_bits(codes[0])[s])
     if with_clocks:
         for k in range(16):
-            # Selector inputs run freely; the walk stays below code 16, so no slot changes.
-            rises = [p + delay(k) - 300.0 for p in p0[:cycles]]
+            # Selector inputs run freely, each from the phase that its slot holds in the cycle.
+            rises = sorted(p + delay(k + 16 * mux_bits(codes[i])[k // 4]) - 300.0
+                           for i, p in enumerate(p0[:cycles]))
             columns[f"v(xdut.c{k})"] = square(grid, rises, [t + 500.0 for t in rises])
+    if extra:
+        columns.update(extra(grid, ck_rise))
     write_table(path, grid, columns)
 
 
@@ -326,21 +330,54 @@ def test_select_not_one_hot_fails(tmp_path, instance):
     assert "one-hot" in error
 
 
-# The bench releases reset at 30 ns, so the synthetic shift walk starts after that.
-LEAD = 34
+def bench_shift_codes():
+    """Code of each clk250 cycle of the shift walk, from the bench script itself."""
+    script = f"set argv0 none; source {{{SCRIPT}}}; puts [shift_codes]"
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return [int(x) for x in result.stdout.split()]
 
 
-def shift_codes():
-    codes = [0] * LEAD
-    codes += list(range(1, 11)) + list(range(9, -1, -1)) + [0] * 3
-    return codes
+def bus_bits(code):
+    return [(gray(code % 16) >> i) & 1 for i in range(4)] + mux_bits(code)
+
+
+# ck cycles before the first clk250 rise after reset
+LEAD = 5
+
+
+def shift_table(path, high=500.0, ckb_high=None, sel_move=None, launched=None):
+    """Shift walk with clk250 on every fourth ck rise, the bench flops' inputs halfway through
+    each clk250 cycle, the pins 600 ps after each rise and the selects three ck cycles later.
+    launched replaces the schedule that the pins show."""
+    schedule = bench_shift_codes()
+    shown = launched or schedule
+    cycles = LEAD + 4 * len(schedule) + 8
+    codes = [shown[min(max((i - LEAD - 3) // 4, 0), len(shown) - 1)] for i in range(cycles)]
+    reset = bus_bits(0)
+
+    def launch(grid, ck_rise):
+        rises = [ck_rise[LEAD + 4 * k] + 150.0 for k in range((cycles - LEAD) // 4)]
+        columns = {
+            "v(clk250)": square(grid, rises, [r + 2000.0 for r in rises]),
+            "v(rst_n)": steps(grid, [(rises[0] - 1500.0, 1)], 0),
+        }
+        for line in range(8):
+            d = [(rises[k] + 2000.0, bus_bits(schedule[k + 1])[line] ^ reset[line])
+                 for k in range(len(schedule) - 1)]
+            columns[f"v(launch_d{line})"] = steps(grid, d, 0)
+            pins = [(rises[k] + 600.0, bus_bits(shown[k])[line]) for k in range(1, len(shown))]
+            columns[f"v({['g0', 'g1', 'g2', 'g3', 'm0', 'm1', 'm2', 'm3'][line]})"] = steps(grid, pins, reset[line])
+        return columns
+
+    walk_table(path, codes, lambda c: 650.0 + c * STEP, high=high, ckb_high=ckb_high,
+               sel_move=sel_move, with_clocks=True, extra=launch, grid_step=10.0)
 
 
 @pytest.mark.parametrize("narrow_on", ["ck", "ckb"])
 def test_shift_known_answer(tmp_path, narrow_on):
-    print(f"shift walk with a narrow pulse on {narrow_on}")
-    codes = shift_codes()
-    narrow = LEAD + 6
+    print(f"shift walk at one code per clk250 cycle with a narrow pulse on {narrow_on}")
+    narrow = LEAD + 40
 
     def high(i):
         return 430.0 if narrow_on == "ck" and i == narrow else 500.0
@@ -349,10 +386,9 @@ def test_shift_known_answer(tmp_path, narrow_on):
         return 410.0 if narrow_on == "ckb" and i == narrow else 1000.0 - high(i)
 
     def sel_move(i):
-        return {LEAD + 3: 610.0, LEAD + 11: 905.0}.get(i, 700.0)
+        return {LEAD + 30: 610.0, LEAD + 150: 905.0}.get(i, 700.0)
 
-    walk_table(tmp_path / "walk.dat", codes, lambda c: 650.0 + c * STEP, high=high,
-               ckb_high=ckb_high, sel_move=sel_move, with_clocks=True)
+    shift_table(tmp_path / "walk.dat", high=high, ckb_high=ckb_high, sel_move=sel_move)
     code, figures, error = run("shift", tmp_path / "walk.dat")
     assert code == 0, error
     assert figures["period_max_ps"] == pytest.approx(1000.0 + STEP, abs=0.3)
@@ -361,32 +397,48 @@ def test_shift_known_answer(tmp_path, narrow_on):
     assert figures["sel_move_min_ps"] == pytest.approx(610.0, abs=0.5)
     assert figures["sel_move_max_ps"] == pytest.approx(905.0, abs=0.5)
     assert figures["mux_move_min_ps"] >= 620.0
-    assert figures["codes_seen"] == 11
+    assert figures["codes_seen"] == 32
     assert figures["code_jump_max"] == 1
+    assert figures["launch_steps"] == len(bench_shift_codes()) - 3
+    # a forced DN cycle is one step short, so its next rise comes that much closer
+    assert figures["launch_d_margin_ps"] == pytest.approx(2000.0 - STEP, abs=1.0)
+    assert figures["launch_delay_min_ps"] == pytest.approx(600.0, abs=1.0)
+
+
+def test_shift_bus_that_skips_a_code_fails(tmp_path):
+    print("launched bus that jumps from code 9 to 11 on the way up")
+    schedule = bench_shift_codes()
+    at = schedule.index(10)
+    shown = schedule[:at] + [11] + schedule[at + 1:]
+    shift_table(tmp_path / "walk.dat", launched=shown)
+    code, figures, error = run("shift", tmp_path / "walk.dat")
+    assert code != 0
+    assert "took 2 codes" in error
+    assert "period_max_ps" not in figures
 
 
 def test_late_move_is_timed_from_the_next_rise(tmp_path):
     print("select line moving 1010 ps after its clock, just after the clock rose again")
-    codes = shift_codes()
-    walk_table(tmp_path / "walk.dat", codes, lambda c: 650.0 + c * STEP,
-               sel_move=lambda i: 1010.0 if i == LEAD + 2 else 700.0, with_clocks=True)
+    shift_table(tmp_path / "walk.dat", sel_move=lambda i: 1010.0 if i == LEAD + 10 else 700.0)
     code, figures, error = run("shift", tmp_path / "walk.dat")
     assert code == 0, error
     assert figures["sel_move_min_ps"] == pytest.approx(10.0, abs=0.5)
     assert figures["sel_move_max_ps"] == pytest.approx(700.0, abs=0.5)
 
 
-def test_shift_schedule_is_slower_than_the_clock():
-    print("bus steps of the shift walk against the longest allowed period")
-    script = (
-        f"set argv0 none; source {{{SCRIPT}}}; "
-        "foreach event [lindex [schedule shift] 0] { puts [lindex $event 0] }"
-    )
-    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    times = np.array([float(x) for x in result.stdout.split()])
-    assert len(times) == 64
-    gaps = np.diff(times) * 1000.0
-    assert gaps.min() > 1047.0
-    # The start phase is not a whole number of clock periods after P0
-    assert abs((times[0] * 1000.0 - 100.0) % 1000.0 - 500.0) < 400.0
+def test_shift_schedule_steps_once_per_cycle():
+    print("shift schedule: eight window moves up, eight down, eight dither pairs over a boundary")
+    codes = bench_shift_codes()
+    moves = [((b - a + 16) % 32) - 16 for a, b in zip(codes, codes[1:])]
+    assert set(moves) <= {-1, 0, 1}
+    assert codes[0] == 0
+    windows = [c // 4 for c in codes]
+    up = [w for a, b, w in zip(codes, codes[1:], windows[1:]) if (b - a) % 32 == 1 and b % 4 == 0]
+    down = [w for a, b, w in zip(codes, codes[1:], windows[1:]) if (a - b) % 32 == 1 and a % 4 == 0]
+    assert sorted(set(up)) == list(range(8))
+    assert sorted(set(down)) == list(range(8))
+    # Dither: alternating steps across one boundary, at least eight pairs
+    crossings = [(a, b) for a, b in zip(codes, codes[1:]) if {a, b} == {3, 4}]
+    assert len(crossings) >= 16
+    # The walk ends on a held code, so the last step's edges are measured
+    assert codes[-1] == codes[-2]
