@@ -51,9 +51,7 @@ proc schedule {mode} {
     return [list $events $t]
 }
 
-# Shift walk, one code per clk250 cycle from the first rise after reset
-# The logic steps at most once per clk250 cycle, so the walk steps at exactly that rate,
-# which gives the slowest-settling codes their longest periods.
+# Shift walk, the code of each clk250 cycle from the first rise after reset
 proc shift_codes {} {
     set codes {0}
     # forced UP through all eight window moves, then forced DN back through them
@@ -113,8 +111,6 @@ proc write_deck {path mode header netlist root} {
         set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
         puts $f ".include \"$root/blocks/clock_load.spice\""
         puts $f ".include \"$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\""
-    }
-    if {$mode eq "shift"} {
         # Ramp the supply and start from zero, because the divider and deserialiser loops
         # leave no operating point.
         puts $f "Vdd vdd 0 pwl(0 0 0.5n {vdd})"
@@ -171,7 +167,8 @@ proc write_deck {path mode header netlist root} {
     }
 
     if {$mode eq "shift"} {
-        # code bus launched from clk250 through bench flops
+        # Launch one code per clk250 cycle through bench flops, because the logic never steps
+        # faster and a single step at that rate gives a longer period than a faster bus did.
         set states [file join [file dirname $path] launch_states.txt]
         lane::launch_states $states [shift_codes]
         puts -nonewline $f [lane::launch_bus $states clk250 rst_n vdd [list $::bus_pins]]
