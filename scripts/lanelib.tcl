@@ -444,6 +444,9 @@ proc lane::check_launch {table level codes clock rst_n dnodes buses {guard 200.0
     set delay_min 1e9
     set delay_max -1e9
     foreach pins $buses {
+        foreach pin $pins {
+            set moves_of($pin) [lane::crossings $times [lane::column $table $pin] $level both]
+        }
         set list {}
         for {set k 0} {$k < $cycles} {incr k} {
             set from [lindex $cycle_starts $k]
@@ -458,7 +461,7 @@ proc lane::check_launch {table level codes clock rst_n dnodes buses {guard 200.0
                 }
                 lappend bits [expr {$v > $level}]
                 set moves {}
-                foreach x [lane::crossings $times $values $level both] {
+                foreach x $moves_of($pin) {
                     if {$x > $from && $x <= $to} { lappend moves $x }
                 }
                 if {[llength $moves] > 1} {
