@@ -134,7 +134,8 @@ proc write_deck {path mode header netlist root} {
 
     if {$mode eq "shift"} {
         # slicers, deserialisers and the divider that makes clk250, edge clocks held low
-        puts $f "Xload vdd vdd ck ckb 0 0 den0 den1 den2 den3 don0 don1 don2 don3"
+        # The slicer inputs sit apart, so the latches decide at once and do not slow the run.
+        puts $f "Xload vdd 0 ck ckb 0 0 den0 den1 den2 den3 don0 don1 don2 don3"
         puts $f "+ een0 een1 een2 een3 eon0 eon1 eon2 eon3 clk250 vdd 0 clock_load"
         # logic clock input and wire, as in the lane
         puts $f "Cl_clk250 clk250 0 20f"
