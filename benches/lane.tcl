@@ -177,7 +177,11 @@ proc lane_plan {reset_end} {
     set total_bits [expr {int(ceil(($settle - $tx_start) / $ui)) + $compare_bits + 8}]
     return [dict create reset_end $reset_end vote_from $vote_from vote_until $vote_until \
         walk_cycle $walk_cycle settle $settle total_bits $total_bits \
-        stop [expr {$tx_start + $total_bits * $ui}]]
+        stop [expr {$tx_start + $total_bits * $ui}] \
+        settled [list [list $steps [expr {($vote_from - 12e-9) * 1e12}]] \
+                      [list $codes_cycle [expr {($settle - 12e-9) * 1e12}]]] \
+        later [list [list $walk_cycle [expr {($vote_from + 2 * $period) * 1e12}]] \
+                    [list [expr {$walk_cycle + $walk_length - 3}] [expr {$vote_until * 1e12}]]]]
 }
 
 # Code of each clk250 cycle after the reset
@@ -300,6 +304,9 @@ foreach bus $lane_buses { lappend pins [lmap pin $bus {string cat v( $pin )}] }
 if {[catch {lane::check_launch [lane::read_table [file join $dir lane_bus.txt]] [expr {$lane::vdd / 2.0}] \
         [lane_schedule $plan] v(clk250) v(rst_n) $launch_nodes $pins} launch]} {
     lane::die $launch
+}
+if {[catch {lane::check_plan $launch [dict get $plan settled] [dict get $plan later]} message]} {
+    lane::die $message
 }
 
 # The model's slicer input for the same bits

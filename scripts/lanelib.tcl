@@ -530,5 +530,30 @@ proc lane::check_launch {table level codes clock rst_n dnodes buses {guard 200.0
     if {$first_step ne "" && $delay_min > $delay_max} { error "launch: no bus line moved" }
     set first_move [expr {$first_step eq "" ? "" : [lindex $cycle_starts [expr {$first_step + $offset}]]}]
     return [dict create cycles $cycles steps $steps offset $offset d_margin_ps $margin \
-        delay_min_ps $delay_min delay_max_ps $delay_max first_step_ps $first_move]
+        delay_min_ps $delay_min delay_max_ps $delay_max first_step_ps $first_move \
+        cycle_starts_ps $cycle_starts]
+}
+
+# Check a bench's planned times against the launch that ran: each {cycle time} in settled
+# must have its code at the pins by that time (ps), and each {cycle time} in later must not
+# start before it.
+proc lane::check_plan {launch settled later} {
+    set starts [dict get $launch cycle_starts_ps]
+    set offset [dict get $launch offset]
+    foreach pair [concat $settled $later] kind [concat [lrepeat [llength $settled] settled] \
+            [lrepeat [llength $later] later]] {
+        lassign $pair cycle time
+        set index [expr {$cycle + $offset}]
+        if {$index < 0 || $index >= [llength $starts]} {
+            error "plan: scheduled cycle $cycle was not simulated"
+        }
+        set start [lindex $starts $index]
+        if {$kind eq "settled" && $start + [dict get $launch delay_max_ps] > $time} {
+            error [format "plan: the code of cycle %d reached the pins at %.1f ps, planned by %.1f ps" \
+                $cycle [expr {$start + [dict get $launch delay_max_ps]}] $time]
+        }
+        if {$kind eq "later" && $start < $time} {
+            error [format "plan: cycle %d started at %.1f ps, planned after %.1f ps" $cycle $start $time]
+        }
+    }
 }

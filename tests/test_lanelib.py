@@ -139,7 +139,8 @@ def check(path, codes):
     for line in result.stdout.splitlines():
         name, sep, value = line.partition(" = ")
         if sep:
-            figures[name] = float(value)
+            values = [float(x) for x in value.split()]
+            figures[name] = values[0] if len(values) == 1 else values
     return result.returncode, figures, result.stderr
 
 
@@ -157,6 +158,7 @@ def test_launch_known_answer(tmp_path):
     assert figures["delay_min_ps"] == pytest.approx(550.0, abs=1.0)
     assert figures["delay_max_ps"] == pytest.approx(740.0, abs=1.0)
     assert figures["first_step_ps"] == pytest.approx(5000.0 + PERIOD, abs=1.0)
+    assert figures["cycle_starts_ps"][:3] == pytest.approx([5000.0, 9000.0, 13000.0], abs=1.0)
 
 
 def test_launch_release_close_to_a_rise_shifts_by_one_cycle(tmp_path):
@@ -278,3 +280,23 @@ def test_launch_states_store_reset_high_bits_inverted(tmp_path):
     assert rows[1] == ["1", "1s"] + ["0s"] * 7 + ["0", "->", "2"]
     # code 4: gray 0110, slots 0 to 3 at P0 to P3, so every mux bit is 0 and m3 is stored as 1
     assert rows[2] == ["2", "0s", "1s", "1s", "0s", "0s", "0s", "0s", "1s", "0", "->", "2"]
+
+
+PLAN_LAUNCH = "dict create offset 1 delay_max_ps 700.0 cycle_starts_ps {5000 9000 13000 17000 21000}"
+
+
+@pytest.mark.parametrize("settled, later, message", [
+    ("{{1 13700}}", "{{2 17000}}", ""),
+    ("{{1 13699}}", "{}", "code of cycle 1 reached the pins at 13700.0 ps, planned by 13699.0 ps"),
+    ("{}", "{{2 17001}}", "cycle 2 started at 17000.0 ps, planned after 17001.0 ps"),
+    ("{{4 90000}}", "{}", "scheduled cycle 4 was not simulated"),
+])
+def test_check_plan_against_the_launch(settled, later, message):
+    print(f"plan settled {settled}, later {later}, one cycle of offset")
+    result = tcl(f"if {{[catch {{lane::check_plan [{PLAN_LAUNCH}] {settled} {later}}} m]}} "
+                 "{ puts stderr $m; exit 1 }")
+    if message:
+        assert result.returncode != 0
+        assert message in result.stderr
+    else:
+        assert result.returncode == 0, result.stderr
