@@ -331,6 +331,10 @@ proc input_delay {table level instance} {
     return [lindex $delays [expr {[llength $delays] / 2}]]
 }
 
+# The shift deck ramps its supply from zero, so the selects hold code 0 only once the reset
+# has acted. Edges sampled before then are not decoded.
+set selects_valid_ps 10000.0
+
 # Decode the code that produced each rising edge of a clock from the select lines, sampled
 # at the rise of the selector input that made the edge.
 proc edge_codes {table level {clock v(ck)} {instance xdut}} {
@@ -339,7 +343,7 @@ proc edge_codes {table level {clock v(ck)} {instance xdut}} {
     set edges {}
     foreach t [crossings $times [column $table $clock] $level rise] {
         set sample [expr {$t - $delay}]
-        if {$sample < [lindex $times 0]} continue
+        if {$sample < [lindex $times 0] + $::selects_valid_ps} continue
         set high {}
         for {set k 0} {$k < 16} {incr k} {
             if {[value_at $times [column $table v($instance.sel$k)] $sample] > $level} { lappend high $k }

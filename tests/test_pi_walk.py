@@ -104,7 +104,7 @@ def walk_table(path, codes, delay, high=500.0, ckb_high=None, sel_move=None, wit
                            for i, p in enumerate(p0[:cycles]))
             columns[f"v(xdut.c{k})"] = square(grid, rises, [t + 500.0 for t in rises])
     if extra:
-        columns.update(extra(grid, ck_rise))
+        columns.update(extra(grid, ck_rise, columns))
     write_table(path, grid, columns)
 
 
@@ -346,7 +346,7 @@ def bus_bits(code):
 LEAD = 5
 
 
-def shift_table(path, high=500.0, ckb_high=None, sel_move=None, launched=None):
+def shift_table(path, high=500.0, ckb_high=None, sel_move=None, launched=None, cold=0.0):
     """Shift walk with clk250 on every fourth ck rise, the bench flops' inputs halfway through
     each clk250 cycle, the pins 600 ps after each rise and the selects three ck cycles later.
     launched replaces the schedule that the pins show."""
@@ -356,7 +356,7 @@ def shift_table(path, high=500.0, ckb_high=None, sel_move=None, launched=None):
     codes = [shown[min(max((i - LEAD - 3) // 4, 0), len(shown) - 1)] for i in range(cycles)]
     reset = bus_bits(0)
 
-    def launch(grid, ck_rise):
+    def launch(grid, ck_rise, walk):
         rises = [ck_rise[LEAD + 4 * k] + 150.0 for k in range((cycles - LEAD) // 4)]
         columns = {
             "v(clk250)": square(grid, rises, [r + 2000.0 for r in rises]),
@@ -368,6 +368,9 @@ def shift_table(path, high=500.0, ckb_high=None, sel_move=None, launched=None):
             columns[f"v(launch_d{line})"] = steps(grid, d, 0)
             pins = [(rises[k] + 600.0, bus_bits(shown[k])[line]) for k in range(1, len(shown))]
             columns[f"v({['g0', 'g1', 'g2', 'g3', 'm0', 'm1', 'm2', 'm3'][line]})"] = steps(grid, pins, reset[line])
+        # Supply ramp: no select line is high until cold ps
+        for k in range(16):
+            columns[f"v(xdut.sel{k})"] = np.where(grid < cold, 0.0, walk[f"v(xdut.sel{k})"])
         return columns
 
     walk_table(path, codes, lambda c: 650.0 + c * STEP, high=high, ckb_high=ckb_high,
@@ -403,6 +406,15 @@ def test_shift_known_answer(tmp_path, narrow_on):
     # a forced DN cycle is one step short, so its next rise comes that much closer
     assert figures["launch_d_margin_ps"] == pytest.approx(2000.0 - STEP, abs=1.0)
     assert figures["launch_delay_min_ps"] == pytest.approx(600.0, abs=1.0)
+
+
+def test_shift_ignores_selects_before_the_reset_acts(tmp_path):
+    print("no select line high for the first 3 ns, as while the supply ramps")
+    shift_table(tmp_path / "walk.dat", cold=3000.0)
+    code, figures, error = run("shift", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures["period_max_ps"] == pytest.approx(1000.0 + STEP, abs=0.3)
+    assert figures["codes_seen"] == 32
 
 
 def test_shift_bus_that_skips_a_code_fails(tmp_path):
