@@ -1,17 +1,16 @@
 * jerphi clock driver bench: duty-cycle corrector
-.include "$ROOT/blocks/clock_load.spice"
 
-.param pw=466p rlev={vdd} amp={vdd}
+.param pw=466p rlev={vdd}
 .param release=30n tstep=160n
 
-* supplies ramped from zero, each driver on its own for power
-Vdd vdd 0 pwl(0 0 0.5n {vdd})
-Vdd_d vdd_d 0 pwl(0 0 0.5n {vdd})
-Vdd_e vdd_e 0 pwl(0 0 0.5n {vdd})
+* supplies, each driver on its own for power
+Vdd vdd 0 {vdd}
+Vdd_d vdd_d 0 {vdd}
+Vdd_e vdd_e 0 {vdd}
 
 * 1 GHz source behind 50 ohm, one code (31.25 ps) late after tstep
-Va src_a 0 pulse(0 {amp} 0.2n 50p 50p {pw-50p} 1n {tstep/1n})
-Vb src src_a pulse(0 {amp} {0.2n+tstep+31.25p} 50p 50p {pw-50p} 1n)
+Va src_a 0 pulse(0 {vdd} 0.2n 50p 50p {pw-50p} 1n {tstep/1n})
+Vb src src_a pulse(0 {vdd} {0.2n+tstep+31.25p} 50p 50p {pw-50p} 1n)
 Rs_d src g_d 50
 Rs_e src g_e 50
 
@@ -38,43 +37,32 @@ XNR rst_n rst_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 Xd in_d ck_d ckb_d ckr_d rst_n vdd_d 0 clock_driver
 Xe in_e ck_e ckb_e ckr_e rst_n vdd_e 0 clock_driver
 
-* the lane's slicer, capture and divider pins with their wires
-* The slicer inputs sit at the CTLE's output common mode behind its output resistance,
-* 10 mV apart so that every slicer resolves.
-Vsp sp_src 0 {0.92+5m}
-Vsn sn_src 0 {0.92-5m}
-XRsp sp_src sp 0 rppd w=2u l=5.3u b=0 $ 720 ohm, the CTLE's load resistor
-XRsn sn_src sn 0 rppd w=2u l=5.3u b=0 $ 720 ohm, the CTLE's load resistor
-Xload sp sn ck_d ckb_d ck_e ckb_e den0 den1 den2 den3 don0 don1 don2 don3
-+ een0 een1 een2 een3 eon0 eon1 eon2 eon3 clk250 vdd 0 clock_load
-* word lines, the lane's logic inputs
-Cl_den0 den0 0 5f
-Cl_den1 den1 0 5f
-Cl_den2 den2 0 5f
-Cl_den3 den3 0 5f
-Cl_don0 don0 0 5f
-Cl_don1 don1 0 5f
-Cl_don2 don2 0 5f
-Cl_don3 don3 0 5f
-Cl_een0 een0 0 5f
-Cl_een1 een1 0 5f
-Cl_een2 een2 0 5f
-Cl_een3 een3 0 5f
-Cl_eon0 eon0 0 5f
-Cl_eon1 eon1 0 5f
-Cl_eon2 eon2 0 5f
-Cl_eon3 eon3 0 5f
-Cl_clk250 clk250 0 5f
+* CKD: slicer, two first captures, divider, balance load, wire
+* The whole clock load would cost this bench about ten times its run time and its operating
+* point, so its pins stand here as gate loads of the same widths beside the balance cell.
+XLN_ck_d 0 ck_d 0 0 sg13_lv_nmos w=15.1u l=0.13u ng=2 as=2.567p ad=2.567p ps=15.78u pd=15.78u
+XLP_ck_d vdd ck_d vdd vdd sg13_lv_pmos w=6.3u l=0.13u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u
+Xbal_d ck_d vdd 0 clock_balance
+Cw_ck_d ck_d 0 15f
+* CKDB: slicer, two first captures, the shift stages of four deserialisers, wire
+XLN_ckb_d 0 ckb_d 0 0 sg13_lv_nmos w=38u l=0.13u ng=4 as=3.23p ad=3.23p ps=19.68u pd=19.68u
+XLP_ckb_d vdd ckb_d vdd vdd sg13_lv_pmos w=22.8u l=0.13u ng=3 as=2.584p ad=2.584p ps=15.88u pd=15.88u
+Cw_ckb_d ckb_d 0 20f
+* CKE and CKEB: one slicer each, wire
+XLN_ck_e 0 ck_e 0 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XLP_ck_e vdd ck_e vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Cw_ck_e ck_e 0 10f
+XLN_ckb_e 0 ckb_e 0 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XLP_ckb_e vdd ckb_e vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Cw_ckb_e ckb_e 0 10f
 * retime clock pins and wire
 XLN_ckr_d 0 ckr_d 0 0 sg13_lv_nmos w=9.7u l=0.13u ng=1 as=3.298p ad=3.298p ps=20.08u pd=20.08u
-XLP_ckr_d vdd ckr_d vdd vdd sg13_lv_pmos w=25u l=0.13u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u
+XLP_ckr_d vdd ckr_d vdd vdd sg13_lv_pmos w=25u l=0.13u ng=3 as=2.833p ad=2.833p ps=17.35u pd=17.35u
 Cw_ckr_d ckr_d 0 8f
 XLN_ckr_e 0 ckr_e 0 0 sg13_lv_nmos w=9.7u l=0.13u ng=1 as=3.298p ad=3.298p ps=20.08u pd=20.08u
-XLP_ckr_e vdd ckr_e vdd vdd sg13_lv_pmos w=25u l=0.13u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u
+XLP_ckr_e vdd ckr_e vdd vdd sg13_lv_pmos w=25u l=0.13u ng=3 as=2.833p ad=2.833p ps=17.35u pd=17.35u
 Cw_ckr_e ckr_e 0 8f
 
-* Every run starts from zero (uic), because the dynamic nodes of the divider and the
-* deserialisers leave no operating point at ss.
 .options klu
 
 .control
@@ -87,7 +75,7 @@ alterparam pw=466p
 reset
 * keep the slow integrator tails' operating point, which reset drops
 save all @n.xd.xms5.nsg13_lv_nmos[vds] @n.xd.xms5.nsg13_lv_nmos[vdss] @n.xe.xms5.nsg13_lv_nmos[vds] @n.xe.xms5.nsg13_lv_nmos[vdss]
-tran 1p 192n 0 5p uic
+tran 1p 192n 0 5p
 wrdata clock_driver_low.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
 meas tran i_e avg i(vdd_e) from=140n to=158n
@@ -116,7 +104,7 @@ alterparam pw=546p
 reset
 * keep the slow integrator tails' operating point, which reset drops
 save all @n.xd.xms5.nsg13_lv_nmos[vds] @n.xd.xms5.nsg13_lv_nmos[vdss] @n.xe.xms5.nsg13_lv_nmos[vds] @n.xe.xms5.nsg13_lv_nmos[vdss]
-tran 1p 192n 0 5p uic
+tran 1p 192n 0 5p
 wrdata clock_driver_high.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
 meas tran i_e avg i(vdd_e) from=140n to=158n
@@ -142,12 +130,9 @@ end
 
 * static current with reset released and the input held, the corrector's bias
 alterparam rlev=0
-alterparam amp=0
 reset
-tran 5p 20n 0 20p uic
-meas tran i_d avg i(vdd_d) from=15n to=20n
-meas tran vsupply avg v(vdd) from=15n to=20n
-let corrector_power_uw = -1e6*i_d*vsupply
+op
+let corrector_power_uw = -1e6*i(vdd_d)*v(vdd)
 echo "corrector_power_uw = $&corrector_power_uw"
 .endc
 .end

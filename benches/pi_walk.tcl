@@ -43,29 +43,29 @@ set first_event_ns 33.37
 proc schedule {mode} {
     global hold_ns first_event_ns
     set events {}
-    if {$mode eq "inl"} {
-        set t $first_event_ns
-        for {set i 1} {$i <= 32} {incr i} {
-            lappend events [list $t [expr {$i % 32}]]
-            set t [expr {$t + $hold_ns}]
-        }
-        # one more period, so the last code's steady edge has its complement rise
-        return [list $events [expr {$t + 1.0}]]
-    }
-    # Step the bus more slowly than the longest allowed period, so no cycle takes two codes.
-    set interval 1.06
     set t $first_event_ns
     for {set i 1} {$i <= 32} {incr i} {
         lappend events [list $t [expr {$i % 32}]]
-        set t [expr {$t + $interval}]
+        set t [expr {$t + $hold_ns}]
     }
-    set t [expr {$t + 3.0}]
-    for {set i 1} {$i <= 32} {incr i} {
-        lappend events [list $t [expr {(32 - $i) % 32}]]
-        set t [expr {$t + $interval}]
-    }
-    return [list $events [expr {$t + 4.0}]]
+    # one more period, so the last code's steady edge has its complement rise
+    return [list $events [expr {$t + 1.0}]]
 }
+
+# Shift walk, the code of each clk250 cycle from the first rise after reset
+proc shift_codes {} {
+    set codes {0}
+    # forced UP through all eight window moves, then forced DN back through them
+    for {set i 1} {$i <= 32} {incr i} { lappend codes [expr {$i % 32}] }
+    for {set i 1} {$i <= 32} {incr i} { lappend codes [expr {(32 - $i) % 32}] }
+    # dither across the boundary from window 0 to window 1
+    lappend codes 1 2 3
+    for {set i 0} {$i < 8} {incr i} { lappend codes 4 3 }
+    lappend codes 3 3
+    return $codes
+}
+
+set reset_ns 30.0
 
 # Deck
 
@@ -88,22 +88,38 @@ proc bus_pwl {name node events bitproc} {
     return "V$name ${node}_src 0 pwl($points)\nXP$name $node ${node}_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u\nXN$name $node ${node}_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
 }
 
-proc inverter {name out in wp wn} {
-    set ap [format %.3f [expr {$wp * 0.34}]]
-    set an [format %.3f [expr {$wn * 0.34}]]
-    set pp [format %.2f [expr {2 * ($wp + 0.34)}]]
-    set pn [format %.2f [expr {2 * ($wn + 0.34)}]]
-    return "XP$name $out $in vdd vdd sg13_lv_pmos w=${wp}u l=0.13u ng=1 as=${ap}p ad=${ap}p ps=${pp}u pd=${pp}u\nXN$name $out $in 0 0 sg13_lv_nmos w=${wn}u l=0.13u ng=1 as=${an}p ad=${an}p ps=${pn}u pd=${pn}u\n"
+# Gate load of a group of clock pins, in fingers of at most 10 um
+proc pin_load {name node wn wp} {
+    set text ""
+    foreach {type width body rail} [list nmos $wn 0 0 pmos $wp vdd vdd] {
+        set fingers [expr {int(ceil($width / 10.0))}]
+        set area [format %.3f [expr {$width * 0.34 / $fingers}]]
+        set perim [format %.2f [expr {2 * ($width + 0.34 * $fingers) / $fingers}]]
+        set prefix [expr {$type eq "nmos" ? "XLN" : "XLP"}]
+        append text "$prefix$name $rail $node $rail $body sg13_lv_$type w=${width}u l=0.13u ng=$fingers as=${area}p ad=${area}p ps=${perim}u pd=${perim}u\n"
+    }
+    return $text
 }
 
 proc write_deck {path mode header netlist root} {
-    lassign [schedule $mode] events stop
+    global reset_ns
+    if {$mode eq "shift"} {
+        # Allow each cycle a code's step, and a cycle for the first rise after reset.
+        set events {}
+        set stop [format %.1f [expr {$reset_ns + 4.1 * ([llength [shift_codes]] + 2)}]]
+    } else {
+        lassign [schedule $mode] events stop
+    }
     set f [open $path w]
     puts $f "* Interpolator code walk, $mode"
     puts $f ".include \"$header\""
     puts $f ".include \"$netlist\""
     puts $f ".include \"$root/blocks/interpolator.spice\""
     puts $f ".include \"$root/blocks/clock_load.spice\""
+    if {$mode eq "shift"} {
+        set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        puts $f ".include \"$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\""
+    }
     puts $f "Vdd vdd 0 pwl(0 0 0.5n {vdd})"
 
     # Drive the lane's smooth bench phases behind 50 ohm (source nodes ps0 to ps7), so the
@@ -120,6 +136,20 @@ proc write_deck {path mode header netlist root} {
     # data interpolator
     puts $f "Xdut pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 g0 g1 g2 g3 m0 m1 m2 m3 rst_n ck ckb vdd 0 interpolator"
 
+    if {$mode eq "shift"} {
+        # The whole clock load costs the 390 ns shift walk about three times its run time, so
+        # CKD carries the real divider for clk250 and the balance load, and the other pins of
+        # the front end's clock load stand as gate loads of the same widths.
+        puts -nonewline $f [pin_load ck ck 12 5]
+        puts -nonewline $f [pin_load ckb ckb 38 23]
+        puts $f "Cw_ck ck 0 15f"
+        puts $f "Cw_ckb ckb 0 20f"
+        puts $f "Xbal ck vdd 0 clock_balance"
+        puts $f "Xdiv ck clk250 clk250b vdd 0 clock_divider"
+        puts $f "Cw_clk250b clk250b 0 10f"
+        puts -nonewline $f [pin_load clk250b clk250b 8 8]
+        puts $f "Cl_clk250 clk250 0 20f"
+    } else {
     # the lane's slicer, capture and divider pins, slicer inputs at the CTLE's output common
     # mode behind its load resistor and 10 mV apart so that every slicer resolves
     puts $f "Vsp sp_src 0 0.925"
@@ -133,6 +163,7 @@ proc write_deck {path mode header netlist root} {
     puts $f "Vddd vddd 0 pwl(0 0 0.5n {vdd})"
     puts $f "Xload sp sn ck ckb cke ckeb $words clk250 vddd 0 clock_load"
     foreach word [concat $words clk250] { puts $f "Cl_$word $word 0 5f" }
+    }
 
     if {$mode eq "inl"} {
         # edge interpolator on the phases rotated by two, same bus
@@ -149,19 +180,22 @@ proc write_deck {path mode header netlist root} {
             puts $f "Cl_eslot$s eslot$s 0 20f"
         }
 
-        # edge clocks for the edge slicers, P2 and P6 through bench inverters
-        puts -nonewline $f [inverter cke1 cke_n pb2 1 0.5]
-        puts -nonewline $f [inverter cke2 cke cke_n 6 3]
-        puts -nonewline $f [inverter ckeb1 ckeb_n pb6 1 0.5]
-        puts -nonewline $f [inverter ckeb2 ckeb ckeb_n 6 3]
     }
 
-    # code bus and reset through bench inverters
-    for {set i 0} {$i < 4} {incr i} {
-        proc gbit$i {code} "return \[expr {(\[gray \[expr {\$code % 16}\]\] >> $i) & 1}\]"
-        proc mbit$i {code} "return \[lindex \[mux_bits \$code\] $i\]"
-        puts -nonewline $f [bus_pwl g$i g$i $events gbit$i]
-        puts -nonewline $f [bus_pwl m$i m$i $events mbit$i]
+    if {$mode eq "shift"} {
+        # Launch one code per clk250 cycle through bench flops, because the logic never steps
+        # faster and a single step at that rate gives a longer period than a faster bus did.
+        set states [file join [file dirname $path] launch_states.txt]
+        lane::launch_states $states [shift_codes]
+        puts -nonewline $f [lane::launch_bus $states clk250 rst_n vdd [list $::bus_pins]]
+    } else {
+        # code bus through bench inverters
+        for {set i 0} {$i < 4} {incr i} {
+            proc gbit$i {code} "return \[expr {(\[gray \[expr {\$code % 16}\]\] >> $i) & 1}\]"
+            proc mbit$i {code} "return \[lindex \[mux_bits \$code\] $i\]"
+            puts -nonewline $f [bus_pwl g$i g$i $events gbit$i]
+            puts -nonewline $f [bus_pwl m$i m$i $events mbit$i]
+        }
     }
     # reset held 30 ns, as long as the clock driver's corrector needs to settle in its fast mode
     puts $f "Vrst rst_src 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)"
@@ -185,13 +219,15 @@ proc write_deck {path mode header netlist root} {
         }
     } else {
         for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.c$k)" }
+        append vectors " v(clk250) v(rst_n)"
+        foreach node [concat $::launch_nodes $::bus_pins] { append vectors " v($node)" }
     }
     # Start from zero with the supplies ramped, because the dynamic nodes of the retiming cell,
     # the divider and the deserialisers leave no operating point at ss. The 30 ns reset
     # settles the corrector from there.
     puts $f ".options klu"
     puts $f ".save $vectors i(Vdd)"
-    puts $f ".tran 20p ${stop}n uic"
+    puts $f ".tran 20p ${stop}n[expr {$mode eq "shift" ? " 0 20p uic" : " uic"}]"
     puts $f ".control"
     puts $f "run"
     puts $f "meas tran supply_current avg i(Vdd) from=31n to=${stop}n"
@@ -206,6 +242,10 @@ proc write_deck {path mode header netlist root} {
 
 # clock driver nodes that the lane presets
 set dcc_nodes {avg_t1 avg_c1 avg_t avg_c trim}
+
+# code bus pins in launch order, and the launch flops' inputs
+set bus_pins {g0 g1 g2 g3 m0 m1 m2 m3}
+set launch_nodes {launch_d0 launch_d1 launch_d2 launch_d3 launch_d4 launch_d5 launch_d6 launch_d7}
 
 # Waveform analysis
 
@@ -307,6 +347,10 @@ proc input_delay {table level instance} {
     return [lindex $delays [expr {[llength $delays] / 2}]]
 }
 
+# The shift deck ramps its supply from zero, so the selects hold code 0 only once the reset
+# has acted. Edges sampled before then are not decoded.
+set selects_valid_ps 10000.0
+
 # Decode the code that produced each rising edge of a clock from the select lines, sampled
 # at the rise of the selector input that made the edge.
 proc edge_codes {table level {clock v(ck)} {instance xdut}} {
@@ -315,8 +359,9 @@ proc edge_codes {table level {clock v(ck)} {instance xdut}} {
     set edges {}
     foreach t [crossings $times [column $table $clock] $level rise] {
         set sample [expr {$t - $delay}]
-        # Skip edges of the supply ramp, before the bench phases start
+        # Skip edges of the supply ramp, and in the shift walk those before the reset set the selects
         if {$sample < [lindex $times 0] || $t < 1000.0} continue
+        if {$sample < [lindex $times 0] + $::selects_valid_ps} continue
         set high {}
         for {set k 0} {$k < 16} {incr k} {
             if {[value_at $times [column $table v($instance.sel$k)] $sample] > $level} { lappend high $k }
@@ -695,8 +740,15 @@ proc analyse {mode path} {
     if {$mode eq "inl" || $mode eq "table"} {
         analyse_inl $table $level
     } else {
-        set start [expr {[lindex [lindex [lindex [schedule $mode] 0] 0] 0] * 1000.0 - 2000.0}]
+        set launch [lane::check_launch $table $level [shift_codes] v(clk250) v(rst_n) \
+            [lmap node $::launch_nodes {string cat v( $node )}] [list [lmap pin $::bus_pins {string cat v( $pin )}]]]
+        set start [expr {[dict get $launch first_step_ps] - 2000.0}]
         analyse_shift $table $level $start
+        puts "launch_cycles = [dict get $launch cycles]"
+        puts "launch_steps = [dict get $launch steps]"
+        puts [format "launch_d_margin_ps = %.1f" [dict get $launch d_margin_ps]]
+        puts [format "launch_delay_min_ps = %.1f" [dict get $launch delay_min_ps]]
+        puts [format "launch_delay_max_ps = %.1f" [dict get $launch delay_max_ps]]
     }
 }
 

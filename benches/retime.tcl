@@ -145,7 +145,6 @@ proc write_launch_deck {path header netlist root flop} {
     puts $f "* Code bus launch from clk250"
     puts $f ".include \"$header\""
     puts $f ".include \"$netlist\""
-    puts $f ".include \"$root/blocks/clock_load.spice\""
     puts $f $flop
     puts $f "Vdd vdd 0 {vdd}"
 
@@ -163,12 +162,19 @@ proc write_launch_deck {path header netlist root flop} {
     puts $f "Xdrv so ck ckb ckr rst_n vdd 0 clock_driver"
     puts $f "Cw_ckr ckr 0 8f"
 
-    # lane clock loads and divider, edge clocks held low so their slicers stay idle
-    set words ""
-    foreach word {den don een eon} {
-        for {set i 0} {$i < 4} {incr i} { append words " $word$i" }
-    }
-    puts $f "Xload vdd 0 ck ckb 0 0$words clk250 vdd 0 clock_load"
+    # lane clock pins as gate loads of the same widths, the balance load and the divider
+    # The whole clock load costs this deck about five times its run time.
+    puts $f "XLN_ck 0 ck 0 0 sg13_lv_nmos w=15.1u l=0.13u ng=2 as=2.567p ad=2.567p ps=15.78u pd=15.78u"
+    puts $f "XLP_ck vdd ck vdd vdd sg13_lv_pmos w=6.3u l=0.13u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u"
+    puts $f "Xbal ck vdd 0 clock_balance"
+    puts $f "Cw_ck ck 0 15f"
+    puts $f "XLN_ckb 0 ckb 0 0 sg13_lv_nmos w=38u l=0.13u ng=4 as=3.23p ad=3.23p ps=19.68u pd=19.68u"
+    puts $f "XLP_ckb vdd ckb vdd vdd sg13_lv_pmos w=22.8u l=0.13u ng=3 as=2.584p ad=2.584p ps=15.88u pd=15.88u"
+    puts $f "Cw_ckb ckb 0 20f"
+    puts $f "Xdiv ck clk250 clk250b vdd 0 clock_divider"
+    puts $f "Cw_clk250b clk250b 0 10f"
+    puts $f "XLN_clk250b 0 clk250b 0 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u"
+    puts $f "XLP_clk250b vdd clk250b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u"
 
     # logic flop toggling on every clk250 rise, so the bit steps once per update, each way in turn
     puts $f "Cw_clk250 clk250 0 20f"
@@ -177,8 +183,8 @@ proc write_launch_deck {path header netlist root flop} {
     puts $f "Cw_g0 g0 0 30f"
     puts -nonewline $f [device_under_test ckr $launch_reset_ns]
 
-    # Start from power-up, because the operating point with the divider, the deserialisers and the
-    # toggling flop does not converge at ss. The reset covers the settling.
+    # Start from power-up, because the operating point with the divider and the toggling flop
+    # does not converge at ss. The reset covers the settling.
     puts $f ".option rshunt=1e12"
     puts $f ".options klu"
     puts $f ".tran 5p ${launch_stop_ns}n uic"
