@@ -537,7 +537,8 @@ proc settled_value {table name} {
     set area 0.0
     set t0 ""
     foreach t $times v $values {
-        if {$t0 ne "" && $t > $from} {
+        # ngspice repeats a time point at a breakpoint, which adds no area
+        if {$t0 ne "" && $t > $from && $t > $t0} {
             set ta [expr {max($t0, $from)}]
             set va [expr {$v0 + ($v - $v0) * ($ta - $t0) / ($t - $t0)}]
             set area [expr {$area + 0.5 * ($va + $v) * ($t - $ta)}]

@@ -138,3 +138,53 @@ These cases were raised after the first lane ran on every corner, against the in
      - Blocks shift_period_max at ff
      - Hold every step within 15.75 ps of 31.25 ps at every corner.
      - ``pi_inl`` bench, which prints the largest step beside the smallest at every corner, with the project's own row holding the largest within 47 ps.
+
+Fourth round
+------------
+
+These cases were raised after the corners landing, against the phase of the odd samples, the code bus's timing, the clock driver and the shift walk. V4, V5, V8 to V12 and V15 are still open and are taken up next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The odd slicers sample on CKDB's rise, but the corrector equalises only the averages of ck and ckb, CKDB carries about three times CKD's gate, and the model placed odd bits at CKD's fall.
+     - Degrades data margin, model wrong by up to 17 ps
+     - A balance cell on CKD and equal output stages even the loads. The walk prints the half-rate phase error of both pairs (CKDB's rise less CKD's rise less 500 ps, worst code), and the model takes the odd instants from it.
+     - ``pi_inl`` bench (``half_phase_ckd_ps``, ``half_phase_cke_ps`` at every corner and in the ten mismatch samples, rows ``pi_half_phase_*``), the model's parameter file and the library tests. The rows are not met (``pi_half_phase_*`` in ``signoff/pending``).
+   * - V2
+     - The walk and the clock-driver bench loaded ckb lighter than the front end does, so the duty rows, the delay table, the model and the preset came from other loads than the lane's.
+     - Degrades every interpolator figure
+     - One clock-load subcircuit (``blocks/clock_load.spice``) holds the slicers, divider, balance load and deserialisers with their wires. The front end and the walk and table decks instantiate it.
+     - ``pi_inl`` bench and its table run in the ``model`` and ``lane`` benches. The shift, retime and clock-driver decks carry the same pins as gate loads beside the real divider (``clock_load_benches`` in ``signoff/pending``).
+   * - V3
+     - The bus comes from clk250 flip-flops and clk250 from CKD, so every code change reaches rank A at one phase fixed at each corner, while the benches drove the bus at fixed times.
+     - Risks a metastable bus bit at every code change at one corner
+     - The shift walk launches the bus from its own clk250 through kit flip-flops. The retime bench times the chip's launch against rank A and prints the margins.
+     - ``retime`` bench (``rank_a_setup_margin_ps``, ``rank_a_hold_margin_ps``, rows ``retime_bus_setup`` and ``retime_bus_hold``), ``pi_shift`` bench (``launch_*``). The margins are not met at tt and ff, the flow window cannot be met and the lane keeps its timed drive (``retime_bus_*``, ``flow_bus_window`` and ``lane_bus_launch`` in ``signoff/pending``).
+   * - V6
+     - The clock driver's trim PMOS was 16 um on one finger, outside the 0.15 to 10 um of width for which the kit's PSP103 card is valid.
+     - Model outside its range on the device that sets the duty
+     - Two 8 um fingers, and every cell and bench deck kept inside the card's stated width and length.
+     - ``tests/test_device_range.py``, which reads the range from the kit's model card and checks every device of ``cells/``, ``blocks/`` and the bench decks.
+   * - V7
+     - The slow integrator's tail sat in triode at every corner, so the loop's time constant followed the supply and the duty.
+     - Degrades the duty loop
+     - A wider pair in deep weak inversion and a wider tail keep it saturated.
+     - ``clock_driver`` bench (``slow_tail_margin_mv`` with the row ``clock_driver_tail_margin``).
+   * - V13
+     - pi_shift stepped a code every 1.06 ns, faster than the logic ever steps, and single steps at 4 ns gave longer periods.
+     - Blocks shift_period_max at ff as well as ss
+     - pi_shift steps one code per clk250 cycle from the launched bus, up and down through all eight window moves, then eight up and down pairs across the boundary from window 0 to window 1. The selector's pairs put the select device on top, so the first edge after a select has its steady delay.
+     - ``pi_shift`` bench at every corner (``period_max_ps``, ``period_min_ps``, ``pulse_min_ps``).
+   * - V14
+     - The mux and select lines floated between latch events, so the slot edges beside them bootstrapped them and the first CKD high after an UP window move came out narrowest.
+     - Blocks shift_pulse_min at ss
+     - Each line latch has a feedback tristate clocked with its pass gate, so every line is held statically, and the mux pairs are cross-coupled.
+     - ``pi_shift`` bench (``pulse_min_ps``) at every corner.

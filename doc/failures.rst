@@ -378,3 +378,38 @@ Logic short of setup at the slow corner on the first constraints
 ----------------------------------------------------------------
 
 The first constraints gave the register bus 2 ns of input delay at the clk250 pin, which leaves 2 ns of setup, and gave the status outputs no more than the period less their output delay. At the slow corner with a 5% derate the routed logic then had -0.168 ns of setup on a reg_addr path, where the flow had put a hold-delay cell, and, once that was mended, -0.26 ns on locked and fault. The register bus now needs 2.5 ns of setup at the pin and gets its read data and status 2.5 ns after the edge, which a host that times its writes against the clk250 it receives can meet. The routed logic then has 0.025 ns of setup slack at the slow corner, the least of the four slacks, on the interpolator bus (dg[3]). Timing-driven global placement in the stock flow stops in OpenSTA (an assertion in the required-time update while it removes buffers) when word_clk is declared on its port, so placement is driven by wire length alone, and clock-tree building, repair and routing run with that clock declared. These runs were made with the flow bench outside CI.
+
+Select and mux lines floating between updates
+---------------------------------------------
+
+The pass-gate latches that hold the 16 select lines and the four mux pairs floated whenever their clock was high. The slot edges that run beside them kicked the selected lines up to 1.247 V and the mux lines to 1.236 V, and slot s's high time moved from about 473 to 506 ps over the cycles after a window move, so the narrowest CKD high came right after an UP move. Each line now has a feedback tristate clocked with its pass gate, so the latch is static, and the mux pairs are cross-coupled. The mux lines then peak at 1.184 V and the narrowest CKD high at ss rose from 437.8 to 466.3 ps (pi_shift at ss with steps at 4 ns, extracted pi_blend).
+
+Selector's first edge late after a select rises
+-----------------------------------------------
+
+The selector's input device sat above its select device in each pair. In steady cycles the mid node of the unselected partner sat at -0.12 to -0.2 V, but before the first edge after a select it sat at +0.57 V, because the partner rises 31 ps behind. The first edge therefore shared charge that the steady edges did not: the pair node fell in 115.7 ps against 107.0 ps, and the first edge reached the clock 13 to 20 ps late, which made the longest period at ss 1,056.1 ps. The same node made the fall delay depend on the code (726 to 751 ps at ss). Pairing inputs half a period apart cut the first-edge error only to 3 to 14 ps and spread the fall delay over 45 ps, so it was taken out again. With the select device on top the first edge lies within -1.6 to +2.0 ps of the steady delay, the fall delay spans 740 to 758 ps at ss, and the longest period at ss came to 1,043.5 ps with the bus stepped by bench sources at 4 ns.
+
+Slow integrator tail in triode
+------------------------------
+
+The slow amplifier's tail had 0.134 V across it against a saturation voltage of 0.211 V at ss, so its current followed the sensed common mode and the loop's time constant followed the supply and the duty. The pair was widened to 4 um by 4 um (deep weak inversion, lower gate-source voltage), the tail to 2 um and the reference diode with it. The clock_driver bench now prints the tail's margin: 23.9 mV at ss, 50.5 mV at tt and 81.6 mV at ff. With this change the corrector's reset loop no longer settles at ss within 30 ns (96.3 ns, against 29.3 ns before), while ff improved from 30.5 to 21.0 ns (``clock_driver_settle`` in ``signoff/pending``).
+
+Clock decks on the whole clock load
+-----------------------------------
+
+With the lane's own clock load (slicers, divider, balance load and the four deserialisers) in the walk, clock-driver and retime decks, ngspice found no operating point at ss: gmin stepping, source stepping and the transient fallback all failed, because the dynamic nodes of the divider and the deserialisers have no DC path. Those decks now start from zero with the supplies ramped in 0.5 ns and hold the 30 ns reset. The whole load also made the clock-driver bench about ten times slower (33 minutes a corner) and the retime bench about five times, which with the clock driver's ten mismatch samples would not fit CI. The clock-driver, shift and retime decks therefore carry the load's pins as gate loads of the same widths beside the real divider and balance cell, and only the walks that feed the model and the lane (pi_inl and its table) instantiate the whole subcircuit (``clock_load_benches`` in ``signoff/pending``).
+
+Half-rate phase set by the selector's per-code duty
+---------------------------------------------------
+
+Balancing CKD's load against CKDB's (a balance cell of 24 um NMOS and 20 um PMOS gate on CKD, and equal output stages) removed the load skew: CKDB's rise less CKD's fall came to -0.1, -4.3 and -4.9 ps at ss, tt and ff, against +16.7, +7.6 and +4.5 ps on the walk's earlier lighter loads. The half-rate phase error of the worst code stayed at -51.7 ps at ss, -19.8 ps at tt and -13.6 ps at ff, because CKD's high time repeats a four-code pattern (447 to 502 ps at ss before the selector's pairs were reordered), and a corrector with a 50 ns time constant can only null its mean. The pattern belongs to the blends and the selector (``pi_half_phase_*`` in ``signoff/pending``).
+
+Code bus arrival moving with the corner
+---------------------------------------
+
+The path from the retime clock through CKD, the divider and a kit flip-flop to rank A takes 0.92 ns at ff and 1.57 ns at ss, so the arrival moves about 650 ps across the corners, against a window of about 700 ps that keeps 100 ps from rank A's setup and hold. At tt the bus arrives 106 to 141 ps after the retime clock rose (hold margin 56.7 ps) and at ff 916 to 939 ps (setup margin 61.9 ps). Both clk250 edges come from CKD rises, so no choice of launch edge moves it, and no added delay that scales with the corner puts all three inside. The path must be shortened by about 250 ps at tt, for example by clocking the bus flip-flops ahead of the divider's output drivers or by retiming the bus from CKD in the front end (``retime_bus_*`` in ``signoff/pending``). The routed bus delays of the logic are 1.02 to 1.42 ns at the slow corner and 0.42 to 0.59 ns at the fast one, a ratio of 2.4, so no output-delay window on clk250 can be met either: a trial with -0.55 and 2.2 ns left -0.178 ns of hold slack at the fast corner, and the constraints were left as they were.
+
+Lane cost with the launched bus
+-------------------------------
+
+The lane with its bus launched from clk250 through five clock-tree buffers, eight kit flip-flops and sixteen output buffers ran without error at ss (0 errors in 264 compared bits), but took 13.3 CPU seconds a simulated bit against 5.2, with 34,347 time points against 10,569 and 10,179 of them rejected. The same launch costs the shift walk about 30%, so the cause lies in the lane's deck and has not been found. The lane keeps its timed bus drive (``lane_bus_launch`` in ``signoff/pending``).
