@@ -514,3 +514,17 @@ def test_shift_schedule_steps_once_per_cycle():
     assert len(crossings) >= 16
     # The walk ends on a held code, so the last step's edges are measured
     assert codes[-1] == codes[-2]
+
+
+def test_repeated_time_point_is_measured(tmp_path):
+    print("a time point that ngspice repeats at a breakpoint changes no figure")
+    table = np.array([700.0 + c * STEP for c in range(32)])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0)
+    plain = run("inl", tmp_path / "walk.dat")
+    lines = (tmp_path / "walk.dat").read_text().splitlines()
+    lines.insert(len(lines) - 5, lines[-6])
+    (tmp_path / "repeated.dat").write_text("\n".join(lines) + "\n")
+    repeated = run("inl", tmp_path / "repeated.dat")
+    assert plain[0] == 0 and repeated[0] == 0, plain[2] + repeated[2]
+    for name in ("inl_ps", "duty_ckd_pct", "half_phase_ckd_ps", "dcc_d_trim_v"):
+        assert repeated[1][name] == pytest.approx(plain[1][name], abs=1e-3)
