@@ -100,3 +100,46 @@ These figures come from one run of ``.ci/run`` on a clean clone of commit 15323a
      - 20.1 ps, 792 ps, 39.4
 
 The periods hold at tt and ff and miss at ss, and the narrowest pulse holds at every corner. The select lines move inside their window, so the error comes from the selector and the blends. After an UP step the first edge from an even selector input, which is the first input of a new AOI22 pair, comes about 9 ps late at tt, while the blended clocks themselves stepped between 27.8 and 36.6 ps on the schematic. At ss the first doubler's quarter blends are uneven (steps of 14.8 to 48.4 ps, 8.5 to 56.4 ps on the schematic with 30 fF on the slots), so the slot load and the first doubler's drive need to be tuned between ss and ff. At ss the clock driver's corrector cannot reach the selector's own duty (in the CI run of 2c852ac, on the schematics, its trim stopped at 0.48 V while its two averages were 0.115 V apart). Rank A regenerates too slowly for the synchroniser's ratio of 36 at tt and ss, because its master nodes carry the slave and, through it, the predecode gates.
+
+Clock phase and code timing
+---------------------------
+
+The odd slicers fire on the rise of CKDB and CKEB, so what the odd samples need is the time from CKD's rise to CKDB's rise, 500 ps within 10 ps. CKDB drives the odd slicer, two first captures and every shift stage of the four deserialisers, about three times CKD's gate, so a balance cell (24 um of NMOS and 20 um of PMOS gate) sits on CKD inside the clock-load subcircuit, and the clock driver's two output stages are equal. The walk decks that feed the model and the lane instantiate that subcircuit, and the walk prints the half-rate phase error of the worst code for each pair. The model places the odd bits at CKDB's and CKEB's measured rise.
+
+The code bus leaves clk250 flip-flops, and clk250 is divided from CKD, which shares its selector output with the retime clock, so every code change reaches rank A at one phase fixed at each corner. The retime bench drives a clock driver, divides its CKD through the real divider on the lane's pin loads, launches a bus bit from a kit flip-flop through 30 fF of route and times its arrival at rank A against the retime clock, with rank A's setup and hold requirements taken from its own offset sweep. The MTBF behind the resolution row assumes that code changes reach rank A spread evenly over the 1 ns retime period, 9.6 million times a second. In the chip every change arrives at one phase at each corner, so that figure holds only where the phase clears rank A's setup and hold by the margins below.
+
+The shift walk launches the bus from its own clk250 through five clock-tree buffers, kit flip-flops and output buffers, one code per clk250 cycle as the logic steps: up through all eight window moves, down through all eight, then eight up and down pairs across the boundary between windows 0 and 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Half-rate phase error, CKD and CKE pairs, worst code, ps (pi_inl)
+     - -19.8, -18.3 (a)
+     - -24.4, -19.1
+     - -13.6, -13.1 (a)
+   * - CKD and CKE duty, % (pi_inl)
+     - 49.8, 49.5 (a)
+     - 49.3, 48.9
+     - 50.1, 49.6 (a)
+   * - Largest code step, ps (pi_inl)
+     - 40.4 (a)
+     - 43.3
+     - 42.5 (a)
+   * - Bus arrival after the retime clock rose, ps (retime)
+     - 106 to 141 (b)
+     - 522 to 566 (b)
+     - 916 to 939 (b)
+   * - Rank A setup and hold margins, ps (retime)
+     - 829.5, 56.7 (b)
+     - 386.1, 434.6
+     - 61.9, 878.2 (b)
+   * - Longest period, shortest period and narrowest pulse at 4 ns steps, ps (pi_shift)
+     - 1039.8, 957.5, 452.4 (c)
+     - 1044.6, 957.7, 447.0
+     - 1041.0, 958.7, 456.9 (c)
+
+The ss column comes from ``signoff sim`` runs of pi_inl, retime and pi_shift on commit 43cdeab, the circuits and benches of this landing, on the extracted blending stages and the other cells as schematics. (a) pi_inl on the whole clock load with the selector before its pairs were reordered, on commits e7f56a9 and 74bce21. (b) The retime bench with the whole clock load in place of its pin loads, on commit 5b7e43a. (c) pi_shift on the reordered selector with the bus stepped every 4 ns by bench sources and the old pin loads, on commit 7f36ee0. The half-rate phase misses at every corner and the bus margins at tt and ff (``signoff/pending``).
