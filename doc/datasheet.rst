@@ -137,7 +137,7 @@ All figures come from one run of ``.ci/run`` on a clean clone of commit 15323a6,
 
 The slicer offset over 30 fixed-seed mismatch samples at tt has a mean of -0.19 mV and a sigma of 6.18 mV. Over 10 fixed-seed samples at tt the interpolator INL is 23.0 ps at worst, with a smallest step of 12.9 ps and a largest of 60.0 ps, and CKD's duty spans 48.4 to 50.5% and CKE's 47.1 to 50.5%.
 
-The clocks' half-rate phase (CKDB's rise less CKD's rise less 500 ps, worst code) is -24.4 ps for the data pair and -19.1 ps for the edge pair at ss, against +/-10 ps, and the code bus from the chip's clk250 launch reaches rank A with 386.1 ps of setup and 434.6 ps of hold margin at ss, against 100 ps each, but only 56.7 ps of hold at tt and 61.9 ps of setup at ff. With the bus launched from clk250 one code per cycle, the shift walk at ss gives a longest period of 1,044.6 ps, a shortest of 957.7 ps and a narrowest pulse of 447.0 ps. These ss figures come from ``signoff sim`` runs on commit 43cdeab outside CI, on the extracted blending stages. The MTBF behind the resolution row assumes code changes spread evenly over the retime period, which the chip's fixed launch phase does not give. The Phase interpolator document, section "Clock phase and code timing", gives every corner with the run behind each figure.
+The clocks' half-rate phase (CKDB's rise less CKD's rise less 500 ps, worst code) is -24.4 ps for the data pair and -19.1 ps for the edge pair at ss, against +/-10 ps (met at tt and ff in the .ci/run of efbd1ae), and the code bus from the chip's clk250 launch reaches rank A with 386.1 ps of setup and 434.6 ps of hold margin at ss, against 100 ps each, but only 56.7 ps of hold at tt and 61.9 ps of setup at ff. With the bus launched from clk250 one code per cycle, the shift walk at ss gives a longest period of 1,044.6 ps, a shortest of 957.7 ps and a narrowest pulse of 447.0 ps. These ss figures come from ``signoff sim`` runs on commit 43cdeab outside CI, on the extracted blending stages. The MTBF behind the resolution row assumes code changes spread evenly over the retime period, which the chip's fixed launch phase does not give. The Phase interpolator document, section "Clock phase and code timing", gives every corner with the run behind each figure.
 
 Blending stages layout
 ----------------------

@@ -118,17 +118,17 @@ The shift walk launches the bus from its own clk250 through five clock-tree buff
      - ss
      - ff
    * - Half-rate phase error, CKD and CKE pairs, worst code, ps (pi_inl)
-     - -19.8, -18.3 (a)
+     - -7.7, 5.4
      - -24.4, -19.1
-     - -13.6, -13.1 (a)
+     - -8.5, -6.5
    * - CKD and CKE duty, % (pi_inl)
-     - 49.8, 49.5 (a)
+     - 50.3, 49.8
      - 49.3, 48.9
-     - 50.1, 49.6 (a)
+     - 50.2, 49.7
    * - Largest code step, ps (pi_inl)
-     - 40.4 (a)
+     - 39.9
      - 43.3
-     - 42.5 (a)
+     - 40.8
    * - Bus arrival after the retime clock rose, ps (retime)
      - 106 to 141 (b)
      - 522 to 566 (b)
@@ -142,4 +142,4 @@ The shift walk launches the bus from its own clk250 through five clock-tree buff
      - 1044.6, 957.7, 447.0
      - 1041.0, 958.7, 456.9 (c)
 
-The ss column comes from ``signoff sim`` runs of pi_inl, retime and pi_shift on commit 43cdeab, the circuits and benches of this landing, on the extracted blending stages and the other cells as schematics. (a) pi_inl on the whole clock load with the selector before its pairs were reordered, on commits e7f56a9 and 74bce21. (b) The retime bench with the whole clock load in place of its pin loads, on commit 5b7e43a. (c) pi_shift on the reordered selector with the bus stepped every 4 ns by bench sources and the old pin loads, on commit 7f36ee0. The half-rate phase misses at every corner and the bus margins at tt and ff (``signoff/pending``).
+The pi_inl rows come from the .ci/run of commit efbd1ae, the circuits and benches of this landing, on the extracted blending stages and the other cells as schematics. The other ss figures come from ``signoff sim`` runs of retime and pi_shift on commit 43cdeab, the same circuits and benches. (b) The retime bench with the whole clock load in place of its pin loads, on commit 5b7e43a. (c) pi_shift on the reordered selector with the bus stepped every 4 ns by bench sources and the old pin loads, on commit 7f36ee0. In the ten mismatch samples at tt of the same CI run, the half-rate phase error of the worst code reaches -36.8 to +22.7 ps for the data pair and -35.6 to +52.8 ps for the edge pair, while CKD's and CKE's duty stay within 49.5 to 50.9%. The half-rate phase misses at ss and in the samples, and the bus margins at tt and ff (``signoff/pending``).
