@@ -413,3 +413,13 @@ Lane cost with the launched bus
 -------------------------------
 
 The lane with its bus launched from clk250 through five clock-tree buffers, eight kit flip-flops and sixteen output buffers ran without error at ss (0 errors in 264 compared bits), but took 13.3 CPU seconds a simulated bit against 5.2, with 34,347 time points against 10,569 and 10,179 of them rejected. The same launch costs the shift walk about 30%, so the cause lies in the lane's deck and has not been found. The lane keeps its timed bus drive (``lane_bus_launch`` in ``signoff/pending``).
+
+Walk measurement stopped on a repeated time point
+-------------------------------------------------
+
+Once the walk decks started from a supply ramp, ngspice wrote one time point twice at a breakpoint near the end of the run. The average of a corrector node over the last period then divided zero by zero, and pi_inl, the model bench and the lane's table run stopped with a domain error at ss in a run outside CI. The average now skips a repeated time point, and a test feeds the walk a table with one row repeated.
+
+Shift walk past its time limit
+------------------------------
+
+The first shift walks at the logic's rate, 390 ns on the whole clock load with the launched bus, ran into the bench's 30-minute limit at ss and tt, and had no operating point until the supply was ramped from zero. The slicer inputs now sit apart so that the latches decide at once, the deck carries the clock load's pins as gate loads beside the real divider, and the bench is allowed 60 minutes. At ss the walk then took about 26 minutes.

@@ -56,7 +56,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 15
 
 The lane carries PRBS7 with no error at tt, ss and ff on the extracted blending stages. Drawing them first put 32 fF of wire on each internal node of the blend and left it short of both rails at ss, so the tracks now sit 0.4 um from their shields and the first doubler is wider, with the slot cmim cut to keep each slot's load (Design failures, "Blending stages short of the rails at ss once drawn"). With the drawn block the narrowest pulse at ss rose from 396 to 438 ps and now meets its row, and the longest period at ss fell from 1,064 to 1,055 ps and the largest step from 56.4 to 48.4 ps, both still outside their limits. At ss the corrector still cannot reach the selector's own duty inside the interpolator (CKD 46.9%). The correctors' preset held at ss. At tt and ff it was lost, so those lanes held their reset for 30 ns. The swapped-corrector patch is caught by the clock driver's duty row at every corner. Aimed at the model's rows it is not caught, because at tt it moves the data margin only to 0.067 UI, which still meets its row, and the opening to 0.162 UI, which misses its row, but the model bench at ss stops on the broken clock and a run without a value voids the catch, so both entries stand in `signoff/pending`. The shorted CTLE capacitor takes the model's opening to 0 UI at every corner, so it is the circuit fault that moves a row of the model. The routed logic meets its slack at both corners with no routing violation, and its estimated 26.5 mW at 250 MHz is more than the lane's own energy, which the energy row leaves out (`energy_logic` in `signoff/pending`). ngspice reported 973 to 1,526 s of transient analysis time for the lanes (3.7 to 5.8 s a compared bit), which counts elapsed time on a busy machine, and each whole lane bench took 30 to 41 CPU minutes. The final .ci/run of this landing, on a clean clone of commit 1f5cc1d with an empty HOME, passed in 5,611 s (94 minutes) on 8 cores, against 60 (see `signoff/pending`), and its faults row is the one above.
 
-This landing added a clock-load subcircuit (slicers, divider, balance load and deserialisers) that the front end and the walk decks share, the half-rate phase in the walk and the model, a bus launched from clk250 in the shift walk, and rank A's margins against that launch in the retime bench. At ss, in `signoff sim` runs on commit 43cdeab outside CI, the half-rate phase error is -24.4 and -19.1 ps (limit +/-10 ps, pending), the shift walk at the logic's rate gives 1,044.6 ps at longest and 447.0 ps for the narrowest pulse, both now met, and the largest code step is 43.3 ps, now met. Rank A's bus margins miss at tt and ff, because the launch path moves about 650 ps across the corners (Design failures, "Code bus arrival moving with the corner"). See the Phase interpolator document, section "Clock phase and code timing". In the .ci/run of efbd1ae the lane carried PRBS7 with no error in 264 compared bits at tt, ss and ff, and the model met its opening, data margin and lock rows at every corner (lock within 752 UI), but that run had not finished when this was written and takes longer than the 120 minutes a landing may take (`ci_wall_time` in `signoff/pending`).
+This landing added a clock-load subcircuit (slicers, divider, balance load and deserialisers) that the front end and the walk decks share, the half-rate phase in the walk and the model, a bus launched from clk250 in the shift walk, and rank A's margins against that launch in the retime bench. At ss, in `signoff sim` runs on commit 43cdeab outside CI on the extracted blending stages with the other cells as schematics, the half-rate phase error is -24.4 and -19.1 ps (limit +/-10 ps, pending), the shift walk at the logic's rate gives 1,044.6 ps at longest and 447.0 ps for the narrowest pulse, both now met, and the largest code step is 43.3 ps, now met. Rank A's bus margins miss at tt and ff, because the launch path moves about 650 ps across the corners (Design failures, "Code bus arrival moving with the corner"). See the Phase interpolator document, section "Clock phase and code timing". In the .ci/run of efbd1ae the lane carried PRBS7 with no error in 264 compared bits at tt, ss and ff, and the model met its opening, data margin and lock rows at every corner (lock within 752 UI), but that run had not finished when this was written and takes longer than the 120 minutes a landing may take (`ci_wall_time` in `signoff/pending`).
 
 ## Set-up and use
 
