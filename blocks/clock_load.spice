@@ -4,7 +4,7 @@
 * slicer, capture and divider pins. Benches tie sp and sn to a level and leave the words open.
 .subckt clock_load sp sn ckd ckdb cke ckeb
 + den0 den1 den2 den3 don0 don1 don2 don3 een0 een1 een2 een3 eon0 eon1 eon2 eon3
-+ clk250 vddd vss
++ clk250 en vddd vss
 
 * estimated wire loads: clock spines to slicers, deserialisers and divider
 Cw_ckd ckd vss 15f
@@ -19,7 +19,7 @@ xsee sp sn cke qee qeeb vddd vss strongarm
 xseo sp sn ckeb qeo qeob vddd vss strongarm
 
 * divider
-xdiv ckd clk250 clk250b vddd vss clock_divider
+xdiv ckd clk250 clk250b en vddd vss clock_divider
 
 * CKD balance load
 * CKDB drives the shift stages of all four deserialisers, about three times CKD's gate.

@@ -36,12 +36,20 @@ Cw_pb7 pb7 vss 12f
 * data and edge interpolators
 * The edge interpolator takes the phases rotated by two (250 ps), so the same
 * code on both buses puts CKE eight codes after CKD and one reset state serves both.
-xpid pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 dg0 dg1 dg2 dg3 dm0 dm1 dm2 dm3 rst_n ckd ckdb
+xpid pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 dg0 dg1 dg2 dg3 dm0 dm1 dm2 dm3 rst_n en_div enq_d ckd ckdb
 + vddc vss interpolator
-xpie pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 eg0 eg1 eg2 eg3 em0 em1 em2 em3 rst_n cke ckeb
+xpie pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 eg0 eg1 eg2 eg3 em0 em1 em2 em3 rst_n enq_d enq_e cke ckeb
 + vddc vss interpolator
+
+* code bus enable, active low
+* The edge interpolator takes the data interpolator's latched enable, which holds through the
+* data clock's high phase, where the edge retime clock rises 250 ps after the data one.
+* estimated wire loads: divider to the data interpolator, 150 um, and between the interpolators, 100 um
+Cw_en_div en_div vss 20f
+Cw_enq_d enq_d vss 12f
+
 * slicers, divider and deserialisers with the clock wires, the load that every
 * interpolator and clock-driver bench also instantiates
 xck sp sn ckd ckdb cke ckeb den0 den1 den2 den3 don0 don1 don2 don3
-+ een0 een1 een2 een3 eon0 eon1 eon2 eon3 clk250 vddd vss clock_load
++ een0 een1 een2 een3 eon0 eon1 eon2 eon3 clk250 en_div vddd vss clock_load
 .ends front_end

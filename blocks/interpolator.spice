@@ -1,5 +1,5 @@
 * Phase interpolator
-.subckt interpolator p0 p1 p2 p3 p4 p5 p6 p7 g0 g1 g2 g3 m0 m1 m2 m3 rst_n ck ckb vdd vss
+.subckt interpolator p0 p1 p2 p3 p4 p5 p6 p7 g0 g1 g2 g3 m0 m1 m2 m3 rst_n en enq ck ckb vdd vss
 
 * slot muxes, slot s takes p(s) or p(s+4)
 XM0 p0 p4 mx0 mxb0 slot0 vdd vss pi_mux
@@ -21,7 +21,7 @@ XS c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 sel0 sel1 sel2 sel3 sel
 XD so ck ckb ckr rst_n vdd vss clock_driver
 
 * code retiming on the buffered output, line latches on the selector inputs
-XR g0 g1 g2 g3 m0 m1 m2 m3 ckr rst_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
+XR g0 g1 g2 g3 m0 m1 m2 m3 ckr rst_n en enq c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3 vdd vss pi_retime
 
