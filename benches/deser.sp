@@ -28,7 +28,11 @@ Xeven q_even ckdb ckdb clk250b de0 de1 de2 de3 vdd_des 0 deser4
 Xodd q_odd ckd ckdb clk250b do0 do1 do2 do3 vdd_des 0 deser4
 
 * divider from CKD
-Xdiv ckd clk250 clk250b vdd_div 0 clock_divider
+Xdiv ckd clk250 clk250b en vdd_div 0 clock_divider
+* enable route and the data interpolator's enable latch input
+Cw_en en 0 20f
+XLN_en 0 en 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLP_en vdd_div en vdd_div vdd_div sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * loads: lane probes, the logic clock, and the two edge deserialisers not placed here
 Cp_de0 de0 0 10f

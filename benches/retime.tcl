@@ -51,34 +51,48 @@ proc gate_load {name node width} {
     return "XLN$name 0 $node 0 0 sg13_lv_nmos w=${width}u l=0.13u ng=1 as=${area}p ad=${area}p ps=${perim}u pd=${perim}u\nXLP$name vdd $node vdd vdd sg13_lv_pmos w=${width}u l=0.13u ng=1 as=${area}p ad=${area}p ps=${perim}u pd=${perim}u\n"
 }
 
-# Selector inputs, the bus bits other than g0, reset and the retiming cell with its line loads
-proc device_under_test {clock reset_ns} {
-    # selector inputs, one 1 GHz clock for all 16, so the sweep is not paced by 32 edges a period
-    set text "Vc c_src 0 pulse({vdd} 0 0.2n 100p 100p 400p 1n)\n"
-    append text "XPc c c_src vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u\n"
-    append text "XNc c c_src 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
-
-    # other bits held at code 0
-    foreach bit {g1 g2 g3 m0 m1 m2} {
-        append text "V$bit $bit 0 0\n"
+# Bus bits held at code 0 and the reset through a bench inverter
+proc held_bits {bits reset_ns} {
+    set text ""
+    foreach bit $bits {
+        append text "V$bit $bit 0 [expr {$bit eq "m3" ? "{vdd}" : 0}]\n"
     }
-    append text "Vm3 m3 0 {vdd}\n"
     append text "Vrst rst_src 0 pwl(0 {vdd} ${reset_ns}n {vdd} [expr {$reset_ns + 0.05}]n 0)\n"
     append text [bench_inverter rst rst_n rst_src]
+    return $text
+}
 
-    # device under test, lines loaded as the selector and the slot muxes load them
-    set lines ""
-    for {set k 0} {$k < 16} {incr k} { append lines " sel$k" }
-    append text "Xdut g0 g1 g2 g3 m0 m1 m2 m3 $clock rst_n c c c c c c c c c c c c c c c c\n"
-    append text "+$lines mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3 vdd 0 pi_retime\n"
-    for {set k 0} {$k < 16} {incr k} {
-        append text [gate_load sel$k sel$k 1.7]
-        append text "Cw_sel$k sel$k 0 4f\n"
+# One retiming cell with its selector-input clock and its line loads, nodes named with suffix
+proc retime_cell {suffix clock bus en enq delay_ns} {
+    # selector inputs, one 1 GHz clock for all 16, so the sweep is not paced by 32 edges a period
+    set c c$suffix
+    set text "Vc$suffix ${c}_src 0 pulse({vdd} 0 ${delay_ns}n 100p 100p 400p 1n)\n"
+    append text "XPc$suffix $c ${c}_src vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u\n"
+    append text "XNc$suffix $c ${c}_src 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
+
+    # lines loaded as the selector and the slot muxes load them
+    set lines {}
+    for {set k 0} {$k < 16} {incr k} { lappend lines sel$k$suffix }
+    set muxes [lmap line {mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3} { string cat $line $suffix }]
+    append text "Xdut$suffix $bus $clock rst_n $en $enq [lrepeat 16 $c]\n"
+    append text "+ $lines $muxes vdd 0 pi_retime\n"
+    foreach line $lines {
+        append text [gate_load $line $line 1.7]
+        append text "Cw_$line $line 0 4f\n"
     }
-    foreach line {mx0 mxb0 mx1 mxb1 mx2 mxb2 mx3 mxb3} {
+    foreach line $muxes {
         append text [gate_load $line $line 1.35]
         append text "Cw_$line $line 0 4f\n"
     }
+    return $text
+}
+
+# Sweep cell: g0 swept, the active-low enable tied low so rank A takes every cycle
+proc device_under_test {clock reset_ns} {
+    set text [held_bits {g1 g2 g3 m0 m1 m2 m3} $reset_ns]
+    append text [retime_cell "" $clock "g0 g1 g2 g3 m0 m1 m2 m3" 0 enq 0.2]
+    append text "* estimated wire load: latched enable to the edge interpolator\n"
+    append text "Cw_enq enq 0 12f\n"
     return $text
 }
 
@@ -118,12 +132,17 @@ proc write_deck {path header netlist offsets} {
     return $tests
 }
 
-# Launch deck: the chip's own path from the selector output to rank A's input
+# Launch deck: the chip's own path from both selector outputs to rank A's inputs
 
-# reset long enough for the clock driver's corrector to settle in its fast mode
-set launch_reset_ns 30.0
-set launch_stop_ns 47.0
+# The reset brings both duty correctors within about 20 mV of their settled trim, where the
+# enable's margins lie within 6 ps of those after a 30 ns reset. The enable follows CKD's trim (at
+# ss it came 70 ps early after a 10 ns reset), while the bus hardly moves with it. Presetting the
+# trim alone does not help, because the reset amplifier pulls it down again from its discharged
+# averages.
+set launch_reset_ns 20.0
+set launch_stop_ns 36.0
 set launch_flop sg13g2_dfrbp_1
+set launch_buffer sg13g2_buf_1
 
 # A capture is clean when rank A's master has parted within this time of its clock edge
 set clean_ps 50.0
@@ -139,60 +158,84 @@ proc kit_cell {path name} {
     return $cell
 }
 
-proc write_launch_deck {path header netlist root flop} {
-    global launch_reset_ns launch_stop_ns launch_flop
+proc write_launch_deck {path header netlist cells} {
+    global launch_reset_ns launch_stop_ns launch_flop launch_buffer
     set f [open $path w]
-    puts $f "* Code bus launch from clk250"
+    puts $f "* Code bus launch from clk250 to both interpolators"
     puts $f ".include \"$header\""
     puts $f ".include \"$netlist\""
-    puts $f $flop
+    puts $f $cells
     puts $f "Vdd vdd 0 {vdd}"
 
-    # 1 GHz source behind 50 ohm, then stand-ins for the selector's last two stages
-    puts $f "Vsrc src 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)"
-    puts $f "Rs src g 50"
-    puts $f "XPG h g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-    puts $f "XNG h g 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u"
-    puts $f "Ch h 0 10f"
-    puts $f "XPO so h vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
-    puts $f "XNO so h 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u"
-    puts $f "Cw_so so 0 3f"
-
-    # data clock driver, its retime copy on the retiming cell
-    puts $f "Xdrv so ck ckb ckr rst_n vdd 0 clock_driver"
-    puts $f "Cw_ckr ckr 0 8f"
+    # 1 GHz sources behind 50 ohm, the edge one 250 ps later, then stand-ins for each selector's
+    # last two stages and the clock driver, its retime copy on its own retiming cell
+    foreach side {d e} delay {0.2 0.45} {
+        puts $f "Vsrc_$side src_$side 0 pulse(0 {vdd} ${delay}n 50p 50p 450p 1n)"
+        puts $f "Rs_$side src_$side g_$side 50"
+        puts $f "XPG_$side h_$side g_$side vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+        puts $f "XNG_$side h_$side g_$side 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u"
+        puts $f "Ch_$side h_$side 0 10f"
+        puts $f "XPO_$side so_$side h_$side vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+        puts $f "XNO_$side so_$side h_$side 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u"
+        puts $f "Cw_so_$side so_$side 0 3f"
+        puts $f "Xdrv_$side so_$side ck$side ck${side}b ckr_$side rst_n vdd 0 clock_driver"
+        puts $f "Cw_ckr_$side ckr_$side 0 8f"
+    }
 
     # lane clock pins as gate loads of the same widths, the balance load and the divider
     # The whole clock load costs this deck about five times its run time.
-    puts $f "XLN_ck 0 ck 0 0 sg13_lv_nmos w=15.1u l=0.13u ng=2 as=2.567p ad=2.567p ps=15.78u pd=15.78u"
-    puts $f "XLP_ck vdd ck vdd vdd sg13_lv_pmos w=6.3u l=0.13u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u"
-    puts $f "Xbal ck vdd 0 clock_balance"
-    puts $f "Cw_ck ck 0 15f"
-    puts $f "XLN_ckb 0 ckb 0 0 sg13_lv_nmos w=38u l=0.13u ng=4 as=3.23p ad=3.23p ps=19.68u pd=19.68u"
-    puts $f "XLP_ckb vdd ckb vdd vdd sg13_lv_pmos w=22.8u l=0.13u ng=3 as=2.584p ad=2.584p ps=15.88u pd=15.88u"
-    puts $f "Cw_ckb ckb 0 20f"
-    puts $f "Xdiv ck clk250 clk250b vdd 0 clock_divider"
+    puts $f "XLN_ckd 0 ckd 0 0 sg13_lv_nmos w=15.1u l=0.13u ng=2 as=2.567p ad=2.567p ps=15.78u pd=15.78u"
+    puts $f "XLP_ckd vdd ckd vdd vdd sg13_lv_pmos w=6.3u l=0.13u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u"
+    puts $f "Xbal ckd vdd 0 clock_balance"
+    puts $f "Cw_ckd ckd 0 15f"
+    puts $f "XLN_ckdb 0 ckdb 0 0 sg13_lv_nmos w=38u l=0.13u ng=4 as=3.23p ad=3.23p ps=19.68u pd=19.68u"
+    puts $f "XLP_ckdb vdd ckdb vdd vdd sg13_lv_pmos w=22.8u l=0.13u ng=3 as=2.584p ad=2.584p ps=15.88u pd=15.88u"
+    puts $f "Cw_ckdb ckdb 0 20f"
+    foreach node {cke ckeb} {
+        puts $f "XLN_$node 0 $node 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u"
+        puts $f "XLP_$node vdd $node vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u"
+        puts $f "Cw_$node $node 0 10f"
+    }
+    puts $f "Xdiv ckd clk250 clk250b en vdd 0 clock_divider"
     puts $f "Cw_clk250b clk250b 0 10f"
     puts $f "XLN_clk250b 0 clk250b 0 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u"
     puts $f "XLP_clk250b vdd clk250b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u"
-
-    # logic flop toggling on every clk250 rise, so the bit steps once per update, each way in turn
     puts $f "Cw_clk250 clk250 0 20f"
-    puts $f "Xff g0 g0n clk250 g0n rst_n vdd 0 $launch_flop"
-    puts $f "* estimated route from the logic's output to rank A"
-    puts $f "Cw_g0 g0 0 30f"
-    puts -nonewline $f [device_under_test ckr $launch_reset_ns]
+    puts $f "* estimated wire loads: enable routes as in the front end"
+    puts $f "Cw_en en 0 20f"
+    puts $f "Cw_enq_d enq_d 0 12f"
 
-    # Start from power-up, because the operating point with the divider and the toggling flop
+    # one logic flop per interpolator, toggling on every clk250 rise, so the bits step once per
+    # update, each way in turn
+    # The early bit is the flop on its route. The late bit passes a kit RC and buffer, whose
+    # delay moves less with the corner than gates do, and settles 1.2 to 2.3 ns after clk250
+    # from ff to ss, about the 1.5 ns that the flow allows.
+    foreach side {d e} {
+        puts $f "Xff_$side ge_$side gn_$side clk250 gn_$side rst_n vdd 0 $launch_flop"
+        puts $f "XRl_$side ge_$side rc_$side 0 rppd w=0.5u l=42u b=0"
+        puts $f "XCl_$side rc_$side 0 cap_cmim w=6u l=6u"
+        puts $f "Xbuf_$side gl_$side rc_$side vdd 0 $launch_buffer"
+        puts $f "* estimated routes from the logic's outputs to rank A"
+        puts $f "Cw_ge_$side ge_$side 0 30f"
+        puts $f "Cw_gl_$side gl_$side 0 30f"
+    }
+
+    # both retiming cells, the edge one enabled by the data one's latched enable
+    puts -nonewline $f [held_bits {g2 g3 m0 m1 m2 m3} $launch_reset_ns]
+    puts -nonewline $f [retime_cell _d ckr_d "ge_d gl_d g2 g3 m0 m1 m2 m3" en enq_d 0.2]
+    puts -nonewline $f [retime_cell _e ckr_e "ge_e gl_e g2 g3 m0 m1 m2 m3" enq_d enq_e 0.45]
+
+    # Start from power-up, because the operating point with the divider and the toggling flops
     # does not converge at ss. The reset covers the settling.
     puts $f ".option rshunt=1e12"
     puts $f ".options klu"
     puts $f ".tran 5p ${launch_stop_ns}n uic"
     puts $f ".control"
     puts $f "run"
+    puts $f "rusage all"
     puts $f "set wr_vecnames"
     puts $f "set wr_singlescale"
-    puts $f "wrdata sweep.dat v(ckr) v(g0) v(clk250)"
+    puts $f "wrdata sweep.dat v(ckr_d) v(ckr_e) v(clk250) v(en) v(enq_d) v(xdut_d.ckl) v(xdut_e.ckl) v(ge_d) v(gl_d) v(ge_e) v(gl_e) v(xdrv_d.trim) v(xdrv_e.trim)"
     puts $f ".endc"
     puts $f ".end"
     close $f
@@ -387,12 +430,12 @@ proc time_left {table tests vdd} {
     return $best
 }
 
-# Lead of each test's bus edge at rank A's input on the rise of the retime clock at its pin,
-# with the outcome and delay that resolve found for the test
+# Lead of each test's bus edge at rank A's input on the rise of rank A's clock ckl, where its
+# master closes, with the outcome and delay that resolve found for the test
 proc skews {table tests results vdd} {
     set times [column $table time]
     set level [expr {$vdd / 2}]
-    set clocks [crossings $times [column $table v(ck)] $level rise]
+    set clocks [crossings $times [column $table v(xdut.ckl)] $level rise]
     set bits [crossings $times [column $table v(g0)] $level rise]
     if {[llength $tests] != [llength $results]} { error "[llength $results] results for [llength $tests] tests" }
     set list {}
@@ -401,7 +444,7 @@ proc skews {table tests results vdd} {
         lassign $result - outcome parted
         set clock [first_after $clocks [expr {$edge - 200.0}]]
         set bit [first_after $bits [expr {$edge + $offset - 100.0}]]
-        if {$clock eq "" || $clock > $edge + 200.0} { error "no retime clock rise at the test at [format %.1f $edge] ps" }
+        if {$clock eq "" || $clock > $edge + 600.0} { error "no rank A clock rise at the test at [format %.1f $edge] ps" }
         if {$bit eq "" || $bit > $edge + $offset + 200.0} { error "no bus edge at the test at [format %.1f $edge] ps" }
         lappend list [list [expr {$clock - $bit}] $outcome $parted]
     }
@@ -435,53 +478,170 @@ proc requirements {skews clean} {
     return [list $setup $hold]
 }
 
-# For the launched bus: its arrival at rank A's input after the last rise of the retime clock,
-# rank A's setup and hold margins there, and the window of arrivals after the clk250 rise at
-# the flop that keeps both margins at least margin ps. Returns the earliest and latest
-# arrival, the smallest setup and hold margins, and the window.
-proc launch_margins {table start setup hold margin vdd} {
+# For each event between the first and the last reference edge, the time since the last
+# reference edge before it and the time until the first one after it
+proc distances {events references} {
+    set references [lsort -real $references]
+    if {[llength $references] < 2} { error "only [llength $references] reference edges" }
+    set first [lindex $references 0]
+    set last [lindex $references end]
+    set result {}
+    foreach t [lsort -real $events] {
+        if {$t < $first || $t >= $last} continue
+        set previous $first
+        foreach r $references {
+            if {$r > $t} break
+            set previous $r
+        }
+        lappend result [list [expr {$t - $previous}] [expr {[first_after $references $t] - $t}]]
+    }
+    if {[llength $result] == 0} { error "no event between the first and the last reference edge" }
+    return $result
+}
+
+# Smallest and largest of one column of a list of rows
+proc span {rows index} {
+    set values [lmap row $rows { lindex $row $index }]
+    return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
+proc after_time {list start} {
+    return [lmap t $list { if {$t > $start} { set t } else continue }]
+}
+
+# Rises of a gated clock after start, each checked to be a full pulse that follows a rise of
+# its retime clock, with exactly three retime cycles between two of them. Returns the retime
+# cycles and the gated clock pulses counted, and the shortest and longest delay of a gated
+# rise after its retime clock rise. A late enable shows as a long delay.
+proc gated_count {table start clock gated vdd} {
+    set times [column $table time]
+    set values [column $table $gated]
+    set stop [expr {[lindex $times end] - 1500.0}]
+    set all [after_time [crossings $times [column $table $clock] [expr {$vdd / 2}] rise] $start]
+    set clocks [lmap t $all { if {$t < $stop} { set t } else continue }]
+
+    # A pulse that leaves 20% of the supply and falls back without reaching 80% is a runt.
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set rises {}
+    set inside 0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$t > $start} {
+            if {!$inside && $v0 < $low && $v >= $low} {
+                set inside 1
+                set peak $v
+                set rise ""
+            }
+            if {$inside} {
+                set peak [expr {max($peak, $v)}]
+                if {$rise eq "" && $v0 < $vdd / 2 && $v >= $vdd / 2} {
+                    set rise [expr {$t0 + ($vdd / 2 - $v0) * ($t - $t0) / ($v - $v0)}]
+                }
+                if {$v < $low} {
+                    if {$peak < $high} { error [format "runt of %.2f V on %s at %.1f ps" $peak $gated $t] }
+                    lappend rises $rise
+                    set inside 0
+                }
+            }
+        }
+        set t0 $t
+        set v0 $v
+    }
+
+    set cycles {}
+    set delays {}
+    foreach r $rises {
+        set index -1
+        foreach c $all {
+            if {$c > $r} break
+            incr index
+        }
+        if {$index < 0 || $r - [lindex $all $index] > 500.0} {
+            error [format "%s rose at %.1f ps without a rise of %s just before it" $gated $r $clock]
+        }
+        if {[lindex $all $index] >= $stop} continue
+        lappend cycles $index
+        lappend delays [expr {$r - [lindex $all $index]}]
+    }
+    if {[llength $cycles] < 2} { error "$gated rose [llength $cycles] times after [format %.1f $start] ps" }
+    foreach a [lrange $cycles 0 end-1] b [lrange $cycles 1 end] {
+        if {$b - $a != 4} { error "$gated rose on retime cycles $a and $b, not four apart" }
+    }
+    if {[lindex $cycles 0] > 3 || [llength $clocks] - 1 - [lindex $cycles end] > 3} {
+        error "$gated missed four retime cycles at an end of the run"
+    }
+    return [list [llength $clocks] [llength $cycles] [tcl::mathfunc::min {*}$delays] [tcl::mathfunc::max {*}$delays]]
+}
+
+# Figures of the launch deck for both interpolators: rank A's margins for the early and the
+# late bus at its taking edges, the enable's margins at each cell's latch and its arrival
+# there, the retime cycles and rank A clocks counted, and the delays after clk250
+proc launch_figures {table start setup hold vdd} {
     set times [column $table time]
     set level [expr {$vdd / 2}]
-    set clocks [crossings $times [column $table v(ckr)] $level rise]
     set launches [crossings $times [column $table v(clk250)] $level rise]
-    set rises [crossings $times [column $table v(g0)] $level rise]
-    set falls [crossings $times [column $table v(g0)] $level fall]
-    set edges {}
-    foreach t [concat $rises $falls] { if {$t >= $start} { lappend edges $t } }
-    set risen 0
-    set fallen 0
-    foreach t $rises { if {$t >= $start} { incr risen } }
-    foreach t $falls { if {$t >= $start} { incr fallen } }
-    if {$risen == 0 || $fallen == 0} { error "the launched bit does not both rise and fall after [format %.1f $start] ps" }
-    set first ""
-    foreach t [lsort -real $edges] {
-        set previous ""
-        foreach c $clocks { if {$c <= $t} { set previous $c } }
-        set next [first_after $clocks $t]
-        set launch ""
-        foreach c $launches { if {$c <= $t} { set launch $c } }
-        if {$previous eq "" || $next eq "" || $launch eq ""} {
-            error "bus edge at [format %.1f $t] ps without a retime clock rise on each side and a clk250 rise before it"
+    set figures [dict create]
+    set worst [dict create]
+    foreach {cell clock gated enable suffix} {
+        data v(ckr_d) v(xdut_d.ckl) v(en) d
+        edge v(ckr_e) v(xdut_e.ckl) v(enq_d) e
+    } {
+        lassign [gated_count $table $start $clock $gated $vdd] cycles clocks low high
+        dict set figures ${cell}_retime_cycles $cycles
+        dict set figures ${cell}_rank_a_clocks $clocks
+        dict set figures ${cell}_rank_a_clock_delay_min_ps $low
+        dict set figures ${cell}_rank_a_clock_delay_max_ps $high
+        set taking [after_time [crossings $times [column $table $gated] $level rise] $start]
+        lassign [span [distances $taking $launches] 0] low high
+        dict set figures ${cell}_take_after_clk250_min_ps $low
+        dict set figures ${cell}_take_after_clk250_max_ps $high
+
+        foreach bus {early late} node [list v(ge_$suffix) v(gl_$suffix)] {
+            set values [column $table $node]
+            set rises [crossings $times $values $level rise]
+            set falls [crossings $times $values $level fall]
+            if {[llength [after_time $rises $start]] == 0 || [llength [after_time $falls $start]] == 0} {
+                error "$node does not both rise and fall after [format %.1f $start] ps"
+            }
+            set moves [concat $rises $falls]
+            set settled [distances $taking $moves]
+            set setup_margin [expr {[lindex [span $settled 0] 0] - $setup}]
+            set hold_margin [expr {[lindex [span $settled 1] 0] - $hold}]
+            dict set figures ${cell}_${bus}_setup_margin_ps $setup_margin
+            dict set figures ${cell}_${bus}_hold_margin_ps $hold_margin
+            foreach name [list ${cell}_setup_margin_ps ${cell}_hold_margin_ps] value [list $setup_margin $hold_margin] {
+                if {![dict exists $worst $name] || $value < [dict get $worst $name]} { dict set worst $name $value }
+            }
+            lassign [span [distances [after_time $moves $start] $launches] 0] low high
+            foreach name [list bus_${bus}_delay_min_ps bus_${bus}_delay_max_ps] value [list $low $high] function {min max} {
+                dict set worst $name [expr {[dict exists $worst $name] ? [tcl::mathfunc::$function [dict get $worst $name] $value] : $value}]
+            }
         }
-        set arrival [expr {$t - $previous}]
-        set setup_margin [expr {$next - $t - $setup}]
-        set hold_margin [expr {$t - $previous - $hold}]
-        set after [expr {$t - $launch}]
-        set low [expr {$after - ($hold_margin - $margin)}]
-        set high [expr {$after + ($setup_margin - $margin)}]
-        if {$first eq ""} {
-            lassign [list $arrival $arrival $setup_margin $hold_margin $low $high] early late worst_setup worst_hold window_low window_high
-            set first $t
-            continue
-        }
-        set early [expr {min($early, $arrival)}]
-        set late [expr {max($late, $arrival)}]
-        set worst_setup [expr {min($worst_setup, $setup_margin)}]
-        set worst_hold [expr {min($worst_hold, $hold_margin)}]
-        set window_low [expr {max($window_low, $low)}]
-        set window_high [expr {min($window_high, $high)}]
+        dict set figures ${cell}_setup_margin_ps [dict get $worst ${cell}_setup_margin_ps]
+        dict set figures ${cell}_hold_margin_ps [dict get $worst ${cell}_hold_margin_ps]
+
+        set clocks [crossings $times [column $table $clock] $level rise]
+        set values [column $table $enable]
+        set moves [concat [crossings $times $values $level rise] [crossings $times $values $level fall]]
+        set margins [distances [after_time $clocks $start] $moves]
+        dict set figures ${cell}_enable_setup_margin_ps [lindex [span $margins 0] 0]
+        dict set figures ${cell}_enable_hold_margin_ps [lindex [span $margins 1] 0]
+        lassign [span [distances [after_time $moves $start] $clocks] 0] low high
+        dict set figures ${cell}_enable_arrival_min_ps $low
+        dict set figures ${cell}_enable_arrival_max_ps $high
     }
-    return [list $early $late $worst_setup $worst_hold $window_low $window_high]
+    foreach name {setup_margin_ps hold_margin_ps} {
+        dict set figures rank_a_$name [expr {min([dict get $figures data_$name], [dict get $figures edge_$name])}]
+        dict set figures enable_$name [expr {min([dict get $figures data_enable_$name], [dict get $figures edge_enable_$name])}]
+    }
+    foreach bus {early late} {
+        foreach end {min max} {
+            dict set figures bus_${bus}_delay_${end}_ps [dict get $worst bus_${bus}_delay_${end}_ps]
+        }
+    }
+    return $figures
 }
 
 # Main
@@ -568,15 +728,43 @@ proc run_sweep {} {
     report $balance $tau $left
 
     # Rank A's requirements from all three sweeps, then the chip's own launch against them
-    global clean_ps launch_reset_ns launch_flop
+    global clean_ps launch_reset_ns launch_flop launch_buffer
     lassign [requirements $all_skews $clean_ps] setup hold
-    set flop [kit_cell "$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" $launch_flop]
-    write_launch_deck "$dir/launch.sp" $header $netlist $root $flop
-    puts stderr "retime: launch from clk250"
+    set library "$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    set cells "[kit_cell $library $launch_flop]\n[kit_cell $library $launch_buffer]"
+    write_launch_deck "$dir/launch.sp" $header $netlist $cells
+    puts stderr "retime: launch from clk250 to both interpolators"
+    set cpu [child_cpu_seconds]
     run_spice $dir launch
+    set cpu [expr {[child_cpu_seconds] - $cpu}]
+    set usage [solver_usage "$dir/launch.log"]
     set start [expr {($launch_reset_ns + 1.0) * 1000.0}]
-    set figures [launch_margins [read_table "$dir/launch.dat"] $start $setup $hold 100.0 $vdd]
-    report_launch $setup $hold {*}$figures
+    set figures [launch_figures [read_table "$dir/launch.dat"] $start $setup $hold $vdd]
+    report_launch $setup $hold $figures
+    puts [format "launch_cpu_s = %.1f" $cpu]
+    puts "launch_time_points = [lindex $usage 0]"
+    puts "launch_newton_iterations = [lindex $usage 1]"
+}
+
+# CPU seconds of the finished child processes, the ngspice runs
+proc child_cpu_seconds {} {
+    set f [open /proc/[pid]/stat r]
+    set stat [read $f]
+    close $f
+    set fields [regexp -all -inline {\S+} [lindex [split $stat ")"] end]]
+    # after the command name the state is the first field, cutime and cstime the 14th and 15th
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
+}
+
+# Accepted time points and transient Newton iterations from ngspice's rusage report
+proc solver_usage {path} {
+    set f [open $path r]
+    set log [read $f]
+    close $f
+    if {![regexp {Accepted timepoints = (\d+)} $log - points] || ![regexp {Transient iterations = (\d+)} $log - iterations]} {
+        error "$path: no rusage report"
+    }
+    return [list $points $iterations]
 }
 
 proc report {balance tau left} {
@@ -586,15 +774,16 @@ proc report {balance tau left} {
     puts [format "resolution_ratio = %.2f" [expr {$left / $tau}]]
 }
 
-proc report_launch {setup hold early late setup_margin hold_margin low high} {
+proc report_launch {setup hold figures} {
     puts [format "rank_a_setup_ps = %.1f" $setup]
     puts [format "rank_a_hold_ps = %.1f" $hold]
-    puts [format "bus_arrival_early_ps = %.1f" $early]
-    puts [format "bus_arrival_late_ps = %.1f" $late]
-    puts [format "rank_a_setup_margin_ps = %.1f" $setup_margin]
-    puts [format "rank_a_hold_margin_ps = %.1f" $hold_margin]
-    puts [format "bus_window_low_ps = %.1f" $low]
-    puts [format "bus_window_high_ps = %.1f" $high]
+    dict for {name value} $figures {
+        if {[string match *_ps $name]} {
+            puts [format "%s = %.1f" $name $value]
+        } else {
+            puts "$name = $value"
+        }
+    }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -183,7 +183,7 @@ def tcl_list(rows):
 
 
 def test_skews_known_answer(tmp_path):
-    print("bus edge 25 ps after each offset, clock pin 20 ps after each source edge")
+    print("bus edge 25 ps after each offset, rank A clock 60 ps after each source edge")
     balance = 3.37
     offsets = fit_offsets(balance)
     sweep_table(tmp_path / "sweep.dat", offsets, balance, 12.0)
@@ -195,7 +195,7 @@ def test_skews_known_answer(tmp_path):
     rows = [line.split() for line in text.splitlines()]
     assert len(rows) == len(offsets)
     for offset, (skew, outcome, parted) in zip(offsets, rows):
-        assert float(skew) == pytest.approx(20.0 - offset - 25.0, abs=0.5)
+        assert float(skew) == pytest.approx(60.0 - offset - 25.0, abs=0.5)
         assert int(outcome) == int(offset < balance)
 
 
@@ -247,65 +247,213 @@ def test_requirements_without_both_outcomes_fail():
     assert tcl("puts [requirements {{10 1 0} {-10 0 0}} 50.0]")[0] != 0
 
 
-def launch_table(path, bus_edges, clock_first=330.0, launch_first=31210.0, columns=None):
-    """Retime clock rising at clock_first + k ns, clk250 every 4 ns, bus edges at given times."""
-    grid = np.arange(0.0, 60000.0, 1.0)
+def test_distances_known_answer():
+    print("events 300 and 1700 ps between references at 0, 1000 and 2000 ps, given in either order")
+    for events, references in (("300 1700", "0 1000 2000"), ("1700 300", "2000 0 1000")):
+        code, text, error = tcl(f"puts [distances {{{events}}} {{{references}}}]")
+        assert code == 0, error
+        assert [float(x) for x in text.replace("{", " ").replace("}", " ").split()] == [300.0, 700.0, 700.0, 300.0]
+    print("events before the first or after the last reference are left out")
+    code, text, error = tcl("puts [distances {-5 300 2500} {0 1000 2000}]")
+    assert code == 0, error
+    assert [float(x) for x in text.replace("{", " ").replace("}", " ").split()] == [300.0, 700.0]
 
-    def square(first, period, high):
-        phase = np.mod(grid - first + 20.0, period)
-        return np.clip(np.minimum(phase, high + 40.0 - phase) / 40.0, 0.0, 1.0) * VDD
 
+def test_distances_without_events_or_references_fail():
+    print("no event inside the references, one reference only")
+    assert tcl("puts [distances {3000} {0 1000 2000}]")[0] != 0
+    assert tcl("puts [distances {300} {0}]")[0] != 0
+
+
+def ramps(grid, edges, high=VDD):
+    """A level that toggles at each edge time with 40 ps ramps, starting low."""
     bit = np.zeros_like(grid)
     level = 0.0
-    for t in bus_edges:
-        level = VDD - level
+    for t in sorted(edges):
+        level = high - level
         ramp = np.clip((grid - (t - 20.0)) / 40.0, 0.0, 1.0)
-        bit = np.where(grid >= t - 20.0, (VDD - level) + (2 * level - VDD) * ramp, bit)
-    table = {"v(ckr)": square(clock_first, 1000.0, 500.0), "v(g0)": bit,
-             "v(clk250)": square(launch_first, 4000.0, 2000.0)}
-    if columns is not None:
-        table = {name: table[name] for name in columns}
+        bit = np.where(grid >= t - 20.0, (high - level) + (2 * level - high) * ramp, bit)
+    return bit
+
+
+def square(grid, first, period, high_ps, stop=None):
+    """Rises crossing mid-supply at first + k period, falls high_ps later."""
+    edges = []
+    t = first
+    while t < (stop or grid[-1]):
+        edges += [t, t + high_ps]
+        t += period
+    return ramps(grid, edges)
+
+
+# Data retime clock rises at 330 + k ns and the edge one 250 ps later; clk250 rises at 2230 +
+# 4k ns. The enable is high from 400 ps after one data rise to 400 ps after the next (data
+# latch: 600 ps setup, 400 ps hold), the data cell's latched enable from 550 ps after it (edge
+# latch: 700 ps setup, 300 ps hold). Rank A clocks 60 ps after the retime rise of every fourth
+# cycle. Buses move 300 and 1500 ps (data), 320 and 1450 ps (edge) after clk250.
+LAUNCH = dict(data_enable=(400.0, 1000.0), edge_enable=(550.0, 1000.0),
+              buses=dict(ge_d=300.0, gl_d=1500.0, ge_e=320.0, gl_e=1450.0))
+
+
+def launch_table(path, stop=30000.0, data_enable=(400.0, 1000.0), edge_enable=(550.0, 1000.0),
+                 buses=None, extra=None, drop=()):
+    buses = buses or LAUNCH["buses"]
+    grid = np.arange(0.0, stop, 2.0)
+    table = {
+        "v(ckr_d)": square(grid, 330.0, 1000.0, 500.0),
+        "v(ckr_e)": square(grid, 580.0, 1000.0, 500.0),
+        "v(clk250)": square(grid, 2230.0, 4000.0, 2000.0),
+        "v(en)": square(grid, 330.0 + data_enable[0], 4000.0, data_enable[1]),
+        "v(enq_d)": square(grid, 330.0 + edge_enable[0], 4000.0, edge_enable[1]),
+        "v(xdut_d.ckl)": square(grid, 1390.0, 4000.0, 500.0),
+        "v(xdut_e.ckl)": square(grid, 1640.0, 4000.0, 500.0),
+    }
+    for name, delay in buses.items():
+        table[f"v({name})"] = ramps(grid, [t + delay for t in np.arange(6230.0, stop, 4000.0)])
+    for name, wave in (extra or {}).items():
+        table[name] = np.maximum(table[name], wave(grid))
+    for name in drop:
+        del table[name]
     with open(path, "w") as f:
         f.write("time " + " ".join(table) + "\n")
-        np.savetxt(f, np.column_stack([grid * 1e-12] + list(table.values())), fmt="%.9e")
+        np.savetxt(f, np.column_stack([grid * 1e-12] + list(table.values())), fmt="%.6e")
 
 
-def margins(path, setup=30.0, hold=-10.0, start=31000.0):
-    code, text, error = tcl(f"puts [launch_margins [read_table {{{path}}}] {start} {setup} {hold} 100.0 {VDD}]")
-    return code, text, error
+def launch(path, setup=30.0, hold=-10.0, start=13000.0):
+    code, text, error = tcl(f"report_launch {setup} {hold} [launch_figures [read_table {{{path}}}] {start} {setup} {hold} {VDD}]")
+    return code, figures_of(text), error
 
 
-@pytest.mark.parametrize("order", ["rise first", "fall first"])
-def test_launch_margins_known_answer(tmp_path, order):
-    print(f"two bus edges 450 and 620 ps after a retime clock rise, the {order} arriving earlier")
-    # clock rises at 35330 and 39330 ps; edges at 35780 (450 ps on) and 39950 (620 ps on)
-    edges = [35780.0, 39950.0] if order == "rise first" else [35950.0, 39780.0]
-    launch_table(tmp_path / "launch.dat", edges)
-    code, text, error = margins(tmp_path / "launch.dat")
+def test_launch_figures_known_answer(tmp_path):
+    print("both interpolators, early and late bus, enable at each latch")
+    launch_table(tmp_path / "launch.dat")
+    code, figures, error = launch(tmp_path / "launch.dat")
     assert code == 0, error
-    early, late, setup_margin, hold_margin, low, high = (float(x) for x in text.split())
-    assert early == pytest.approx(450.0, abs=0.5)
-    assert late == pytest.approx(620.0, abs=0.5)
-    # setup: 380 ps to the next rise less 30; hold: 450 ps after the rise less -10
-    assert setup_margin == pytest.approx(380.0 - 30.0, abs=0.5)
-    assert hold_margin == pytest.approx(450.0 + 10.0, abs=0.5)
-    # after clk250 (35210, 39210): 570 and 740 ps; window 570 - 360 and 740 + 250
-    if order == "rise first":
-        assert low == pytest.approx(570.0 - 360.0, abs=0.5)
-        assert high == pytest.approx(740.0 + 250.0, abs=0.5)
+    expected = {
+        "data_retime_cycles": 16, "data_rank_a_clocks": 4, "edge_retime_cycles": 15, "edge_rank_a_clocks": 4,
+        "data_rank_a_clock_delay_min_ps": 60.0, "edge_rank_a_clock_delay_max_ps": 60.0,
+        "data_take_after_clk250_min_ps": 3160.0, "edge_take_after_clk250_max_ps": 3410.0,
+        # settled before the taking edge less 30 ps, stays after it less -10 ps
+        "data_early_setup_margin_ps": 2830.0, "data_early_hold_margin_ps": 1150.0,
+        "data_late_setup_margin_ps": 1630.0, "data_late_hold_margin_ps": 2350.0,
+        "edge_early_setup_margin_ps": 3060.0, "edge_early_hold_margin_ps": 920.0,
+        "edge_late_setup_margin_ps": 1930.0, "edge_late_hold_margin_ps": 2050.0,
+        "data_setup_margin_ps": 1630.0, "data_hold_margin_ps": 1150.0,
+        "edge_setup_margin_ps": 1930.0, "edge_hold_margin_ps": 920.0,
+        "rank_a_setup_margin_ps": 1630.0, "rank_a_hold_margin_ps": 920.0,
+        "data_enable_setup_margin_ps": 600.0, "data_enable_hold_margin_ps": 400.0,
+        "edge_enable_setup_margin_ps": 700.0, "edge_enable_hold_margin_ps": 300.0,
+        "enable_setup_margin_ps": 600.0, "enable_hold_margin_ps": 300.0,
+        "data_enable_arrival_min_ps": 400.0, "data_enable_arrival_max_ps": 400.0,
+        "edge_enable_arrival_min_ps": 300.0, "edge_enable_arrival_max_ps": 300.0,
+        "bus_early_delay_min_ps": 300.0, "bus_early_delay_max_ps": 320.0,
+        "bus_late_delay_min_ps": 1450.0, "bus_late_delay_max_ps": 1500.0,
+        "rank_a_setup_ps": 30.0, "rank_a_hold_ps": -10.0,
+    }
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1.0 if name.endswith("_ps") else 0.0), name
 
 
-def test_launch_margins_missing_and_garbled_input_fails(tmp_path):
-    print("missing clock column, a bit that never falls, an edge after the last clock, garbled row")
-    launch_table(tmp_path / "noclock.dat", [35780.0, 39950.0], columns=["v(g0)", "v(clk250)"])
-    assert margins(tmp_path / "noclock.dat")[0] != 0
-    launch_table(tmp_path / "rise.dat", [35780.0])
-    assert margins(tmp_path / "rise.dat")[0] != 0
-    launch_table(tmp_path / "late.dat", [35780.0, 59800.0])
-    assert margins(tmp_path / "late.dat")[0] != 0
-    launch_table(tmp_path / "good.dat", [35780.0, 39950.0])
+def test_launch_figures_worst_in_both_orders(tmp_path):
+    print("the worse enable and bus margins on the other interpolator")
+    launch_table(tmp_path / "launch.dat", data_enable=(250.0, 1000.0), edge_enable=(650.0, 1000.0),
+                 buses=dict(ge_d=280.0, gl_d=1300.0, ge_e=600.0, gl_e=1600.0))
+    code, figures, error = launch(tmp_path / "launch.dat")
+    assert code == 0, error
+    # data latch 750 setup, 250 hold; edge latch (enable 400 ps after its rise) 600 setup, 400 hold
+    assert figures["data_enable_hold_margin_ps"] == pytest.approx(250.0, abs=1.0)
+    assert figures["edge_enable_setup_margin_ps"] == pytest.approx(600.0, abs=1.0)
+    assert figures["enable_setup_margin_ps"] == pytest.approx(600.0, abs=1.0)
+    assert figures["enable_hold_margin_ps"] == pytest.approx(250.0, abs=1.0)
+    # late edge bus 1600 ps after clk250: settled 3410 - 1600 before the edge taking edge
+    assert figures["rank_a_setup_margin_ps"] == pytest.approx(3410.0 - 1600.0 - 30.0, abs=1.0)
+    assert figures["edge_setup_margin_ps"] == pytest.approx(3410.0 - 1600.0 - 30.0, abs=1.0)
+    # early data bus 280 ps after clk250: stays 4000 - 3160 + 280 after the data taking edge
+    assert figures["rank_a_hold_margin_ps"] == pytest.approx(4000.0 - 3160.0 + 280.0 + 10.0, abs=1.0)
+    assert figures["data_hold_margin_ps"] == pytest.approx(4000.0 - 3160.0 + 280.0 + 10.0, abs=1.0)
+    assert figures["bus_early_delay_min_ps"] == pytest.approx(280.0, abs=1.0)
+    assert figures["bus_early_delay_max_ps"] == pytest.approx(600.0, abs=1.0)
+    assert figures["bus_late_delay_max_ps"] == pytest.approx(1600.0, abs=1.0)
+
+
+def pulse(first, period, peak, width=300.0):
+    def wave(grid):
+        phase = np.mod(grid - first + 20.0, period)
+        return np.clip(np.minimum(phase, width + 40.0 - phase) / 40.0, 0.0, 1.0) * peak
+    return wave
+
+
+@pytest.mark.parametrize("case, wave, message", [
+    ("runt", pulse(19390.0, 40000.0, 0.6), "runt"),
+    ("extra cycle", pulse(18390.0, 40000.0, VDD), "not four apart"),
+    ("pulse every other cycle", pulse(15390.0, 2000.0, VDD), "not four apart"),
+    ("pulse off the retime clock", pulse(19990.0, 40000.0, VDD), "without a rise"),
+])
+def test_launch_gated_clock_pattern_fails(tmp_path, case, wave, message):
+    print(f"rank A clock with a {case}")
+    launch_table(tmp_path / "launch.dat", extra={"v(xdut_d.ckl)": wave})
+    code, figures, error = launch(tmp_path / "launch.dat")
+    assert code != 0
+    assert message in error
+    assert "rank_a_setup_margin_ps" not in figures
+
+
+def test_launch_missing_rank_a_clock_fails(tmp_path):
+    print("a rank A clock that stops after 20 ns")
+    launch_table(tmp_path / "launch.dat")
+    code, text, error = tcl(f"puts [gated_count [read_table {{{tmp_path / 'launch.dat'}}}] 13000 v(ckr_d) v(xdut_d.ckl) {VDD}]")
+    assert code == 0, error
+    cycles, clocks, low, high = (float(x) for x in text.split())
+    assert (cycles, clocks) == (16, 4)
+    assert low == pytest.approx(60.0, abs=1.0) and high == pytest.approx(60.0, abs=1.0)
+    lines = (tmp_path / "launch.dat").read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("v(xdut_d.ckl)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if float(row[0]) > 20e-9:
+            row[column] = "0.0"
+    (tmp_path / "stopped.dat").write_text(lines[0] + "\n" + "\n".join(" ".join(r) for r in rows) + "\n")
+    assert launch(tmp_path / "stopped.dat")[0] != 0
+
+
+def test_launch_missing_and_garbled_input_fails(tmp_path):
+    print("missing enable column, a bus that never moves, garbled row, absent file")
+    launch_table(tmp_path / "noenable.dat", drop=["v(enq_d)"])
+    assert launch(tmp_path / "noenable.dat")[0] != 0
+    launch_table(tmp_path / "still.dat", buses=dict(ge_d=300.0, gl_d=1500.0, ge_e=320.0, gl_e=1450.0))
+    lines = (tmp_path / "still.dat").read_text().splitlines()
+    column = lines[0].split().index("v(gl_e)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0.0"
+    (tmp_path / "still.dat").write_text(lines[0] + "\n" + "\n".join(" ".join(r) for r in rows) + "\n")
+    assert launch(tmp_path / "still.dat")[0] != 0
+    launch_table(tmp_path / "good.dat")
     lines = (tmp_path / "good.dat").read_text().splitlines()
     lines[100] = lines[100].replace("e", "#", 1)
     (tmp_path / "garbled.dat").write_text("\n".join(lines) + "\n")
-    assert margins(tmp_path / "garbled.dat")[0] != 0
-    assert margins(tmp_path / "absent.dat")[0] != 0
+    assert launch(tmp_path / "garbled.dat")[0] != 0
+    assert launch(tmp_path / "absent.dat")[0] != 0
+
+
+def test_solver_usage_known_answer_and_missing_report(tmp_path):
+    print("rusage lines in an ngspice log, and a log without them")
+    (tmp_path / "run.log").write_text("Total iterations = 9\nTransient iterations = 4056\n"
+                                      "Transient timepoints = 2029\nAccepted timepoints = 2017\n")
+    code, text, error = tcl(f"puts [solver_usage {{{tmp_path / 'run.log'}}}]")
+    assert code == 0, error
+    assert text.split() == ["2017", "4056"]
+    (tmp_path / "bare.log").write_text("Transient analysis time = 3.2\n")
+    assert tcl(f"puts [solver_usage {{{tmp_path / 'bare.log'}}}]")[0] != 0
+
+
+def test_child_cpu_seconds_counts_a_finished_child():
+    print("CPU time of a busy child process appears after it ends")
+    code, text, error = tcl("set before [child_cpu_seconds]\n"
+                            "exec sh -c {i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done}\n"
+                            "puts \"$before [child_cpu_seconds]\"")
+    assert code == 0, error
+    before, after = (float(x) for x in text.split())
+    assert before == 0.0
+    assert after > 0.05
