@@ -230,6 +230,7 @@ proc write_deck {path mode header netlist root} {
     puts $f ".tran 20p ${stop}n[expr {$mode eq "shift" ? " 0 20p uic" : " uic"}]"
     puts $f ".control"
     puts $f "run"
+    puts $f "rusage all"
     puts $f "meas tran supply_current avg i(Vdd) from=31n to=${stop}n"
     puts $f "set wr_vecnames"
     puts $f "set wr_singlescale"
@@ -689,6 +690,28 @@ proc wrap_code {d} {
     return [expr {(($d + 16) % 32 + 32) % 32 - 16}]
 }
 
+# Transient cost from the ngspice log, as printed by rusage all
+proc run_cost {log} {
+    set cost {}
+    foreach {name label pattern} {
+        walk_cpu_s {Transient analysis time} {[0-9.]+(?:[eE][-+]?[0-9]+)?}
+        walk_time_points {Accepted timepoints} {[0-9]+}
+        walk_rejected_points {Rejected timepoints} {[0-9]+}
+        walk_newton_iterations {Transient iterations} {[0-9]+}
+    } {
+        set matches [regexp -all -inline -line "^$label\\s*=\\s*(\\S+)\\s*\$" $log]
+        if {[llength $matches] != 2} {
+            error "the ngspice log holds [expr {[llength $matches] / 2}] '$label' lines, expected one"
+        }
+        set value [lindex $matches 1]
+        if {![regexp "^$pattern\$" $value] || ($value <= 0 && $name ne "walk_rejected_points")} {
+            error "the ngspice log gives '$label = $value'"
+        }
+        lappend cost $name $value
+    }
+    return $cost
+}
+
 # Main
 
 proc run_walk {mode} {
@@ -724,6 +747,9 @@ proc run_walk {mode} {
     if {[regexp -nocase {(timestep too small|simulation interrupted|error:)} $log match]} {
         puts stderr "pi_walk: ngspice reported: $match"
         exit 1
+    }
+    foreach {name value} [run_cost $log] {
+        puts "$name = $value"
     }
     if {[regexp {supply_current\s+=\s+(\S+)} $log -> current]} {
         set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]

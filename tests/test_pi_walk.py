@@ -528,3 +528,50 @@ def test_repeated_time_point_is_measured(tmp_path):
     assert plain[0] == 0 and repeated[0] == 0, plain[2] + repeated[2]
     for name in ("inl_ps", "duty_ckd_pct", "half_phase_ckd_ps", "dcc_d_trim_v"):
         assert repeated[1][name] == pytest.approx(plain[1][name], abs=1e-3)
+
+
+RUSAGE = """Total iterations = 812345
+Transient iterations = 812001
+Circuit Equations = 5123
+Transient timepoints = 91234
+Accepted timepoints = 91234
+Rejected timepoints = 1502
+Total analysis time (seconds) = 301.5
+Transient analysis time = 298.75
+Transient load time = 250.1
+Transient iterations for the last time point = 3
+"""
+
+
+def run_cost(tmp_path, text):
+    log = tmp_path / "walk.log"
+    log.write_text(text)
+    script = (f"set argv0 none; source {{{SCRIPT}}}\n"
+              f"if {{[catch {{puts [run_cost [read [open {{{log}}}]]]}} message]}} {{ puts stderr $message; exit 1 }}")
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    fields = result.stdout.split()
+    return result.returncode, dict(zip(fields[::2], fields[1::2])), result.stderr
+
+
+def test_run_cost_known_answer(tmp_path):
+    print("CPU seconds, accepted and rejected time points and Newton iterations from rusage all")
+    code, cost, error = run_cost(tmp_path, "Circuit: * walk\n" + RUSAGE + "Note: done\n")
+    assert code == 0, error
+    assert float(cost["walk_cpu_s"]) == 298.75
+    assert int(cost["walk_time_points"]) == 91234
+    assert int(cost["walk_rejected_points"]) == 1502
+    assert int(cost["walk_newton_iterations"]) == 812001
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "repeated", "zero"])
+def test_run_cost_bad_log_fails(tmp_path, damage):
+    print(f"rusage output with its accepted time points {damage}")
+    line = "Accepted timepoints = 91234\n"
+    text = {"missing": RUSAGE.replace(line, ""),
+            "garbled": RUSAGE.replace(line, "Accepted timepoints = 9l234\n"),
+            "repeated": RUSAGE + line,
+            "zero": RUSAGE.replace(line, "Accepted timepoints = 0\n")}[damage]
+    code, cost, error = run_cost(tmp_path, text)
+    assert code != 0
+    assert "walk_time_points" not in cost
+    assert "Accepted timepoints" in error
