@@ -5,51 +5,43 @@ source [file join [file dirname [info script]] .. scripts lanelib.tcl]
 set period 1000.0
 set step [expr {$period / 32.0}]
 
-# Code mapping
-
-proc gray {k} {
-    return [expr {$k ^ ($k >> 1)}]
-}
-
-proc mux_bits {code} {
-    set window [expr {$code / 4}]
-    set bits {0 0 0 0}
-    foreach j [list [expr {$window - 1}] $window [expr {$window + 1}] [expr {$window + 2}]] {
-        set j [expr {($j + 8) % 8}]
-        set slot [expr {$j % 4}]
-        lset bits $slot [expr {$j >= 4}]
-    }
-    return $bits
-}
-
+# Code of a selector input index and the slot mux bits
 proc code_from_lines {index mux} {
     set slot [expr {$index / 4}]
     set window [expr {$slot + 4 * [lindex $mux $slot]}]
     return [expr {4 * $window + $index % 4}]
 }
 
-# Code schedule, a list of {time_ns code}
+# Code walk, the code of each clk250 cycle from the first rise after reset: every code once,
+# up from code 0 and round to it again
+set cycles_per_code 1
 
-# A bus change reaches the selects at most three output periods later: rank A takes it on the
-# next retime edge (or the one after, if it resolved to the old value), rank B one period
-# later, and the latches pass it in the low phase after that. The walk holds each code past
-# that and measures only the edges after it.
-set settle_ns 3.35
-set hold_ns 4.5
-
-# first bus change, after the 30 ns reset
-set first_event_ns 33.37
-
-proc schedule {mode} {
-    global hold_ns first_event_ns
-    set events {}
-    set t $first_event_ns
+proc walk_codes {} {
+    global cycles_per_code
+    set codes {0}
     for {set i 1} {$i <= 32} {incr i} {
-        lappend events [list $t [expr {$i % 32}]]
-        set t [expr {$t + $hold_ns}]
+        lappend codes {*}[lrepeat $cycles_per_code [expr {$i % 32}]]
     }
-    # one more period, so the last code's steady edge has its complement rise
-    return [list $events [expr {$t + 1.0}]]
+    return $codes
+}
+
+# The walk's bus moves this long after each clk250 rise, half a cycle from the rises on
+# either side.
+set launch_delay_ns 2.0
+
+# A bus change must reach the clock within this time, and the walk measures each code only on
+# the edges after the first one that it made.
+set latency_max_ns 4.0
+set skip_edges 1
+
+# Run length: the first clk250 rise after the reset, every code's cycles with a step in each,
+# the last code's latency, its first edge, two steady edges and a period for their complements
+proc walk_stop_ns {} {
+    global reset_ns launch_delay_ns latency_max_ns skip_edges
+    set cycles [expr {[llength [walk_codes]] - 2}]
+    set stop [expr {$reset_ns + 4.1 + 4.04 * $cycles + $launch_delay_ns + 0.1 + $latency_max_ns \
+        + $skip_edges + 2.0 + 0.6}]
+    return [format %.1f $stop]
 }
 
 # Shift walk, the code of each clk250 cycle from the first rise after reset
@@ -69,23 +61,38 @@ set reset_ns 30.0
 
 # Deck
 
-proc level {bit} {
-    return [expr {$bit ? "{vdd}" : "0"}]
+# State table of the walk's bus: state k drives the bench inverters' inputs with the
+# complement of the bus bits of codes(k), steps at each clk250 rise and holds at the last code
+proc walk_states {path codes} {
+    set text "* code walk, one state per clk250 cycle\n"
+    set last [expr {[llength $codes] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set bits [lmap bit [lane::bus_bits [lindex $codes $k]] {string cat [expr {1 - $bit}] s}]
+        append text "$k [join $bits " "] 0 -> [expr {min($k + 1, $last)}]\n"
+    }
+    lane::write_file $path $text
 }
 
-proc bus_pwl {name node events bitproc} {
-    # The bench inverter drives the pin, so the source carries the complement.
-    set value [expr {1 - [$bitproc 0]}]
-    set points "0 [level $value]"
-    foreach event $events {
-        lassign $event t code
-        set next [expr {1 - [$bitproc $code]}]
-        if {$next != $value} {
-            append points " [format %.3f $t]n [level $value] [format %.3f [expr {$t + 0.05}]]n [level $next]"
-            set value $next
-        }
+# Walk bus: a state machine on clk250 and rst_n moves the bench inverters' inputs with 50 ps
+# edges, launch_delay_ns after each clk250 rise
+proc walk_launch {states clock rst_n} {
+    global bus_pins launch_delay_ns
+    set vdd $lane::vdd
+    set inputs [lmap pin $bus_pins {string cat $pin _src}]
+    set text "Vwalk_zero walk_zero 0 0\n"
+    append text "Awalk_in \[$clock $rst_n walk_zero\] \[walk_dclk walk_drst_n walk_dzero\] walk_adc\n"
+    append text "Awalk_rst walk_drst_n walk_drst walk_inv\n"
+    append text "Awalk_fsm \[walk_dzero\] walk_dclk walk_drst \[[lmap pin $bus_pins {string cat walk_ $pin}]\] walk_fsm\n"
+    append text "Awalk_out \[[lmap pin $bus_pins {string cat walk_ $pin}]\] \[$inputs\] walk_dac\n"
+    append text ".model walk_adc adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=1e-12 fall_delay=1e-12)\n"
+    append text ".model walk_inv d_inverter(rise_delay=1e-11 fall_delay=1e-11)\n"
+    append text ".model walk_fsm d_state(clk_delay=[expr {$launch_delay_ns * 1e-9}] reset_delay=1e-11 state_file=\"$states\" reset_state=0)\n"
+    append text ".model walk_dac dac_bridge(out_low=0 out_high=$vdd t_rise=5e-11 t_fall=5e-11)\n"
+    foreach pin $bus_pins {
+        append text "XP$pin $pin ${pin}_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
+        append text "XN$pin $pin ${pin}_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
     }
-    return "V$name ${node}_src 0 pwl($points)\nXP$name $node ${node}_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u\nXN$name $node ${node}_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
+    return $text
 }
 
 # Gate load of a group of clock pins, in fingers of at most 10 um
@@ -105,10 +112,9 @@ proc write_deck {path mode header netlist root} {
     global reset_ns
     if {$mode eq "shift"} {
         # Allow each cycle a code's step, and a cycle for the first rise after reset.
-        set events {}
         set stop [format %.1f [expr {$reset_ns + 4.1 * ([llength [shift_codes]] + 2)}]]
     } else {
-        lassign [schedule $mode] events stop
+        set stop [walk_stop_ns]
     }
     set f [open $path w]
     puts $f "* Interpolator code walk, $mode"
@@ -189,13 +195,11 @@ proc write_deck {path mode header netlist root} {
         lane::launch_states $states [shift_codes]
         puts -nonewline $f [lane::launch_bus $states clk250 rst_n vdd [list $::bus_pins]]
     } else {
-        # code bus through bench inverters
-        for {set i 0} {$i < 4} {incr i} {
-            proc gbit$i {code} "return \[expr {(\[gray \[expr {\$code % 16}\]\] >> $i) & 1}\]"
-            proc mbit$i {code} "return \[lindex \[mux_bits \$code\] $i\]"
-            puts -nonewline $f [bus_pwl g$i g$i $events gbit$i]
-            puts -nonewline $f [bus_pwl m$i m$i $events mbit$i]
-        }
+        # Launch one code per clk250 cycle from bench stimulus through bench inverters. The
+        # walk measures the interpolator, so the logic's flops and clock tree are left out.
+        set states [file join [file dirname $path] walk_states.txt]
+        walk_states $states [walk_codes]
+        puts -nonewline $f [walk_launch $states clk250 rst_n]
     }
     # reset held 30 ns, as long as the clock driver's corrector needs to settle in its fast mode
     puts $f "Vrst rst_src 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)"
@@ -217,6 +221,8 @@ proc write_deck {path mode header netlist root} {
         foreach x $instances {
             foreach node $::dcc_nodes { append vectors " v($x.xd.$node)" }
         }
+        append vectors " v(clk250) v(rst_n)"
+        foreach node $::bus_pins { append vectors " v($node)" }
     } else {
         for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.c$k)" }
         append vectors " v(clk250) v(rst_n)"
@@ -316,14 +322,14 @@ proc last_before {list t} {
     return $found
 }
 
-# Delay from the selector input to the clock output, while reset holds code 0
-proc path_delay {table level clock instance} {
-    global first_event_ns
+# Delay from the selector input to the clock output, in the 8 ns of code 0 before the bus
+# first moves at until (ps)
+proc path_delay {table level clock instance until} {
     set times [column $table time]
     set c0 [crossings $times [column $table v($instance.c0)] $level rise]
     set delays {}
     foreach t [crossings $times [column $table $clock] $level rise] {
-        if {$t < ($first_event_ns - 8.0) * 1000.0 || $t >= $first_event_ns * 1000.0} continue
+        if {$t < $until - 8000.0 || $t >= $until} continue
         set r [last_before $c0 $t]
         if {$r ne ""} { lappend delays [expr {$t - $r}] }
     }
@@ -332,14 +338,13 @@ proc path_delay {table level clock instance} {
     return [lindex $delays [expr {[llength $delays] / 2}]]
 }
 
-# Delay from P0 to selector input 0, while reset holds code 0
-proc input_delay {table level instance} {
-    global first_event_ns
+# Delay from P0 to selector input 0, in the 8 ns of code 0 before the bus first moves
+proc input_delay {table level instance until} {
     set times [column $table time]
     set p0 [crossings $times [column $table v(ps0)] $level rise]
     set delays {}
     foreach t [crossings $times [column $table v($instance.c0)] $level rise] {
-        if {$t < ($first_event_ns - 8.0) * 1000.0 || $t >= $first_event_ns * 1000.0} continue
+        if {$t < $until - 8000.0 || $t >= $until} continue
         set r [last_before $p0 $t]
         if {$r ne ""} { lappend delays [expr {$t - $r}] }
     }
@@ -354,9 +359,9 @@ set selects_valid_ps 10000.0
 
 # Decode the code that produced each rising edge of a clock from the select lines, sampled
 # at the rise of the selector input that made the edge.
-proc edge_codes {table level {clock v(ck)} {instance xdut}} {
+proc edge_codes {table level clock instance until} {
     set times [column $table time]
-    set delay [path_delay $table $level $clock $instance]
+    set delay [path_delay $table $level $clock $instance $until]
     set edges {}
     foreach t [crossings $times [column $table $clock] $level rise] {
         set sample [expr {$t - $delay}]
@@ -386,40 +391,134 @@ proc wrap {x} {
     return $x
 }
 
-# Steady edges of each code: those after the synchroniser has surely passed it, up to the next change
-proc steady_edges {edges events end} {
-    global settle_ns
-    set steady [dict create]
-    set n [llength $events]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $events $i] t code
-        set from [expr {($t + $settle_ns) * 1000.0}]
-        set to [expr {$i + 1 < $n ? [lindex $events [expr {$i + 1}] 0] * 1000.0 : $end}]
-        set list {}
-        foreach edge $edges {
-            lassign $edge te ce
-            if {$te < $from || $te >= $to} continue
-            if {$ce != $code} {
-                error "at [format %.1f $te] ps the selects show code $ce, expected $code"
+# Bus changes of the walk from the pins, as a list of {time code}, the time (ps) that of the
+# last line to move. After the reset the bus must show codes(0), then step to each later code
+# in turn, one step in each clk250 cycle and every line clear of the clk250 rises by guard.
+proc bus_events {table level codes {guard 1500.0}} {
+    global bus_pins
+    set times [column $table time]
+    set vdd [expr {2.0 * $level}]
+    set rises [crossings $times [column $table v(clk250)] $level rise]
+    set release [lindex [crossings $times [column $table v(rst_n)] $level rise] 0]
+    if {$release eq ""} { error "bus: reset is never released" }
+
+    # Code on the pins at one time, every line at a rail
+    set read_code {{table times vdd t} {
+        set bits {}
+        foreach pin $::bus_pins {
+            set v [value_at $times [column $table v($pin)] $t]
+            if {$v > 0.2 * $vdd && $v < 0.8 * $vdd} {
+                error [format "bus: %s is at %.3f V at %.1f ps" $pin $v $t]
             }
-            lappend list $te
+            lappend bits [expr {$v > 0.5 * $vdd}]
         }
+        return [lane::code_of_bits $bits]
+    }}
+    set code [apply $read_code $table $times $vdd $release]
+    if {$code != [lindex $codes 0]} { error "bus: code $code at the reset's release, expected [lindex $codes 0]" }
+
+    # Group the line moves after the release by clk250 cycle
+    set moves {}
+    set margin 1e9
+    foreach pin $bus_pins {
+        foreach t [crossings $times [column $table v($pin)] $level both] {
+            if {$t <= $release} continue
+            foreach r $rises {
+                if {abs($t - $r) < $guard} {
+                    error [format "bus: %s moved at %.1f ps, %.1f ps from the clk250 rise at %.1f ps" \
+                        $pin $t [expr {abs($t - $r)}] $r]
+                }
+                set margin [expr {min($margin, abs($t - $r))}]
+            }
+            set cycle [llength [lmap r $rises {if {$r < $t} {set r} else continue}]]
+            if {[dict exists $moves $cycle $pin]} {
+                error [format "bus: %s moved twice in the clk250 cycle before %.1f ps" $pin $t]
+            }
+            dict set moves $cycle $pin $t
+        }
+    }
+
+    # One step a cycle, in the order of the codes
+    set events {}
+    set last_cycle ""
+    set end [lindex $times end]
+    foreach cycle [lsort -integer [dict keys $moves]] {
+        set t [tcl::mathfunc::max {*}[dict values [dict get $moves $cycle]]]
+        set from [lindex $rises [expr {$cycle - 1}]]
+        if {$from eq ""} { error [format "bus: moved at %.1f ps, before the first clk250 rise" $t] }
+        set to [lindex $rises $cycle]
+        if {$to eq ""} { set to $end }
+        set code [apply $read_code $table $times $vdd [expr {$to - 1.0}]]
+        set expected [lindex $codes [expr {[llength $events] + 1}]]
+        if {$expected eq ""} { error [format "bus: moved to code %d at %.1f ps, after the last code" $code $t] }
+        if {$code != $expected} {
+            error [format "bus: code %d in the clk250 cycle from %.1f ps, expected %d" $code $from $expected]
+        }
+        if {$last_cycle ne "" && $cycle != $last_cycle + 1} {
+            error [format "bus: held code %d for %d clk250 cycles" [lindex $events end 1] [expr {$cycle - $last_cycle}]]
+        }
+        lappend events [list $t $code [expr {$t - $from}]]
+        set last_cycle $cycle
+    }
+    if {[llength $events] != [llength $codes] - 1} {
+        error "bus: [llength $events] of [expr {[llength $codes] - 1}] code changes before the run ended"
+    }
+    return [dict create events [lmap e $events {lrange $e 0 1}] margin_ps $margin \
+        delay_min_ps [tcl::mathfunc::min {*}[lmap e $events {lindex $e 2}]] \
+        delay_max_ps [tcl::mathfunc::max {*}[lmap e $events {lindex $e 2}]]]
+}
+
+# Steady edges of each code, and the latency from each bus change to its code's first edge.
+# From the initial code on, the clock must show the codes of the bus changes in their order,
+# each first within latency_max_ns of its change, and the edges of each code after its first
+# skip_edges are steady.
+proc steady_edges {edges initial events} {
+    global latency_max_ns skip_edges
+    set index -1
+    set code $initial
+    set latencies {}
+    foreach edge $edges {
+        lassign $edge te ce sample
+        if {$ce == $code} {
+            if {$index >= 0} { lappend runs($index) $te }
+            continue
+        }
+        set next [lindex $events [expr {$index + 1}]]
+        if {$next eq "" || $ce != [lindex $next 1]} {
+            set wanted [expr {$next eq "" ? $code : "$code or [lindex $next 1]"}]
+            error [format "at %.1f ps the selects show code %d, expected %s" $te $ce $wanted]
+        }
+        set latency [expr {$te - [lindex $next 0]}]
+        if {$sample < [lindex $next 0] || $latency > $latency_max_ns * 1000.0} {
+            error [format "code %d reached the clock %.1f ps after its bus change" $ce $latency]
+        }
+        incr index
+        set code $ce
+        set runs($index) [list $te]
+        lappend latencies $latency
+    }
+    set steady [dict create]
+    for {set i 0} {$i < [llength $events]} {incr i} {
+        set code [lindex $events $i 1]
+        if {![info exists runs($i)]} { error "code $code never reached the clock" }
+        set list [lrange $runs($i) $skip_edges end]
         if {[llength $list] == 0} { error "code $code has no steady edge" }
         dict set steady $code $list
     }
     for {set c 0} {$c < 32} {incr c} {
-        if {![dict exists $steady $c]} { error "code $c never reached the clock" }
+        if {![dict exists $steady $c]} { error "code $c is not in the walk" }
     }
-    return $steady
+    return [list $steady $latencies]
 }
 
 # INL, steps and duty of one interpolator, as a dict of figures
-proc measure_walk {table level events clock clockb instance {reference {}}} {
+proc measure_walk {table level initial events clock clockb instance {reference {}}} {
     global period step
     set times [column $table time]
     set p0 [crossings $times [column $table v(ps0)] $level rise]
-    set edges [edge_codes $table $level $clock $instance]
-    set steady [steady_edges $edges $events [lindex $times end]]
+    set until [lindex $events 0 0]
+    set edges [edge_codes $table $level $clock $instance $until]
+    lassign [steady_edges $edges $initial $events] steady latencies
 
     # Delay of the last steady edge from the P0 edge before it
     set raw {}
@@ -435,7 +534,7 @@ proc measure_walk {table level events clock clockb instance {reference {}}} {
     # one: P0 to the selector input, and the selector input to the clock.
     set d0 [lindex $raw 0]
     if {$reference eq ""} {
-        set estimate [expr {[input_delay $table $level $instance] + [path_delay $table $level $clock $instance]}]
+        set estimate [expr {[input_delay $table $level $instance $until] + [path_delay $table $level $clock $instance $until]}]
         set d0 [expr {$d0 + $period * round(($estimate - $d0) / $period)}]
     } else {
         lassign $reference ref_d0 offset
@@ -522,8 +621,8 @@ proc measure_walk {table level events clock clockb instance {reference {}}} {
 
     set figures [dict create inl_ps $inl_max min_step_ps $step_min max_step_ps $step_max \
         skew_ps $skew slope_ps $slope duty_pct [mean $duty] duty_b_pct [mean $duty_b] \
-        half_phase_ps $half_worst \
-        delay $delay inl $inl]
+        half_phase_ps $half_worst latency_min_ps [tcl::mathfunc::min {*}$latencies] \
+        latency_max_ps [tcl::mathfunc::max {*}$latencies] delay $delay inl $inl]
     return $figures
 }
 
@@ -565,12 +664,14 @@ proc print_walk {figures prefix} {
 
 proc analyse_inl {table level} {
     global dcc_nodes
-    set events [lindex [schedule inl] 0]
-    set data [measure_walk $table $level $events v(ck) v(ckb) xdut]
+    set codes [walk_codes]
+    set bus [bus_events $table $level $codes]
+    set events [dict get $bus events]
+    set data [measure_walk $table $level [lindex $codes 0] $events v(ck) v(ckb) xdut]
 
     # The edge clock runs eight codes (250 ps) after the data clock.
     set d0 [lindex [dict get $data delay] 0]
-    set edge [measure_walk $table $level $events v(cke) v(ckeb) xedge [list $d0 250.0]]
+    set edge [measure_walk $table $level [lindex $codes 0] $events v(cke) v(ckeb) xedge [list $d0 250.0]]
 
     set settled {}
     foreach {driver instance} {d xdut e xedge} {
@@ -591,6 +692,13 @@ proc analyse_inl {table level} {
     foreach {name value} $settled {
         puts [format "%s = %.5f" $name $value]
     }
+    puts [format "bus_delay_min_ps = %.1f" [dict get $bus delay_min_ps]]
+    puts [format "bus_delay_max_ps = %.1f" [dict get $bus delay_max_ps]]
+    puts [format "bus_rise_margin_ps = %.1f" [dict get $bus margin_ps]]
+    foreach {prefix figures} [list "" $data "edge_" $edge] {
+        puts [format "%slatency_min_ps = %.1f" $prefix [dict get $figures latency_min_ps]]
+        puts [format "%slatency_max_ps = %.1f" $prefix [dict get $figures latency_max_ps]]
+    }
 }
 
 proc first_after {list t} {
@@ -606,9 +714,9 @@ proc mean {list} {
     return [expr {$sum / [llength $list]}]
 }
 
-proc analyse_shift {table level start} {
+proc analyse_shift {table level start until} {
     set times [column $table time]
-    set edges [edge_codes $table $level]
+    set edges [edge_codes $table $level v(ck) xdut $until]
 
     # Periods and pulses after the bus starts moving
     set period_max -1e9; set period_min 1e9; set pulse_min 1e9
@@ -770,7 +878,7 @@ proc analyse {mode path} {
         set launch [lane::check_launch $table $level [shift_codes] v(clk250) v(rst_n) \
             [lmap node $::launch_nodes {string cat v( $node )}] [list [lmap pin $::bus_pins {string cat v( $pin )}]]]
         set start [expr {[dict get $launch first_step_ps] - 2000.0}]
-        analyse_shift $table $level $start
+        analyse_shift $table $level $start [dict get $launch first_step_ps]
         puts "launch_cycles = [dict get $launch cycles]"
         puts "launch_steps = [dict get $launch steps]"
         puts [format "launch_d_margin_ps = %.1f" [dict get $launch d_margin_ps]]

@@ -118,51 +118,85 @@ def run(mode, path):
     return result.returncode, figures, result.stderr
 
 
-def schedule(mode):
-    """Bus events (ns, code) and the settling time from the bench script itself."""
-    script = (
-        f"set argv0 none; source {{{SCRIPT}}}; puts $settle_ns; "
-        f"foreach event [lindex [schedule {mode}] 0] {{ puts $event }}"
-    )
+def bus_bits(code):
+    return [(gray(code % 16) >> i) & 1 for i in range(4)] + mux_bits(code)
+
+
+PINS = ["g0", "g1", "g2", "g3", "m0", "m1", "m2", "m3"]
+
+
+def tcl(body):
+    """Output of a Tcl body run after sourcing the bench script, which must not fail."""
+    script = f"set argv0 none; source {{{SCRIPT}}}\n{body}"
     result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.split("\n")
-    events = [tuple(float(x) for x in line.split()) for line in lines[1:] if line.strip()]
-    return float(lines[0]), [(t, int(c)) for t, c in events]
+    assert result.returncode == 0 and not result.stderr, result.stderr
+    return result.stdout
+
+
+def walk_plan():
+    """Code of each clk250 cycle of the inl walk, the run length in ns and the longest latency."""
+    lines = tcl("puts [walk_codes]; puts [walk_stop_ns]; puts $latency_max_ns").split("\n")
+    return [int(x) for x in lines[0].split()], float(lines[1]), float(lines[2])
 
 
 PATH = 300.0
 DCC = {"avg_t1": 0.61, "avg_c1": 0.59, "avg_t": 0.605, "avg_c": 0.595, "trim": 0.47}
+RELEASE = 30050.0
 
 
 def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, latency=2.6,
-              corrupt=None, data_half=None, edge_half=None):
-    """Waveforms of the inl walk: each code reaches both clocks latency ns after its bus event."""
-    settle, events = schedule("inl")
-    stop = events[-1][0] + (events[-1][0] - events[-2][0])
-    cycles = int(stop) + 1
-    grid = np.arange(0.0, 1000.0 * (cycles + 1), 10.0)
-    p0 = [100.0 + 1000.0 * k for k in range(cycles)]
+              corrupt=None, data_half=None, edge_half=None, first_rise=33300.0, launch=2000.0,
+              shown=None, first_edge_shift=0.0, pin_extra=None):
+    """Waveforms of the inl walk. clk250 rises every 4 ns, the first after the reset's release at
+    first_rise, and the bus takes code k of the walk launch ps after rise k. A code reaches both
+    clocks at their first rise latency ns after its bus change. Callables take the cycle (launch)
+    or the code (latency), shown replaces the codes that the bus takes, and first_edge_shift moves
+    the first edge of each code. Returns the time from each bus change to its code's first edge
+    on each clock."""
+    codes, stop, _ = walk_plan()
+    shown = shown or codes
+    grid = np.arange(0.0, stop * 1000.0, 10.0)
+    p0 = [100.0 + 1000.0 * k for k in range(int(stop) + 1)]
+
+    # clk250, reset and the bus
+    clk_rises = [first_rise + 4000.0 * j for j in range(-8, 40) if 1000.0 < first_rise + 4000.0 * j < grid[-1]]
+    columns = {
+        "v(ps0)": square(grid, p0, [t + 500.0 for t in p0]),
+        "v(clk250)": square(grid, clk_rises, [r + 2000.0 for r in clk_rises]),
+        "v(rst_n)": steps(grid, [(RELEASE, 1)], 0),
+    }
+    events = []
+    for k in range(1, len(shown)):
+        delay = launch(k) if callable(launch) else launch
+        events.append((first_rise + 4000.0 * (k - 1) + delay, shown[k]))
+    for line, pin in enumerate(PINS):
+        changes = [(t, bus_bits(c)[line]) for t, c in events]
+        columns[f"v({pin})"] = steps(grid, changes, bus_bits(shown[0])[line])
+    if pin_extra:
+        columns.update(pin_extra(grid, columns))
 
     def code_at(t):
-        code = 0
+        code = shown[0]
         for te, c in events:
-            if te * 1000.0 + latency * 1000.0 <= t:
+            wait = latency(c) if callable(latency) else latency
+            if te + wait * 1000.0 <= t:
                 code = c
         return code
 
-    columns = {"v(ps0)": square(grid, p0, [t + 500.0 for t in p0])}
+    clocks = {}
     for clock, inst, delay, high, half in (("ck", "xdut", data_delay, data_high, data_half),
                                            ("cke", "xedge", edge_delay, edge_high, edge_half)):
-        codes = [0]
-        rise = [p0[0] + delay(0)]
-        for k in range(1, cycles):
-            codes.append(code_at(rise[-1] + 1000.0))
-            change = (delay(codes[k]) - delay(codes[k - 1]) + 500.0) % 1000.0 - 500.0
-            rise.append(rise[-1] + 1000.0 + change)
-        keep = [k for k in range(cycles) if rise[k] + 1000.0 < grid[-1]]
+        codes_seen = [shown[0]]
+        nominal = [p0[0] + delay(shown[0])]
+        for k in range(1, len(p0)):
+            codes_seen.append(code_at(nominal[-1] + 1000.0))
+            change = (delay(codes_seen[k]) - delay(codes_seen[k - 1]) + 500.0) % 1000.0 - 500.0
+            nominal.append(nominal[-1] + 1000.0 + change)
+        rise = [r + (first_edge_shift if k and codes_seen[k] != codes_seen[k - 1] else 0.0)
+                for k, r in enumerate(nominal)]
+        keep = [k for k in range(len(rise)) if rise[k] + 1000.0 < grid[-1]]
         rise = [rise[k] for k in keep]
-        codes = [codes[k] for k in keep]
+        seen = [codes_seen[k] for k in keep]
         fall = [r + high for r in rise]
         columns[f"v({clock})"] = square(grid, rise, fall)
 
@@ -174,24 +208,33 @@ def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, la
             b_rise = [f + 3.0 for f in fall]
         else:
             # Complement rises half a period plus the code's half-rate phase error after the clock
-            b_rise = [r + 500.0 + half(c) for r, c in zip(rise, codes)]
+            b_rise = [r + 500.0 + half(c) for r, c in zip(rise, seen)]
         columns[f"v({clock}b)"] = square(grid, b_rise, [r + 3.0 for r in rise[1:]])
 
         # Select lines move 600 ps after each rise, towards the code of the next cycle
         for k in range(16):
-            changes = [(rise[i] + 600.0, int(codes[i + 1] % 16 == k)) for i in range(len(rise) - 1)]
+            changes = [(rise[i] + 600.0, int(seen[i + 1] % 16 == k)) for i in range(len(rise) - 1)]
             if corrupt == (inst, k):
                 changes = [(t, 1) for t, v in changes]
-            columns[f"v({inst}.sel{k})"] = steps(grid, changes, int(codes[0] % 16 == k))
+            columns[f"v({inst}.sel{k})"] = steps(grid, changes, int(seen[0] % 16 == k))
         for s in range(4):
-            changes = [(rise[i] + 620.0, mux_bits(codes[i + 1])[s]) for i in range(len(rise) - 1)]
-            columns[f"v({inst}.mx{s})"] = steps(grid, changes, mux_bits(codes[0])[s])
+            changes = [(rise[i] + 620.0, mux_bits(seen[i + 1])[s]) for i in range(len(rise) - 1)]
+            columns[f"v({inst}.mx{s})"] = steps(grid, changes, mux_bits(seen[0])[s])
             columns[f"v({inst}.mxb{s})"] = steps(grid, [(t, 1 - v) for t, v in changes],
-                                                  1 - mux_bits(codes[0])[s])
+                                                  1 - mux_bits(seen[0])[s])
         for node, value in DCC.items():
             ripple = 0.01 * np.sin(2 * np.pi * grid / 1000.0)
             columns[f"v({inst}.xd.{node})"] = value + (0.02 if inst == "xedge" else 0.0) + ripple
+        firsts = {}
+        for k in range(1, len(rise)):
+            if seen[k] != seen[k - 1]:
+                firsts[len(firsts)] = rise[k]
+        clocks[clock] = firsts
     write_table(path, grid, columns)
+    return [firsts_of - te for te, firsts_of in
+            ((te, clocks["ck"].get(i)) for i, (te, c) in enumerate(events)) if firsts_of is not None], \
+        [firsts_of - te for te, firsts_of in
+         ((te, clocks["cke"].get(i)) for i, (te, c) in enumerate(events)) if firsts_of is not None]
 
 
 def expected_inl(delays):
@@ -239,13 +282,19 @@ def test_inl_known_answer(tmp_path, bump_code, bump):
         assert figures[f"dcc_d_{node}_v"] == pytest.approx(value, abs=1e-3)
         assert figures[f"dcc_e_{node}_v"] == pytest.approx(value + 0.02, abs=1e-3)
 
+    print("bus launched 2 ns after each clk250 rise, each code at the clocks 2.6 to 3.7 ns later")
+    assert figures["bus_delay_min_ps"] == pytest.approx(2000.0, abs=1.0)
+    assert figures["bus_delay_max_ps"] == pytest.approx(2000.0, abs=1.0)
+    assert figures["bus_rise_margin_ps"] == pytest.approx(2000.0, abs=1.0)
+    for prefix in ("", "edge_"):
+        assert 2600.0 <= figures[f"{prefix}latency_min_ps"] <= figures[f"{prefix}latency_max_ps"] < 3700.0
+
 
 @pytest.mark.parametrize("order", ["worst first", "worst last"])
 def test_half_phase_known_answer(tmp_path, order):
     print(f"half-rate phase error per code, {order}")
     table = np.array([650.0 + c * STEP for c in range(32)])
-    settle, events = schedule("inl")
-    first, last = events[0][1], events[-1][1]
+    first, last = 1, 30
     if order == "worst first":
         data = {first: -8.0, last: 5.0}
         edge = {first: 9.0, last: -4.0}
@@ -327,26 +376,122 @@ def test_negative_step_at_wrap(tmp_path):
     assert figures["max_step_ps"] == pytest.approx(STEP + 40.0, abs=0.3)
 
 
-def test_transitional_edges_are_skipped(tmp_path):
-    print("codes that reach the clock late, inside the settling time, still measure")
+def test_first_edge_of_each_code_is_skipped(tmp_path):
+    print("first edge of every code 20 ps late and 30 ps long, which no figure may see")
     table = np.array([650.0 + c * STEP for c in range(32)])
-    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0, latency=3.2)
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
+              data_high=480.0, first_edge_shift=20.0, data_half=lambda c: 4.0)
     code, figures, error = run("inl", tmp_path / "walk.dat")
     assert code == 0, error
     assert figures["inl_ps"] == pytest.approx(0.0, abs=0.3)
     assert figures["min_step_ps"] == pytest.approx(STEP, abs=0.3)
+    assert figures["duty_ckd_pct"] == pytest.approx(48.0, abs=0.3)
+    assert figures["half_phase_ckd_ps"] == pytest.approx(4.0, abs=0.3)
 
 
-def test_code_later_than_settling_fails(tmp_path):
-    print("codes that reach the clock after the settling time must fail")
+def test_worst_bus_timing_fits_the_run(tmp_path):
+    print("first clk250 rise 4 ns after the release and every code at the longest latency")
+    _, _, latency_max = walk_plan()
     table = np.array([650.0 + c * STEP for c in range(32)])
-    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0, latency=3.9)
+    data, edge = inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
+                           first_rise=RELEASE + 4000.0, launch=2100.0, latency=latency_max - 1.1)
+    assert max(data + edge) > (latency_max - 0.2) * 1000.0
+    code, figures, error = run("inl", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures["inl_ps"] == pytest.approx(0.0, abs=0.3)
+    assert figures["latency_max_ps"] == pytest.approx(max(data), abs=0.5)
+
+
+@pytest.mark.parametrize("order", ["slow first", "slow last"])
+def test_latency_and_launch_range(tmp_path, order):
+    print(f"latency and launch delay that differ by code and cycle, {order}")
+    slow = (lambda c: 1 <= c <= 3) if order == "slow first" else (lambda c: 28 <= c <= 30)
+    table = np.array([650.0 + c * STEP for c in range(32)])
+    data, edge = inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
+                           latency=lambda c: 2.9 if slow(c) else 1.6,
+                           launch=lambda k: 2300.0 if slow(k) else 1800.0)
+    code, figures, error = run("inl", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures["bus_delay_min_ps"] == pytest.approx(1800.0, abs=1.0)
+    assert figures["bus_delay_max_ps"] == pytest.approx(2300.0, abs=1.0)
+    assert figures["bus_rise_margin_ps"] == pytest.approx(1700.0, abs=1.0)
+    assert len(data) == len(edge) == 32
+    assert max(data) - min(data) > 500.0
+    for prefix, latencies in (("", data), ("edge_", edge)):
+        assert figures[f"{prefix}latency_min_ps"] == pytest.approx(min(latencies), abs=0.5)
+        assert figures[f"{prefix}latency_max_ps"] == pytest.approx(max(latencies), abs=0.5)
+    assert figures["inl_ps"] == pytest.approx(0.0, abs=0.3)
+
+
+def test_code_later_than_latency_fails(tmp_path):
+    print("codes that reach the clock after the longest latency must fail")
+    _, _, latency_max = walk_plan()
+    table = np.array([650.0 + c * STEP for c in range(32)])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
+              latency=lambda c: latency_max + 0.2 if c == 17 else 2.6)
     code, figures, error = run("inl", tmp_path / "walk.dat")
     assert code != 0
+    assert "code 17 reached the clock" in error
     assert "inl_ps" not in figures
 
 
-@pytest.mark.parametrize("missing", ["v(ck)", "v(cke)", "v(ckb)", "v(ckeb)", "v(xedge.xd.trim)"])
+@pytest.mark.parametrize("fault, message", [
+    ("skip", "code 11 in the clk250 cycle"),
+    ("hold", "held code 9 for 2 clk250 cycles"),
+    ("near", "from the clk250 rise"),
+    ("short", "changes before the run ended"),
+    ("wrong start", "at the reset's release"),
+    ("glitch", "moved twice"),
+    ("mid level", "V at"),
+])
+def test_bad_bus_fails(tmp_path, fault, message):
+    print(f"walk bus fault: {fault}")
+    codes, _, _ = walk_plan()
+    table = np.array([650.0 + c * STEP for c in range(32)])
+    shown, launch, extra = None, 2000.0, None
+    if fault == "skip":
+        shown = [11 if c == 10 else c for c in codes]
+    elif fault == "hold":
+        at = codes.index(10)
+        shown = codes[:at] + [9] + codes[at:-1]
+    elif fault == "near":
+        launch = lambda k: 3700.0 if k == 12 else 2000.0
+    elif fault == "short":
+        shown = codes[:-3] + [codes[-4]] * 3
+    elif fault == "wrong start":
+        shown = [3] + codes[1:]
+    elif fault in ("glitch", "mid level"):
+        # clk250 rises at 81.3 and 85.3 ns, and the bus moves at 83.3 ns
+        def extra(grid, columns):
+            wave = columns["v(g2)"].copy()
+            if fault == "glitch":
+                window = (grid > 82900.0) & (grid < 83100.0)
+                wave[window] = VDD - wave[window]
+            else:
+                # just off the level, so the line crosses it nowhere
+                window = (grid > 85100.0) & (grid < 85500.0)
+                wave[window] = np.where(wave[window] > 0.6, 0.65, 0.55)
+            return {"v(g2)": wave}
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
+              shown=shown, launch=launch, pin_extra=extra)
+    code, figures, error = run("inl", tmp_path / "walk.dat")
+    assert code != 0
+    assert message in error
+    assert "inl_ps" not in figures and "duty_ckd_pct" not in figures
+
+
+def test_code_missing_at_the_clock_fails(tmp_path):
+    print("the clocks never show code 12, as if the retime took a bus change late")
+    table = np.array([650.0 + c * STEP for c in range(32)])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
+              latency=lambda c: 6.5 if c == 12 else 2.6)
+    code, figures, error = run("inl", tmp_path / "walk.dat")
+    assert code != 0
+    assert "the selects show code 13, expected 11 or 12" in error
+
+
+@pytest.mark.parametrize("missing", ["v(ck)", "v(cke)", "v(ckb)", "v(ckeb)", "v(xedge.xd.trim)",
+                                     "v(clk250)", "v(rst_n)", "v(m1)"])
 def test_missing_column_fails(tmp_path, missing):
     print(f"waveform without the {missing} column")
     inl_table(tmp_path / "walk.dat", lambda c: 650.0 + c * STEP, lambda c: 900.0 + c * STEP)
@@ -390,16 +535,34 @@ def test_select_not_one_hot_fails(tmp_path, instance):
     assert "one-hot" in error
 
 
+def test_walk_schedule_and_states(tmp_path):
+    print("walk codes: code 0, then every code once up to code 0 again; its state table")
+    codes, stop, latency_max = walk_plan()
+    assert codes == [0] + list(range(1, 32)) + [0]
+    assert codes[1:] == [(codes[k] + 1) % 32 for k in range(len(codes) - 1)]
+    # reset, up to 4 ns to the first clk250 rise, 32 steps of 4 ns, the last latency and edges
+    assert 30.0 + 4.0 + 32 * 4.0 + latency_max < stop < 178.0
+    states = tmp_path / "states.txt"
+    tcl(f"walk_states {{{states}}} {{0 5 31 0}}")
+    lines = [line.split() for line in states.read_text().splitlines() if not line.startswith("*")]
+    assert len(lines) == 4
+    for k, (code, line) in enumerate(zip([0, 5, 31, 0], lines)):
+        assert line[0] == str(k)
+        # the bench inverter drives each pin, so the state holds the complement
+        assert line[1:9] == [f"{1 - b}s" for b in bus_bits(code)]
+        assert line[9:] == ["0", "->", str(min(k + 1, 3))]
+    print("two cycles a code when asked")
+    twice = tcl("set cycles_per_code 2; puts [walk_codes]").split()
+    assert [int(x) for x in twice] == [0, 1, 1, 2, 2] + [int(x) for x in twice[5:]]
+    assert len(twice) == 65
+
+
 def bench_shift_codes():
     """Code of each clk250 cycle of the shift walk, from the bench script itself."""
     script = f"set argv0 none; source {{{SCRIPT}}}; puts [shift_codes]"
     result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return [int(x) for x in result.stdout.split()]
-
-
-def bus_bits(code):
-    return [(gray(code % 16) >> i) & 1 for i in range(4)] + mux_bits(code)
 
 
 # ck cycles before the first clk250 rise after reset
