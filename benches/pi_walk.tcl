@@ -12,35 +12,25 @@ proc code_from_lines {index mux} {
     return [expr {4 * $window + $index % 4}]
 }
 
-# Code walk, the code of each clk250 cycle from the first rise after reset: every code once,
+# Code walk, the code of each clk250 cycle from the first step after reset: every code once,
 # up from code 0 and round to it again
-set cycles_per_code 1
-
 proc walk_codes {} {
-    global cycles_per_code
     set codes {0}
-    for {set i 1} {$i <= 32} {incr i} {
-        lappend codes {*}[lrepeat $cycles_per_code [expr {$i % 32}]]
-    }
+    for {set i 1} {$i <= 32} {incr i} { lappend codes [expr {$i % 32}] }
     return $codes
 }
 
-# The walk's bus moves this long after each clk250 rise, half a cycle from the rises on
-# either side.
-set launch_delay_ns 2.0
-
-# A bus change must reach the clock within this time, and the walk measures each code only on
-# the edges after the first one that it made.
+# A bus change must reach the clock within this time. The first two edges of each code are
+# not measured, because after a window move the output settles over about three periods.
 set latency_max_ns 4.0
-set skip_edges 1
+set skip_edges 2
 
-# Run length: the first clk250 rise after the reset, every code's cycles with a step in each,
-# the last code's latency, its first edge, two steady edges and a period for their complements
+# Run length: the first clk250 fall after the reset, 31 more cycles with a step in each, the
+# last code's latency and edges, and a period for the complement of its last edge
 proc walk_stop_ns {} {
-    global reset_ns launch_delay_ns latency_max_ns skip_edges
+    global reset_ns latency_max_ns skip_edges
     set cycles [expr {[llength [walk_codes]] - 2}]
-    set stop [expr {$reset_ns + 4.1 + 4.04 * $cycles + $launch_delay_ns + 0.1 + $latency_max_ns \
-        + $skip_edges + 2.0 + 0.6}]
+    set stop [expr {$reset_ns + 4.15 + 4.04 * $cycles + $latency_max_ns + $skip_edges + 2.0 + 0.6}]
     return [format %.1f $stop]
 }
 
@@ -61,34 +51,66 @@ set reset_ns 30.0
 
 # Deck
 
-# State table of the walk's bus: state k drives the bench inverters' inputs with the
-# complement of the bus bits of codes(k), steps at each clk250 rise and holds at the last code
-proc walk_states {path codes} {
-    set text "* code walk, one state per clk250 cycle\n"
-    set last [expr {[llength $codes] - 1}]
-    for {set k 0} {$k <= $last} {incr k} {
-        set bits [lmap bit [lane::bus_bits [lindex $codes $k]] {string cat [expr {1 - $bit}] s}]
-        append text "$k [join $bits " "] 0 -> [expr {min($k + 1, $last)}]\n"
+# Walk bus generator, a behavioural state machine of master-slave latches on clk250. It stands
+# for the logic, so it is built from B sources: one XSPICE instance in the deck, even one with
+# nothing connected, doubled the walk's Newton iterations. The state is the bus itself (Gray
+# code and slot mux bits), so every bus line moves once at most in a step, and the window
+# moves where the code is 3 modulo 4, an odd parity with g0 low. Each state bit
+# steps on the clk250 fall, half a cycle from the rises, and takes its reset value while rst_n
+# is low. After the walk has come round to code 0 it holds there.
+proc walk_generator {clock rst_n} {
+    set vdd $lane::vdd
+    set width [format %.4f [expr {0.025 * $vdd}]]
+    set text ".func walk_at(x, t) {0.5 * (1 + tanh((x - t) / $width))}\n"
+    append text ".func walk_hi(x) {walk_at(x, [expr {0.5 * $vdd}])}\n"
+    append text ".func walk_xor(a, b) {a + b - 2 * a * b}\n"
+    foreach bit {g0 g1 g2 g3 m0 m1 m2 m3 run done} {
+        set level($bit) "walk_hi(v(walk_$bit))"
     }
-    lane::write_file $path $text
+
+    # next state, levels as fractions of one
+    append text "Bwalk_p walk_p 0 V=walk_xor(walk_xor($level(g0), $level(g1)), walk_xor($level(g2), $level(g3)))\n"
+    set zero "(1 - $level(g0)) * (1 - $level(g1)) * (1 - $level(g2)) * (1 - $level(g3)) * $level(m3)"
+    append text "Bwalk_hold walk_hold 0 V=$level(done) + $level(run) * $zero - $level(done) * $level(run) * $zero\n"
+    append text "Bwalk_e walk_e 0 V=v(walk_p) * (1 - $level(g0))\n"
+    set next(g0) "1 - walk_xor($level(g0), v(walk_p))"
+    set next(g1) "walk_xor($level(g1), v(walk_p) * $level(g0))"
+    set next(g2) "walk_xor($level(g2), v(walk_p) * (1 - $level(g0)) * $level(g1))"
+    set next(g3) "walk_xor($level(g3), v(walk_p) * (1 - $level(g0)) * (1 - $level(g1)))"
+    set next(m0) "v(walk_e) * (1 - $level(m3)) + (1 - v(walk_e)) * $level(m0)"
+    foreach bit {m1 m2 m3} previous {m0 m1 m2} {
+        set next($bit) "v(walk_e) * $level($previous) + (1 - v(walk_e)) * $level($bit)"
+    }
+    foreach bit {g0 g1 g2 g3 m0 m1 m2 m3} {
+        append text "Bwalk_d_$bit walk_d_$bit 0 V=$vdd * (v(walk_hold) * $level($bit) + (1 - v(walk_hold)) * ($next($bit)))\n"
+    }
+    append text "Bwalk_d_run walk_d_run 0 V=$vdd\n"
+    append text "Bwalk_d_done walk_d_done 0 V=$vdd * v(walk_hold)\n"
+
+    # Latch each bit, master open while clk250 is high and slave while it is low, each
+    # holding by its own keeper when closed. Reset sets both.
+    set reset_state [dict create g0 0 g1 0 g2 0 g3 0 m0 0 m1 0 m2 0 m3 1 run 0 done 0]
+    set reset "(1 - walk_hi(v($rst_n)))"
+    set open(master) "walk_at(v($clock), [expr {0.7 * $vdd}])"
+    set open(slave) "(1 - walk_at(v($clock), [expr {0.3 * $vdd}]))"
+    foreach bit {g0 g1 g2 g3 m0 m1 m2 m3 run done} {
+        set r [expr {[dict get $reset_state $bit] * $vdd}]
+        foreach stage {master slave} node [list walk_${bit}_m walk_$bit] input [list walk_d_$bit walk_${bit}_m] {
+            set track "$open($stage) * (v($input) - v($node))"
+            set keep "(1 - $open($stage)) * ($vdd * walk_hi(v($node)) - v($node))"
+            append text "B$node 0 $node I=0.33m * ((1 - $reset) * ($track + $keep) + $reset * ($r - v($node)))\n"
+            append text "C$node $node 0 10f\n"
+        }
+    }
+    return $text
 }
 
-# Walk bus: a state machine on clk250 and rst_n moves the bench inverters' inputs with 50 ps
-# edges, launch_delay_ns after each clk250 rise
-proc walk_launch {states clock rst_n} {
-    global bus_pins launch_delay_ns
-    set vdd $lane::vdd
-    set inputs [lmap pin $bus_pins {string cat $pin _src}]
-    set text "Vwalk_zero walk_zero 0 0\n"
-    append text "Awalk_in \[$clock $rst_n walk_zero\] \[walk_dclk walk_drst_n walk_dzero\] walk_adc\n"
-    append text "Awalk_rst walk_drst_n walk_drst walk_inv\n"
-    append text "Awalk_fsm \[walk_dzero\] walk_dclk walk_drst \[[lmap pin $bus_pins {string cat walk_ $pin}]\] walk_fsm\n"
-    append text "Awalk_out \[[lmap pin $bus_pins {string cat walk_ $pin}]\] \[$inputs\] walk_dac\n"
-    append text ".model walk_adc adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=1e-12 fall_delay=1e-12)\n"
-    append text ".model walk_inv d_inverter(rise_delay=1e-11 fall_delay=1e-11)\n"
-    append text ".model walk_fsm d_state(clk_delay=[expr {$launch_delay_ns * 1e-9}] reset_delay=1e-11 state_file=\"$states\" reset_state=0)\n"
-    append text ".model walk_dac dac_bridge(out_low=0 out_high=$vdd t_rise=5e-11 t_fall=5e-11)\n"
+# Walk bus: the generator drives the bench inverters' inputs with the complement of each bit
+proc walk_launch {clock rst_n} {
+    global bus_pins
+    set text [walk_generator $clock $rst_n]
     foreach pin $bus_pins {
+        append text "Bwalk_src_$pin ${pin}_src 0 V=$lane::vdd - v(walk_$pin)\n"
         append text "XP$pin $pin ${pin}_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
         append text "XN$pin $pin ${pin}_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
     }
@@ -195,11 +217,9 @@ proc write_deck {path mode header netlist root} {
         lane::launch_states $states [shift_codes]
         puts -nonewline $f [lane::launch_bus $states clk250 rst_n vdd [list $::bus_pins]]
     } else {
-        # Launch one code per clk250 cycle from bench stimulus through bench inverters. The
-        # walk measures the interpolator, so the logic's flops and clock tree are left out.
-        set states [file join [file dirname $path] walk_states.txt]
-        walk_states $states [walk_codes]
-        puts -nonewline $f [walk_launch $states clk250 rst_n]
+        # Launch one code per clk250 cycle through bench inverters. The walk measures the
+        # interpolator, so the logic's flops and clock tree are left out.
+        puts -nonewline $f [walk_launch clk250 rst_n]
     }
     # reset held 30 ns, as long as the clock driver's corrector needs to settle in its fast mode
     puts $f "Vrst rst_src 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)"

@@ -151,7 +151,7 @@ def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, la
     first_rise, and the bus takes code k of the walk launch ps after rise k. A code reaches both
     clocks at their first rise latency ns after its bus change. Callables take the cycle (launch)
     or the code (latency), shown replaces the codes that the bus takes, and first_edge_shift moves
-    the first edge of each code. Returns the time from each bus change to its code's first edge
+    the first two edges of each code. Returns the time from each bus change to its code's first edge
     on each clock."""
     codes, stop, _ = walk_plan()
     shown = shown or codes
@@ -192,8 +192,8 @@ def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, la
             codes_seen.append(code_at(nominal[-1] + 1000.0))
             change = (delay(codes_seen[k]) - delay(codes_seen[k - 1]) + 500.0) % 1000.0 - 500.0
             nominal.append(nominal[-1] + 1000.0 + change)
-        rise = [r + (first_edge_shift if k and codes_seen[k] != codes_seen[k - 1] else 0.0)
-                for k, r in enumerate(nominal)]
+        early = [k >= 2 and codes_seen[k - 2] != codes_seen[k] for k in range(len(nominal))]
+        rise = [r + (first_edge_shift if e else 0.0) for r, e in zip(nominal, early)]
         keep = [k for k in range(len(rise)) if rise[k] + 1000.0 < grid[-1]]
         rise = [rise[k] for k in keep]
         seen = [codes_seen[k] for k in keep]
@@ -376,8 +376,8 @@ def test_negative_step_at_wrap(tmp_path):
     assert figures["max_step_ps"] == pytest.approx(STEP + 40.0, abs=0.3)
 
 
-def test_first_edge_of_each_code_is_skipped(tmp_path):
-    print("first edge of every code 20 ps late and 30 ps long, which no figure may see")
+def test_first_edges_of_each_code_are_skipped(tmp_path):
+    print("first two edges of every code 20 ps late and 30 ps long, which no figure may see")
     table = np.array([650.0 + c * STEP for c in range(32)])
     inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
               data_high=480.0, first_edge_shift=20.0, data_half=lambda c: 4.0)
@@ -408,7 +408,7 @@ def test_latency_and_launch_range(tmp_path, order):
     slow = (lambda c: 1 <= c <= 3) if order == "slow first" else (lambda c: 28 <= c <= 30)
     table = np.array([650.0 + c * STEP for c in range(32)])
     data, edge = inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
-                           latency=lambda c: 2.9 if slow(c) else 1.6,
+                           latency=lambda c: 2.7 if slow(c) else 2.0,
                            launch=lambda k: 2300.0 if slow(k) else 1800.0)
     code, figures, error = run("inl", tmp_path / "walk.dat")
     assert code == 0, error
@@ -416,7 +416,7 @@ def test_latency_and_launch_range(tmp_path, order):
     assert figures["bus_delay_max_ps"] == pytest.approx(2300.0, abs=1.0)
     assert figures["bus_rise_margin_ps"] == pytest.approx(1700.0, abs=1.0)
     assert len(data) == len(edge) == 32
-    assert max(data) - min(data) > 500.0
+    assert max(data) - min(data) > 300.0
     for prefix, latencies in (("", data), ("edge_", edge)):
         assert figures[f"{prefix}latency_min_ps"] == pytest.approx(min(latencies), abs=0.5)
         assert figures[f"{prefix}latency_max_ps"] == pytest.approx(max(latencies), abs=0.5)
@@ -535,26 +535,61 @@ def test_select_not_one_hot_fails(tmp_path, instance):
     assert "one-hot" in error
 
 
-def test_walk_schedule_and_states(tmp_path):
-    print("walk codes: code 0, then every code once up to code 0 again; its state table")
+def test_walk_schedule():
+    print("walk codes: code 0, then every code once up to code 0 again, within the run")
     codes, stop, latency_max = walk_plan()
     assert codes == [0] + list(range(1, 32)) + [0]
-    assert codes[1:] == [(codes[k] + 1) % 32 for k in range(len(codes) - 1)]
-    # reset, up to 4 ns to the first clk250 rise, 32 steps of 4 ns, the last latency and edges
-    assert 30.0 + 4.0 + 32 * 4.0 + latency_max < stop < 178.0
-    states = tmp_path / "states.txt"
-    tcl(f"walk_states {{{states}}} {{0 5 31 0}}")
-    lines = [line.split() for line in states.read_text().splitlines() if not line.startswith("*")]
-    assert len(lines) == 4
-    for k, (code, line) in enumerate(zip([0, 5, 31, 0], lines)):
-        assert line[0] == str(k)
-        # the bench inverter drives each pin, so the state holds the complement
-        assert line[1:9] == [f"{1 - b}s" for b in bus_bits(code)]
-        assert line[9:] == ["0", "->", str(min(k + 1, 3))]
-    print("two cycles a code when asked")
-    twice = tcl("set cycles_per_code 2; puts [walk_codes]").split()
-    assert [int(x) for x in twice] == [0, 1, 1, 2, 2] + [int(x) for x in twice[5:]]
-    assert len(twice) == 65
+    # reset, up to 4 ns to the first step, 31 steps of 4 ns, the last latency and four edges
+    assert 30.0 + 4.0 + 31 * 4.0 + latency_max + 4.0 < stop < 178.0
+
+
+def run_generator(tmp_path, release):
+    """Simulate the walk generator alone on an ideal clk250 of 4 ns, and return the times and
+    codes of its state after each change, and whether any bit was between the rails."""
+    deck = tmp_path / "generator.sp"
+    bits = " ".join(f"v(walk_{pin})" for pin in PINS)
+    tcl(f"""set f [open {{{deck}}} w]
+puts $f "* walk generator"
+puts $f "Vclk clk250 0 pulse(0 1.2 1.3n 50p 50p 1.95n 4n)"
+puts $f "Vrst rst_n 0 pwl(0 0 {release}n 0 {release + 0.05}n 1.2)"
+puts -nonewline $f [walk_generator clk250 rst_n]
+puts $f ".tran 10p 172n uic"
+puts $f ".control\nrun\nset wr_vecnames\nset wr_singlescale\nwrdata generator.dat {bits}\n.endc\n.end"
+close $f""")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "generator.dat", skiprows=1)
+    table = {tuple(bus_bits(c)): c for c in range(32)}
+    times, levels = data[:, 0] * 1e9, data[:, 1:]
+    changes, previous = [], None
+    for t, row in zip(times, levels):
+        code = table.get(tuple(int(v > 0.6) for v in row))
+        if code != previous:
+            changes.append((t, code))
+            previous = code
+    settled = times > 1.0
+    mid = np.any((levels[settled] > 0.1) & (levels[settled] < 1.1), axis=1)
+    # a bit is between the rails only inside a transition of about 100 ps
+    return changes, float(np.sum(np.diff(times[settled])[mid[:-1]]))
+
+
+@pytest.mark.parametrize("release", [30.05, 32.2])
+def test_walk_generator(tmp_path, release):
+    print(f"walk generator with the reset released at {release} ns, clk250 high then low")
+    changes, between = run_generator(tmp_path, release)
+    codes, _, _ = walk_plan()
+    walk = [c for t, c in changes if t > release]
+    # code 0 from the supply ramp to the release
+    assert [c for t, c in changes if t <= release][-1] == 0
+    assert max(t for t, c in changes if t <= release) < 1.0
+    assert walk == codes[1:]
+    # every step 50 to 100 ps after a clk250 fall, the first one after the release
+    falls = [3.3 + 4.0 * k for k in range(45)]
+    steps = [t for t, c in changes if t > release]
+    assert all(any(0.0 < t - f < 0.1 for f in falls) for t in steps)
+    assert steps[0] - release < 4.1
+    assert np.allclose(np.diff(steps), 4.0, atol=0.01)
+    assert between < 33 * 0.15
 
 
 def bench_shift_codes():
