@@ -625,16 +625,18 @@ proc measure_walk {table level initial events clock clockb instance {reference {
     if {[llength $duty] == 0} { error "$instance: no steady cycle for the duty cycle" }
 
     # Half-rate phase error, the complement's rise less the true rise less half a period.
-    # The figure is the per-code mean of largest magnitude, sign kept, so the worst code.
+    # The figure is the per-code mean of largest magnitude, sign kept, so the worst code. The
+    # last edge of a code is left out, as for the duty, because the next code is decoded in its
+    # high phase and moved its fall and the complement's rise by up to 3 ps.
     set half_worst ""
     dict for {code list} $steady {
         set errors {}
-        foreach r0 $list {
+        foreach r0 [lrange $list 0 end-1] {
             set br [first_after $b_rise $r0]
             if {$br eq "" || $br - $r0 >= $period} continue
             lappend errors [expr {$br - $r0 - $period / 2.0}]
         }
-        if {[llength $errors] == 0} { error "$instance: code $code has no complement rise after its steady edges" }
+        if {[llength $errors] == 0} { error "$instance: code $code has no complement rise within its steady edges" }
         set m [mean $errors]
         if {$half_worst eq "" || abs($m) > abs($half_worst)} { set half_worst $m }
     }

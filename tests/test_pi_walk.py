@@ -145,35 +145,21 @@ RELEASE = 30050.0
 
 
 def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, latency=2.6,
-              corrupt=None, data_half=None, edge_half=None, first_rise=33300.0, launch=2000.0,
-              shown=None, first_edge_shift=0.0, pin_extra=None):
-    """Waveforms of the inl walk. clk250 rises every 4 ns, the first after the reset's release at
-    first_rise, and the bus takes code k of the walk launch ps after rise k. A code reaches both
-    clocks at their first rise latency ns after its bus change. Callables take the cycle (launch)
-    or the code (latency), shown replaces the codes that the bus takes, and first_edge_shift moves
-    the first two edges of each code. Returns the time from each bus change to its code's first edge
-    on each clock."""
+              corrupt=None, data_half=None, edge_half=None, divider_phase=0, launch=2000.0,
+              shown=None, first_edge_shift=0.0, last_edge_shift=0.0, pin_extra=None):
+    """Waveforms of the inl walk. clk250 rises 700 ps after every fourth rise of the data clock
+    (divider_phase picks which), and from the first clk250 fall after the reset's release the bus
+    takes the next code of the walk launch ps after each rise. A code reaches both clocks at their first
+    rise latency ns after its bus change. Callables take the cycle (launch) or the code
+    (latency), shown replaces the codes that the bus takes, first_edge_shift moves the first
+    two edges of each code, and last_edge_shift the fall of each code's last edge and its
+    complement's rise. pin_extra(grid, columns, clk250 rises, bus changes) returns replacement
+    columns. Returns the time from each bus change to its code's first edge on each clock."""
     codes, stop, _ = walk_plan()
     shown = shown or codes
     grid = np.arange(0.0, stop * 1000.0, 10.0)
     p0 = [100.0 + 1000.0 * k for k in range(int(stop) + 1)]
-
-    # clk250, reset and the bus
-    clk_rises = [first_rise + 4000.0 * j for j in range(-8, 40) if 1000.0 < first_rise + 4000.0 * j < grid[-1]]
-    columns = {
-        "v(ps0)": square(grid, p0, [t + 500.0 for t in p0]),
-        "v(clk250)": square(grid, clk_rises, [r + 2000.0 for r in clk_rises]),
-        "v(rst_n)": steps(grid, [(RELEASE, 1)], 0),
-    }
-    events = []
-    for k in range(1, len(shown)):
-        delay = launch(k) if callable(launch) else launch
-        events.append((first_rise + 4000.0 * (k - 1) + delay, shown[k]))
-    for line, pin in enumerate(PINS):
-        changes = [(t, bus_bits(c)[line]) for t, c in events]
-        columns[f"v({pin})"] = steps(grid, changes, bus_bits(shown[0])[line])
-    if pin_extra:
-        columns.update(pin_extra(grid, columns))
+    events, clk_rises = [], []
 
     def code_at(t):
         code = shown[0]
@@ -183,21 +169,48 @@ def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, la
                 code = c
         return code
 
+    def clock_rises(delay, follow=None):
+        seen = [shown[0]]
+        nominal = [p0[0] + delay(shown[0])]
+        for k in range(1, len(p0)):
+            seen.append(follow[k] if follow else code_at(nominal[-1] + 1000.0))
+            change = (delay(seen[k]) - delay(seen[k - 1]) + 500.0) % 1000.0 - 500.0
+            nominal.append(nominal[-1] + 1000.0 + change)
+            if not follow and k % 4 == divider_phase:
+                rise = nominal[k] + 700.0
+                clk_rises.append(rise)
+                # the generator steps on the first fall after the release
+                if rise + 2000.0 > RELEASE + 200.0 and len(events) < len(shown) - 1:
+                    cycle = len(events) + 1
+                    events.append((rise + (launch(cycle) if callable(launch) else launch), shown[cycle]))
+        return seen, nominal
+
+    # The data clock first, because clk250 and the bus follow it. The edge clock takes each
+    # code on the same cycle as the data clock.
+    data_clock = clock_rises(data_delay)
+    clk_rises = [r for r in clk_rises if r < grid[-1] - 2100.0]
+    columns = {
+        "v(ps0)": square(grid, p0, [t + 500.0 for t in p0]),
+        "v(clk250)": square(grid, clk_rises, [r + 2000.0 for r in clk_rises]),
+        "v(rst_n)": steps(grid, [(RELEASE, 1)], 0),
+    }
+    for line, pin in enumerate(PINS):
+        changes = [(t, bus_bits(c)[line]) for t, c in events]
+        columns[f"v({pin})"] = steps(grid, changes, bus_bits(shown[0])[line])
+    if pin_extra:
+        columns.update(pin_extra(grid, columns, clk_rises, events))
+
     clocks = {}
     for clock, inst, delay, high, half in (("ck", "xdut", data_delay, data_high, data_half),
                                            ("cke", "xedge", edge_delay, edge_high, edge_half)):
-        codes_seen = [shown[0]]
-        nominal = [p0[0] + delay(shown[0])]
-        for k in range(1, len(p0)):
-            codes_seen.append(code_at(nominal[-1] + 1000.0))
-            change = (delay(codes_seen[k]) - delay(codes_seen[k - 1]) + 500.0) % 1000.0 - 500.0
-            nominal.append(nominal[-1] + 1000.0 + change)
+        codes_seen, nominal = data_clock if clock == "ck" else clock_rises(delay, data_clock[0])
         early = [k >= 2 and codes_seen[k - 2] != codes_seen[k] for k in range(len(nominal))]
         rise = [r + (first_edge_shift if e else 0.0) for r, e in zip(nominal, early)]
-        keep = [k for k in range(len(rise)) if rise[k] + 1000.0 < grid[-1]]
+        keep = [k for k in range(len(rise)) if rise[k] + 600.0 < grid[-1]]
         rise = [rise[k] for k in keep]
         seen = [codes_seen[k] for k in keep]
-        fall = [r + high for r in rise]
+        last = [k + 1 < len(seen) and seen[k + 1] != seen[k] for k in range(len(seen))]
+        fall = [r + high - (last_edge_shift if e else 0.0) for r, e in zip(rise, last)]
         columns[f"v({clock})"] = square(grid, rise, fall)
 
         # Selector input 0 runs freely, PATH ps ahead of the clock while code 0 is selected
@@ -209,6 +222,7 @@ def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, la
         else:
             # Complement rises half a period plus the code's half-rate phase error after the clock
             b_rise = [r + 500.0 + half(c) for r, c in zip(rise, seen)]
+        b_rise = [b + (last_edge_shift if e else 0.0) for b, e in zip(b_rise, last)]
         columns[f"v({clock}b)"] = square(grid, b_rise, [r + 3.0 for r in rise[1:]])
 
         # Select lines move 600 ps after each rise, towards the code of the next cycle
@@ -389,34 +403,48 @@ def test_first_edges_of_each_code_are_skipped(tmp_path):
     assert figures["half_phase_ckd_ps"] == pytest.approx(4.0, abs=0.3)
 
 
-def test_worst_bus_timing_fits_the_run(tmp_path):
-    print("first clk250 rise 4 ns after the release and every code at the longest latency")
+def test_last_edge_of_each_code_is_left_out(tmp_path):
+    print("last edge of every code 5 ps shorter with its complement 5 ps late, which the duty and phase skip")
+    table = np.array([650.0 + c * STEP for c in range(32)])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
+              data_high=480.0, last_edge_shift=5.0, data_half=lambda c: -4.0 + 0.1 * c)
+    code, figures, error = run("inl", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures["duty_ckd_pct"] == pytest.approx(48.0, abs=0.05)
+    assert figures["half_phase_ckd_ps"] == pytest.approx(-4.0, abs=0.3)
+    assert figures["inl_ps"] == pytest.approx(0.0, abs=0.3)
+
+
+@pytest.mark.parametrize("divider_phase", [0, 1, 2, 3])
+def test_worst_bus_timing_fits_the_run(tmp_path, divider_phase):
+    print(f"every code at the longest latency, divider phase {divider_phase}")
     _, _, latency_max = walk_plan()
     table = np.array([650.0 + c * STEP for c in range(32)])
+    # bus 2450 ps after a data clock rise, first edges 3550 (data) and 3800 ps (edge) later
     data, edge = inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
-                           first_rise=RELEASE + 4000.0, launch=2100.0, latency=latency_max - 1.1)
-    assert max(data + edge) > (latency_max - 0.2) * 1000.0
+                           divider_phase=divider_phase, launch=1750.0, latency=3.0)
+    assert max(data + edge) > (latency_max - 0.25) * 1000.0
     code, figures, error = run("inl", tmp_path / "walk.dat")
     assert code == 0, error
     assert figures["inl_ps"] == pytest.approx(0.0, abs=0.3)
     assert figures["latency_max_ps"] == pytest.approx(max(data), abs=0.5)
 
 
-@pytest.mark.parametrize("order", ["slow first", "slow last"])
+@pytest.mark.parametrize("order", ["early first", "early last"])
 def test_latency_and_launch_range(tmp_path, order):
-    print(f"latency and launch delay that differ by code and cycle, {order}")
-    slow = (lambda c: 1 <= c <= 3) if order == "slow first" else (lambda c: 28 <= c <= 30)
+    print(f"launch delay that differs by cycle, {order}, so the latency differs by code")
+    early = (lambda k: 1 <= k <= 3) if order == "early first" else (lambda k: 28 <= k <= 30)
     table = np.array([650.0 + c * STEP for c in range(32)])
+    # bus 2500 or 2800 ps after a data clock rise, and each code at the sixth rise after it
     data, edge = inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
-                           latency=lambda c: 2.7 if slow(c) else 2.0,
-                           launch=lambda k: 2300.0 if slow(k) else 1800.0)
+                           latency=2.6, launch=lambda k: 1800.0 if early(k) else 2100.0)
     code, figures, error = run("inl", tmp_path / "walk.dat")
     assert code == 0, error
     assert figures["bus_delay_min_ps"] == pytest.approx(1800.0, abs=1.0)
-    assert figures["bus_delay_max_ps"] == pytest.approx(2300.0, abs=1.0)
-    assert figures["bus_rise_margin_ps"] == pytest.approx(1700.0, abs=1.0)
+    assert figures["bus_delay_max_ps"] == pytest.approx(2100.0, abs=1.0)
+    assert figures["bus_rise_margin_ps"] == pytest.approx(1800.0, abs=1.0)
     assert len(data) == len(edge) == 32
-    assert max(data) - min(data) > 300.0
+    assert max(data) - min(data) > 250.0
     for prefix, latencies in (("", data), ("edge_", edge)):
         assert figures[f"{prefix}latency_min_ps"] == pytest.approx(min(latencies), abs=0.5)
         assert figures[f"{prefix}latency_max_ps"] == pytest.approx(max(latencies), abs=0.5)
@@ -461,15 +489,16 @@ def test_bad_bus_fails(tmp_path, fault, message):
     elif fault == "wrong start":
         shown = [3] + codes[1:]
     elif fault in ("glitch", "mid level"):
-        # clk250 rises at 81.3 and 85.3 ns, and the bus moves at 83.3 ns
-        def extra(grid, columns):
+        # around the clk250 rise after 80 ns
+        def extra(grid, columns, rises, changes):
+            rise = min(r for r in rises if r > 80000.0)
             wave = columns["v(g2)"].copy()
             if fault == "glitch":
-                window = (grid > 82900.0) & (grid < 83100.0)
+                window = (grid > rise + 1600.0) & (grid < rise + 1800.0)
                 wave[window] = VDD - wave[window]
             else:
                 # just off the level, so the line crosses it nowhere
-                window = (grid > 85100.0) & (grid < 85500.0)
+                window = (grid > rise - 200.0) & (grid < rise + 200.0)
                 wave[window] = np.where(wave[window] > 0.6, 0.65, 0.55)
             return {"v(g2)": wave}
     inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
