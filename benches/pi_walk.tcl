@@ -20,9 +20,11 @@ proc walk_codes {} {
     return $codes
 }
 
-# A bus change must reach the clock within this time. The first two edges of each code are
-# not measured, because after a window move the output settles over about three periods.
+# A bus change must reach the clock within this time. Each code makes four edges, one clk250
+# cycle of the output, and its first two are not measured, because after a window move the
+# output settles over about three periods.
 set latency_max_ns 4.0
+set code_edges 4
 set skip_edges 2
 
 # Run length: the first clk250 fall after the reset, 31 more cycles with a step in each, the
@@ -490,10 +492,11 @@ proc bus_events {table level codes {guard 1500.0}} {
 
 # Steady edges of each code, and the latency from each bus change to its code's first edge.
 # From the initial code on, the clock must show the codes of the bus changes in their order,
-# each first within latency_max_ns of its change, and the edges of each code after its first
-# skip_edges are steady.
+# each first within latency_max_ns of its change. The edges of each code after its first
+# skip_edges and up to its code_edges-th are steady, so the last code, which runs on to the
+# end, weighs no more than the others.
 proc steady_edges {edges initial events} {
-    global latency_max_ns skip_edges
+    global latency_max_ns skip_edges code_edges
     set index -1
     set code $initial
     set latencies {}
@@ -521,7 +524,7 @@ proc steady_edges {edges initial events} {
     for {set i 0} {$i < [llength $events]} {incr i} {
         set code [lindex $events $i 1]
         if {![info exists runs($i)]} { error "code $code never reached the clock" }
-        set list [lrange $runs($i) $skip_edges end]
+        set list [lrange $runs($i) $skip_edges [expr {$code_edges - 1}]]
         if {[llength $list] == 0} { error "code $code has no steady edge" }
         dict set steady $code $list
     }

@@ -151,7 +151,8 @@ def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, la
     (divider_phase picks which), and from the first clk250 fall after the reset's release the bus
     takes the next code of the walk launch ps after each rise. A code reaches both clocks at their first
     rise latency ns after its bus change. Callables take the cycle (launch) or the code
-    (latency), shown replaces the codes that the bus takes, first_edge_shift moves the first
+    (latency), the high times take the code and the edge's place in its run, shown replaces the
+    codes that the bus takes, first_edge_shift moves the first
     two edges of each code, and last_edge_shift the fall of each code's last edge and its
     complement's rise. pin_extra(grid, columns, clk250 rises, bus changes) returns replacement
     columns. Returns the time from each bus change to its code's first edge on each clock."""
@@ -210,7 +211,11 @@ def inl_table(path, data_delay, edge_delay, data_high=500.0, edge_high=500.0, la
         rise = [rise[k] for k in keep]
         seen = [codes_seen[k] for k in keep]
         last = [k + 1 < len(seen) and seen[k + 1] != seen[k] for k in range(len(seen))]
-        fall = [r + high - (last_edge_shift if e else 0.0) for r, e in zip(rise, last)]
+        run = [0]
+        for k in range(1, len(seen)):
+            run.append(run[-1] + 1 if seen[k] == seen[k - 1] else 0)
+        highs = [high(c, n) if callable(high) else high for c, n in zip(seen, run)]
+        fall = [r + h - (last_edge_shift if e else 0.0) for r, h, e in zip(rise, highs, last)]
         columns[f"v({clock})"] = square(grid, rise, fall)
 
         # Selector input 0 runs freely, PATH ps ahead of the clock while code 0 is selected
@@ -401,6 +406,16 @@ def test_first_edges_of_each_code_are_skipped(tmp_path):
     assert figures["min_step_ps"] == pytest.approx(STEP, abs=0.3)
     assert figures["duty_ckd_pct"] == pytest.approx(48.0, abs=0.3)
     assert figures["half_phase_ckd_ps"] == pytest.approx(4.0, abs=0.3)
+
+
+def test_last_code_weighs_as_the_others(tmp_path):
+    print("the walk's last code runs on with a 42% duty after its fourth edge, which no figure sees")
+    table = np.array([650.0 + c * STEP for c in range(32)])
+    inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
+              data_high=lambda c, n: 420.0 if c == 0 and 3 <= n < 40 else 480.0 + 0.1 * c)
+    code, figures, error = run("inl", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures["duty_ckd_pct"] == pytest.approx(48.0 + 0.01 * 15.5, abs=0.05)
 
 
 def test_last_edge_of_each_code_is_left_out(tmp_path):
