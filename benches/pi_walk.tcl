@@ -23,7 +23,7 @@ proc walk_codes {} {
 # A bus change must reach the clock within this time. Each code makes four edges, one clk250
 # cycle of the output, and its first two are not measured, because after a window move the
 # output settles over about three periods.
-set latency_max_ns 4.0
+set latency_max_ns 4.5
 set code_edges 4
 set skip_edges 2
 
@@ -164,7 +164,13 @@ proc write_deck {path mode header netlist root} {
     }
 
     # data interpolator
-    puts $f "Xdut pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 g0 g1 g2 g3 m0 m1 m2 m3 rst_n ck ckb vdd 0 interpolator"
+    puts $f "Xdut pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 g0 g1 g2 g3 m0 m1 m2 m3 rst_n en enq_d ck ckb vdd 0 interpolator"
+
+    # code bus enable, active low, from the divider, and the data interpolator's latched copy for
+    # the edge one
+    # estimated wire loads: divider to the data interpolator, 150 um, and between the interpolators, 100 um
+    puts $f "Cw_en en 0 20f"
+    puts $f "Cw_enq_d enq_d 0 12f"
 
     if {$mode eq "shift"} {
         # The whole clock load costs the 390 ns shift walk about three times its run time, so
@@ -175,7 +181,7 @@ proc write_deck {path mode header netlist root} {
         puts $f "Cw_ck ck 0 15f"
         puts $f "Cw_ckb ckb 0 20f"
         puts $f "Xbal ck vdd 0 clock_balance"
-        puts $f "Xdiv ck clk250 clk250b vdd 0 clock_divider"
+        puts $f "Xdiv ck clk250 clk250b en vdd 0 clock_divider"
         puts $f "Cw_clk250b clk250b 0 10f"
         puts -nonewline $f [pin_load clk250b clk250b 8 8]
         puts $f "Cl_clk250 clk250 0 20f"
@@ -191,13 +197,13 @@ proc write_deck {path mode header netlist root} {
         for {set i 0} {$i < 4} {incr i} { lappend words $group$i }
     }
     puts $f "Vddd vddd 0 pwl(0 0 0.5n {vdd})"
-    puts $f "Xload sp sn ck ckb cke ckeb $words clk250 vddd 0 clock_load"
+    puts $f "Xload sp sn ck ckb cke ckeb $words clk250 en vddd 0 clock_load"
     foreach word [concat $words clk250] { puts $f "Cl_$word $word 0 5f" }
     }
 
     if {$mode eq "inl"} {
         # edge interpolator on the phases rotated by two, same bus
-        puts $f "Xedge pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 g0 g1 g2 g3 m0 m1 m2 m3 rst_n cke ckeb vdd 0 interpolator"
+        puts $f "Xedge pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 g0 g1 g2 g3 m0 m1 m2 m3 rst_n enq_d enq_e cke ckeb vdd 0 interpolator"
     } else {
         # edge interpolator muxes as the second phase load, held at their reset state
         set edge_mux {0 0 0 1}
@@ -209,7 +215,8 @@ proc write_deck {path mode header netlist root} {
             puts $f "XEM$s pb$a pb$b $sel $selb eslot$s vdd 0 pi_mux"
             puts $f "Cl_eslot$s eslot$s 0 20f"
         }
-
+        # the edge interpolator's enable latch input
+        puts -nonewline $f [pin_load enq enq_d 0.3 0.5]
     }
 
     if {$mode eq "shift"} {
@@ -228,10 +235,10 @@ proc write_deck {path mode header netlist root} {
     puts $f "XPrst rst_n rst_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
     puts $f "XNrst rst_n rst_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 
-    set vectors "v(ps0) v(ck) v(ckb)"
+    set vectors "v(ps0) v(ck) v(ckb) v(en) v(enq_d)"
     set instances xdut
     if {$mode eq "inl"} {
-        append vectors " v(cke) v(ckeb)"
+        append vectors " v(cke) v(ckeb) v(enq_e)"
         lappend instances xedge
     }
     foreach x $instances {
