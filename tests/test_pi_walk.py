@@ -435,9 +435,9 @@ def test_worst_bus_timing_fits_the_run(tmp_path, divider_phase):
     print(f"every code at the longest latency, divider phase {divider_phase}")
     _, _, latency_max = walk_plan()
     table = np.array([650.0 + c * STEP for c in range(32)])
-    # bus 2450 ps after a data clock rise, first edges 3550 (data) and 3800 ps (edge) later
+    # bus 2850 ps after a data clock rise, first edges 4150 (data) and 4400 ps (edge) later
     data, edge = inl_table(tmp_path / "walk.dat", lambda c: table[c], lambda c: table[c] + 250.0,
-                           divider_phase=divider_phase, launch=1750.0, latency=3.0)
+                           divider_phase=divider_phase, launch=2150.0, latency=4.0)
     assert max(data + edge) > (latency_max - 0.25) * 1000.0
     code, figures, error = run("inl", tmp_path / "walk.dat")
     assert code == 0, error
