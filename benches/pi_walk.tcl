@@ -5,51 +5,35 @@ source [file join [file dirname [info script]] .. scripts lanelib.tcl]
 set period 1000.0
 set step [expr {$period / 32.0}]
 
-# Code mapping
-
-proc gray {k} {
-    return [expr {$k ^ ($k >> 1)}]
-}
-
-proc mux_bits {code} {
-    set window [expr {$code / 4}]
-    set bits {0 0 0 0}
-    foreach j [list [expr {$window - 1}] $window [expr {$window + 1}] [expr {$window + 2}]] {
-        set j [expr {($j + 8) % 8}]
-        set slot [expr {$j % 4}]
-        lset bits $slot [expr {$j >= 4}]
-    }
-    return $bits
-}
-
+# Code of a selector input index and the slot mux bits
 proc code_from_lines {index mux} {
     set slot [expr {$index / 4}]
     set window [expr {$slot + 4 * [lindex $mux $slot]}]
     return [expr {4 * $window + $index % 4}]
 }
 
-# Code schedule, a list of {time_ns code}
+# Code walk, the code of each clk250 cycle from the first step after reset: every code once,
+# up from code 0 and round to it again
+proc walk_codes {} {
+    set codes {0}
+    for {set i 1} {$i <= 32} {incr i} { lappend codes [expr {$i % 32}] }
+    return $codes
+}
 
-# A bus change reaches the selects at most three output periods later: rank A takes it on the
-# next retime edge (or the one after, if it resolved to the old value), rank B one period
-# later, and the latches pass it in the low phase after that. The walk holds each code past
-# that and measures only the edges after it.
-set settle_ns 3.35
-set hold_ns 4.5
+# A bus change must reach the clock within this time. Each code makes four edges, one clk250
+# cycle of the output, and its first two are not measured, because after a window move the
+# output settles over about three periods.
+set latency_max_ns 4.5
+set code_edges 4
+set skip_edges 2
 
-# first bus change, after the 30 ns reset
-set first_event_ns 33.37
-
-proc schedule {mode} {
-    global hold_ns first_event_ns
-    set events {}
-    set t $first_event_ns
-    for {set i 1} {$i <= 32} {incr i} {
-        lappend events [list $t [expr {$i % 32}]]
-        set t [expr {$t + $hold_ns}]
-    }
-    # one more period, so the last code's steady edge has its complement rise
-    return [list $events [expr {$t + 1.0}]]
+# Run length: the first clk250 fall after the reset, 31 more cycles with a step in each, the
+# last code's latency and edges, and a period for the complement of its last edge
+proc walk_stop_ns {} {
+    global reset_ns latency_max_ns skip_edges
+    set cycles [expr {[llength [walk_codes]] - 2}]
+    set stop [expr {$reset_ns + 4.15 + 4.04 * $cycles + $latency_max_ns + $skip_edges + 2.0 + 0.6}]
+    return [format %.1f $stop]
 }
 
 # Shift walk, the code of each clk250 cycle from the first rise after reset
@@ -69,23 +53,70 @@ set reset_ns 30.0
 
 # Deck
 
-proc level {bit} {
-    return [expr {$bit ? "{vdd}" : "0"}]
-}
+# Walk bus generator, a behavioural state machine of master-slave latches on clk250. It stands
+# for the logic, so it is built from B sources: one XSPICE instance in the deck, even one with
+# nothing connected, doubled the walk's Newton iterations. The state is the bus itself (Gray
+# code and slot mux bits), so every bus line moves once at most in a step, and the window
+# moves where the code is 3 modulo 4, an odd parity with g0 low. Each state bit
+# steps on the clk250 fall, half a cycle from the rises, and takes its reset value while rst_n
+# is low. After the walk has come round to code 0 it holds there.
+proc walk_generator {clock rst_n} {
+    set vdd $lane::vdd
+    set width [format %.4f [expr {0.025 * $vdd}]]
+    set text ".func walk_at(x, t) {0.5 * (1 + tanh((x - t) / $width))}\n"
+    append text ".func walk_hi(x) {walk_at(x, [expr {0.5 * $vdd}])}\n"
+    append text ".func walk_xor(a, b) {a + b - 2 * a * b}\n"
+    foreach bit {g0 g1 g2 g3 m0 m1 m2 m3 run done} {
+        set level($bit) "walk_hi(v(walk_$bit))"
+    }
 
-proc bus_pwl {name node events bitproc} {
-    # The bench inverter drives the pin, so the source carries the complement.
-    set value [expr {1 - [$bitproc 0]}]
-    set points "0 [level $value]"
-    foreach event $events {
-        lassign $event t code
-        set next [expr {1 - [$bitproc $code]}]
-        if {$next != $value} {
-            append points " [format %.3f $t]n [level $value] [format %.3f [expr {$t + 0.05}]]n [level $next]"
-            set value $next
+    # next state, levels as fractions of one
+    append text "Bwalk_p walk_p 0 V=walk_xor(walk_xor($level(g0), $level(g1)), walk_xor($level(g2), $level(g3)))\n"
+    set zero "(1 - $level(g0)) * (1 - $level(g1)) * (1 - $level(g2)) * (1 - $level(g3)) * $level(m3)"
+    append text "Bwalk_hold walk_hold 0 V=$level(done) + $level(run) * $zero - $level(done) * $level(run) * $zero\n"
+    append text "Bwalk_e walk_e 0 V=v(walk_p) * (1 - $level(g0))\n"
+    set next(g0) "1 - walk_xor($level(g0), v(walk_p))"
+    set next(g1) "walk_xor($level(g1), v(walk_p) * $level(g0))"
+    set next(g2) "walk_xor($level(g2), v(walk_p) * (1 - $level(g0)) * $level(g1))"
+    set next(g3) "walk_xor($level(g3), v(walk_p) * (1 - $level(g0)) * (1 - $level(g1)))"
+    set next(m0) "v(walk_e) * (1 - $level(m3)) + (1 - v(walk_e)) * $level(m0)"
+    foreach bit {m1 m2 m3} previous {m0 m1 m2} {
+        set next($bit) "v(walk_e) * $level($previous) + (1 - v(walk_e)) * $level($bit)"
+    }
+    foreach bit {g0 g1 g2 g3 m0 m1 m2 m3} {
+        append text "Bwalk_d_$bit walk_d_$bit 0 V=$vdd * (v(walk_hold) * $level($bit) + (1 - v(walk_hold)) * ($next($bit)))\n"
+    }
+    append text "Bwalk_d_run walk_d_run 0 V=$vdd\n"
+    append text "Bwalk_d_done walk_d_done 0 V=$vdd * v(walk_hold)\n"
+
+    # Latch each bit, master open while clk250 is high and slave while it is low, each
+    # holding by its own keeper when closed. Reset sets both.
+    set reset_state [dict create g0 0 g1 0 g2 0 g3 0 m0 0 m1 0 m2 0 m3 1 run 0 done 0]
+    set reset "(1 - walk_hi(v($rst_n)))"
+    set open(master) "walk_at(v($clock), [expr {0.7 * $vdd}])"
+    set open(slave) "(1 - walk_at(v($clock), [expr {0.3 * $vdd}]))"
+    foreach bit {g0 g1 g2 g3 m0 m1 m2 m3 run done} {
+        set r [expr {[dict get $reset_state $bit] * $vdd}]
+        foreach stage {master slave} node [list walk_${bit}_m walk_$bit] input [list walk_d_$bit walk_${bit}_m] {
+            set track "$open($stage) * (v($input) - v($node))"
+            set keep "(1 - $open($stage)) * ($vdd * walk_hi(v($node)) - v($node))"
+            append text "B$node 0 $node I=0.33m * ((1 - $reset) * ($track + $keep) + $reset * ($r - v($node)))\n"
+            append text "C$node $node 0 10f\n"
         }
     }
-    return "V$name ${node}_src 0 pwl($points)\nXP$name $node ${node}_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u\nXN$name $node ${node}_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
+    return $text
+}
+
+# Walk bus: the generator drives the bench inverters' inputs with the complement of each bit
+proc walk_launch {clock rst_n} {
+    global bus_pins
+    set text [walk_generator $clock $rst_n]
+    foreach pin $bus_pins {
+        append text "Bwalk_src_$pin ${pin}_src 0 V=$lane::vdd - v(walk_$pin)\n"
+        append text "XP$pin $pin ${pin}_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
+        append text "XN$pin $pin ${pin}_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
+    }
+    return $text
 }
 
 # Gate load of a group of clock pins, in fingers of at most 10 um
@@ -105,10 +136,9 @@ proc write_deck {path mode header netlist root} {
     global reset_ns
     if {$mode eq "shift"} {
         # Allow each cycle a code's step, and a cycle for the first rise after reset.
-        set events {}
         set stop [format %.1f [expr {$reset_ns + 4.1 * ([llength [shift_codes]] + 2)}]]
     } else {
-        lassign [schedule $mode] events stop
+        set stop [walk_stop_ns]
     }
     set f [open $path w]
     puts $f "* Interpolator code walk, $mode"
@@ -134,7 +164,13 @@ proc write_deck {path mode header netlist root} {
     }
 
     # data interpolator
-    puts $f "Xdut pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 g0 g1 g2 g3 m0 m1 m2 m3 rst_n ck ckb vdd 0 interpolator"
+    puts $f "Xdut pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 g0 g1 g2 g3 m0 m1 m2 m3 rst_n en enq_d ck ckb vdd 0 interpolator"
+
+    # code bus enable, active low, from the divider, and the data interpolator's latched copy for
+    # the edge one
+    # estimated wire loads: divider to the data interpolator, 150 um, and between the interpolators, 100 um
+    puts $f "Cw_en en 0 20f"
+    puts $f "Cw_enq_d enq_d 0 12f"
 
     if {$mode eq "shift"} {
         # The whole clock load costs the 390 ns shift walk about three times its run time, so
@@ -145,7 +181,7 @@ proc write_deck {path mode header netlist root} {
         puts $f "Cw_ck ck 0 15f"
         puts $f "Cw_ckb ckb 0 20f"
         puts $f "Xbal ck vdd 0 clock_balance"
-        puts $f "Xdiv ck clk250 clk250b vdd 0 clock_divider"
+        puts $f "Xdiv ck clk250 clk250b en vdd 0 clock_divider"
         puts $f "Cw_clk250b clk250b 0 10f"
         puts -nonewline $f [pin_load clk250b clk250b 8 8]
         puts $f "Cl_clk250 clk250 0 20f"
@@ -161,13 +197,13 @@ proc write_deck {path mode header netlist root} {
         for {set i 0} {$i < 4} {incr i} { lappend words $group$i }
     }
     puts $f "Vddd vddd 0 pwl(0 0 0.5n {vdd})"
-    puts $f "Xload sp sn ck ckb cke ckeb $words clk250 vddd 0 clock_load"
+    puts $f "Xload sp sn ck ckb cke ckeb $words clk250 en vddd 0 clock_load"
     foreach word [concat $words clk250] { puts $f "Cl_$word $word 0 5f" }
     }
 
     if {$mode eq "inl"} {
         # edge interpolator on the phases rotated by two, same bus
-        puts $f "Xedge pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 g0 g1 g2 g3 m0 m1 m2 m3 rst_n cke ckeb vdd 0 interpolator"
+        puts $f "Xedge pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 g0 g1 g2 g3 m0 m1 m2 m3 rst_n enq_d enq_e cke ckeb vdd 0 interpolator"
     } else {
         # edge interpolator muxes as the second phase load, held at their reset state
         set edge_mux {0 0 0 1}
@@ -179,7 +215,8 @@ proc write_deck {path mode header netlist root} {
             puts $f "XEM$s pb$a pb$b $sel $selb eslot$s vdd 0 pi_mux"
             puts $f "Cl_eslot$s eslot$s 0 20f"
         }
-
+        # the edge interpolator's enable latch input
+        puts -nonewline $f [pin_load enq enq_d 0.3 0.5]
     }
 
     if {$mode eq "shift"} {
@@ -189,23 +226,19 @@ proc write_deck {path mode header netlist root} {
         lane::launch_states $states [shift_codes]
         puts -nonewline $f [lane::launch_bus $states clk250 rst_n vdd [list $::bus_pins]]
     } else {
-        # code bus through bench inverters
-        for {set i 0} {$i < 4} {incr i} {
-            proc gbit$i {code} "return \[expr {(\[gray \[expr {\$code % 16}\]\] >> $i) & 1}\]"
-            proc mbit$i {code} "return \[lindex \[mux_bits \$code\] $i\]"
-            puts -nonewline $f [bus_pwl g$i g$i $events gbit$i]
-            puts -nonewline $f [bus_pwl m$i m$i $events mbit$i]
-        }
+        # Launch one code per clk250 cycle through bench inverters. The walk measures the
+        # interpolator, so the logic's flops and clock tree are left out.
+        puts -nonewline $f [walk_launch clk250 rst_n]
     }
     # reset held 30 ns, as long as the clock driver's corrector needs to settle in its fast mode
     puts $f "Vrst rst_src 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)"
     puts $f "XPrst rst_n rst_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
     puts $f "XNrst rst_n rst_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 
-    set vectors "v(ps0) v(ck) v(ckb)"
+    set vectors "v(ps0) v(ck) v(ckb) v(en) v(enq_d)"
     set instances xdut
     if {$mode eq "inl"} {
-        append vectors " v(cke) v(ckeb)"
+        append vectors " v(cke) v(ckeb) v(enq_e)"
         lappend instances xedge
     }
     foreach x $instances {
@@ -217,6 +250,8 @@ proc write_deck {path mode header netlist root} {
         foreach x $instances {
             foreach node $::dcc_nodes { append vectors " v($x.xd.$node)" }
         }
+        append vectors " v(clk250) v(rst_n)"
+        foreach node $::bus_pins { append vectors " v($node)" }
     } else {
         for {set k 0} {$k < 16} {incr k} { append vectors " v(xdut.c$k)" }
         append vectors " v(clk250) v(rst_n)"
@@ -230,6 +265,7 @@ proc write_deck {path mode header netlist root} {
     puts $f ".tran 20p ${stop}n[expr {$mode eq "shift" ? " 0 20p uic" : " uic"}]"
     puts $f ".control"
     puts $f "run"
+    puts $f "rusage all"
     puts $f "meas tran supply_current avg i(Vdd) from=31n to=${stop}n"
     puts $f "set wr_vecnames"
     puts $f "set wr_singlescale"
@@ -315,14 +351,14 @@ proc last_before {list t} {
     return $found
 }
 
-# Delay from the selector input to the clock output, while reset holds code 0
-proc path_delay {table level clock instance} {
-    global first_event_ns
+# Delay from the selector input to the clock output, in the 8 ns of code 0 before the bus
+# first moves at until (ps)
+proc path_delay {table level clock instance until} {
     set times [column $table time]
     set c0 [crossings $times [column $table v($instance.c0)] $level rise]
     set delays {}
     foreach t [crossings $times [column $table $clock] $level rise] {
-        if {$t < ($first_event_ns - 8.0) * 1000.0 || $t >= $first_event_ns * 1000.0} continue
+        if {$t < $until - 8000.0 || $t >= $until} continue
         set r [last_before $c0 $t]
         if {$r ne ""} { lappend delays [expr {$t - $r}] }
     }
@@ -331,14 +367,13 @@ proc path_delay {table level clock instance} {
     return [lindex $delays [expr {[llength $delays] / 2}]]
 }
 
-# Delay from P0 to selector input 0, while reset holds code 0
-proc input_delay {table level instance} {
-    global first_event_ns
+# Delay from P0 to selector input 0, in the 8 ns of code 0 before the bus first moves
+proc input_delay {table level instance until} {
     set times [column $table time]
     set p0 [crossings $times [column $table v(ps0)] $level rise]
     set delays {}
     foreach t [crossings $times [column $table v($instance.c0)] $level rise] {
-        if {$t < ($first_event_ns - 8.0) * 1000.0 || $t >= $first_event_ns * 1000.0} continue
+        if {$t < $until - 8000.0 || $t >= $until} continue
         set r [last_before $p0 $t]
         if {$r ne ""} { lappend delays [expr {$t - $r}] }
     }
@@ -353,9 +388,9 @@ set selects_valid_ps 10000.0
 
 # Decode the code that produced each rising edge of a clock from the select lines, sampled
 # at the rise of the selector input that made the edge.
-proc edge_codes {table level {clock v(ck)} {instance xdut}} {
+proc edge_codes {table level clock instance until} {
     set times [column $table time]
-    set delay [path_delay $table $level $clock $instance]
+    set delay [path_delay $table $level $clock $instance $until]
     set edges {}
     foreach t [crossings $times [column $table $clock] $level rise] {
         set sample [expr {$t - $delay}]
@@ -385,40 +420,135 @@ proc wrap {x} {
     return $x
 }
 
-# Steady edges of each code: those after the synchroniser has surely passed it, up to the next change
-proc steady_edges {edges events end} {
-    global settle_ns
-    set steady [dict create]
-    set n [llength $events]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $events $i] t code
-        set from [expr {($t + $settle_ns) * 1000.0}]
-        set to [expr {$i + 1 < $n ? [lindex $events [expr {$i + 1}] 0] * 1000.0 : $end}]
-        set list {}
-        foreach edge $edges {
-            lassign $edge te ce
-            if {$te < $from || $te >= $to} continue
-            if {$ce != $code} {
-                error "at [format %.1f $te] ps the selects show code $ce, expected $code"
+# Bus changes of the walk from the pins, as a list of {time code}, the time (ps) that of the
+# last line to move. After the reset the bus must show codes(0), then step to each later code
+# in turn, one step in each clk250 cycle and every line clear of the clk250 rises by guard.
+proc bus_events {table level codes {guard 1500.0}} {
+    global bus_pins
+    set times [column $table time]
+    set vdd [expr {2.0 * $level}]
+    set rises [crossings $times [column $table v(clk250)] $level rise]
+    set release [lindex [crossings $times [column $table v(rst_n)] $level rise] 0]
+    if {$release eq ""} { error "bus: reset is never released" }
+
+    # Code on the pins at one time, every line at a rail
+    set read_code {{table times vdd t} {
+        set bits {}
+        foreach pin $::bus_pins {
+            set v [value_at $times [column $table v($pin)] $t]
+            if {$v > 0.2 * $vdd && $v < 0.8 * $vdd} {
+                error [format "bus: %s is at %.3f V at %.1f ps" $pin $v $t]
             }
-            lappend list $te
+            lappend bits [expr {$v > 0.5 * $vdd}]
         }
+        return [lane::code_of_bits $bits]
+    }}
+    set code [apply $read_code $table $times $vdd $release]
+    if {$code != [lindex $codes 0]} { error "bus: code $code at the reset's release, expected [lindex $codes 0]" }
+
+    # Group the line moves after the release by clk250 cycle
+    set moves {}
+    set margin 1e9
+    foreach pin $bus_pins {
+        foreach t [crossings $times [column $table v($pin)] $level both] {
+            if {$t <= $release} continue
+            foreach r $rises {
+                if {abs($t - $r) < $guard} {
+                    error [format "bus: %s moved at %.1f ps, %.1f ps from the clk250 rise at %.1f ps" \
+                        $pin $t [expr {abs($t - $r)}] $r]
+                }
+                set margin [expr {min($margin, abs($t - $r))}]
+            }
+            set cycle [llength [lmap r $rises {if {$r < $t} {set r} else continue}]]
+            if {[dict exists $moves $cycle $pin]} {
+                error [format "bus: %s moved twice in the clk250 cycle before %.1f ps" $pin $t]
+            }
+            dict set moves $cycle $pin $t
+        }
+    }
+
+    # One step a cycle, in the order of the codes
+    set events {}
+    set last_cycle ""
+    set end [lindex $times end]
+    foreach cycle [lsort -integer [dict keys $moves]] {
+        set t [tcl::mathfunc::max {*}[dict values [dict get $moves $cycle]]]
+        set from [lindex $rises [expr {$cycle - 1}]]
+        if {$from eq ""} { error [format "bus: moved at %.1f ps, before the first clk250 rise" $t] }
+        set to [lindex $rises $cycle]
+        if {$to eq ""} { set to $end }
+        set code [apply $read_code $table $times $vdd [expr {$to - 1.0}]]
+        set expected [lindex $codes [expr {[llength $events] + 1}]]
+        if {$expected eq ""} { error [format "bus: moved to code %d at %.1f ps, after the last code" $code $t] }
+        if {$code != $expected} {
+            error [format "bus: code %d in the clk250 cycle from %.1f ps, expected %d" $code $from $expected]
+        }
+        if {$last_cycle ne "" && $cycle != $last_cycle + 1} {
+            error [format "bus: held code %d for %d clk250 cycles" [lindex $events end 1] [expr {$cycle - $last_cycle}]]
+        }
+        lappend events [list $t $code [expr {$t - $from}]]
+        set last_cycle $cycle
+    }
+    if {[llength $events] != [llength $codes] - 1} {
+        error "bus: [llength $events] of [expr {[llength $codes] - 1}] code changes before the run ended"
+    }
+    return [dict create events [lmap e $events {lrange $e 0 1}] margin_ps $margin \
+        delay_min_ps [tcl::mathfunc::min {*}[lmap e $events {lindex $e 2}]] \
+        delay_max_ps [tcl::mathfunc::max {*}[lmap e $events {lindex $e 2}]]]
+}
+
+# Steady edges of each code, and the latency from each bus change to its code's first edge.
+# From the initial code on, the clock must show the codes of the bus changes in their order,
+# each first within latency_max_ns of its change. The edges of each code after its first
+# skip_edges and up to its code_edges-th are steady, so the last code, which runs on to the
+# end, weighs no more than the others.
+proc steady_edges {edges initial events} {
+    global latency_max_ns skip_edges code_edges
+    set index -1
+    set code $initial
+    set latencies {}
+    foreach edge $edges {
+        lassign $edge te ce sample
+        if {$ce == $code} {
+            if {$index >= 0} { lappend runs($index) $te }
+            continue
+        }
+        set next [lindex $events [expr {$index + 1}]]
+        if {$next eq "" || $ce != [lindex $next 1]} {
+            set wanted [expr {$next eq "" ? $code : "$code or [lindex $next 1]"}]
+            error [format "at %.1f ps the selects show code %d, expected %s" $te $ce $wanted]
+        }
+        set latency [expr {$te - [lindex $next 0]}]
+        if {$sample < [lindex $next 0] || $latency > $latency_max_ns * 1000.0} {
+            error [format "code %d reached the clock %.1f ps after its bus change" $ce $latency]
+        }
+        incr index
+        set code $ce
+        set runs($index) [list $te]
+        lappend latencies $latency
+    }
+    set steady [dict create]
+    for {set i 0} {$i < [llength $events]} {incr i} {
+        set code [lindex $events $i 1]
+        if {![info exists runs($i)]} { error "code $code never reached the clock" }
+        set list [lrange $runs($i) $skip_edges [expr {$code_edges - 1}]]
         if {[llength $list] == 0} { error "code $code has no steady edge" }
         dict set steady $code $list
     }
     for {set c 0} {$c < 32} {incr c} {
-        if {![dict exists $steady $c]} { error "code $c never reached the clock" }
+        if {![dict exists $steady $c]} { error "code $c is not in the walk" }
     }
-    return $steady
+    return [list $steady $latencies]
 }
 
 # INL, steps and duty of one interpolator, as a dict of figures
-proc measure_walk {table level events clock clockb instance {reference {}}} {
+proc measure_walk {table level initial events clock clockb instance {reference {}}} {
     global period step
     set times [column $table time]
     set p0 [crossings $times [column $table v(ps0)] $level rise]
-    set edges [edge_codes $table $level $clock $instance]
-    set steady [steady_edges $edges $events [lindex $times end]]
+    set until [lindex $events 0 0]
+    set edges [edge_codes $table $level $clock $instance $until]
+    lassign [steady_edges $edges $initial $events] steady latencies
 
     # Delay of the last steady edge from the P0 edge before it
     set raw {}
@@ -434,7 +564,7 @@ proc measure_walk {table level events clock clockb instance {reference {}}} {
     # one: P0 to the selector input, and the selector input to the clock.
     set d0 [lindex $raw 0]
     if {$reference eq ""} {
-        set estimate [expr {[input_delay $table $level $instance] + [path_delay $table $level $clock $instance]}]
+        set estimate [expr {[input_delay $table $level $instance $until] + [path_delay $table $level $clock $instance $until]}]
         set d0 [expr {$d0 + $period * round(($estimate - $d0) / $period)}]
     } else {
         lassign $reference ref_d0 offset
@@ -505,24 +635,26 @@ proc measure_walk {table level events clock clockb instance {reference {}}} {
     if {[llength $duty] == 0} { error "$instance: no steady cycle for the duty cycle" }
 
     # Half-rate phase error, the complement's rise less the true rise less half a period.
-    # The figure is the per-code mean of largest magnitude, sign kept, so the worst code.
+    # The figure is the per-code mean of largest magnitude, sign kept, so the worst code. The
+    # last edge of a code is left out, as for the duty, because the next code is decoded in its
+    # high phase and moved its fall and the complement's rise by up to 3 ps.
     set half_worst ""
     dict for {code list} $steady {
         set errors {}
-        foreach r0 $list {
+        foreach r0 [lrange $list 0 end-1] {
             set br [first_after $b_rise $r0]
             if {$br eq "" || $br - $r0 >= $period} continue
             lappend errors [expr {$br - $r0 - $period / 2.0}]
         }
-        if {[llength $errors] == 0} { error "$instance: code $code has no complement rise after its steady edges" }
+        if {[llength $errors] == 0} { error "$instance: code $code has no complement rise within its steady edges" }
         set m [mean $errors]
         if {$half_worst eq "" || abs($m) > abs($half_worst)} { set half_worst $m }
     }
 
     set figures [dict create inl_ps $inl_max min_step_ps $step_min max_step_ps $step_max \
         skew_ps $skew slope_ps $slope duty_pct [mean $duty] duty_b_pct [mean $duty_b] \
-        half_phase_ps $half_worst \
-        delay $delay inl $inl]
+        half_phase_ps $half_worst latency_min_ps [tcl::mathfunc::min {*}$latencies] \
+        latency_max_ps [tcl::mathfunc::max {*}$latencies] delay $delay inl $inl]
     return $figures
 }
 
@@ -564,12 +696,14 @@ proc print_walk {figures prefix} {
 
 proc analyse_inl {table level} {
     global dcc_nodes
-    set events [lindex [schedule inl] 0]
-    set data [measure_walk $table $level $events v(ck) v(ckb) xdut]
+    set codes [walk_codes]
+    set bus [bus_events $table $level $codes]
+    set events [dict get $bus events]
+    set data [measure_walk $table $level [lindex $codes 0] $events v(ck) v(ckb) xdut]
 
     # The edge clock runs eight codes (250 ps) after the data clock.
     set d0 [lindex [dict get $data delay] 0]
-    set edge [measure_walk $table $level $events v(cke) v(ckeb) xedge [list $d0 250.0]]
+    set edge [measure_walk $table $level [lindex $codes 0] $events v(cke) v(ckeb) xedge [list $d0 250.0]]
 
     set settled {}
     foreach {driver instance} {d xdut e xedge} {
@@ -590,6 +724,13 @@ proc analyse_inl {table level} {
     foreach {name value} $settled {
         puts [format "%s = %.5f" $name $value]
     }
+    puts [format "bus_delay_min_ps = %.1f" [dict get $bus delay_min_ps]]
+    puts [format "bus_delay_max_ps = %.1f" [dict get $bus delay_max_ps]]
+    puts [format "bus_rise_margin_ps = %.1f" [dict get $bus margin_ps]]
+    foreach {prefix figures} [list "" $data "edge_" $edge] {
+        puts [format "%slatency_min_ps = %.1f" $prefix [dict get $figures latency_min_ps]]
+        puts [format "%slatency_max_ps = %.1f" $prefix [dict get $figures latency_max_ps]]
+    }
 }
 
 proc first_after {list t} {
@@ -605,9 +746,9 @@ proc mean {list} {
     return [expr {$sum / [llength $list]}]
 }
 
-proc analyse_shift {table level start} {
+proc analyse_shift {table level start until} {
     set times [column $table time]
-    set edges [edge_codes $table $level]
+    set edges [edge_codes $table $level v(ck) xdut $until]
 
     # Periods and pulses after the bus starts moving
     set period_max -1e9; set period_min 1e9; set pulse_min 1e9
@@ -689,6 +830,28 @@ proc wrap_code {d} {
     return [expr {(($d + 16) % 32 + 32) % 32 - 16}]
 }
 
+# Transient cost from the ngspice log, as printed by rusage all
+proc run_cost {log} {
+    set cost {}
+    foreach {name label pattern} {
+        walk_cpu_s {Transient analysis time} {[0-9.]+(?:[eE][-+]?[0-9]+)?}
+        walk_time_points {Accepted timepoints} {[0-9]+}
+        walk_rejected_points {Rejected timepoints} {[0-9]+}
+        walk_newton_iterations {Transient iterations} {[0-9]+}
+    } {
+        set matches [regexp -all -inline -line "^$label\\s*=\\s*(\\S+)\\s*\$" $log]
+        if {[llength $matches] != 2} {
+            error "the ngspice log holds [expr {[llength $matches] / 2}] '$label' lines, expected one"
+        }
+        set value [lindex $matches 1]
+        if {![regexp "^$pattern\$" $value] || ($value <= 0 && $name ne "walk_rejected_points")} {
+            error "the ngspice log gives '$label = $value'"
+        }
+        lappend cost $name $value
+    }
+    return $cost
+}
+
 # Main
 
 proc run_walk {mode} {
@@ -725,6 +888,9 @@ proc run_walk {mode} {
         puts stderr "pi_walk: ngspice reported: $match"
         exit 1
     }
+    foreach {name value} [run_cost $log] {
+        puts "$name = $value"
+    }
     if {[regexp {supply_current\s+=\s+(\S+)} $log -> current]} {
         set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
         puts [format "bench_power_mw = %.3f" [expr {-$current * $vdd * 1e3}]]
@@ -744,7 +910,7 @@ proc analyse {mode path} {
         set launch [lane::check_launch $table $level [shift_codes] v(clk250) v(rst_n) \
             [lmap node $::launch_nodes {string cat v( $node )}] [list [lmap pin $::bus_pins {string cat v( $pin )}]]]
         set start [expr {[dict get $launch first_step_ps] - 2000.0}]
-        analyse_shift $table $level $start
+        analyse_shift $table $level $start [dict get $launch first_step_ps]
         puts "launch_cycles = [dict get $launch cycles]"
         puts "launch_steps = [dict get $launch steps]"
         puts [format "launch_d_margin_ps = %.1f" [dict get $launch d_margin_ps]]
