@@ -409,6 +409,18 @@ Code bus arrival moving with the corner
 
 The path from the retime clock through CKD, the divider and a kit flip-flop to rank A takes 0.92 ns at ff and 1.57 ns at ss, so the arrival moves about 650 ps across the corners, against a window of about 700 ps that keeps 100 ps from rank A's setup and hold. At tt the bus arrives 106 to 141 ps after the retime clock rose (hold margin 56.7 ps) and at ff 916 to 939 ps (setup margin 61.9 ps). Both clk250 edges come from CKD rises, so no choice of launch edge moves it, and no added delay that scales with the corner puts all three inside. The path must be shortened by about 250 ps at tt, for example by clocking the bus flip-flops ahead of the divider's output drivers or by retiming the bus from CKD in the front end (``retime_bus_*`` in ``signoff/pending``). The routed bus delays of the logic are 1.02 to 1.42 ns at the slow corner and 0.42 to 0.59 ns at the fast one, a ratio of 2.4, so no output-delay window on clk250 can be met either: a trial with -0.55 and 2.2 ns left -0.178 ns of hold slack at the fast corner, and the constraints were left as they were.
 
+The bus is now taken on a cycle instead of at a phase. The divider gives an active-low enable (a NAND of h1 and clk250b) for the one CKD period in four where h1 is high and clk250 low, about 3 ns after clk250 rose. Each retiming cell latches it while its retime clock is low and gates rank A's clock with it, so rank A closes only on that cycle, when the bus has been settled for at least 1 ns. The edge interpolator latches the data interpolator's latched enable, which holds through the data clock's high phase, where the edge retime clock rises. Straight from the divider the enable would have reached the edge cell only about 100 ps after its retime clock at ff.
+
+Divider toggle keeper fighting its evaluation
+---------------------------------------------
+
+The first toggle's keeper (0.6 um PMOS gated by h1) stays on while y evaluates, and in every other cycle x is coupled down to about 0.78 V as y falls, so y fell only 219 to 263 ps after CKD and h1 came late. An enable derived from the first toggle then reached the data interpolator's latch about 1,030 ps after its retime clock rose at ss, a whole period late. The keeper is now 0.3 um by 0.26 um, which still holds y above 0.82 V while h1 falls, and h1 rises 150 to 220 ps earlier. clk250 now follows CKD by 90 to 150 ps more, because of the NAND load on h1. The second toggle's keeper (XMP3k) fights in the same way, and its y node hovers at 0.55 to 0.63 V for 300 to 400 ps, so h2 rises 345 ps (tt) to 444 ps (ss) after c500. It was left as it was, because its timing moves clk250 and belongs with the divider's range of duty, which is still to be measured.
+
+XSPICE devices doubling the walk's cost
+---------------------------------------
+
+The first clk250-synchronous launch of the walk's bus used the state machine and DAC bridge of the shift walk's launch. It took the walk at tt from 9,198 to 14,092 accepted time points with 6,405 rejected, and from 43,865 to 82,126 Newton iterations. One adc_bridge on a grounded node with nothing connected did the same on a 40 ns deck (3,318 accepted and 1,513 rejected points against 2,051 and 48), so any XSPICE event device costs ngspice 45 about half of its steps here. The inl and table walks now step their bus from a state machine of B sources on clk250, which costs nothing measurable (2,040 accepted and 48 rejected points on the same 40 ns). The shift walk still launches through the XSPICE state machine.
+
 Lane cost with the launched bus
 -------------------------------
 
