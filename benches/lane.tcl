@@ -106,20 +106,27 @@ if {$mode eq "model"} {
 # Set the lane timing
 # The reset is short when the correctors start from their preset, and as long as the
 # interpolator benches' when they don't. After it the bus steps from code 0 to four codes
-# early of the lane's code every 1.5 ns, longer than any output period, so no retime cycle
-# takes two codes.
+# early of the lane's code, then on to the lane's code, one code per clk250 cycle as the
+# logic does.
 set ui $lane::ui
 set compare_bits 256
 set tx_start 1e-9
 set early_codes 4
-set prewalk_step 1.5e-9
-set walk_phase 0.37e-9
+# Bound on a code's arrival at CKD after the clk250 rise that launched it, checked against the
+# run: the retiming takes the bus about 3 ns after that rise, and rank B and the select latches
+# add about 2 ns.
+set reach_max 6e-9
+# bound on a sample's passage through the slicers and deserialisers into a word
+set deser_max 8e-9
+# period change of one clk250 cycle that takes a step
+set step_time 31.25e-12
 
 proc include_lines {root header netlist} {
     set text ".include $header\n.include $netlist\n"
     foreach block {ctle interpolator clock_load front_end} {
         append text ".include [file join $root blocks $block.spice]\n"
     }
+    append text ".include [file join [lane::env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
     append text ".include [file join $root channel board14.spice]\n"
     return $text
 }
@@ -148,27 +155,51 @@ if {$walk_length > 2} {
     set toward [expr {([lindex $codes 1] - [lindex $codes 0] + 32) % 32 == 1 ? 1 : -1}]
 }
 
+# Front-end bus pins in launch order, and the launch flops' inputs
+set lane_buses {{dg0 dg1 dg2 dg3 dm0 dm1 dm2 dm3} {eg0 eg1 eg2 eg3 em0 em1 em2 em3}}
+set launch_nodes {}
+for {set i 0} {$i < 8} {incr i} { lappend launch_nodes v(launch_d$i) }
+
 # Plan the schedule for one reset length
+# Cycle k of the schedule starts at the k-th clk250 rise after the reset, or one later when
+# the release comes too close to that rise, and each step moves the rises by one code's time.
+# Times that the bench must wait for take the latest bound and times that it must not pass
+# take the earliest.
 proc lane_plan {reset_end} {
-    global prewalk prewalk_step walk_length walk_phase tx_start ui compare_bits
-    set prewalk_start [expr {$reset_end + 1e-9}]
-    set prewalk_end [expr {$prewalk_start + ([llength $prewalk] - 1) * $prewalk_step}]
-    # Vote on words whose samples all came after the start code passed the retiming (3.35 ns)
-    # and the deserialisers (8 ns), and compare bits from 12 ns after the walk
-    set vote_from [expr {$prewalk_end + 12e-9}]
-    set walk_start [expr {$vote_from + $lane::update}]
-    set bus_start [expr {$walk_start + $walk_phase}]
-    set settle [expr {$walk_start + $walk_length * $lane::update + 12e-9}]
+    global prewalk walk_length tx_start ui compare_bits reach_max deser_max step_time
+    set period $lane::update
+    set steps [expr {[llength $prewalk] - 1}]
+    set drift [expr {($steps + $walk_length) * $step_time}]
+    # Vote on words whose samples all came after the start code reached CKD
+    set prewalk_end [expr {$reset_end + ($steps + 2) * $period + $drift + $reach_max}]
+    set vote_from [expr {$prewalk_end + $deser_max}]
+    # Hold the start code until the first walk step comes at least two updates after that
+    set walk_cycle [expr {$steps + 1}]
+    while {$reset_end + $walk_cycle * $period - $drift < $vote_from + 2 * $period} { incr walk_cycle }
+    set codes_cycle [expr {$walk_cycle + $walk_length - 1}]
+    set vote_until [expr {$reset_end + ($walk_cycle + $walk_length - 3) * $period - $drift}]
+    set settle [expr {$reset_end + ($codes_cycle + 2) * $period + $drift + $reach_max + $deser_max}]
     set total_bits [expr {int(ceil(($settle - $tx_start) / $ui)) + $compare_bits + 8}]
-    return [dict create reset_end $reset_end prewalk_start $prewalk_start vote_from $vote_from \
-        bus_start $bus_start settle $settle total_bits $total_bits \
+    return [dict create reset_end $reset_end vote_from $vote_from vote_until $vote_until \
+        walk_cycle $walk_cycle settle $settle total_bits $total_bits \
         stop [expr {$tx_start + $total_bits * $ui}] \
-        vote_until [expr {$bus_start + ($walk_length - 2) * $lane::update}]]
+        settled [list [list $steps [expr {$prewalk_end * 1e12}]] \
+                      [list $codes_cycle [expr {($settle - $deser_max) * 1e12}]]] \
+        later [list [list $walk_cycle [expr {($vote_from + 2 * $period) * 1e12}]] \
+                    [list [expr {$walk_cycle + $walk_length - 3}] [expr {$vote_until * 1e12}]]]]
+}
+
+# Code of each clk250 cycle after the reset
+proc lane_schedule {plan} {
+    global prewalk codes start_code
+    set schedule [lrange $prewalk 0 end]
+    while {[llength $schedule] < [dict get $plan walk_cycle]} { lappend schedule $start_code }
+    return [concat $schedule [lrange $codes 1 end]]
 }
 
 # Write the lane deck for a plan, without its options and analysis
 proc lane_deck {plan bits} {
-    global root header netlist tx_start prewalk prewalk_step codes
+    global root header netlist tx_start dir lane_buses
     dict with plan {}
     set deck "* jerphi lane\n"
     append deck [include_lines $root $header $netlist]
@@ -177,25 +208,10 @@ proc lane_deck {plan bits} {
     append deck "xch txp txn rxp rxn board14\n"
     append deck [lane::phases ph]
 
-    # Drive the code bus and reset through bench inverters
-    set schedule [list [list 0 0]]
-    for {set i 1} {$i < [llength $prewalk]} {incr i} {
-        lappend schedule [list [expr {$prewalk_start + $i * $prewalk_step}] [lindex $prewalk $i]]
-    }
-    for {set i 1} {$i < [llength $codes]} {incr i} {
-        lappend schedule [list [expr {$bus_start + $i * $lane::update}] [lindex $codes $i]]
-    }
-    foreach prefix {d e} {
-        for {set line 0} {$line < 8} {incr line} {
-            set net [expr {$line < 4 ? "${prefix}g$line" : "${prefix}m[expr {$line - 4}]"}]
-            set events {}
-            foreach event $schedule {
-                lassign $event t c
-                lappend events [list $t [lindex [lane::bus_bits $c] $line]]
-            }
-            append deck [lane::bus_driver_at $net $net $events]
-        }
-    }
+    # Launch the code bus from clk250 through bench flops, and drive the reset
+    set states [file join $dir launch_states.txt]
+    lane::launch_states $states [lane_schedule $plan]
+    append deck [lane::launch_bus $states clk250 rst_n vbench $lane_buses]
     append deck [lane::bus_driver_at rst rst_n [list {0 0} [list $reset_end 1]]]
 
     append deck "xfe rxp rxn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7\n"
@@ -249,7 +265,7 @@ if {!$preset_held} {
     set deck [lane_deck $plan [prbs_bits $python $root [dict get $plan total_bits] [file join $dir sent.txt]]]
 }
 dict with plan {}
-say "code $code, $total_bits bits, reset until [format %.0f [expr {$reset_end * 1e9}]] ns, walk of $walk_length codes from $start_code, window from [format %.1f [expr {$settle * 1e9}]] ns"
+say "code $code, $total_bits bits, reset until [format %.0f [expr {$reset_end * 1e9}]] ns, walk of $walk_length codes from $start_code in cycle $walk_cycle, window from [format %.1f [expr {$settle * 1e9}]] ns"
 
 set digital "v(clk250)"
 foreach group {den don een eon} {
@@ -257,14 +273,22 @@ foreach group {den don een eon} {
 }
 set clocks "v(xfe.ckd) v(xfe.cke) v(xfe.xpid.xd.trim) v(xfe.xpie.xd.trim)"
 # Factor with KLU and keep only the vectors written out. Keep trtol at 7: at 10 the
-# divider's dynamic nodes came out wrong at ff and clk250 lost edges.
+# divider's dynamic nodes came out wrong at ff and clk250 lost edges. The launch's XSPICE
+# devices make ngspice drop trtol to 1 for the whole deck unless xtrtol is set, which more
+# than doubled the lane's time points and Newton iterations.
+set bus_vectors "v(clk250) v(rst_n) $launch_nodes v(xfe.ckd) v(xfe.xpid.xd.trim) v(xfe.xpie.xd.trim)"
+foreach pins $lane_buses {
+    foreach pin $pins { append bus_vectors " v($pin)" }
+}
 set control ".save v(xfe.sp) v(xfe.sn) $digital $clocks i(vvdda) i(vvddc) i(vvddd)\n"
+append control ".save $bus_vectors\n"
 append control ".tran 5p [format %.4e $stop] 0 40p\n"
-append control ".control\nrun\n"
+append control ".control\nset xtrtol=7\nrun\n"
 append control "wrdata lane_slicer.txt v(xfe.sp)-v(xfe.sn)\n"
 append control "wrdata lane_digital.txt $digital\n"
 append control "wrdata lane_clocks.txt $clocks\n"
-append control "wrdata lane_supply.txt i(vvdda) i(vvddc) i(vvddd)\nrusage all\n"
+append control "wrdata lane_supply.txt i(vvdda) i(vvddc) i(vvddd)\n"
+append control "set wr_vecnames\nset wr_singlescale\nwrdata lane_bus.txt $bus_vectors\nrusage all\n"
 append control ".endc\n.end\n"
 
 # Start from zero, with the supplies ramped in 0.5 ns, when no deck finds an operating point
@@ -279,6 +303,34 @@ lane::write_file [file join $dir lane.sp] "$deck$options$control"
 lane::write_file [file join $dir window.txt] "t0 = $tx_start\nui = $ui\nstart = $settle\nstop = [expr {$stop - 1e-9}]\ncode = $code\nvote_from = $vote_from\nvote_until = $vote_until\n"
 say "running the transistor lane at $corner"
 lane::ngspice $dir lane.sp lane.log
+
+# Check the launch of the code bus against the schedule, and each code's arrival at CKD
+say "checking the code bus launch"
+set pins {}
+foreach bus $lane_buses { lappend pins [lmap pin $bus {string cat v( $pin )}] }
+if {[catch {lane::read_table [file join $dir lane_bus.txt]} bus_table]} { lane::die $bus_table }
+set level [expr {$lane::vdd / 2.0}]
+if {[catch {lane::check_launch $bus_table $level [lane_schedule $plan] v(clk250) v(rst_n) \
+        $launch_nodes $pins} launch]} {
+    lane::die $launch
+}
+if {[catch {lane::code_arrival $bus_table $level v(xfe.ckd) $launch [lane_schedule $plan]} arrival]} {
+    lane::die $arrival
+}
+if {[catch {lane::check_plan $launch [dict get $plan settled] [dict get $plan later] \
+        [dict get $arrival delay_max_ps] CKD} message]} {
+    lane::die $message
+}
+
+# Both duty trims at the start and end of the compared window
+set trims {}
+foreach {name node} {d v(xfe.xpid.xd.trim) e v(xfe.xpie.xd.trim)} {
+    foreach {edge t} [list start $settle end [expr {$stop - 1e-9}]] {
+        if {[catch {lane::value_at $bus_table $node [expr {$t * 1e12}]} value]} { lane::die $value }
+        lappend trims "trim_${name}_${edge}_v" $value
+    }
+}
+if {[catch {lane::rusage_counts [lane::read_file [file join $dir lane.log]]} counts]} { lane::die $counts }
 
 # The model's slicer input for the same bits
 say "model waveform for the lane's bits"
@@ -303,4 +355,15 @@ puts "node_shunt = $shunt"
 puts "preset_held = $preset_held"
 puts [format "reset_ns = %.0f" [expr {$reset_end * 1e9}]]
 puts "lane_bits_simulated = $total_bits"
+puts "launch_cycles = [dict get $launch cycles]"
+puts "launch_steps = [dict get $launch steps]"
+puts [format "launch_d_margin_ps = %.1f" [dict get $launch d_margin_ps]]
+puts [format "launch_delay_min_ps = %.1f" [dict get $launch delay_min_ps]]
+puts [format "launch_delay_max_ps = %.1f" [dict get $launch delay_max_ps]]
+puts "code_reach_rises = [dict get $arrival rises]"
+puts [format "code_reach_min_ps = %.1f" [dict get $arrival delay_min_ps]]
+puts [format "code_reach_max_ps = %.1f" [dict get $arrival delay_max_ps]]
+puts [format "code_reach_weakest_step_ps = %.1f" [dict get $arrival weakest_ps]]
+foreach {name value} $trims { puts [format "%s = %.4f" $name $value] }
+foreach {name value} $counts { puts "lane_$name = $value" }
 puts "bench_cpu_s = [format %.1f [lane::child_cpu_seconds]]"

@@ -535,9 +535,10 @@ proc lane::check_launch {table level codes clock rst_n dnodes buses {guard 200.0
 }
 
 # Check a bench's planned times against the launch that ran: each {cycle time} in settled
-# must have its code at the pins by that time (ps), and each {cycle time} in later must not
-# start before it.
-proc lane::check_plan {launch settled later} {
+# must have its code at the pins (or where the given delay after the cycle's start takes it)
+# by that time (ps), and each {cycle time} in later must not start before it.
+proc lane::check_plan {launch settled later {delay ""} {where "the pins"}} {
+    if {$delay eq ""} { set delay [dict get $launch delay_max_ps] }
     set starts [dict get $launch cycle_starts_ps]
     set offset [dict get $launch offset]
     foreach pair [concat $settled $later] kind [concat [lrepeat [llength $settled] settled] \
@@ -548,12 +549,114 @@ proc lane::check_plan {launch settled later} {
             error "plan: scheduled cycle $cycle was not simulated"
         }
         set start [lindex $starts $index]
-        if {$kind eq "settled" && $start + [dict get $launch delay_max_ps] > $time} {
-            error [format "plan: the code of cycle %d reached the pins at %.1f ps, planned by %.1f ps" \
-                $cycle [expr {$start + [dict get $launch delay_max_ps]}] $time]
+        if {$kind eq "settled" && $start + $delay > $time} {
+            error [format "plan: the code of cycle %d reached %s at %.1f ps, planned by %.1f ps" \
+                $cycle $where [expr {$start + $delay}] $time]
         }
         if {$kind eq "later" && $start < $time} {
             error [format "plan: cycle %d started at %.1f ps, planned after %.1f ps" $cycle $start $time]
         }
     }
+}
+
+# Find where each launched code step reaches the clock: the CKD rise, counted from the clk250
+# rise that launched the step, that ends the period the step lengthened (UP) or shortened (DN)
+# by more than threshold ps against the nominal period. Every step must show at the same count,
+# because the retiming takes the bus at one phase of clk250. A walk of one step per cycle
+# repeats its pattern every four CKD rises, so the first and last steps of each run decide the
+# count. Raises an error when no count or more than one fits every step, and returns the count
+# and each step's delay from its launching rise.
+proc lane::code_arrival {table level ckd launch codes {nominal 1000.0} {threshold 7.8125} {most 12}} {
+    set times [lane::column $table time]
+    set rises [lane::crossings $times [lane::column $table $ckd] $level rise]
+    set starts [dict get $launch cycle_starts_ps]
+    set offset [dict get $launch offset]
+
+    # Launching rise and direction of each step
+    set steps {}
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        set move [expr {([lindex $codes $k] - [lindex $codes [expr {$k - 1}]] + 32) % 32}]
+        if {$move == 0} continue
+        if {$move != 1 && $move != 31} { error "arrival: the schedule jumps [lindex $codes [expr {$k - 1}]] to [lindex $codes $k]" }
+        set index [expr {$k + $offset}]
+        if {$index >= [llength $starts]} { error "arrival: the step to [lindex $codes $k] was not launched" }
+        set launch_ps [lindex $starts $index]
+        set first 0
+        while {$first < [llength $rises] && [lindex $rises $first] <= $launch_ps} { incr first }
+        if {$first == 0} { error [format "arrival: no CKD rise before the launch at %.1f ps" $launch_ps] }
+        lappend steps [list $launch_ps [expr {$move == 1 ? 1 : -1}] [lindex $codes $k] $first]
+    }
+    if {[llength $steps] == 0} { error "arrival: the schedule has no step" }
+
+    # Signed period change at each count of CKD rises after each launch
+    set fits {}
+    set table_of {}
+    for {set count 1} {$count <= $most} {incr count} {
+        set weakest 1e9
+        set row {}
+        foreach step $steps {
+            lassign $step launch_ps sign code first
+            set end [expr {$first + $count - 1}]
+            if {$end >= [llength $rises]} {
+                error [format "arrival: no CKD rise %d after the launch of code %d at %.1f ps" $count $code $launch_ps]
+            }
+            set period [expr {[lindex $rises $end] - [lindex $rises [expr {$end - 1}]]}]
+            set change [expr {$sign * ($period - $nominal)}]
+            if {$change < $weakest} { set weakest $change }
+            lappend row [list [expr {[lindex $rises $end] - $launch_ps}] $change]
+        }
+        if {$weakest > $threshold} { lappend fits $count }
+        lappend table_of $row
+    }
+    if {[llength $fits] == 0} {
+        error "arrival: no count of CKD rises after the launch carries every step by more than $threshold ps"
+    }
+    if {[llength $fits] > 1} {
+        error "arrival: CKD rises [join $fits {, }] after the launch all carry every step"
+    }
+
+    set count [lindex $fits 0]
+    set delays {}
+    set changes {}
+    foreach entry [lindex $table_of [expr {$count - 1}]] {
+        lassign $entry delay change
+        lappend delays $delay
+        lappend changes $change
+    }
+    return [dict create rises $count steps [llength $steps] delays_ps $delays \
+        delay_min_ps [tcl::mathfunc::min {*}$delays] delay_max_ps [tcl::mathfunc::max {*}$delays] \
+        weakest_ps [tcl::mathfunc::min {*}$changes]]
+}
+
+# Value of one column at time t (ps), interpolated between the points around it
+proc lane::value_at {table name t} {
+    set times [lane::column $table time]
+    set values [lane::column $table $name]
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error [format "value: %.1f ps lies outside the run's %.1f to %.1f ps" $t [lindex $times 0] [lindex $times end]]
+    }
+    set lo 0
+    set hi [expr {[llength $times] - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $times $mid] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    set t0 [lindex $times $lo]
+    set t1 [lindex $times $hi]
+    set v0 [lindex $values $lo]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ([lindex $values $hi] - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Accepted and rejected time points and Newton iterations of the transient, from rusage all
+proc lane::rusage_counts {text} {
+    set counts {}
+    foreach {name label} {points_accepted "Accepted timepoints" points_rejected "Rejected timepoints"
+                          newton_iterations "Transient iterations"} {
+        if {![regexp -line "^$label = (\\d+)\\s*$" $text -> value]} {
+            error "rusage: the log holds no '$label = N' line"
+        }
+        lappend counts $name $value
+    }
+    return $counts
 }

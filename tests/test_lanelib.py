@@ -300,3 +300,226 @@ def test_check_plan_against_the_launch(settled, later, message):
         assert message in result.stderr
     else:
         assert result.returncode == 0, result.stderr
+
+
+# Code arrival at CKD
+
+ARRIVAL_CODES = [0, 0, 31, 30, 29, 29, 29, 29, 30, 31, 0, 1, 1, 1, 1, 1, 1]
+ARRIVAL_SIZES = [22.0, 41.0, 30.0, 27.0, 19.0, 36.0, 33.0]
+
+
+def ckd_table(path, codes, count=5, sizes=ARRIVAL_SIZES, late=None, extra=None, signs=1,
+              cycles=None, skew=300.0):
+    """CKD whose rise count after each launching clk250 rise takes the scheduled step.
+
+    The clk250 rise of cycle k comes skew ps after a CKD rise, a step of size s moves every
+    later rise by s ps, late names a step that lands a cycle later, and extra adds an
+    unscheduled step of 25 ps that lands four rises after the last one."""
+    cycles = cycles if cycles is not None else len(codes) + 6
+    starts = [5000.0 + skew + k * PERIOD for k in range(cycles)]
+    periods = cycles * 4 + 4
+    shift = np.zeros(periods + 1)
+    jitter = 4.0 * np.sin(1.7 * np.arange(periods + 1))
+    steps, size = [], iter(sizes)
+    for k in range(1, len(codes)):
+        move = (codes[k] - codes[k - 1]) % 32
+        if move == 0:
+            continue
+        sign = (1 if move == 1 else -1) * signs
+        landing = 5 + 4 * k + count - 1 + (4 if late == len(steps) else 0)
+        step = next(size)
+        shift[landing:] += sign * step
+        steps.append((k, sign * step, landing))
+    if extra:
+        shift[steps[-1][2] + 4:] += 25.0 * (1 if steps[-1][1] > 0 else -1)
+    rises = 1000.0 + np.arange(periods + 1) * PERIOD / 4 + shift + jitter
+    grid = np.arange(0.0, rises[-1] + 1000.0, 5.0)
+    events = [(r, 1) for r in rises] + [(r + 500.0, 0) for r in rises]
+    with open(path, "w") as f:
+        f.write("time v(ckd)\n")
+        np.savetxt(f, np.column_stack([grid * 1e-12, ramp(grid, events, 0)]), fmt="%.9e")
+    return starts, rises, steps
+
+
+def arrival(path, codes, starts, offset=0):
+    launch = f"dict create offset {offset} cycle_starts_ps {{{' '.join(f'{s:.1f}' for s in starts)}}}"
+    body = ("if {[catch {\n"
+            f"set table [lane::read_table {{{path}}}]\n"
+            f"set r [lane::code_arrival $table 0.6 v(ckd) [{launch}] {{{' '.join(map(str, codes))}}}]\n"
+            "} message]} { puts stderr $message; exit 1 }\n"
+            "dict for {k v} $r { puts \"$k = $v\" }")
+    result = tcl(body)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            values = [float(x) for x in value.split()]
+            figures[name] = values[0] if len(values) == 1 else values
+    return result.returncode, figures, result.stderr
+
+
+@pytest.mark.parametrize("sizes", [ARRIVAL_SIZES, ARRIVAL_SIZES[::-1]])
+def test_arrival_known_answer(tmp_path, sizes):
+    print(f"DN run of three steps and UP run of four, each on the fifth CKD rise, sizes {sizes}")
+    starts, rises, steps = ckd_table(tmp_path / "ckd.dat", ARRIVAL_CODES, sizes=sizes)
+    code, figures, error = arrival(tmp_path / "ckd.dat", ARRIVAL_CODES, starts)
+    assert code == 0, error
+    assert figures["rises"] == 5
+    assert figures["steps"] == 7
+    delays = [rises[landing] - starts[k] for k, _, landing in steps]
+    assert figures["delays_ps"] == pytest.approx(delays, abs=0.5)
+    assert figures["delay_min_ps"] == pytest.approx(min(delays), abs=0.5)
+    assert figures["delay_max_ps"] == pytest.approx(max(delays), abs=0.5)
+    # about 4.7 ns: four CKD periods and the 700 ps from the launching rise to the next CKD rise
+    assert 4600.0 < figures["delay_min_ps"] < figures["delay_max_ps"] < 4800.0
+    changes = [abs(step) + (rises[landing] - rises[landing - 1] - PERIOD / 4 - step) * np.sign(step)
+               for _, step, landing in steps]
+    assert figures["weakest_ps"] == pytest.approx(min(changes), abs=0.5)
+    assert figures["weakest_ps"] < 19.0 + 8.0
+
+
+def test_arrival_with_one_cycle_of_offset(tmp_path):
+    print("state machine a cycle late: each step is launched from the next rise")
+    starts, rises, steps = ckd_table(tmp_path / "ckd.dat", [0] + ARRIVAL_CODES)
+    code, figures, error = arrival(tmp_path / "ckd.dat", ARRIVAL_CODES, starts, offset=1)
+    assert code == 0, error
+    assert figures["rises"] == 5
+
+
+@pytest.mark.parametrize("count", [2, 7])
+def test_arrival_other_counts(tmp_path, count):
+    print(f"every step on CKD rise {count} after its launch")
+    starts, rises, steps = ckd_table(tmp_path / "ckd.dat", ARRIVAL_CODES, count=count)
+    code, figures, error = arrival(tmp_path / "ckd.dat", ARRIVAL_CODES, starts)
+    assert code == 0, error
+    assert figures["rises"] == count
+
+
+def test_arrival_step_taken_a_cycle_late_fails(tmp_path):
+    print("the third step lands four CKD rises later than the others")
+    starts, _, _ = ckd_table(tmp_path / "ckd.dat", ARRIVAL_CODES, late=2)
+    code, figures, error = arrival(tmp_path / "ckd.dat", ARRIVAL_CODES, starts)
+    assert code != 0
+    assert "no count of CKD rises" in error
+
+
+def test_arrival_swapped_sign_fails(tmp_path):
+    print("CKD moves the other way from every scheduled step")
+    starts, _, _ = ckd_table(tmp_path / "ckd.dat", ARRIVAL_CODES, signs=-1)
+    code, figures, error = arrival(tmp_path / "ckd.dat", ARRIVAL_CODES, starts)
+    assert code != 0
+    assert "no count of CKD rises" in error
+
+
+def test_arrival_unscheduled_step_fails(tmp_path):
+    print("a single step followed four rises later by a step nobody launched")
+    codes = [0, 0, 1, 1, 1, 1]
+    starts, _, _ = ckd_table(tmp_path / "ckd.dat", codes, extra=True)
+    code, figures, error = arrival(tmp_path / "ckd.dat", codes, starts)
+    assert code != 0
+    assert "CKD rises 5, 9 after the launch all carry every step" in error
+
+
+def test_arrival_short_run_fails(tmp_path):
+    print("run that ends two cycles after the last step is launched")
+    codes = [0, 0, 1]
+    starts, _, _ = ckd_table(tmp_path / "ckd.dat", codes, cycles=4)
+    code, figures, error = arrival(tmp_path / "ckd.dat", codes, starts)
+    assert code != 0
+    assert "no CKD rise" in error
+
+
+def test_arrival_missing_or_garbled_input_fails(tmp_path):
+    print("no step in the schedule, missing CKD column, garbled number, missing file")
+    starts, _, _ = ckd_table(tmp_path / "ckd.dat", ARRIVAL_CODES)
+    code, figures, error = arrival(tmp_path / "ckd.dat", [3, 3, 3], starts)
+    assert code != 0
+    assert "no step" in error
+    lines = (tmp_path / "ckd.dat").read_text().splitlines()
+    (tmp_path / "other.dat").write_text("\n".join(["time v(cke)"] + lines[1:]) + "\n")
+    code, figures, error = arrival(tmp_path / "other.dat", ARRIVAL_CODES, starts)
+    assert code != 0
+    assert "missing column v(ckd)" in error
+    fields = lines[40].split()
+    fields[1] = "1.2.3"
+    lines[40] = " ".join(fields)
+    (tmp_path / "garbled.dat").write_text("\n".join(lines) + "\n")
+    assert arrival(tmp_path / "garbled.dat", ARRIVAL_CODES, starts)[0] != 0
+    assert arrival(tmp_path / "none.dat", ARRIVAL_CODES, starts)[0] != 0
+
+
+def test_check_plan_with_a_delay_to_ckd():
+    print("plan checked against a 4.9 ns arrival at CKD instead of the pins' 700 ps")
+    result = tcl(f"if {{[catch {{lane::check_plan [{PLAN_LAUNCH}] {{{{1 17800}}}} {{}} 4900.0 CKD}} m]}} "
+                 "{ puts stderr $m; exit 1 }")
+    assert result.returncode != 0
+    assert "code of cycle 1 reached CKD at 17900.0 ps, planned by 17800.0 ps" in result.stderr
+    result = tcl(f"lane::check_plan [{PLAN_LAUNCH}] {{{{1 17900}}}} {{}} 4900.0 CKD")
+    assert result.returncode == 0, result.stderr
+
+
+# Values and run counts
+
+def value_at(path, name, t):
+    result = tcl("if {[catch {\n"
+                 f"puts [lane::value_at [lane::read_table {{{path}}}] {name} {t}]\n"
+                 "} message]} { puts stderr $message; exit 1 }")
+    return result.returncode, result.stdout.strip(), result.stderr
+
+
+def test_value_at_interpolates_between_points(tmp_path):
+    print("trim falling 0.5 to 0.4 V over 100 ns and a second column rising: values at 25 and 80 ns")
+    grid = np.array([0.0, 50e-9, 100e-9])
+    with open(tmp_path / "t.dat", "w") as f:
+        f.write("time v(a) v(b)\n")
+        np.savetxt(f, np.column_stack([grid, [0.5, 0.45, 0.4], [0.1, 0.3, 0.9]]), fmt="%.9e")
+    code, out, error = value_at(tmp_path / "t.dat", "v(a)", 25000.0)
+    assert code == 0, error
+    assert float(out) == pytest.approx(0.475, abs=1e-9)
+    code, out, error = value_at(tmp_path / "t.dat", "v(b)", 80000.0)
+    assert code == 0, error
+    assert float(out) == pytest.approx(0.66, abs=1e-9)
+
+
+def test_value_at_outside_the_run_or_missing_fails(tmp_path):
+    print("time after the run, unknown column, missing file")
+    grid = np.array([0.0, 50e-9, 100e-9])
+    with open(tmp_path / "t.dat", "w") as f:
+        f.write("time v(a)\n")
+        np.savetxt(f, np.column_stack([grid, [0.5, 0.45, 0.4]]), fmt="%.9e")
+    code, out, error = value_at(tmp_path / "t.dat", "v(a)", 100001.0)
+    assert code != 0
+    assert "outside the run" in error
+    code, out, error = value_at(tmp_path / "t.dat", "v(c)", 5000.0)
+    assert code != 0
+    assert "missing column v(c)" in error
+    assert value_at(tmp_path / "none.dat", "v(a)", 5000.0)[0] != 0
+
+
+RUSAGE = """Total iterations = 51824
+Transient iterations = 51814
+Transient timepoints = 11725
+Accepted timepoints = 9430
+Rejected timepoints = 2295
+Transient iterations for the last time point = 0
+"""
+
+
+def test_rusage_counts_read_the_transient():
+    print("counts from an rusage block with the last-point line after the total")
+    result = tcl("puts [lane::rusage_counts {" + RUSAGE + "}]")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["points_accepted", "9430", "points_rejected", "2295",
+                                     "newton_iterations", "51814"]
+
+
+@pytest.mark.parametrize("drop", ["Accepted timepoints", "Rejected timepoints", "Transient iterations ="])
+def test_rusage_counts_missing_line_fails(drop):
+    print(f"rusage block without its '{drop}' line")
+    text = "\n".join(line for line in RUSAGE.splitlines() if not line.startswith(drop))
+    result = tcl("if {[catch {lane::rusage_counts {" + text + "}} m]} { puts stderr $m; exit 1 }")
+    assert result.returncode != 0
+    assert "no '" in result.stderr
+    garbled = RUSAGE.replace("= 9430", "= 94x0")
+    result = tcl("if {[catch {lane::rusage_counts {" + garbled + "}} m]} { puts stderr $m; exit 1 }")
+    assert result.returncode != 0
