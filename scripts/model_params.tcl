@@ -4,10 +4,11 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # Latencies in clk250 cycles. A word leaves the deserialisers on the clk250 edge after
-# its last sample, and a bus change passes ranks A and B of the retiming synchroniser,
-# which run at 1 GHz and so take less than one clk250 cycle together.
+# its last sample. A code launched on a clk250 rise reaches CKD on the fifth CKD rise after
+# it in the lane at ss (4.1 to 4.2 ns), which is the first period of the second word cycle
+# after the launch, because each word cycle begins at the first CKD rise after a clk250 rise.
 set deser_latency 1
-set retime_latency 1
+set retime_latency 2
 
 proc say {message} {
     puts stderr "model_params: $message"
