@@ -559,18 +559,21 @@ proc lane::check_plan {launch settled later {delay ""} {where "the pins"}} {
     }
 }
 
-# Find where each launched code step reaches the clock: the CKD rise, counted from the clk250
-# rise that launched the step, that ends the period the step lengthened (UP) or shortened (DN)
-# by more than threshold ps against the nominal period. Every step must show at the same count,
-# because the retiming takes the bus at one phase of clk250. A walk of one step per cycle
-# repeats its pattern every four CKD rises, so the first and last steps of each run decide the
-# count. Raises an error when no count or more than one fits every step, and returns the count
-# and each step's delay from its launching rise.
+# Find where each launched code step reaches the clock: the CKD rise that ends the period the
+# step lengthened (UP) or shortened (DN) by more than threshold ps against the nominal period.
+# Rises are counted from the one nearest the launching clk250 rise, on average over the run,
+# because clk250 is divided from CKD and its rise may fall within a few ps of a CKD rise, where
+# a count from the clk250 rise itself would jump by one. Every step must show at the same
+# count, because the retiming takes the bus at one phase of clk250. A walk of one step per
+# cycle repeats its pattern every four CKD rises, so the first and last steps of each run
+# decide the count. Raises an error when no count or more than one fits every step, and
+# returns the count and each step's delay from its launching rise.
 proc lane::code_arrival {table level ckd launch codes {nominal 1000.0} {threshold 7.8125} {most 12}} {
     set times [lane::column $table time]
     set rises [lane::crossings $times [lane::column $table $ckd] $level rise]
     set starts [dict get $launch cycle_starts_ps]
     set offset [dict get $launch offset]
+    set pi 3.141592653589793
 
     # Launching rise and direction of each step
     set steps {}
@@ -580,24 +583,48 @@ proc lane::code_arrival {table level ckd launch codes {nominal 1000.0} {threshol
         if {$move != 1 && $move != 31} { error "arrival: the schedule jumps [lindex $codes [expr {$k - 1}]] to [lindex $codes $k]" }
         set index [expr {$k + $offset}]
         if {$index >= [llength $starts]} { error "arrival: the step to [lindex $codes $k] was not launched" }
-        set launch_ps [lindex $starts $index]
-        set first 0
-        while {$first < [llength $rises] && [lindex $rises $first] <= $launch_ps} { incr first }
-        if {$first == 0} { error [format "arrival: no CKD rise before the launch at %.1f ps" $launch_ps] }
-        lappend steps [list $launch_ps [expr {$move == 1 ? 1 : -1}] [lindex $codes $k] $first]
+        lappend steps [list [lindex $starts $index] [expr {$move == 1 ? 1 : -1}] [lindex $codes $k]]
     }
     if {[llength $steps] == 0} { error "arrival: the schedule has no step" }
 
-    # Signed period change at each count of CKD rises after each launch
+    # Phase of the CKD rises against the launching rises
+    set sum_sin 0.0
+    set sum_cos 0.0
+    set phases {}
+    foreach step $steps {
+        set launch_ps [lindex $step 0]
+        set first 0
+        while {$first < [llength $rises] && [lindex $rises $first] <= $launch_ps} { incr first }
+        if {$first == 0 || $first >= [llength $rises]} {
+            error [format "arrival: no CKD rise around the launch at %.1f ps" $launch_ps]
+        }
+        set angle [expr {2 * $pi * ([lindex $rises $first] - $launch_ps) / $nominal}]
+        lappend phases $angle
+        set sum_sin [expr {$sum_sin + sin($angle)}]
+        set sum_cos [expr {$sum_cos + cos($angle)}]
+    }
+    set mean [expr {atan2($sum_sin, $sum_cos)}]
+    foreach angle $phases {
+        set apart [expr {abs(atan2(sin($angle - $mean), cos($angle - $mean))) * $nominal / (2 * $pi)}]
+        if {$apart > $nominal / 4} {
+            error [format "arrival: the CKD rises wander %.1f ps against the clk250 rises" $apart]
+        }
+    }
+    set lead [expr {$nominal / 2 - $mean * $nominal / (2 * $pi)}]
+
+    # Signed period change at each count of CKD rises after each anchor
     set fits {}
     set table_of {}
     for {set count 1} {$count <= $most} {incr count} {
         set weakest 1e9
         set row {}
         foreach step $steps {
-            lassign $step launch_ps sign code first
+            lassign $step launch_ps sign code
+            set anchor [expr {$launch_ps - $lead}]
+            set first 0
+            while {$first < [llength $rises] && [lindex $rises $first] <= $anchor} { incr first }
             set end [expr {$first + $count - 1}]
-            if {$end >= [llength $rises]} {
+            if {$first == 0 || $end >= [llength $rises]} {
                 error [format "arrival: no CKD rise %d after the launch of code %d at %.1f ps" $count $code $launch_ps]
             }
             set period [expr {[lindex $rises $end] - [lindex $rises [expr {$end - 1}]]}]

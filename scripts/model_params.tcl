@@ -4,9 +4,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # Latencies in clk250 cycles. A word leaves the deserialisers on the clk250 edge after
-# its last sample. A code launched on a clk250 rise reaches CKD on the fifth CKD rise after
-# it in the lane at ss (4.1 to 4.2 ns), which is the first period of the second word cycle
-# after the launch, because each word cycle begins at the first CKD rise after a clk250 rise.
+# its last sample, and each word cycle begins at the CKD rise nearest a clk250 rise. In the
+# lane at ss a code launched on a clk250 rise reaches CKD 4.9 to 5.1 ns later, five CKD periods
+# after that nearest rise, so two cycles place it one period early and three three periods late.
 set deser_latency 1
 set retime_latency 2
 

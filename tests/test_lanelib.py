@@ -304,35 +304,43 @@ def test_check_plan_against_the_launch(settled, later, message):
 
 # Code arrival at CKD
 
+def nearest(rises, start):
+    return int(np.argmin(np.abs(rises - start)))
+
+
 ARRIVAL_CODES = [0, 0, 31, 30, 29, 29, 29, 29, 30, 31, 0, 1, 1, 1, 1, 1, 1]
 ARRIVAL_SIZES = [22.0, 41.0, 30.0, 27.0, 19.0, 36.0, 33.0]
 
 
 def ckd_table(path, codes, count=5, sizes=ARRIVAL_SIZES, late=None, extra=None, signs=1,
-              cycles=None, skew=300.0):
-    """CKD whose rise count after each launching clk250 rise takes the scheduled step.
+              cycles=None, skew=700.0, wander=0.0, jolt=0.0):
+    """CKD whose count-th rise, from the one nearest each launching clk250 rise, takes the step.
 
-    The clk250 rise of cycle k comes skew ps after a CKD rise, a step of size s moves every
-    later rise by s ps, late names a step that lands a cycle later, and extra adds an
-    unscheduled step of 25 ps that lands four rises after the last one."""
+    The clk250 rise of cycle k comes skew ps after a CKD rise, plus wander ps in alternate
+    cycles and jolt ps in cycle 3. A step of size s moves every later CKD rise by s ps, late
+    names a step that lands a cycle later, and extra adds an unscheduled step of 25 ps four
+    rises after the last one. Returns the launching rises, the CKD rises and each step's
+    schedule index, signed size and landing rise."""
     cycles = cycles if cycles is not None else len(codes) + 6
-    starts = [5000.0 + skew + k * PERIOD for k in range(cycles)]
-    periods = cycles * 4 + 4
+    starts = [4000.0 + skew + k * PERIOD + (wander if k % 2 else 0.0) + (jolt if k == 3 else 0.0)
+              for k in range(cycles)]
+    periods = cycles * 4 + 8
     shift = np.zeros(periods + 1)
     jitter = 4.0 * np.sin(1.7 * np.arange(periods + 1))
+    rises = 1000.0 + np.arange(periods + 1) * PERIOD / 4 + jitter
     steps, size = [], iter(sizes)
     for k in range(1, len(codes)):
         move = (codes[k] - codes[k - 1]) % 32
         if move == 0:
             continue
         sign = (1 if move == 1 else -1) * signs
-        landing = 5 + 4 * k + count - 1 + (4 if late == len(steps) else 0)
+        landing = nearest(rises + shift, starts[k]) + count - 1 + (4 if late == len(steps) else 0)
         step = next(size)
         shift[landing:] += sign * step
         steps.append((k, sign * step, landing))
     if extra:
         shift[steps[-1][2] + 4:] += 25.0 * (1 if steps[-1][1] > 0 else -1)
-    rises = 1000.0 + np.arange(periods + 1) * PERIOD / 4 + shift + jitter
+    rises = rises + shift
     grid = np.arange(0.0, rises[-1] + 1000.0, 5.0)
     events = [(r, 1) for r in rises] + [(r + 500.0, 0) for r in rises]
     with open(path, "w") as f:
@@ -370,12 +378,23 @@ def test_arrival_known_answer(tmp_path, sizes):
     assert figures["delays_ps"] == pytest.approx(delays, abs=0.5)
     assert figures["delay_min_ps"] == pytest.approx(min(delays), abs=0.5)
     assert figures["delay_max_ps"] == pytest.approx(max(delays), abs=0.5)
-    # about 4.7 ns: four CKD periods and the 700 ps from the launching rise to the next CKD rise
-    assert 4600.0 < figures["delay_min_ps"] < figures["delay_max_ps"] < 4800.0
+    # about 4.3 ns: the 300 ps from the launching rise to the next CKD rise, then four periods
+    assert 4200.0 < figures["delay_min_ps"] < figures["delay_max_ps"] < 4400.0
     changes = [abs(step) + (rises[landing] - rises[landing - 1] - PERIOD / 4 - step) * np.sign(step)
                for _, step, landing in steps]
     assert figures["weakest_ps"] == pytest.approx(min(changes), abs=0.5)
     assert figures["weakest_ps"] < 19.0 + 8.0
+
+
+@pytest.mark.parametrize("skew, wander", [(300.0, 0.0), (0.0, 0.0), (10.0, -25.0), (990.0, 20.0)])
+def test_arrival_counts_from_the_nearest_ckd_rise(tmp_path, skew, wander):
+    print(f"clk250 rising {skew:.0f} ps after a CKD rise, {wander:+.0f} ps in alternate cycles")
+    starts, rises, steps = ckd_table(tmp_path / "ckd.dat", ARRIVAL_CODES, skew=skew, wander=wander)
+    code, figures, error = arrival(tmp_path / "ckd.dat", ARRIVAL_CODES, starts)
+    assert code == 0, error
+    assert figures["rises"] == 5
+    delays = [rises[landing] - starts[k] for k, _, landing in steps]
+    assert figures["delays_ps"] == pytest.approx(delays, abs=0.5)
 
 
 def test_arrival_with_one_cycle_of_offset(tmp_path):
@@ -420,10 +439,18 @@ def test_arrival_unscheduled_step_fails(tmp_path):
     assert "CKD rises 5, 9 after the launch all carry every step" in error
 
 
+def test_arrival_wandering_clock_fails(tmp_path):
+    print("clk250 rises 500 ps later in one cycle, against the CKD rises")
+    starts, _, _ = ckd_table(tmp_path / "ckd.dat", ARRIVAL_CODES, jolt=500.0)
+    code, figures, error = arrival(tmp_path / "ckd.dat", ARRIVAL_CODES, starts)
+    assert code != 0
+    assert "wander" in error
+
+
 def test_arrival_short_run_fails(tmp_path):
     print("run that ends two cycles after the last step is launched")
     codes = [0, 0, 1]
-    starts, _, _ = ckd_table(tmp_path / "ckd.dat", codes, cycles=4)
+    starts, _, _ = ckd_table(tmp_path / "ckd.dat", codes, cycles=3)
     code, figures, error = arrival(tmp_path / "ckd.dat", codes, starts)
     assert code != 0
     assert "no CKD rise" in error
