@@ -116,8 +116,9 @@ set early_codes 4
 # run: the retiming takes the bus about 3 ns after that rise, and rank B and the select latches
 # add about 2 ns.
 set reach_max 6e-9
-# bound on a sample's passage through the slicers and deserialisers into a word
-set deser_max 8e-9
+# Bound on a sample's passage through the slicers and deserialisers into a word taken by the
+# logic: at ss a word taken on a clk250 rise holds samples from up to 8.0 ns before it.
+set deser_max 9e-9
 # period change of one clk250 cycle that takes a step
 set step_time 31.25e-12
 
