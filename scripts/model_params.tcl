@@ -4,10 +4,11 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # Latencies in clk250 cycles. A word leaves the deserialisers on the clk250 edge after
-# its last sample, and a bus change passes ranks A and B of the retiming synchroniser,
-# which run at 1 GHz and so take less than one clk250 cycle together.
+# its last sample, and each word cycle begins at the CKD rise nearest a clk250 rise. In the
+# lane at ss a code launched on a clk250 rise reaches CKD 4.9 to 5.1 ns later, five CKD periods
+# after that nearest rise, so two cycles place it one period early and three three periods late.
 set deser_latency 1
-set retime_latency 1
+set retime_latency 2
 
 proc say {message} {
     puts stderr "model_params: $message"
