@@ -167,7 +167,7 @@ These cases were raised after the corners landing, against the phase of the odd 
      - The bus comes from clk250 flip-flops and clk250 from CKD, so every code change reaches rank A at one phase fixed at each corner, while the benches drove the bus at fixed times.
      - Risks a metastable bus bit at every code change at one corner
      - The shift walk launches the bus from its own clk250 through kit flip-flops. The retime bench times the chip's launch against rank A and prints the margins.
-     - ``retime`` bench (``rank_a_setup_margin_ps``, ``rank_a_hold_margin_ps``, rows ``retime_bus_setup`` and ``retime_bus_hold``), ``pi_shift`` bench (``launch_*``). The margins are not met at tt and ff, the flow window cannot be met and the lane keeps its timed drive (``retime_bus_*``, ``flow_bus_window`` and ``lane_bus_launch`` in ``signoff/pending``).
+     - ``retime`` bench (``rank_a_setup_margin_ps``, ``rank_a_hold_margin_ps``, rows ``retime_bus_setup`` and ``retime_bus_hold``), ``pi_shift`` and ``lane`` benches, which launch their bus from clk250 through kit flip-flops. A launch at one phase could not hold the margins at every corner, so the bus is now taken on a cycle (W1 below).
    * - V6
      - The clock driver's trim PMOS was 16 um on one finger, outside the 0.15 to 10 um of width for which the kit's PSP103 card is valid.
      - Model outside its range on the device that sets the duty
@@ -188,3 +188,34 @@ These cases were raised after the corners landing, against the phase of the odd 
      - Blocks shift_pulse_min at ss
      - Each line latch has a feedback tristate clocked with its pass gate, so every line is held statically, and the mux pairs are cross-coupled.
      - ``pi_shift`` bench (``pulse_min_ps``) at every corner.
+
+Fifth round
+-----------
+
+These cases were raised after the layout, the routed logic and the first clock-phase work landed, against the code bus's timing, and were checked once more against the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With the chip's launch the bus reached rank A 128 to 161 ps after the retime clock rose at tt and 933 to 957 ps at ff, so rank A kept 78.1 ps of hold at tt and 44 ps of setup at ff, and the routed logic adds 0.42 to 1.42 ns on top.
+     - A code change lands on rank A's edge at some temperature
+     - Rank A loads only on the retime cycle about 3 ns after clk250 rose. The divider gives an active-low enable for that CKD period, the data interpolator's retiming cell latches it while its retime clock is low and gates rank A's clock with it, and the edge interpolator latches the data cell's latched enable.
+     - ``retime`` bench at every corner, both interpolators, an early and a late bus: rows ``retime_bus_setup`` and ``retime_bus_hold`` (at least 100 ps beyond rank A's setup and hold) and ``retime_enable_setup`` and ``retime_enable_hold`` (at least 200 ps), and a count of rank A's clocks (one cycle in four).
+   * - P1
+     - A re-launch bank beside the divider has the same spread of about 650 ps across the corners, so no placement holds 100 ps at both ranks for both interpolators.
+     - The re-launch cannot meet its row
+     - As W1, no re-launch bank.
+     - As W1.
+   * - P2
+     - A bank on clk250b would leave the logic half a period, about 360 ps for its clock tree at the slow corner.
+     - Flow slack or corrupted code bits at ss
+     - The logic keeps its whole period to a settled bus (output delay of 2.5 ns on a 4 ns clock in ``flow/constraint.sdc``), and the enable adds one cycle to the loop, which the model counts (``retime_latency_cycles`` of 2).
+     - ``flow`` bench (setup and hold slack at both corners), the ``retime`` bench's late bus, which settles 1.5 to 2.3 ns after clk250, and the lane's check of each code's arrival at CKD (4.9 to 5.1 ns after the launching clk250 rise at ss).
+
