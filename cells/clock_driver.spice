@@ -68,17 +68,20 @@ XCI trim vss cap_cmim w=12u l=12u $ 216 fF, with the trim gates about 0.45 pF
 * The averages still carry about 200 mV of 1 GHz ripple. Through the fast pair it shifted the reset balance
 * and reached trim as a ripple current, whose loss at release moved the duty by up to 0.8%.
 XRT3 avg_t fin_t vss rppd w=0.5u l=9u b=0 $ 4.7 kohm, as the other sections
-XCT3 fin_t vss cap_cmim w=5.8u l=5.8u $ 50 fF, about halves the ripple at the pair
+XCT3 fin_t vss cap_cmim w=8.2u l=8.2u $ 100 fF, halves the ripple at the pair, which the lead capacitor passes at higher gain
 XRC3 avg_c fin_c vss rppd w=0.5u l=9u b=0 $ as for avg_t
-XCC3 fin_c vss cap_cmim w=5.8u l=5.8u $ as for avg_t
+XCC3 fin_c vss cap_cmim w=8.2u l=8.2u $ as for avg_t
 
 * integrator in reset, fast
 * The tails conduct only while rst_n is low, and the pass gate lets go of trim when it rises.
+* The reset loop's gain follows the trim curve, which is 2.3 to 2.7 times steeper with a 46% input than with
+* a 54% input. The lead capacitor keeps the steep end damped and the shallow end fast enough to arrive in 30 ns.
 XMF1 ft fin_t fst vss sg13_lv_nmos w=10u l=0.25u ng=1 as=3.4000p ad=3.4000p ps=20.68u pd=20.68u $ short, small gate load on the third section
 XMF2 fast fin_c fsc vss sg13_lv_nmos w=10u l=0.25u ng=1 as=3.4000p ad=3.4000p ps=20.68u pd=20.68u $ short, small gate load on the third section
-XMF3 ft ft vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ small, a faster mirror pays for the third section's lag at ss
-XMF4 fast ft vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.3600p ad=1.3600p ps=8.68u pd=8.68u $ small, a faster mirror pays for the third section's lag at ss
-XMF5 fst vdd fsc vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ degeneration, widens the linear range so the pair does not slew
+XMF3 ft ft vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.0400p ad=2.0400p ps=12.68u pd=12.68u $ short for a fast mirror, wide so ft sits near the trim in use and the reset balance stays near the slow pair's
+XMF4 fast ft vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.0400p ad=2.0400p ps=12.68u pd=12.68u $ as XMF3
+XMF5 fst vdd fsc vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ degeneration, widens the linear range and sets the lead capacitor's gain step
+XCD fst fsc cap_cmim w=8.5u l=8.5u $ 108 fF, lead that offsets the averaging sections' lag, 48 degrees of phase margin at ss with a 46% input
 XMF6 fst rst_d vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ tail in triode while rst_n is low
 XMF7 fsc rst_d vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ tail in triode while rst_n is low
 XMF8 ft rst_d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1700p ad=0.1700p ps=1.68u pd=1.68u $ turns the mirror off in operation
