@@ -435,3 +435,8 @@ Shift walk past its time limit
 ------------------------------
 
 The first shift walks at the logic's rate, 390 ns on the whole clock load with the launched bus, ran into the bench's 30-minute limit at ss and tt, and had no operating point until the supply was ramped from zero. The slicer inputs now sit apart so that the latches decide at once, the deck carries the clock load's pins as gate loads beside the real divider, and the bench is allowed 60 minutes. At ss the walk then took about 26 minutes.
+
+Reset loop ringing at ss
+------------------------
+
+With a 46% input at ss the fast loop crosses over at about 2.6e8 rad/s, where the averaging sections and the fast amplifier cost 36 degrees and the 1.2 ns from trim to duty another 18, which left about 36 degrees of phase margin (a damping ratio of about 0.32 in a run with the reset held). After slewing down from the clamp, trim overshot by 52 mV and was still 1.2% of duty off at release, and the slow loop took the next 70 ns to remove it (settling 96.3 ns). The trim-to-duty gain is 2.96 V/V of the averages' difference at ss with a 46% input, 1.27 with 54%, and 1.27 and 0.55 at ff, so ss with a low input is the corner that sets the margin. A 108 fF capacitor across the fast pair's degeneration adds lead, which gives about 48 degrees there. The third averaging section is 100 fF to hold back the ripple that the lead passes, and the fast mirror is 6 um so that the reset balance sits within about 0.1% of the slow loop's. The reset loop now settles in 28.8 ns at ss, 23.1 ns at tt and 24.0 ns at ff. A 10 kohm resistor in series with the trim capacitor, self-cascoded pairs and wider tails were tried and not kept.
