@@ -272,45 +272,141 @@ proc lane::child_cpu_seconds {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
 }
 
-# Write the bench state machine's table: state k presents the bus bits of codes(k) and steps
-# to state k+1 at each clk250 rise, then holds at the last code. Bits that reset high (m3 at
-# code 0) are stored inverted, because their flop drives the pin from Q_N.
+# Write the launch's state table: row k holds the flop inputs for codes(k), which the flops
+# take at the k-th clk250 rise after reset, and the last row holds from then on. Bits that
+# reset high (m3 at code 0) are stored inverted, because their flop drives the pin from Q_N.
 proc lane::launch_states {path codes} {
+    if {[llength $codes] == 0} { error "launch: the code sequence is empty" }
     set reset [lane::bus_bits 0]
-    set text "* code sequence, one state per clk250 cycle\n"
-    set last [expr {[llength $codes] - 1}]
-    for {set k 0} {$k <= $last} {incr k} {
-        set bits {}
-        foreach bit [lane::bus_bits [lindex $codes $k]] r $reset {
-            lappend bits "[expr {$bit ^ $r}]s"
+    set text "* flop inputs, one state per clk250 cycle\n"
+    set k 0
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "launch: '$code' is not a code from 0 to 31"
         }
-        append text "$k [join $bits " "] 0 -> [expr {min($k + 1, $last)}]\n"
+        set bits {}
+        foreach bit [lane::bus_bits $code] r $reset { lappend bits [expr {$bit ^ $r}] }
+        append text "$k [join $bits " "]\n"
+        incr k
     }
     lane::write_file $path $text
 }
 
-# Bench flops that launch the code bus from clk250, as the logic does. The state machine is
-# bench stimulus. It moves the flops' D inputs 2 ns after each clk250 rise, half a cycle from
-# either edge, so every code change reaches the pins only through a flop. Each bus is a list of eight pin nets.
-proc lane::launch_bus {state_file clock rst_n supply buses} {
+# Read a state table back as a list of rows of eight bits, in state order
+proc lane::read_states {path} {
+    set rows {}
+    foreach line [split [lane::read_file $path] "\n"] {
+        if {[string match "\\**" $line] || [string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 9 || [lindex $fields 0] ne [llength $rows]} {
+            error "launch: $path: '$line' is not state [llength $rows] with eight bits"
+        }
+        foreach bit [lrange $fields 1 end] {
+            if {$bit ne "0" && $bit ne "1"} { error "launch: $path: bit '$bit' in state [llength $rows]" }
+        }
+        lappend rows [lrange $fields 1 end]
+    }
+    if {[llength $rows] == 0} { error "launch: $path holds no state" }
+    return $rows
+}
+
+# Table of one flop input against the count, for a B source's pwl: each run of equal bits is
+# flat to 0.3 either side of its counts, so a settled count never sits on a slope, and the
+# first and last levels extend one count beyond the table.
+proc lane::launch_column {rows line} {
+    set last [expr {[llength $rows] - 1}]
+    set points {}
+    set from 0
+    for {set k 0} {$k <= $last} {incr k} {
+        set bit [lindex $rows $k $line]
+        if {$k < $last && [lindex $rows [expr {$k + 1}] $line] == $bit} continue
+        set low [expr {$from == 0 ? -1.0 : $from - 0.3}]
+        set high [expr {$k == $last ? $last + 1.0 : $k + 0.3}]
+        lappend points "[format %.1f $low], $bit," "[format %.1f $high], $bit,"
+        set from [expr {$k + 1}]
+    }
+    return [string trimright [join $points " "] ","]
+}
+
+# Bench sequencer for the launch flops' inputs, from B sources, because any XSPICE device in
+# the deck costs ngspice about half of its time steps. It counts clk250 cycles in binary in
+# master-slave latches, masters open while clk250 is high and slaves while it is low, each
+# holding by its own keeper when closed, and reads each flop input from the next count through
+# the state table into a latch pair of its own. The inputs therefore move once a cycle, on the
+# clk250 fall. The count steps at each rise seen with rst_n high and stops at the last state.
+# Reset holds every latch at state 0.
+proc lane::launch_sequencer {rows clock rst_n} {
     variable vdd
+    set last [expr {[llength $rows] - 1}]
+    set width 1
+    while {(1 << $width) <= $last} { incr width }
+
+    # levels as fractions of one
+    set band [format %.4f [expr {0.025 * $vdd}]]
+    set text ".func launch_at(x, t) {0.5 * (1 + tanh((x - t) / $band))}\n"
+    append text ".func launch_hi(x) {launch_at(x, [expr {0.5 * $vdd}])}\n"
+    append text ".func launch_xor(a, b) {a + b - 2 * a * b}\n"
+    set reset "(1 - launch_hi(v($rst_n)))"
+    set open(master) "launch_at(v($clock), [expr {0.7 * $vdd}])"
+    set open(slave) "(1 - launch_at(v($clock), [expr {0.3 * $vdd}]))"
+
+    # Arm the count while clk250 is low after the release, so that a release within a high
+    # phase waits for the next rise, as a flop would
+    append text "Blaunch_arm 0 launch_arm I=0.33m * ((1 - $reset) * ($open(slave) * ($vdd - v(launch_arm))"
+    append text " + (1 - $open(slave)) * ($vdd * launch_hi(v(launch_arm)) - v(launch_arm))) - $reset * v(launch_arm))\n"
+    append text "Claunch_arm launch_arm 0 10f\n"
+
+    # next count, held at the last state
+    set match {}
+    set sum {}
+    for {set i 0} {$i < $width} {incr i} {
+        set level($i) "launch_hi(v(launch_c$i))"
+        if {($last >> $i) & 1} {
+            lappend match $level($i)
+        } else {
+            lappend match "(1 - $level($i))"
+        }
+        lappend sum "[expr {1 << $i}] * $level($i)"
+    }
+    append text "Blaunch_inc launch_inc 0 V=launch_hi(v(launch_arm)) * (1 - [join $match " * "])\n"
+    append text "Blaunch_next launch_next 0 V=[join $sum " + "] + v(launch_inc)\n"
+    set carry "v(launch_inc)"
+    for {set i 0} {$i < $width} {incr i} {
+        append text "Blaunch_cn$i launch_cn$i 0 V=$vdd * launch_xor($level($i), $carry)\n"
+        set carry "$carry * $level($i)"
+    }
+
+    # flop inputs of the next count
+    for {set line 0} {$line < 8} {incr line} {
+        append text "Blaunch_dn$line launch_dn$line 0 V=$vdd * pwl(v(launch_next),"
+        append text "[lane::wrap [lane::launch_column $rows $line]])\n"
+    }
+
+    # Latch pairs of the count and of the flop inputs
+    set pairs {}
+    for {set i 0} {$i < $width} {incr i} { lappend pairs launch_cn$i launch_c$i 0 }
+    for {set line 0} {$line < 8} {incr line} {
+        lappend pairs launch_dn$line launch_d$line [lindex $rows 0 $line]
+    }
+    foreach {input output value} $pairs {
+        set r [expr {$value * $vdd}]
+        foreach stage {master slave} node [list ${output}_m $output] from [list $input ${output}_m] {
+            set track "$open($stage) * (v($from) - v($node))"
+            set keep "(1 - $open($stage)) * ($vdd * launch_hi(v($node)) - v($node))"
+            append text "B$node 0 $node I=0.33m * ((1 - $reset) * ($track + $keep) + $reset * ($r - v($node)))\n"
+            append text "C$node $node 0 10f\n"
+        }
+    }
+    return $text
+}
+
+# Bench flops that launch the code bus from clk250, as the logic does. The sequencer is bench
+# stimulus. It moves the flops' inputs on the clk250 fall, half a cycle from either rise, so
+# every code change reaches the pins only through a flop. Each bus is a list of eight pin nets.
+proc lane::launch_bus {state_file clock rst_n supply buses} {
     set reset [lane::bus_bits 0]
     set text "* code bus launch\n"
-    append text "Vlaunch_zero launch_zero 0 0\n"
-    append text "Alaunch_in \[$clock $rst_n launch_zero\] \[launch_dclk launch_drst_n launch_dzero\] launch_adc\n"
-    append text "Alaunch_rst launch_drst_n launch_drst launch_inv\n"
-    set states {}
-    set dnodes {}
-    for {set i 0} {$i < 8} {incr i} {
-        lappend states launch_s$i
-        lappend dnodes launch_d$i
-    }
-    append text "Alaunch_fsm \[launch_dzero\] launch_dclk launch_drst \[$states\] launch_fsm\n"
-    append text "Alaunch_out \[$states\] \[$dnodes\] launch_dac\n"
-    append text ".model launch_adc adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=1e-12 fall_delay=1e-12)\n"
-    append text ".model launch_inv d_inverter(rise_delay=1e-11 fall_delay=1e-11)\n"
-    append text ".model launch_fsm d_state(clk_delay=2e-9 reset_delay=1e-11 state_file=\"$state_file\" reset_state=0)\n"
-    append text ".model launch_dac dac_bridge(out_low=0 out_high=$vdd t_rise=1e-10 t_fall=1e-10)\n"
+    append text [lane::launch_sequencer [lane::read_states $state_file] $clock $rst_n]
 
     # Clock tree of five buffer levels, as the routed logic has
     set node $clock

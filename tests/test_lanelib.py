@@ -16,6 +16,11 @@ def tcl(body):
     return result
 
 
+def tcl_failing(body):
+    """Run body and exit 1 with its message on any error, as a script run by tclsh would."""
+    return tcl(f"if {{[catch {{{body}}} message]}} {{ puts stderr $message; exit 1 }}")
+
+
 def pwl_points(text):
     """Time and voltage pairs of the lone PWL source in a driver's text."""
     body = re.search(r"PWL\((.*?)\)", text.replace("\n+", " "), re.S).group(1)
@@ -276,10 +281,168 @@ def test_launch_states_store_reset_high_bits_inverted(tmp_path):
     result = tcl(f"lane::launch_states {{{tmp_path / 's.txt'}}} {{0 1 4}}")
     assert result.returncode == 0, result.stderr
     rows = [line.split() for line in (tmp_path / "s.txt").read_text().splitlines() if not line.startswith("*")]
-    assert rows[0] == ["0"] + ["0s"] * 8 + ["0", "->", "1"]
-    assert rows[1] == ["1", "1s"] + ["0s"] * 7 + ["0", "->", "2"]
+    assert rows[0] == ["0"] + ["0"] * 8
+    assert rows[1] == ["1", "1"] + ["0"] * 7
     # code 4: gray 0110, slots 0 to 3 at P0 to P3, so every mux bit is 0 and m3 is stored as 1
-    assert rows[2] == ["2", "0s", "1s", "1s", "0s", "0s", "0s", "0s", "1s", "0", "->", "2"]
+    assert rows[2] == ["2", "0", "1", "1", "0", "0", "0", "0", "1"]
+    assert len(rows) == 3
+
+
+@pytest.mark.parametrize("codes, message", [
+    ("{}", "sequence is empty"),
+    ("{0 1 32}", "'32' is not a code"),
+    ("{0 -1}", "'-1' is not a code"),
+    ("{0 1 x 3}", "'x' is not a code"),
+    ("{0 1.5}", "'1.5' is not a code"),
+])
+def test_launch_states_refuses_a_bad_sequence(tmp_path, codes, message):
+    print(f"code sequence {codes} must fail")
+    result = tcl_failing(f"lane::launch_states {{{tmp_path / 's.txt'}}} {codes}")
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_read_states_round_trip(tmp_path):
+    print("codes 0, 5, 31, 16 written and read back as flop input bits")
+    result = tcl(f"lane::launch_states {{{tmp_path / 's.txt'}}} {{0 5 31 16}}\n"
+                 f"foreach row [lane::read_states {{{tmp_path / 's.txt'}}}] {{ puts $row }}")
+    assert result.returncode == 0, result.stderr
+    rows = [list(map(int, line.split())) for line in result.stdout.splitlines()]
+    reset = bus_bits(0)
+    assert rows == [[b ^ r for b, r in zip(bus_bits(c), reset)] for c in (0, 5, 31, 16)]
+    assert rows[1] == [1, 1, 1, 0, 0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "holds no state"),
+    ("* header only\n", "holds no state"),
+    ("0 0 0 0 0 0 0 0 0\n2 1 0 0 0 0 0 0 0\n", "is not state 1"),
+    ("0 0 0 0 0 0 0 0\n", "is not state 0"),
+    ("0 0 0 0 0 0 0 0 0 0s\n", "is not state 0"),
+    ("0 0 0 0 2 0 0 0 0\n", "bit '2' in state 0"),
+    ("0 0s 0s 0s 0s 0s 0s 0s 0s\n", "bit '0s' in state 0"),
+])
+def test_read_states_refuses_a_garbled_table(tmp_path, text, message):
+    print(f"state table {text!r} must fail")
+    (tmp_path / "s.txt").write_text(text)
+    result = tcl_failing(f"lane::read_states {{{tmp_path / 's.txt'}}}")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert tcl_failing(f"lane::read_states {{{tmp_path / 'none.txt'}}}").returncode != 0
+
+
+def pwl_pairs(text):
+    values = [float(x) for x in text.replace(",", " ").split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_launch_column_known_answer():
+    print("column of bits 0 1 1 0 1: each run flat 0.3 either side, the ends one count beyond")
+    rows = "{" + " ".join("{" + " ".join([str(b)] + ["0"] * 7) + "}" for b in (0, 1, 1, 0, 1)) + "}"
+    result = tcl(f"puts [lane::launch_column {rows} 0]; puts [lane::launch_column {rows} 3]")
+    assert result.returncode == 0, result.stderr
+    line0, line3 = result.stdout.splitlines()
+    assert pwl_pairs(line0) == [(-1.0, 0), (0.3, 0), (0.7, 1), (2.3, 1), (2.7, 0), (3.3, 0), (3.7, 1), (5.0, 1)]
+    assert pwl_pairs(line3) == [(-1.0, 0), (5.0, 0)]
+    assert not line0.rstrip().endswith(",")
+
+
+def test_launch_column_single_state():
+    print("one state: a flat line from -1 to 1")
+    result = tcl("puts [lane::launch_column {{1 0 0 0 0 0 0 1}} 7]")
+    assert result.returncode == 0, result.stderr
+    assert pwl_pairs(result.stdout) == [(-1.0, 1), (1.0, 1)]
+
+
+def test_launch_bus_keeps_the_logic_path_and_no_xspice(tmp_path):
+    print("launch deck: sequencer from B sources, five clock buffers, eight kit flops, a buffer and route per pin")
+    result = tcl(f"lane::launch_states {{{tmp_path / 's.txt'}}} {{0 1 2}}\n"
+                 f"puts [lane::launch_bus {{{tmp_path / 's.txt'}}} clk250 rst_n vdd {{{{a0 a1 a2 a3 a4 a5 a6 a7}}}}]")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.replace("\n+", " ").splitlines()
+    assert not [line for line in lines if line.startswith(("A", "a"))]
+    assert not [line for line in lines if "_bridge" in line or "d_state" in line]
+    assert len([line for line in lines if "sg13g2_buf_4" in line]) == 5
+    flops = [line.split() for line in lines if line.endswith("sg13g2_dfrbp_1")]
+    assert [f[4] for f in flops] == [f"launch_d{i}" for i in range(8)]
+    assert {f[3] for f in flops} == {"launch_ck5"}
+    assert "Xlaunch_ob_a7 a7 launch_qn7 vdd 0 sg13g2_buf_2" in lines
+    assert "Xlaunch_ob_a0 a0 launch_q0 vdd 0 sg13g2_buf_2" in lines
+    assert "Cw_launch_a3 a3 0 40f" in lines
+    assert len([line for line in lines if line.startswith("Blaunch_d") and " launch_d" in line]) >= 8
+
+
+def sequencer_run(tmp_path, codes, release, stop=None):
+    """Simulate the sequencer alone on a bench clk250 of 4 ns that rises at 1.3 ns plus 4 ns k,
+    and return the times, the clock and the eight flop inputs."""
+    stop = stop or 4.0 * (len(codes) + 6) + release
+    probes = " ".join(f"v(launch_d{i})" for i in range(8))
+    result = tcl(f"""set lane::vdd 1.2
+lane::launch_states {{{tmp_path / 'states.txt'}}} {{{' '.join(map(str, codes))}}}
+set text "* launch sequencer\n"
+append text "Vclk clk_src 0 pulse(0 1.2 1.3n 50p 50p 1.95n 4n)\nRclk clk_src clk250 50\nCclk clk250 0 20f\n"
+append text "Vrst rst_n 0 pwl(0 0 {release}n 0 {release + 0.05}n 1.2)\n"
+append text [lane::launch_sequencer [lane::read_states {{{tmp_path / 'states.txt'}}}] clk250 rst_n]
+append text ".tran 10p {stop}n uic\n.control\nrun\nset wr_vecnames\nset wr_singlescale\n"
+append text "wrdata sequencer.dat v(clk250) {probes}\n.endc\n.end\n"
+lane::write_file {{{tmp_path / 'sequencer.sp'}}} $text""")
+    assert result.returncode == 0, result.stderr
+    run = subprocess.run(["ngspice", "-b", "sequencer.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "rror" not in run.stdout + run.stderr
+    data = np.loadtxt(tmp_path / "sequencer.dat", skiprows=1)
+    return data[:, 0] * 1e9, data[:, 1], data[:, 2:]
+
+
+def crossings(times, values, direction):
+    above = values > 0.6
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction == "rise":
+        index = index[above[index + 1]]
+    elif direction == "fall":
+        index = index[~above[index + 1]]
+    return times[index + 1]
+
+
+@pytest.mark.parametrize("release", [10.05, 12.05])
+def test_sequencer_reads_back_the_sequence(tmp_path, release):
+    print(f"sequencer on {len(SCHEDULE)} codes, reset released at {release} ns, clk250 high then low")
+    times, clock, inputs = sequencer_run(tmp_path, SCHEDULE, release)
+    reset = bus_bits(0)
+    table = {tuple(b ^ r for b, r in zip(bus_bits(c), reset)): c for c in range(32)}
+    rises = crossings(times, clock, "rise")
+    falls = crossings(times, clock, "fall")
+    # the flop inputs 100 ps before each rise
+    seen = []
+    for rise in rises:
+        index = np.searchsorted(times, rise - 0.1)
+        seen.append(table.get(tuple(int(v > 0.6) for v in inputs[index])))
+    before = [code for rise, code in zip(rises, seen) if rise < release]
+    after = [code for rise, code in zip(rises, seen) if rise > release]
+    assert set(before) == {0}
+    # both releases fall before the rise at 13.3 ns, which takes state 0 and steps to state 1
+    assert after[0] == SCHEDULE[0]
+    assert after[:len(SCHEDULE)] == SCHEDULE
+    assert set(after[len(SCHEDULE):]) == {SCHEDULE[-1]}
+    assert len(after) > len(SCHEDULE) + 3
+    # every move 10 to 100 ps after a clk250 fall, the first after the rise at 13.3 ns
+    moves = np.concatenate([crossings(times, inputs[:, line], "both") for line in range(8)])
+    assert len(moves) > 0
+    assert all(np.any((moves[i] - falls > 0.01) & (moves[i] - falls < 0.1)) for i in range(len(moves)))
+    assert moves.min() > 15.3
+
+
+def test_sequencer_holds_a_first_code_that_is_not_zero(tmp_path):
+    print("sequence 7 6 6 5, reset released at 9 ns: code 7 to the rise at 9.3 ns, then 6, 6 and 5 held")
+    codes = [7, 6, 6, 5]
+    times, clock, inputs = sequencer_run(tmp_path, codes, 9.0, stop=40.0)
+    reset = bus_bits(0)
+    table = {tuple(b ^ r for b, r in zip(bus_bits(c), reset)): c for c in range(32)}
+    rises = crossings(times, clock, "rise")
+    seen = [table.get(tuple(int(v > 0.6) for v in inputs[np.searchsorted(times, r - 0.1)])) for r in rises]
+    assert seen[:6] == [7, 7, 7, 6, 6, 5]
+    assert set(seen[5:]) == {5}
+    assert len(seen) > 8
 
 
 PLAN_LAUNCH = "dict create offset 1 delay_max_ps 700.0 cycle_starts_ps {5000 9000 13000 17000 21000}"
