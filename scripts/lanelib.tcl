@@ -507,7 +507,7 @@ proc lane::code_of_bits {bits} {
 # within guard ps of a clk250 rise, every cycle shows the scheduled code at every bus, and
 # no cycle takes two codes or misses a step. The first scheduled cycle is the one that starts
 # at the first clk250 rise after reset, or the next one when the release came too close to
-# that rise for the state machine to see it. Raises an error on any fault, and returns the
+# that rise for the sequencer to see it. Raises an error on any fault, and returns the
 # figures of the launch.
 proc lane::check_launch {table level codes clock rst_n dnodes buses {guard 200.0}} {
     set times [lane::column $table time]

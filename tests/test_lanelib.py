@@ -113,7 +113,7 @@ def launch_table(path, codes, release=3000.0, first_rise=5000.0, d_delay=2000.0,
     }
     reset = bus_bits(0)
     for line in range(8):
-        # The state machine steps at each rise after the release and stores reset-high bits inverted.
+        # The sequencer steps at each rise after the release and stores reset-high bits inverted.
         d = [(rises[k + offset] + d_delay, bus_bits(codes[k + 1])[line] ^ reset[line])
              for k in range(len(codes) - 1)]
         columns[f"v(launch_d{line})"] = ramp(grid, d, 0)
@@ -167,7 +167,7 @@ def test_launch_known_answer(tmp_path):
 
 
 def test_launch_release_close_to_a_rise_shifts_by_one_cycle(tmp_path):
-    print("state machine that missed the first rise: the schedule starts a cycle later")
+    print("sequencer that missed the first rise: the schedule starts a cycle later")
     launch_table(tmp_path / "bus.dat", SCHEDULE, offset=1)
     code, figures, error = check(tmp_path / "bus.dat", SCHEDULE)
     assert code == 0, error
