@@ -203,6 +203,20 @@ proc lane::phases {prefix} {
     return $text
 }
 
+# Wrap every line of a deck text that runs past 90 characters into continuation lines
+proc lane::wrap_lines {text} {
+    set out ""
+    foreach line [split [string trimright $text "\n"] "\n"] {
+        if {[string length $line] > 90} {
+            set words [split $line " "]
+            set line [lindex $words 0]
+            append line [lane::wrap [join [lrange $words 1 end] " "]]
+        }
+        append out "$line\n"
+    }
+    return $out
+}
+
 # Bench-side inverter that drives one bus line from a list of {time level} events, the first
 # at time 0
 proc lane::bus_driver_at {name net events} {
@@ -310,31 +324,27 @@ proc lane::read_states {path} {
     return $rows
 }
 
-# Table of one flop input against the count, for a B source's pwl: each run of equal bits is
-# flat to 0.3 either side of its counts, so a settled count never sits on a slope, and the
-# first and last levels extend one count beyond the table.
-proc lane::launch_column {rows line} {
-    set last [expr {[llength $rows] - 1}]
-    set points {}
-    set from 0
-    for {set k 0} {$k <= $last} {incr k} {
+# One flop input against the count: its level in state 0 and the counts halfway between two
+# states where it changes, each with the sign of its change
+proc lane::launch_changes {rows line} {
+    set first [lindex $rows 0 $line]
+    set changes {}
+    set previous $first
+    for {set k 1} {$k < [llength $rows]} {incr k} {
         set bit [lindex $rows $k $line]
-        if {$k < $last && [lindex $rows [expr {$k + 1}] $line] == $bit} continue
-        set low [expr {$from == 0 ? -1.0 : $from - 0.3}]
-        set high [expr {$k == $last ? $last + 1.0 : $k + 0.3}]
-        lappend points "[format %.1f $low], $bit," "[format %.1f $high], $bit,"
-        set from [expr {$k + 1}]
+        if {$bit != $previous} { lappend changes [list [expr {$k - 0.5}] [expr {$bit - $previous}]] }
+        set previous $bit
     }
-    return [string trimright [join $points " "] ","]
+    return [list $first $changes]
 }
 
 # Bench sequencer for the launch flops' inputs, from B sources, because any XSPICE device in
 # the deck costs ngspice about half of its time steps. It counts clk250 cycles in binary in
 # master-slave latches, masters open while clk250 is high and slaves while it is low, each
-# holding by its own keeper when closed, and reads each flop input from the next count through
-# the state table into a latch pair of its own. The inputs therefore move once a cycle, on the
-# clk250 fall. The count steps at each rise seen with rst_n high and stops at the last state.
-# Reset holds every latch at state 0.
+# holding by its own keeper when closed. Each flop input has a latch pair of its own, whose
+# master reads the input of the next count from the state table, so the inputs move once a
+# cycle, on the clk250 fall. The count steps at each rise seen with rst_n high and stops at
+# the last state. Reset holds every latch at state 0.
 proc lane::launch_sequencer {rows clock rst_n} {
     variable vdd
     set last [expr {[llength $rows] - 1}]
@@ -346,6 +356,7 @@ proc lane::launch_sequencer {rows clock rst_n} {
     set text ".func launch_at(x, t) {0.5 * (1 + tanh((x - t) / $band))}\n"
     append text ".func launch_hi(x) {launch_at(x, [expr {0.5 * $vdd}])}\n"
     append text ".func launch_xor(a, b) {a + b - 2 * a * b}\n"
+    append text ".func launch_step(x) {0.5 * (1 + tanh(x / 0.05))}\n"
     set reset "(1 - launch_hi(v($rst_n)))"
     set open(master) "launch_at(v($clock), [expr {0.7 * $vdd}])"
     set open(slave) "(1 - launch_at(v($clock), [expr {0.3 * $vdd}]))"
@@ -356,7 +367,7 @@ proc lane::launch_sequencer {rows clock rst_n} {
     append text " + (1 - $open(slave)) * ($vdd * launch_hi(v(launch_arm)) - v(launch_arm))) - $reset * v(launch_arm))\n"
     append text "Claunch_arm launch_arm 0 10f\n"
 
-    # next count, held at the last state
+    # Step the count unless it is at the last state
     set match {}
     set sum {}
     for {set i 0} {$i < $width} {incr i} {
@@ -368,36 +379,44 @@ proc lane::launch_sequencer {rows clock rst_n} {
         }
         lappend sum "[expr {1 << $i}] * $level($i)"
     }
-    append text "Blaunch_inc launch_inc 0 V=launch_hi(v(launch_arm)) * (1 - [join $match " * "])\n"
-    append text "Blaunch_next launch_next 0 V=[join $sum " + "] + v(launch_inc)\n"
-    set carry "v(launch_inc)"
+    set step "launch_hi(v(launch_arm)) * (1 - [join $match " * "])"
+    set carry $step
     for {set i 0} {$i < $width} {incr i} {
-        append text "Blaunch_cn$i launch_cn$i 0 V=$vdd * launch_xor($level($i), $carry)\n"
+        set input(launch_c$i) "$vdd * launch_xor($level($i), $carry)"
         set carry "$carry * $level($i)"
     }
 
-    # flop inputs of the next count
+    # Hold the next count on a capacitor, 10 mV a count. Every node of the sequencer is a
+    # capacitor charged by a current source, because chained voltage-type B sources made
+    # KLU's Newton iterations crawl in the walk deck, at 3.5 ps steps from the supply ramp on.
+    append text "Blaunch_next 0 launch_next I=0.33m * (0.01 * ([join $sum " + "] + $step) - v(launch_next))\n"
+    append text "Claunch_next launch_next 0 10f\n"
+
+    # flop inputs of the next count, as sums of steps
     for {set line 0} {$line < 8} {incr line} {
-        append text "Blaunch_dn$line launch_dn$line 0 V=$vdd * pwl(v(launch_next),"
-        append text "[lane::wrap [lane::launch_column $rows $line]])\n"
+        lassign [lane::launch_changes $rows $line] first changes
+        set terms [list $first]
+        foreach change $changes {
+            lassign $change count sign
+            lappend terms "[expr {$sign > 0 ? "+" : "-"}] launch_step(100 * v(launch_next) - $count)"
+        }
+        set input(launch_d$line) "$vdd * ([join $terms " "])"
     }
 
     # Latch pairs of the count and of the flop inputs
     set pairs {}
-    for {set i 0} {$i < $width} {incr i} { lappend pairs launch_cn$i launch_c$i 0 }
-    for {set line 0} {$line < 8} {incr line} {
-        lappend pairs launch_dn$line launch_d$line [lindex $rows 0 $line]
-    }
-    foreach {input output value} $pairs {
+    for {set i 0} {$i < $width} {incr i} { lappend pairs launch_c$i 0 }
+    for {set line 0} {$line < 8} {incr line} { lappend pairs launch_d$line [lindex $rows 0 $line] }
+    foreach {output value} $pairs {
         set r [expr {$value * $vdd}]
-        foreach stage {master slave} node [list ${output}_m $output] from [list $input ${output}_m] {
-            set track "$open($stage) * (v($from) - v($node))"
+        foreach stage {master slave} node [list ${output}_m $output] from [list $input($output) "v(${output}_m)"] {
+            set track "$open($stage) * ($from - v($node))"
             set keep "(1 - $open($stage)) * ($vdd * launch_hi(v($node)) - v($node))"
             append text "B$node 0 $node I=0.33m * ((1 - $reset) * ($track + $keep) + $reset * ($r - v($node)))\n"
             append text "C$node $node 0 10f\n"
         }
     }
-    return $text
+    return [lane::wrap_lines $text]
 }
 
 # Bench flops that launch the code bus from clk250, as the logic does. The sequencer is bench

@@ -331,27 +331,21 @@ def test_read_states_refuses_a_garbled_table(tmp_path, text, message):
     assert tcl_failing(f"lane::read_states {{{tmp_path / 'none.txt'}}}").returncode != 0
 
 
-def pwl_pairs(text):
-    values = [float(x) for x in text.replace(",", " ").split()]
-    return list(zip(values[0::2], values[1::2]))
-
-
-def test_launch_column_known_answer():
-    print("column of bits 0 1 1 0 1: each run flat 0.3 either side, the ends one count beyond")
+def test_launch_changes_known_answer():
+    print("line 0 of bits 0 1 1 0 1 rises between states 0 and 1, falls after 2, rises after 3; line 3 never moves")
     rows = "{" + " ".join("{" + " ".join([str(b)] + ["0"] * 7) + "}" for b in (0, 1, 1, 0, 1)) + "}"
-    result = tcl(f"puts [lane::launch_column {rows} 0]; puts [lane::launch_column {rows} 3]")
+    result = tcl(f"puts [lane::launch_changes {rows} 0]; puts [lane::launch_changes {rows} 3]")
     assert result.returncode == 0, result.stderr
     line0, line3 = result.stdout.splitlines()
-    assert pwl_pairs(line0) == [(-1.0, 0), (0.3, 0), (0.7, 1), (2.3, 1), (2.7, 0), (3.3, 0), (3.7, 1), (5.0, 1)]
-    assert pwl_pairs(line3) == [(-1.0, 0), (5.0, 0)]
-    assert not line0.rstrip().endswith(",")
+    assert line0 == "0 {{0.5 1} {2.5 -1} {3.5 1}}"
+    assert line3 == "0 {}"
 
 
-def test_launch_column_single_state():
-    print("one state: a flat line from -1 to 1")
-    result = tcl("puts [lane::launch_column {{1 0 0 0 0 0 0 1}} 7]")
+def test_launch_changes_from_a_high_start():
+    print("line 7 of bits 1 1 0: high in state 0, one fall between states 1 and 2")
+    result = tcl("puts [lane::launch_changes {{0 0 0 0 0 0 0 1} {0 0 0 0 0 0 0 1} {0 0 0 0 0 0 0 0}} 7]")
     assert result.returncode == 0, result.stderr
-    assert pwl_pairs(result.stdout) == [(-1.0, 1), (1.0, 1)]
+    assert result.stdout.strip() == "1 {{1.5 -1}}"
 
 
 def test_launch_bus_keeps_the_logic_path_and_no_xspice(tmp_path):
@@ -383,7 +377,7 @@ set text "* launch sequencer\n"
 append text "Vclk clk_src 0 pulse(0 1.2 1.3n 50p 50p 1.95n 4n)\nRclk clk_src clk250 50\nCclk clk250 0 20f\n"
 append text "Vrst rst_n 0 pwl(0 0 {release}n 0 {release + 0.05}n 1.2)\n"
 append text [lane::launch_sequencer [lane::read_states {{{tmp_path / 'states.txt'}}}] clk250 rst_n]
-append text ".tran 10p {stop}n uic\n.control\nrun\nset wr_vecnames\nset wr_singlescale\n"
+append text ".options klu\n.tran 10p {stop}n uic\n.control\nrun\nrusage all\nset wr_vecnames\nset wr_singlescale\n"
 append text "wrdata sequencer.dat v(clk250) {probes}\n.endc\n.end\n"
 lane::write_file {{{tmp_path / 'sequencer.sp'}}} $text""")
     assert result.returncode == 0, result.stderr
@@ -391,6 +385,11 @@ lane::write_file {{{tmp_path / 'sequencer.sp'}}} $text""")
     assert run.returncode == 0, run.stdout + run.stderr
     assert "rror" not in run.stdout + run.stderr
     data = np.loadtxt(tmp_path / "sequencer.dat", skiprows=1)
+    points = int(re.search(r"^Accepted timepoints\s*=\s*(\d+)", run.stdout, re.M).group(1))
+    print(f"{points} accepted time points for {stop:.1f} ns at steps of at most 10 ps")
+    # The step stays at its 10 ps cap, because a sequencer that cuts it costs the benches'
+    # whole decks.
+    assert points < 1.05 * stop / 0.01
     return data[:, 0] * 1e9, data[:, 1], data[:, 2:]
 
 
