@@ -348,6 +348,20 @@ def test_launch_changes_from_a_high_start():
     assert result.stdout.strip() == "1 {{1.5 -1}}"
 
 
+def test_wrap_lines_keeps_every_word():
+    print("a 200-character B-source line is cut into continuation lines, a short line is kept")
+    long_line = "Bx 0 x I=" + " + ".join(f"tanh(v(n{i}))" for i in range(20))
+    result = tcl(f"puts -nonewline [lane::wrap_lines \"{long_line}\\nCx x 0 10f\\n\"]")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[-1] == "Cx x 0 10f"
+    wrapped = lines[:-1]
+    assert len(wrapped) > 2
+    assert all(line.startswith("+") for line in wrapped[1:])
+    assert all(len(line) < 110 for line in wrapped)
+    assert " ".join(line.lstrip("+").strip() for line in wrapped).split() == long_line.split()
+
+
 def test_launch_bus_keeps_the_logic_path_and_no_xspice(tmp_path):
     print("launch deck: sequencer from B sources, five clock buffers, eight kit flops, a buffer and route per pin")
     result = tcl(f"lane::launch_states {{{tmp_path / 's.txt'}}} {{0 1 2}}\n"
