@@ -203,6 +203,20 @@ proc lane::phases {prefix} {
     return $text
 }
 
+# Wrap every line of a deck text that runs past 90 characters into continuation lines
+proc lane::wrap_lines {text} {
+    set out ""
+    foreach line [split [string trimright $text "\n"] "\n"] {
+        if {[string length $line] > 90} {
+            set words [split $line " "]
+            set line [lindex $words 0]
+            append line [lane::wrap [join [lrange $words 1 end] " "]]
+        }
+        append out "$line\n"
+    }
+    return $out
+}
+
 # Bench-side inverter that drives one bus line from a list of {time level} events, the first
 # at time 0
 proc lane::bus_driver_at {name net events} {
@@ -272,45 +286,146 @@ proc lane::child_cpu_seconds {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
 }
 
-# Write the bench state machine's table: state k presents the bus bits of codes(k) and steps
-# to state k+1 at each clk250 rise, then holds at the last code. Bits that reset high (m3 at
-# code 0) are stored inverted, because their flop drives the pin from Q_N.
+# Write the launch's state table: row k holds the flop inputs for codes(k), which the flops
+# take at the k-th clk250 rise after reset, and the last row holds from then on. Bits that
+# reset high (m3 at code 0) are stored inverted, because their flop drives the pin from Q_N.
 proc lane::launch_states {path codes} {
+    if {[llength $codes] == 0} { error "launch: the code sequence is empty" }
     set reset [lane::bus_bits 0]
-    set text "* code sequence, one state per clk250 cycle\n"
-    set last [expr {[llength $codes] - 1}]
-    for {set k 0} {$k <= $last} {incr k} {
-        set bits {}
-        foreach bit [lane::bus_bits [lindex $codes $k]] r $reset {
-            lappend bits "[expr {$bit ^ $r}]s"
+    set text "* flop inputs, one state per clk250 cycle\n"
+    set k 0
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "launch: '$code' is not a code from 0 to 31"
         }
-        append text "$k [join $bits " "] 0 -> [expr {min($k + 1, $last)}]\n"
+        set bits {}
+        foreach bit [lane::bus_bits $code] r $reset { lappend bits [expr {$bit ^ $r}] }
+        append text "$k [join $bits " "]\n"
+        incr k
     }
     lane::write_file $path $text
 }
 
-# Bench flops that launch the code bus from clk250, as the logic does. The state machine is
-# bench stimulus. It moves the flops' D inputs 2 ns after each clk250 rise, half a cycle from
-# either edge, so every code change reaches the pins only through a flop. Each bus is a list of eight pin nets.
-proc lane::launch_bus {state_file clock rst_n supply buses} {
+# Read a state table back as a list of rows of eight bits, in state order
+proc lane::read_states {path} {
+    set rows {}
+    foreach line [split [lane::read_file $path] "\n"] {
+        if {[string match "\\**" $line] || [string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 9 || [lindex $fields 0] ne [llength $rows]} {
+            error "launch: $path: '$line' is not state [llength $rows] with eight bits"
+        }
+        foreach bit [lrange $fields 1 end] {
+            if {$bit ne "0" && $bit ne "1"} { error "launch: $path: bit '$bit' in state [llength $rows]" }
+        }
+        lappend rows [lrange $fields 1 end]
+    }
+    if {[llength $rows] == 0} { error "launch: $path holds no state" }
+    return $rows
+}
+
+# One flop input against the count: its level in state 0 and the counts halfway between two
+# states where it changes, each with the sign of its change
+proc lane::launch_changes {rows line} {
+    set first [lindex $rows 0 $line]
+    set changes {}
+    set previous $first
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        set bit [lindex $rows $k $line]
+        if {$bit != $previous} { lappend changes [list [expr {$k - 0.5}] [expr {$bit - $previous}]] }
+        set previous $bit
+    }
+    return [list $first $changes]
+}
+
+# Bench sequencer for the launch flops' inputs, from B sources, because any XSPICE device in
+# the deck costs ngspice about half of its time steps. It counts clk250 cycles in binary in
+# master-slave latches, masters open while clk250 is high and slaves while it is low, each
+# holding by its own keeper when closed. Each flop input has a latch pair of its own, whose
+# master reads the input of the next count from the state table, so the inputs move once a
+# cycle, on the clk250 fall. The count steps at each rise seen with rst_n high and stops at
+# the last state. Reset holds every latch at state 0.
+proc lane::launch_sequencer {rows clock rst_n} {
     variable vdd
+    set last [expr {[llength $rows] - 1}]
+    set width 1
+    while {(1 << $width) <= $last} { incr width }
+
+    # levels as fractions of one
+    set band [format %.4f [expr {0.025 * $vdd}]]
+    set text ".func launch_at(x, t) {0.5 * (1 + tanh((x - t) / $band))}\n"
+    append text ".func launch_hi(x) {launch_at(x, [expr {0.5 * $vdd}])}\n"
+    append text ".func launch_xor(a, b) {a + b - 2 * a * b}\n"
+    append text ".func launch_step(x) {0.5 * (1 + tanh(x / 0.05))}\n"
+    set reset "(1 - launch_hi(v($rst_n)))"
+    set open(master) "launch_at(v($clock), [expr {0.7 * $vdd}])"
+    set open(slave) "(1 - launch_at(v($clock), [expr {0.3 * $vdd}]))"
+
+    # Arm the count while clk250 is low after the release, so that a release within a high
+    # phase waits for the next rise, as a flop would
+    append text "Blaunch_arm 0 launch_arm I=0.33m * ((1 - $reset) * ($open(slave) * ($vdd - v(launch_arm))"
+    append text " + (1 - $open(slave)) * ($vdd * launch_hi(v(launch_arm)) - v(launch_arm))) - $reset * v(launch_arm))\n"
+    append text "Claunch_arm launch_arm 0 10f\n"
+
+    # Step the count unless it is at the last state
+    set match {}
+    set sum {}
+    for {set i 0} {$i < $width} {incr i} {
+        set level($i) "launch_hi(v(launch_c$i))"
+        if {($last >> $i) & 1} {
+            lappend match $level($i)
+        } else {
+            lappend match "(1 - $level($i))"
+        }
+        lappend sum "[expr {1 << $i}] * $level($i)"
+    }
+    set step "launch_hi(v(launch_arm)) * (1 - [join $match " * "])"
+    set carry $step
+    for {set i 0} {$i < $width} {incr i} {
+        set input(launch_c$i) "$vdd * launch_xor($level($i), $carry)"
+        set carry "$carry * $level($i)"
+    }
+
+    # Hold the next count on a capacitor, 10 mV a count. Every node of the sequencer is a
+    # capacitor charged by a current source, because chained voltage-type B sources made
+    # KLU's Newton iterations crawl in the walk deck, at 3.5 ps steps from the supply ramp on.
+    append text "Blaunch_next 0 launch_next I=0.33m * (0.01 * ([join $sum " + "] + $step) - v(launch_next))\n"
+    append text "Claunch_next launch_next 0 10f\n"
+
+    # flop inputs of the next count, as sums of steps
+    for {set line 0} {$line < 8} {incr line} {
+        lassign [lane::launch_changes $rows $line] first changes
+        set terms [list $first]
+        foreach change $changes {
+            lassign $change count sign
+            lappend terms "[expr {$sign > 0 ? "+" : "-"}] launch_step(100 * v(launch_next) - $count)"
+        }
+        set input(launch_d$line) "$vdd * ([join $terms " "])"
+    }
+
+    # Latch pairs of the count and of the flop inputs
+    set pairs {}
+    for {set i 0} {$i < $width} {incr i} { lappend pairs launch_c$i 0 }
+    for {set line 0} {$line < 8} {incr line} { lappend pairs launch_d$line [lindex $rows 0 $line] }
+    foreach {output value} $pairs {
+        set r [expr {$value * $vdd}]
+        foreach stage {master slave} node [list ${output}_m $output] from [list $input($output) "v(${output}_m)"] {
+            set track "$open($stage) * ($from - v($node))"
+            set keep "(1 - $open($stage)) * ($vdd * launch_hi(v($node)) - v($node))"
+            append text "B$node 0 $node I=0.33m * ((1 - $reset) * ($track + $keep) + $reset * ($r - v($node)))\n"
+            append text "C$node $node 0 10f\n"
+        }
+    }
+    return [lane::wrap_lines $text]
+}
+
+# Bench flops that launch the code bus from clk250, as the logic does. The sequencer is bench
+# stimulus. It moves the flops' inputs on the clk250 fall, half a cycle from either rise, so
+# every code change reaches the pins only through a flop. Each bus is a list of eight pin nets.
+proc lane::launch_bus {state_file clock rst_n supply buses} {
     set reset [lane::bus_bits 0]
     set text "* code bus launch\n"
-    append text "Vlaunch_zero launch_zero 0 0\n"
-    append text "Alaunch_in \[$clock $rst_n launch_zero\] \[launch_dclk launch_drst_n launch_dzero\] launch_adc\n"
-    append text "Alaunch_rst launch_drst_n launch_drst launch_inv\n"
-    set states {}
-    set dnodes {}
-    for {set i 0} {$i < 8} {incr i} {
-        lappend states launch_s$i
-        lappend dnodes launch_d$i
-    }
-    append text "Alaunch_fsm \[launch_dzero\] launch_dclk launch_drst \[$states\] launch_fsm\n"
-    append text "Alaunch_out \[$states\] \[$dnodes\] launch_dac\n"
-    append text ".model launch_adc adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=1e-12 fall_delay=1e-12)\n"
-    append text ".model launch_inv d_inverter(rise_delay=1e-11 fall_delay=1e-11)\n"
-    append text ".model launch_fsm d_state(clk_delay=2e-9 reset_delay=1e-11 state_file=\"$state_file\" reset_state=0)\n"
-    append text ".model launch_dac dac_bridge(out_low=0 out_high=$vdd t_rise=1e-10 t_fall=1e-10)\n"
+    append text [lane::launch_sequencer [lane::read_states $state_file] $clock $rst_n]
 
     # Clock tree of five buffer levels, as the routed logic has
     set node $clock
@@ -411,7 +526,7 @@ proc lane::code_of_bits {bits} {
 # within guard ps of a clk250 rise, every cycle shows the scheduled code at every bus, and
 # no cycle takes two codes or misses a step. The first scheduled cycle is the one that starts
 # at the first clk250 rise after reset, or the next one when the release came too close to
-# that rise for the state machine to see it. Raises an error on any fault, and returns the
+# that rise for the sequencer to see it. Raises an error on any fault, and returns the
 # figures of the launch.
 proc lane::check_launch {table level codes clock rst_n dnodes buses {guard 200.0}} {
     set times [lane::column $table time]
