@@ -274,9 +274,7 @@ foreach group {den don een eon} {
 }
 set clocks "v(xfe.ckd) v(xfe.cke) v(xfe.xpid.xd.trim) v(xfe.xpie.xd.trim)"
 # Factor with KLU and keep only the vectors written out. Keep trtol at 7: at 10 the
-# divider's dynamic nodes came out wrong at ff and clk250 lost edges. The launch's XSPICE
-# devices make ngspice drop trtol to 1 for the whole deck unless xtrtol is set, which more
-# than doubled the lane's time points and Newton iterations.
+# divider's dynamic nodes came out wrong at ff and clk250 lost edges.
 set bus_vectors "v(clk250) v(rst_n) $launch_nodes v(xfe.ckd) v(xfe.xpid.xd.trim) v(xfe.xpie.xd.trim)"
 foreach pins $lane_buses {
     foreach pin $pins { append bus_vectors " v($pin)" }
@@ -284,7 +282,7 @@ foreach pins $lane_buses {
 set control ".save v(xfe.sp) v(xfe.sn) $digital $clocks i(vvdda) i(vvddc) i(vvddd)\n"
 append control ".save $bus_vectors\n"
 append control ".tran 5p [format %.4e $stop] 0 40p\n"
-append control ".control\nset xtrtol=7\nrun\n"
+append control ".control\nrun\n"
 append control "wrdata lane_slicer.txt v(xfe.sp)-v(xfe.sn)\n"
 append control "wrdata lane_digital.txt $digital\n"
 append control "wrdata lane_clocks.txt $clocks\n"

@@ -419,7 +419,17 @@ The first toggle's keeper (0.6 um PMOS gated by h1) stays on while y evaluates, 
 XSPICE devices doubling the walk's cost
 ---------------------------------------
 
-The first clk250-synchronous launch of the walk's bus used the state machine and DAC bridge of the shift walk's launch. It took the walk at tt from 9,198 to 14,092 accepted time points with 6,405 rejected, and from 43,865 to 82,126 Newton iterations. One adc_bridge on a grounded node with nothing connected did the same on a 40 ns deck (3,318 accepted and 1,513 rejected points against 2,051 and 48), so any XSPICE event device costs ngspice 45 about half of its steps here. The inl and table walks now step their bus from a state machine of B sources on clk250, which costs nothing measurable (2,040 accepted and 48 rejected points on the same 40 ns). The shift walk still launches through the XSPICE state machine.
+The first clk250-synchronous launch of the walk's bus used the state machine and DAC bridge of the shift walk's launch. It took the walk at tt from 9,198 to 14,092 accepted time points with 6,405 rejected, and from 43,865 to 82,126 Newton iterations. One adc_bridge on a grounded node with nothing connected did the same on a 40 ns deck (3,318 accepted and 1,513 rejected points against 2,051 and 48), so any XSPICE event device costs ngspice 45 about half of its steps here. The inl and table walks now step their bus from a state machine of B sources on clk250, which costs nothing measurable (2,040 accepted and 48 rejected points on the same 40 ns). The XSPICE devices had made ngspice run the whole deck at trtol 1 ("Reducing trtol to 1 for xspice 'A' devices" in its log), which accounts for most of their cost. The shift walk and the lane now launch their bus through the same kit flip-flops, clock tree and output buffers as before, with the flops' inputs stepped by a sequencer of B sources. pi_shift at ss took 19,562 accepted and 1 rejected time point and 82,646 Newton iterations against 22,832, 6,642 and 115,684, and at ff 96,047 iterations against 202,639, with every figure within 2 ps, and within 0.7 ps when the new deck is run at trtol 1.
+
+Launch sequencer on chained voltage-type B sources
+--------------------------------------------------
+
+The first sequencer for the launch flops read each flop input from a voltage-type B source of the cycle count, itself the output of another voltage-type B source. In the shift walk at ss the time step then fell to a steady 3.5 ps after the supply ramp, and 2 ns of the deck took more than 100 CPU s against 2.5 s. A source that read the count, even as zero times it, was enough, and the same deck without KLU ran normally, so the branch equations of those sources under KLU were the cause. Every node of the sequencer is now a capacitor charged by a current-type B source, with no branch equation.
+
+Lane time step collapsing at tt with the XSPICE launch
+------------------------------------------------------
+
+With the XSPICE launch and the corrector's lead capacitor, the lane at tt stopped at 66.2 ns with its time step too small at an ESD diode of the termination, in a run outside CI. The same deck before the lead capacitor ran through, and with the B-source launch the lane with the lead capacitor ran past that point as well. The cause was not pinned down further.
 
 Lane cost with the launched bus
 -------------------------------

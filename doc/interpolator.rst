@@ -43,7 +43,7 @@ The new code must also reach the latch inputs early enough. It is taken by rank 
 Retiming
 --------
 
-Rank A is a static master-slave flip-flop on a buffered copy of the retime clock, so a bit that arrives with the clock regenerates in the master's cross-coupled pair until rank B takes it a period later. The Gray pairs are predecoded between the ranks, where a whole period is available, and rank B holds the eight predecoded lines and the four mux bits. Rank B's dynamic outputs drive the NOR gates of the select decode, which float only while the retime clock is low and the lines are steady. Rank B and the line latches reset to code 0. Rank A has no reset, because the logic holds the bus at code 0 while reset is asserted.
+Rank A is a static master-slave flip-flop whose clock is gated by the bus enable, so it closes only on one retime cycle in four, about 3 ns after clk250 rose, when the bus has long settled. On the other cycles its master stays open and its slave holds. The divider gives the enable, active low, as a NAND of h1 and clk250b for the CKD period in which h1 is high and clk250 low. The retiming cell latches it while its retime clock is low and gates rank A's clock buffer with the latched value, which also leaves the cell as enq. The edge interpolator's cell takes the data cell's enq, which holds through the data retime clock's high phase, where the edge retime clock rises. While reset is asserted the enable is forced on, because rank A has no reset and must follow the bus, which the logic holds at code 0. The Gray pairs are predecoded between the ranks, where a whole period is available, and rank B, which runs on every retime cycle, holds the eight predecoded lines and the four mux bits. Rank B's dynamic outputs drive the NOR gates of the select decode, which float only while the retime clock is low and the lines are steady. Rank B and the line latches reset to code 0.
 
 Slot edges
 ----------
@@ -106,9 +106,9 @@ Clock phase and code timing
 
 The odd slicers fire on the rise of CKDB and CKEB, so what the odd samples need is the time from CKD's rise to CKDB's rise, 500 ps within 10 ps. CKDB drives the odd slicer, two first captures and every shift stage of the four deserialisers, about three times CKD's gate, so a balance cell (24 um of NMOS and 20 um of PMOS gate) sits on CKD inside the clock-load subcircuit, and the clock driver's two output stages are equal. The walk decks that feed the model and the lane instantiate that subcircuit, and the walk prints the half-rate phase error of the worst code for each pair. The model places the odd bits at CKDB's and CKEB's measured rise.
 
-The code bus leaves clk250 flip-flops, and clk250 is divided from CKD, which shares its selector output with the retime clock, so every code change reaches rank A at one phase fixed at each corner. The retime bench drives a clock driver, divides its CKD through the real divider on the lane's pin loads, launches a bus bit from a kit flip-flop through 30 fF of route and times its arrival at rank A against the retime clock, with rank A's setup and hold requirements taken from its own offset sweep. The MTBF behind the resolution row assumes that code changes reach rank A spread evenly over the 1 ns retime period, 9.6 million times a second. In the chip every change arrives at one phase at each corner, so that figure holds only where the phase clears rank A's setup and hold by the margins below.
+The code bus leaves clk250 flip-flops, and clk250 is divided from CKD, so every code change reaches the interpolators at one phase for each corner. That phase moved about 650 ps across the corners (Design failures, "Code bus arrival moving with the corner"), so rank A takes the bus on a cycle instead (see "Retiming"). The retime bench drives the data and edge clock drivers 250 ps apart, divides CKD through the real divider on the lane's pin loads, and launches an early bus (a kit flip-flop and 30 fF of route) and a late one (the same flip-flop through a kit RC and buffer, settled 1.2 to 2.3 ns after clk250). It times both against rank A's enabled clock edge in both cells, with rank A's setup and hold requirements taken at its clock pin from the bench's own offset sweep, times the enable at each cell's latch, and counts rank A's clocks, which must come on one retime cycle in four. The synchroniser's resolution figure is still printed. It assumes that code changes reach rank A spread evenly over the retime period, which the enable now prevents.
 
-The shift walk launches the bus from its own clk250 through five clock-tree buffers, kit flip-flops and output buffers, one code per clk250 cycle as the logic steps: up through all eight window moves, down through all eight, then eight up and down pairs across the boundary between windows 0 and 1.
+Every walk launches its bus from its own clk250, one code per clk250 cycle, as the logic steps. The shift walk and the lane do it as the logic does, through five clock-tree buffers, kit flip-flops and output buffers, with the flops' inputs stepped by a sequencer of B sources. The shift walk goes up through all eight window moves, down through all eight, then through eight up and down pairs across the boundary between windows 0 and 1. The inl and table walks step their bus through bench inverters from a state machine of B sources, and measure each code on its third and fourth edges, because after a window move the output settles over about three periods (at ss the first edge is up to 12.8 ps late and the first high phase 16 ps short). A code launched on a clk250 rise reaches CKD 4.9 to 5.1 ns later at ss, on the sixth CKD rise, and the model places it at the second clk250 boundary after its launch, one CKD period early (``model_code_timing`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
