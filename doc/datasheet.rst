@@ -455,7 +455,7 @@ The register bus is synchronous to clk250, which the slice drives out so that yo
      - 0x4a52
      - Identification.
 
-The loop takes one update per clk250 cycle (8 UI). Each word is voted on the eight transitions it holds, in the order eon[i], den[i], een[i], don[i], with eon[0] after don[3] of the word before. An early transition count above the late count is UP (code + 1, the clock 31.25 ps later), the reverse is DN, and a tie holds. A word taken at one rising edge is voted at the next, moves the phase accumulator at the one after, and reaches the bus one edge later again. With the front end's word leaving the deserialisers one cycle after its samples, the earliest decision of a word reaches the interpolator's bus within five clk250 cycles. The accumulator adds the proportional step (at most 1/8 code) and the integral path. The integral path stops growing once it passes 0.125 code per update, so it ends at most one integral step beyond that (about 1,000 ppm, against 0.0384 code per update for 300 ppm). The gains are taken one update before they act. A limiter holds every update to one code, and the forced modes ask for two, so forced UP and DN move exactly one code per update and a forced code is reached by a walk of one code per update the shorter way round. The forced modes clear the integral path. Both buses carry the same code from clk250 flip-flops, and reset puts code 0 on both (dg 0, dm 8, eg 0, em 8).
+The loop takes one update per clk250 cycle (8 UI). Each word is voted on the eight transitions it holds, in the order eon[i], den[i], een[i], don[i], with eon[0] after don[3] of the word before. An early transition count above the late count is UP (code + 1, the clock 31.25 ps later), the reverse is DN, and a tie holds. A word taken at one rising edge is voted at the next, moves the phase accumulator at the one after, and reaches the bus one edge later again. With the front end's word leaving the deserialisers one cycle after its samples, the earliest decision of a word reaches the interpolator's bus within five clk250 cycles. The retiming takes the bus on the retime cycle about 3 ns after the clk250 rise that launched it, and the new code reaches CKD 4.9 to 5.1 ns after that rise (lane at ss outside CI, on the enable cells). The accumulator adds the proportional step (at most 1/8 code) and the integral path. The integral path stops growing once it passes 0.125 code per update, so it ends at most one integral step beyond that (about 1,000 ppm, against 0.0384 code per update for 300 ppm). The gains are taken one update before they act. A limiter holds every update to one code, and the forced modes ask for two, so forced UP and DN move exactly one code per update and a forced code is reached by a walk of one code per update the shorter way round. The forced modes clear the integral path. Both buses carry the same code from clk250 flip-flops, and reset puts code 0 on both (dg 0, dm 8, eg 0, em 8).
 
 The sequencer leaves reset for the bias wait, which ends after at least 256 cycles once 64 cycles have shown data transitions. It then acquires for ACQUIRE_CYCLES updates, and tracks until a window of 256 updates holds at least 128 votes with a net vote within 64. With the checker on, it then waits for PRBS sync and runs. A forced mode holds it in the forced state, and returning the mode to track restarts acquisition.
 
