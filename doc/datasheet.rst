@@ -45,7 +45,7 @@ The pads are terminated in 2 x 50 ohm of rppd to a centre tap that rx_bias holds
 Block figures
 -------------
 
-All figures come from one run of ``.ci/run`` on a clean clone of commit 15323a6, except the slicer's clock to output at ss and ff, which comes from the slicer bench at those corners, run while the slicer was designed. The interpolator rows are on the extracted blending stages, and the other rows on the schematics.
+All figures come from one run of ``.ci/run`` on a clean clone of commit 33f8c82, except the slicer's clock to output at ss and ff, which comes from the slicer bench at those corners, run while the slicer was designed. The interpolator rows are on the extracted blending stages, and the other rows on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -91,53 +91,53 @@ All figures come from one run of ``.ci/run`` on a clean clone of commit 15323a6,
      - 161
      - 313
    * - Deserialiser load-rank setup margin (ps)
-     - 461
-     - 456
-     - 464
+     - 489
+     - 494
+     - 484
    * - Interpolator INL (ps)
-     - 7.6
-     - 11.8
-     - 7.8
+     - 7.0
+     - 6.9
+     - 5.4
    * - Interpolator smallest and largest step (ps)
-     - 19.7 / 40.2
-     - 14.8 / 48.4
-     - 20.9 / 43.0
+     - 21.8 / 40.5
+     - 22.6 / 43.5
+     - 24.1 / 40.4
    * - INL(c+8) - INL(c), worst (ps)
-     - 4.6
-     - 9.7
-     - 3.5
+     - 4.7
+     - 8.1
+     - 3.0
    * - Delay from P0 to the slicer clock at code 0 (ps)
-     - 941
-     - 1304
-     - 682
+     - 969
+     - 1331
+     - 704
    * - CKD and CKDB duty cycle, corrector closed (%)
-     - 49.6 / 49.9
-     - 46.9 / 51.6
-     - 49.7 / 50.1
+     - 50.1 / 50.3
+     - 49.6 / 50.5
+     - 50.0 / 50.6
    * - CKE and CKEB duty cycle, corrector closed (%)
-     - 49.3 / 49.8
-     - 48.0 / 50.1
-     - 49.5 / 49.9
+     - 49.6 / 49.8
+     - 48.9 / 49.5
+     - 49.5 / 50.0
    * - Select and mux lines move after the selected clock (ps)
-     - 621 to 735
-     - 749 to 889
-     - 594 to 696
-   * - Longest and shortest period, forced UP and DN (ps)
-     - 1046.4 / 963.4
-     - 1054.6 / 961.1
-     - 1045.3 / 961.4
-   * - Narrowest pulse, forced UP and DN (ps)
-     - 454.1
-     - 437.9
-     - 459.0
+     - 634 to 782
+     - 770 to 903
+     - 604 to 729
+   * - Longest and shortest period, bus stepped from clk250 at the logic's rate (ps)
+     - 1039.6 / 957.2
+     - 1044.2 / 957.4
+     - 1041.0 / 958.3
+   * - Narrowest pulse, same walk (ps)
+     - 454.9
+     - 446.6
+     - 456.2
    * - Interpolator walk bench power, eight phase buffers and both interpolators (mW)
-     - 5.02
-     - 4.07
-     - 6.13
+     - 5.09
+     - 4.13
+     - 6.24
 
-The slicer offset over 30 fixed-seed mismatch samples at tt has a mean of -0.19 mV and a sigma of 6.18 mV. Over 10 fixed-seed samples at tt the interpolator INL is 23.0 ps at worst, with a smallest step of 12.9 ps and a largest of 60.0 ps, and CKD's duty spans 48.4 to 50.5% and CKE's 47.1 to 50.5%.
+The slicer offset over 30 fixed-seed mismatch samples at tt has a mean of -0.19 mV and a sigma of 6.18 mV. Over 10 fixed-seed samples at tt the interpolator INL is 19.8 ps at worst, with a smallest step of 17.0 ps and a largest of 56.8 ps, and CKD's duty spans 48.7 to 51.0% and CKE's 48.8 to 51.5%.
 
-The clocks' half-rate phase (CKDB's rise less CKD's rise less 500 ps, worst code) is -24.4 ps for the data pair and -19.1 ps for the edge pair at ss, against +/-10 ps (met at tt and ff in the .ci/run of efbd1ae), and the code bus from the chip's clk250 launch reaches rank A with 386.1 ps of setup and 434.6 ps of hold margin at ss, against 100 ps each, but only 56.7 ps of hold at tt and 61.9 ps of setup at ff. With the bus launched from clk250 one code per cycle, the shift walk at ss gives a longest period of 1,044.6 ps, a shortest of 957.7 ps and a narrowest pulse of 447.0 ps. These ss figures come from ``signoff sim`` runs on commit 43cdeab outside CI, on the extracted blending stages. The MTBF behind the resolution row assumes code changes spread evenly over the retime period, which the chip's fixed launch phase does not give. The Phase interpolator document, section "Clock phase and code timing", gives every corner with the run behind each figure.
+The clocks' half-rate phase (CKDB's rise less CKD's rise less 500 ps, worst code) is -8.1, -23.7 and -8.5 ps for the data pair and -5.7, -17.9 and -7.6 ps for the edge pair at tt, ss and ff, against +/-10 ps, and over the ten samples at tt it spans -39.3 to +21.2 ps and -33.9 to +45.8 ps. The code bus, launched from the chip's clk250 and taken by rank A only on the retime cycle that the divider's enable chooses, about 3 ns after that clk250 rise, reaches rank A with at least 1,280.8, 371.3 and 1,787.4 ps of setup and 941.9, 1,376.2 and 833.6 ps of hold margin at tt, ss and ff, against 100 ps each, for buses settled from 0.2 to 2.3 ns after clk250. The enable reaches the retiming cells' latches with at least 316.3 ps of setup and 341.1 ps of hold. With the bus stepped from clk250 one code per cycle, through all eight window moves up and down and eight dithered pairs across a window boundary, the longest period is 1,044.2 ps at worst (ss) and the narrowest pulse 446.6 ps. These figures come from the same CI run, on the extracted blending stages and the other cells as schematics. The MTBF behind the resolution row (an MTBF of about 1,000 years at a ratio of 36) assumes code changes that reach rank A spread evenly over the retime period; with the enable, the bus settles at least 371 ps before rank A's setup at every corner in the retime bench, so in the chip a code change reaches rank A inside its aperture only if its launch or its wire is later than the bench's late bus. The Phase interpolator document, section "Clock phase and code timing", gives every corner with the run behind each figure.
 
 Blending stages layout
 ----------------------
@@ -184,21 +184,21 @@ These figures come from the model bench of the same CI run, which measures the b
      - ss
      - ff
    * - Opening at an estimated 1e-12 (UI)
-     - 0.567
-     - 0.431
-     - 0.628
+     - 0.549
+     - 0.445
+     - 0.615
    * - Data margin (UI)
-     - 0.243
-     - 0.183
-     - 0.288
+     - 0.203
+     - 0.131
+     - 0.255
    * - Opening with the sampling phase fixed (UI)
      - 0.812
      - 0.764
      - 0.843
    * - Lock time of the RTL, worst of codes 0, 8, 16 and 24 (UI)
-     - 696
-     - 184
-     - 280
+     - 656
+     - 752
+     - 264
    * - Code the RTL settled on from code 0
      - 8
      - 30
@@ -208,14 +208,14 @@ These figures come from the model bench of the same CI run, which measures the b
      - 0.79
      - 0.63
    * - CPU time of the model bench, its own process and every child (s)
-     - 622
-     - 573
-     - 650
+     - 616
+     - 544
+     - 690
 
 Lane
 ----
 
-Every column comes from the lanes of the same CI run. The correctors' preset held at ss, where the lane held its reset for 3 ns. At tt and ff it was lost, so those lanes held their reset for 30 ns.
+Every column comes from the lanes of the same CI run. No corner found its operating point, so the correctors' preset was lost at every corner and each lane held its reset for 30 ns.
 
 .. list-table::
    :header-rows: 1
@@ -229,46 +229,46 @@ Every column comes from the lanes of the same CI run. The correctors' preset hel
      - 30, 26
      - 0, 28
    * - Bits simulated
-     - 425
-     - 376
-     - 425
+     - 489
+     - 505
+     - 489
    * - PRBS7 bits compared / errors
      - 264 / 0
      - 264 / 0
      - 264 / 0
    * - Eye height at the slicer input, transistors / model (mVppd)
-     - 367 / 358
-     - 392 / 382
-     - 350 / 349
+     - 368 / 358
+     - 391 / 382
+     - 352 / 349
    * - Eye width at the slicer input, transistors / model (UI)
-     - 0.839 / 0.843
-     - 0.784 / 0.794
-     - 0.866 / 0.874
+     - 0.841 / 0.843
+     - 0.789 / 0.794
+     - 0.864 / 0.874
    * - Net RTL vote on the words three and four codes early (words)
      - +3 (3)
      - +3 (3)
      - +3 (3)
    * - Energy per bit, vdda, vddc and vddd (pJ/bit)
-     - 4.02
-     - 3.38
-     - 4.77
+     - 4.06
+     - 3.41
+     - 4.81
    * - Transient analysis time as ngspice reports it, in all and per compared bit (s)
-     - 1310 / 4.96
-     - 973 / 3.69
-     - 1526 / 5.78
+     - 1318 / 4.99
+     - 1120 / 4.24
+     - 1522 / 5.77
    * - CPU time of the whole lane bench, its own process and every child (s)
-     - 2229
-     - 1792
-     - 2458
+     - 2331
+     - 1907
+     - 2456
 
-ngspice's transient analysis time counts elapsed time, so it depends on how busy the machine is. In the CI run of 1fc4fe4 the same lanes reported 1,844, 1,387 and 2,144 s, and their benches 3,330, 2,739 and 3,651 CPU s.
+ngspice's transient analysis time counts elapsed time, so it depends on how busy the machine is. The lanes took 11,784, 11,031 and 12,512 accepted time points and 72,455, 60,993 and 84,247 Newton iterations at tt, ss and ff. A code launched on a clk250 rise reached CKD on the sixth CKD rise after it, 5.27 to 5.42 ns later at tt, 4.93 to 5.09 ns at ss and 5.18 to 5.55 ns at ff.
 
 The edge order check compares each edge sample with its two neighbouring data bits wherever they agree, using the order eon[i], den[i], een[i], don[i] of the four words. The eye is folded over the compared bits at the measured delay from the transmitter. After the reset the bus steps from code 0 to four codes below the lane's code, one code every 1.5 ns, and the walk then moves one code every 4 ns, one clk250 update. The vote check takes the words sampled while the clock is three and four codes early. Where the correctors' preset is lost (``lane_preset`` in ``signoff/pending``), the lane holds its reset for 30 ns.
 
 Energy by block
 ---------------
 
-The lane draws its three supply pins apart, so its energy splits by block. The logic is not in the lane, and its figure is the flow's estimate from the routed netlist (see Logic below), which assumes that the front-end words toggle in half the clk250 cycles, the register bus is idle and OpenSTA propagates the activity inside. The transistor figures come from the lanes of the CI run of commit 15323a6, averaged over the compared bits.
+The lane draws its three supply pins apart, so its energy splits by block. The logic is not in the lane, and its figure is the flow's estimate from the routed netlist (see Logic below), which assumes that the front-end words toggle in half the clk250 cycles, the register bus is idle and OpenSTA propagates the activity inside. The transistor figures come from the lanes of the CI run of commit 33f8c82, averaged over the compared bits.
 
 .. list-table::
    :header-rows: 1
@@ -282,17 +282,17 @@ The lane draws its three supply pins apart, so its energy splits by block. The l
      - 0.91
      - 1.07
    * - Phase buffers, interpolators and clock drivers (vddc), transistors (pJ/bit)
-     - 2.54
-     - 2.04
-     - 3.09
+     - 2.56
+     - 2.05
+     - 3.12
    * - Slicers, clock divider and deserialisers (vddd), transistors (pJ/bit)
-     - 0.51
+     - 0.53
      - 0.44
-     - 0.60
+     - 0.62
    * - Lane, the three together (pJ/bit)
-     - 4.02
-     - 3.38
-     - 4.77
+     - 4.06
+     - 3.41
+     - 4.81
    * - Logic with its clk250 tree, routed netlist at the typical corner, estimate (pJ/bit)
      - 13.2
      -
@@ -363,7 +363,7 @@ board14 is the project's own RLGC ladder for 70 cm of stripline with two connect
 Simulation cost
 ---------------
 
-The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. A lane run simulates 376 to 425 bits, of which 264 are compared, and ngspice reported 973 to 1,526 s of transient analysis time for them (3.7 to 5.8 s a compared bit). That time is elapsed time, so it grows when the machine is busy: the CI run of 1fc4fe4 reported 1,387 to 2,144 s. The whole lane bench took 30 to 41 CPU minutes. Each interpolator walk (both interpolators over 177 ns) took 9 to 11 minutes of wall time in the CI run of 15323a6, which holds 19 of them, and the logic's flow took about 15 minutes. That CI run took 77 minutes on 8 cores (spec group 3,236 s, faults 1,149 s), and the final run of this landing, on commit 1f5cc1d with three more fault entries, took 94 minutes (spec group 3,502 s, faults 1,848 s).
+The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. In the CI run of commit 33f8c82 a lane run simulated 489 to 505 bits, of which 264 are compared, and ngspice reported 1,120 to 1,522 s of transient analysis time for them (4.2 to 5.8 s a compared bit). That time is elapsed time, so it grows when the machine is busy. The whole lane bench took 32 to 41 CPU minutes, and each interpolator walk (both interpolators over 178 ns, one code per clk250 cycle) 564 to 675 CPU s (pi_inl at tt, ss and ff); the shift walk took 696 to 790 CPU s a corner and the retime bench's launch run 220 to 239 CPU s. That CI run took 5,720 s on 8 cores to its last sign-off (spec group 3,293 s, faults 2,146 s). The final run of this landing, on commit 2467c53, took 5,021 s on 8 cores (spec group 2,969 s, faults 1,789 s) and 27,913 CPU s in all.
 
 Registers
 ---------

@@ -157,37 +157,37 @@ These cases were raised after the corners landing, against the phase of the odd 
      - The odd slicers sample on CKDB's rise, but the corrector equalises only the averages of ck and ckb, CKDB carries about three times CKD's gate, and the model placed odd bits at CKD's fall.
      - Degrades data margin, model wrong by up to 17 ps
      - A balance cell on CKD and equal output stages even the loads. The walk prints the half-rate phase error of both pairs (CKDB's rise less CKD's rise less 500 ps, worst code), and the model takes the odd instants from it.
-     - ``pi_inl`` bench (``half_phase_ckd_ps``, ``half_phase_cke_ps`` at every corner and in the ten mismatch samples, rows ``pi_half_phase_*``), the model's parameter file and the library tests. The rows are not met (``pi_half_phase_*`` in ``signoff/pending``).
+     - ``pi_inl`` bench (``half_phase_ckd_ps``, ``half_phase_cke_ps`` at every corner and in the ten mismatch samples, rows ``pi_half_phase_*``), the model's parameter file and the library tests. In the CI run of commit 33f8c82 the rows are met at tt and ff and missed at ss (-23.7 and -17.9 ps) and in every sample (``pi_half_phase_*`` in ``signoff/pending``).
    * - V2
      - The walk and the clock-driver bench loaded ckb lighter than the front end does, so the duty rows, the delay table, the model and the preset came from other loads than the lane's.
      - Degrades every interpolator figure
      - One clock-load subcircuit (``blocks/clock_load.spice``) holds the slicers, divider, balance load and deserialisers with their wires. The front end and the walk and table decks instantiate it.
-     - ``pi_inl`` bench and its table run in the ``model`` and ``lane`` benches. The shift, retime and clock-driver decks carry the same pins as gate loads beside the real divider (``clock_load_benches`` in ``signoff/pending``).
+     - ``pi_inl`` bench and its table run in the ``model`` and ``lane`` benches. The shift, retime and clock-driver decks carry the same pins as gate loads beside the real divider (``clock_load_benches`` in ``signoff/pending``). Run at every corner in the CI run of commit 33f8c82.
    * - V3
      - The bus comes from clk250 flip-flops and clk250 from CKD, so every code change reaches rank A at one phase fixed at each corner, while the benches drove the bus at fixed times.
      - Risks a metastable bus bit at every code change at one corner
      - The shift walk launches the bus from its own clk250 through kit flip-flops. The retime bench times the chip's launch against rank A and prints the margins.
-     - ``retime`` bench (``rank_a_setup_margin_ps``, ``rank_a_hold_margin_ps``, rows ``retime_bus_setup`` and ``retime_bus_hold``), ``pi_shift`` and ``lane`` benches, which launch their bus from clk250 through kit flip-flops. A launch at one phase could not hold the margins at every corner, so the bus is now taken on a cycle (W1 below).
+     - ``retime`` bench (``rank_a_setup_margin_ps``, ``rank_a_hold_margin_ps``, rows ``retime_bus_setup`` and ``retime_bus_hold``), ``pi_shift`` and ``lane`` benches, which launch their bus from clk250 through kit flip-flops. A launch at one phase could not hold the margins at every corner, so the bus is now taken on a cycle (W1 below). In the CI run of commit 33f8c82 both rows are met at every corner (at least 371.3 ps of setup and 833.6 ps of hold).
    * - V6
      - The clock driver's trim PMOS was 16 um on one finger, outside the 0.15 to 10 um of width for which the kit's PSP103 card is valid.
      - Model outside its range on the device that sets the duty
      - Two 8 um fingers, and every cell and bench deck kept inside the card's stated width and length.
-     - ``tests/test_device_range.py``, which reads the range from the kit's model card and checks every device of ``cells/``, ``blocks/`` and the bench decks.
+     - ``tests/test_device_range.py``, which reads the range from the kit's model card and checks every device of ``cells/``, ``blocks/`` and the bench decks; it ran and passed in ``make test`` in the CI run of commit 33f8c82.
    * - V7
      - The slow integrator's tail sat in triode at every corner, so the loop's time constant followed the supply and the duty.
      - Degrades the duty loop
      - A wider pair in deep weak inversion and a wider tail keep it saturated.
-     - ``clock_driver`` bench (``slow_tail_margin_mv`` with the row ``clock_driver_tail_margin``).
+     - ``clock_driver`` bench (``slow_tail_margin_mv`` with the row ``clock_driver_tail_margin``), met at every corner in the CI run of commit 33f8c82 (24.0 mV at least, at ss).
    * - V13
      - pi_shift stepped a code every 1.06 ns, faster than the logic ever steps, and single steps at 4 ns gave longer periods.
      - Blocks shift_period_max at ff as well as ss
      - pi_shift steps one code per clk250 cycle from the launched bus, up and down through all eight window moves, then eight up and down pairs across the boundary from window 0 to window 1. The selector's pairs put the select device on top, so the first edge after a select has its steady delay.
-     - ``pi_shift`` bench at every corner (``period_max_ps``, ``period_min_ps``, ``pulse_min_ps``).
+     - ``pi_shift`` bench at every corner (``period_max_ps``, ``period_min_ps``, ``pulse_min_ps``), met at every corner in the CI run of commit 33f8c82 (1,044.2 ps longest, 957.2 ps shortest).
    * - V14
      - The mux and select lines floated between latch events, so the slot edges beside them bootstrapped them and the first CKD high after an UP window move came out narrowest.
      - Blocks shift_pulse_min at ss
      - Each line latch has a feedback tristate clocked with its pass gate, so every line is held statically, and the mux pairs are cross-coupled.
-     - ``pi_shift`` bench (``pulse_min_ps``) at every corner.
+     - ``pi_shift`` bench (``pulse_min_ps``) at every corner, met in the CI run of commit 33f8c82 (446.6 ps at ss).
 
 Fifth round
 -----------
@@ -207,7 +207,7 @@ These cases were raised after the layout, the routed logic and the first clock-p
      - With the chip's launch the bus reached rank A 128 to 161 ps after the retime clock rose at tt and 933 to 957 ps at ff, so rank A kept 78.1 ps of hold at tt and 44 ps of setup at ff, and the routed logic adds 0.42 to 1.42 ns on top.
      - A code change lands on rank A's edge at some temperature
      - Rank A loads only on the retime cycle about 3 ns after clk250 rose. The divider gives an active-low enable for that CKD period, the data interpolator's retiming cell latches it while its retime clock is low and gates rank A's clock with it, and the edge interpolator latches the data cell's latched enable.
-     - ``retime`` bench at every corner, both interpolators, an early and a late bus: rows ``retime_bus_setup`` and ``retime_bus_hold`` (at least 100 ps beyond rank A's setup and hold) and ``retime_enable_setup`` and ``retime_enable_hold`` (at least 200 ps), and a count of rank A's clocks (one cycle in four).
+     - ``retime`` bench at every corner, both interpolators, an early and a late bus: rows ``retime_bus_setup`` and ``retime_bus_hold`` (at least 100 ps beyond rank A's setup and hold) and ``retime_enable_setup`` and ``retime_enable_hold`` (at least 200 ps), and a count of rank A's clocks (one cycle in four), all met at every corner in the CI run of commit 33f8c82.
    * - P1
      - A re-launch bank beside the divider has the same spread of about 650 ps across the corners, so no placement holds 100 ps at both ranks for both interpolators.
      - The re-launch cannot meet its row
@@ -217,5 +217,5 @@ These cases were raised after the layout, the routed logic and the first clock-p
      - A bank on clk250b would leave the logic half a period, about 360 ps for its clock tree at the slow corner.
      - Flow slack or corrupted code bits at ss
      - The logic keeps its whole period to a settled bus (output delay of 2.5 ns on a 4 ns clock in ``flow/constraint.sdc``), and the enable adds one cycle to the loop, which the model counts (``retime_latency_cycles`` of 2).
-     - ``flow`` bench (setup and hold slack at both corners), the ``retime`` bench's late bus, which settles 1.5 to 2.3 ns after clk250, and the lane's check of each code's arrival at CKD (4.9 to 5.1 ns after the launching clk250 rise at ss).
+     - ``flow`` bench (setup and hold slack at both corners), the ``retime`` bench's late bus, which settles 1.5 to 2.3 ns after clk250, and the lane's check of each code's arrival at CKD (4.93 to 5.55 ns after the launching clk250 rise over the three corners in the CI run of commit 33f8c82).
 

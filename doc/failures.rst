@@ -450,3 +450,8 @@ Reset loop ringing at ss
 ------------------------
 
 With a 46% input at ss the fast loop crosses over at about 2.6e8 rad/s, where the averaging sections and the fast amplifier cost 36 degrees and the 1.2 ns from trim to duty another 18, which left about 36 degrees of phase margin (a damping ratio of about 0.32 in a run with the reset held). After slewing down from the clamp, trim overshot by 52 mV and was still 1.2% of duty off at release, and the slow loop took the next 70 ns to remove it (settling 96.3 ns). The trim-to-duty gain is 2.96 V/V of the averages' difference at ss with a 46% input, 1.27 with 54%, and 1.27 and 0.55 at ff, so ss with a low input is the corner that sets the margin. A 108 fF capacitor across the fast pair's degeneration adds lead, which gives about 48 degrees there. The third averaging section is 100 fF to hold back the ripple that the lead passes, and the fast mirror is 6 um so that the reset balance sits within about 0.1% of the slow loop's. The reset loop now settles in 28.8 ns at ss, 23.1 ns at tt and 24.0 ns at ff. A 10 kohm resistor in series with the trim capacitor, self-cascoded pairs and wider tails were tried and not kept.
+
+CI script stopping at its CPU line
+----------------------------------
+
+The line that reads the children's CPU time from the shell's ``times`` turned the output's newlines into spaces, so ``read`` met the end of its input without a newline and returned 1, and under ``set -e`` the script stopped with exit 1 after its last sign-off, before printing the CPU time and ``signoff/pending``. The CI runs of 5bceba9 and 33f8c82 both ended there. The line now ends its input with a newline.

@@ -53,7 +53,7 @@ With fast transistors the slot edges were short next to the 125 ps between slots
 Results
 -------
 
-These figures come from one run of ``.ci/run`` on a clean clone of commit 15323a6, with the blending stages extracted from their layout and the other cells as schematics. The crossed corners were run once outside CI on the schematics, before the blending stages were drawn (Crossed corners, "Interpolator").
+These figures come from one run of ``.ci/run`` on a clean clone of commit 33f8c82, with the blending stages extracted from their layout and the other cells as schematics. pi_shift steps its bus from its own clk250 one code per cycle (see "Clock phase and code timing"). The crossed corners were run once outside CI on the schematics, before the blending stages were drawn (Crossed corners, "Interpolator").
 
 .. list-table::
    :header-rows: 1
@@ -63,43 +63,43 @@ These figures come from one run of ``.ci/run`` on a clean clone of commit 15323a
      - ss
      - ff
    * - Select line moves (pi_shift), ps
-     - 621 to 727
-     - 749 to 889
-     - 594 to 688
+     - 634 to 769
+     - 770 to 903
+     - 604 to 717
    * - Mux line moves (pi_shift), ps
-     - 709 to 735
-     - 766 to 862
-     - 660 to 696
-   * - Longest period, forced UP and DN, ps
-     - 1046.4
-     - 1054.6
-     - 1045.3
+     - 735 to 782
+     - 811 to 889
+     - 679 to 729
+   * - Longest period, up and down through every window move and dithered, ps
+     - 1039.6
+     - 1044.2
+     - 1041.0
    * - Shortest period, ps
-     - 963.4
-     - 961.1
-     - 961.4
+     - 957.2
+     - 957.4
+     - 958.3
    * - Narrowest pulse, ps
-     - 454.1
-     - 437.9
-     - 459.0
+     - 454.9
+     - 446.6
+     - 456.2
    * - INL, ps
-     - 7.6
-     - 11.8
-     - 7.8
+     - 7.0
+     - 6.9
+     - 5.4
    * - Smallest and largest step, ps
-     - 19.7, 40.2
-     - 14.8, 48.4
-     - 20.9, 43.0
+     - 21.8, 40.5
+     - 22.6, 43.5
+     - 24.1, 40.4
    * - CKD and CKE duty, %
-     - 49.6, 49.3
-     - 46.9, 48.0
-     - 49.7, 49.5
+     - 50.1, 49.6
+     - 49.6, 48.9
+     - 50.0, 49.5
    * - Rank A time constant, time left and their ratio
-     - 28.7 ps, 711 ps, 24.8
-     - 37.5 ps, 589 ps, 15.7
-     - 20.1 ps, 792 ps, 39.4
+     - 28.9 ps, 724 ps, 25.1
+     - 39.4 ps, 612 ps, 15.5
+     - 21.1 ps, 800 ps, 37.9
 
-The periods hold at tt and ff and miss at ss, and the narrowest pulse holds at every corner. The select lines move inside their window, so the error comes from the selector and the blends. After an UP step the first edge from an even selector input, which is the first input of a new AOI22 pair, comes about 9 ps late at tt, while the blended clocks themselves stepped between 27.8 and 36.6 ps on the schematic. At ss the first doubler's quarter blends are uneven (steps of 14.8 to 48.4 ps, 8.5 to 56.4 ps on the schematic with 30 fF on the slots), so the slot load and the first doubler's drive need to be tuned between ss and ff. At ss the clock driver's corrector cannot reach the selector's own duty (in the CI run of 2c852ac, on the schematics, its trim stopped at 0.48 V while its two averages were 0.115 V apart). Rank A regenerates too slowly for the synchroniser's ratio of 36 at tt and ss, because its master nodes carry the slave and, through it, the predecode gates.
+The periods, the narrowest pulse and the steps hold at every corner, and the select and mux lines move inside their window. At ss CKE's duty misses (48.9%), because the edge clock driver alone settles below 49% at ss and the operating loop answers a bias that the code steps and the blends' per-position duty put on its averages (Design failures, "Reset loop ringing at ss", and ``pi_duty_*`` in ``signoff/pending``). Rank A regenerates too slowly for the synchroniser's ratio of 36 at tt and ss, because its master nodes carry the slave and, through it, the predecode gates; taking the bus on a cycle keeps code changes out of its aperture, but did not move the ratio (``retime_resolution``, after three attempts).
 
 Clock phase and code timing
 ---------------------------
@@ -118,28 +118,32 @@ Every walk launches its bus from its own clk250, one code per clk250 cycle, as t
      - ss
      - ff
    * - Half-rate phase error, CKD and CKE pairs, worst code, ps (pi_inl)
-     - -7.7, 5.4
-     - -24.4, -19.1
-     - -8.5, -6.5
+     - -8.1, -5.7
+     - -23.7, -17.9
+     - -8.5, -7.6
    * - CKD and CKE duty, % (pi_inl)
-     - 50.3, 49.8
-     - 49.3, 48.9
-     - 50.2, 49.7
+     - 50.1, 49.6
+     - 49.6, 48.9
+     - 50.0, 49.5
    * - Largest code step, ps (pi_inl)
-     - 39.9
-     - 43.3
-     - 40.8
-   * - Bus arrival after the retime clock rose, ps (retime)
-     - 106 to 141 (b)
-     - 522 to 566 (b)
-     - 916 to 939 (b)
-   * - Rank A setup and hold margins, ps (retime)
-     - 829.5, 56.7 (b)
-     - 386.1, 434.6
-     - 61.9, 878.2 (b)
-   * - Longest period, shortest period and narrowest pulse at 4 ns steps, ps (pi_shift)
-     - 1039.8, 957.5, 452.4 (c)
-     - 1044.6, 957.7, 447.0
-     - 1041.0, 958.7, 456.9 (c)
+     - 40.5
+     - 43.5
+     - 40.4
+   * - Rank A's enabled clock after the clk250 rise that launched the bus, data and edge cells, ps (retime)
+     - 3203 to 3211, 3453 to 3461
+     - 2918 to 2930, 3166 to 3179
+     - 3225 to 3229, 3475 to 3479
+   * - Rank A setup and hold margins, worst of both cells and both buses, ps (retime)
+     - 1280.8, 941.9
+     - 371.3, 1376.2
+     - 1787.4, 833.6
+   * - Enable setup and hold margins at the retiming cells' latches, ps (retime)
+     - 514.1, 408.8
+     - 316.3, 646.6
+     - 606.6, 341.1
+   * - Longest period, shortest period and narrowest pulse, bus from clk250, ps (pi_shift)
+     - 1039.6, 957.2, 454.9
+     - 1044.2, 957.4, 446.6
+     - 1041.0, 958.3, 456.2
 
-The pi_inl rows come from the .ci/run of commit efbd1ae, the circuits and benches of this landing, on the extracted blending stages and the other cells as schematics. The other ss figures come from ``signoff sim`` runs of retime and pi_shift on commit 43cdeab, the same circuits and benches. (b) The retime bench with the whole clock load in place of its pin loads, on commit 5b7e43a. (c) pi_shift on the reordered selector with the bus stepped every 4 ns by bench sources and the old pin loads, on commit 7f36ee0. In the ten mismatch samples at tt of the same CI run, the half-rate phase error of the worst code reaches -36.8 to +22.7 ps for the data pair and -35.6 to +52.8 ps for the edge pair, while CKD's and CKE's duty stay within 49.5 to 50.9%. The half-rate phase misses at ss and in the samples, and the bus margins at tt and ff (``signoff/pending``).
+Every row comes from the .ci/run of commit 33f8c82, on the extracted blending stages and the other cells as schematics. The retime bench's early bus settles 206 to 472 ps and its late bus 1,189 to 2,272 ps after clk250 rose, and rank A took four clocks in the thirteen or fourteen retime cycles of each cell, one in four. In the ten mismatch samples at tt of the same run, the half-rate phase error of the worst code spans -39.3 to +21.2 ps for the data pair and -33.9 to +45.8 ps for the edge pair, and CKD's and CKE's duty 48.7 to 51.0% and 48.8 to 51.5%. The half-rate phase misses at ss and in every sample, and CKE's duty at ss and in three samples (``signoff/pending``).

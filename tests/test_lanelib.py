@@ -130,6 +130,25 @@ def launch_table(path, codes, release=3000.0, first_rise=5000.0, d_delay=2000.0,
         np.savetxt(f, data, fmt="%.9e")
 
 
+def write_garbled(path, lines, row, column, text):
+    # Write a table's lines with one field replaced by text that is no number
+    fields = lines[row].split()
+    fields[column] = text
+    path.write_text("\n".join(lines[:row] + [" ".join(fields)] + lines[row + 1:]) + "\n")
+
+
+def tcl_figures(body):
+    # Run a Tcl body that prints "name = value ..." lines, and read them as floats
+    result = tcl(body)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            values = [float(x) for x in value.split()]
+            figures[name] = values[0] if len(values) == 1 else values
+    return result.returncode, figures, result.stderr
+
+
 def check(path, codes):
     dnodes = " ".join(f"v(launch_d{i})" for i in range(8))
     pins = " ".join(f"v(p{i})" for i in range(8))
@@ -139,14 +158,7 @@ def check(path, codes):
             f"{{{dnodes}}} [list {{{pins}}}]]\n"
             "} message]} { puts stderr $message; exit 1 }\n"
             "dict for {k v} $r { puts \"$k = $v\" }")
-    result = tcl(body)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            values = [float(x) for x in value.split()]
-            figures[name] = values[0] if len(values) == 1 else values
-    return result.returncode, figures, result.stderr
+    return tcl_figures(body)
 
 
 SCHEDULE = [0, 1, 2, 3, 4, 5, 4, 3, 4, 3, 3, 2, 1, 0, 31, 30, 31, 0, 0]
@@ -268,10 +280,7 @@ def test_launch_missing_or_garbled_input_fails(tmp_path):
     code, figures, error = check(tmp_path / "missing.dat", SCHEDULE)
     assert code != 0
     assert "missing column v(launch_d3)" in error
-    fields = lines[50].split()
-    fields[2] = "0.6.1"
-    lines[50] = " ".join(fields)
-    (tmp_path / "garbled.dat").write_text("\n".join(lines) + "\n")
+    write_garbled(tmp_path / "garbled.dat", lines, 50, 2, "0.6.1")
     assert check(tmp_path / "garbled.dat", SCHEDULE)[0] != 0
     assert check(tmp_path / "none.dat", SCHEDULE)[0] != 0
 
@@ -532,14 +541,7 @@ def arrival(path, codes, starts, offset=0):
             f"set r [lane::code_arrival $table 0.6 v(ckd) [{launch}] {{{' '.join(map(str, codes))}}}]\n"
             "} message]} { puts stderr $message; exit 1 }\n"
             "dict for {k v} $r { puts \"$k = $v\" }")
-    result = tcl(body)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            values = [float(x) for x in value.split()]
-            figures[name] = values[0] if len(values) == 1 else values
-    return result.returncode, figures, result.stderr
+    return tcl_figures(body)
 
 
 @pytest.mark.parametrize("sizes", [ARRIVAL_SIZES, ARRIVAL_SIZES[::-1]])
@@ -590,46 +592,24 @@ def test_arrival_other_counts(tmp_path, count):
     assert figures["rises"] == count
 
 
-def test_arrival_step_taken_a_cycle_late_fails(tmp_path):
-    print("the third step lands four CKD rises later than the others")
-    starts, _, _ = ckd_table(tmp_path / "ckd.dat", ARRIVAL_CODES, late=2)
-    code, figures, error = arrival(tmp_path / "ckd.dat", ARRIVAL_CODES, starts)
-    assert code != 0
-    assert "no count of CKD rises" in error
-
-
-def test_arrival_swapped_sign_fails(tmp_path):
-    print("CKD moves the other way from every scheduled step")
-    starts, _, _ = ckd_table(tmp_path / "ckd.dat", ARRIVAL_CODES, signs=-1)
-    code, figures, error = arrival(tmp_path / "ckd.dat", ARRIVAL_CODES, starts)
-    assert code != 0
-    assert "no count of CKD rises" in error
-
-
-def test_arrival_unscheduled_step_fails(tmp_path):
-    print("a single step followed four rises later by a step nobody launched")
-    codes = [0, 0, 1, 1, 1, 1]
-    starts, _, _ = ckd_table(tmp_path / "ckd.dat", codes, extra=True)
+@pytest.mark.parametrize("story, codes, table, expected", [
+    ("the third step lands four CKD rises later than the others",
+     ARRIVAL_CODES, {"late": 2}, "no count of CKD rises"),
+    ("CKD moves the other way from every scheduled step",
+     ARRIVAL_CODES, {"signs": -1}, "no count of CKD rises"),
+    ("a single step followed four rises later by a step nobody launched",
+     [0, 0, 1, 1, 1, 1], {"extra": True}, "CKD rises 5, 9 after the launch all carry every step"),
+    ("clk250 rises 500 ps later in one cycle, against the CKD rises",
+     ARRIVAL_CODES, {"jolt": 500.0}, "wander"),
+    ("run that ends two cycles after the last step is launched",
+     [0, 0, 1], {"cycles": 3}, "no CKD rise"),
+])
+def test_arrival_wrong_table_fails(tmp_path, story, codes, table, expected):
+    print(story)
+    starts, _, _ = ckd_table(tmp_path / "ckd.dat", codes, **table)
     code, figures, error = arrival(tmp_path / "ckd.dat", codes, starts)
     assert code != 0
-    assert "CKD rises 5, 9 after the launch all carry every step" in error
-
-
-def test_arrival_wandering_clock_fails(tmp_path):
-    print("clk250 rises 500 ps later in one cycle, against the CKD rises")
-    starts, _, _ = ckd_table(tmp_path / "ckd.dat", ARRIVAL_CODES, jolt=500.0)
-    code, figures, error = arrival(tmp_path / "ckd.dat", ARRIVAL_CODES, starts)
-    assert code != 0
-    assert "wander" in error
-
-
-def test_arrival_short_run_fails(tmp_path):
-    print("run that ends two cycles after the last step is launched")
-    codes = [0, 0, 1]
-    starts, _, _ = ckd_table(tmp_path / "ckd.dat", codes, cycles=3)
-    code, figures, error = arrival(tmp_path / "ckd.dat", codes, starts)
-    assert code != 0
-    assert "no CKD rise" in error
+    assert expected in error
 
 
 def test_arrival_missing_or_garbled_input_fails(tmp_path):
@@ -643,10 +623,7 @@ def test_arrival_missing_or_garbled_input_fails(tmp_path):
     code, figures, error = arrival(tmp_path / "other.dat", ARRIVAL_CODES, starts)
     assert code != 0
     assert "missing column v(ckd)" in error
-    fields = lines[40].split()
-    fields[1] = "1.2.3"
-    lines[40] = " ".join(fields)
-    (tmp_path / "garbled.dat").write_text("\n".join(lines) + "\n")
+    write_garbled(tmp_path / "garbled.dat", lines, 40, 1, "1.2.3")
     assert arrival(tmp_path / "garbled.dat", ARRIVAL_CODES, starts)[0] != 0
     assert arrival(tmp_path / "none.dat", ARRIVAL_CODES, starts)[0] != 0
 

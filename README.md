@@ -17,21 +17,22 @@ The circuits are hand-written SPICE subcircuits, one leaf block per file in `cel
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 15323a6 (the tree of this landing before its last fault entries and documents); the faults row comes from the final run named below, with `signoff run` on `signoff/jerphi.toml` and `signoff/pi_blend.toml` simulating the blocks in ngspice 45 with the kit's models. The blending stages of both interpolators (pi_blend) are simulated from their extracted layout wherever an interpolator is in the bench, and every other block from its schematic. A row marked "extracted blend" depends on that layout. A figure marked "model" comes from the C++ model with parameters from block runs at that corner, and is an estimate that assumes the slicer and CTLE noise of those runs, 1.5 ps rms random jitter, 0.1 UIpp of sinusoidal jitter at 1 MHz and 300 ppm. A lane run is a transient of the whole transistor slice through the bench transmitter, the board14 channel and the pads, on the code that the logic settled on in the model, and its compared bits prove no low error rate. ngspice's devices carry no noise in transient.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 33f8c82 (the circuits, benches and fault entries of this landing, before the CI script's CPU line was mended and these documents written), with `signoff run` on `signoff/jerphi.toml` and `signoff/pi_blend.toml` simulating the blocks in ngspice 45 with the kit's models. The blending stages of both interpolators (pi_blend) are simulated from their extracted layout wherever an interpolator is in the bench, and every other block from its schematic. A row marked "extracted blend" depends on that layout. A figure marked "model" comes from the C++ model with parameters from block runs at that corner, and is an estimate that assumes the slicer and CTLE noise of those runs, 1.5 ps rms random jitter, 0.1 UIpp of sinusoidal jitter at 1 MHz and 300 ppm. A lane run is a transient of the whole transistor slice through the bench transmitter, the board14 channel and the pads, on the code that the logic settled on in the model, and its compared bits prove no low error rate. ngspice's devices carry no noise in transient. Every row with its view is in `doc/spec_rows.rst`, written by `scripts/spec_rows.py` from the same run.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, lane, extracted blend (bits compared) | 0 | 0 (264) | 0 (264) | 0 (264) | met |
-| Eye width at the slicer input, lane, extracted blend | >= 0.50 UI | 0.839 | 0.784 | 0.866 | met |
-| Eye height at the slicer input, lane, extracted blend | >= 100 mVppd | 367 | 392 | 350 | met |
-| Model eye against the lane, height and width | <= 20% | 2.4%, 0.4% | 2.4%, 1.3% | 0.4%, 1.0% | met |
-| Energy per bit, lane (vdda, vddc and vddd, without the logic) | <= 15 pJ/bit (stretch 10) at tt | 4.02 | 3.38 | 4.77 | met, logic left out (pending) |
-| Energy per bit by supply: front end, clock path, slicers with deserialisers | | 0.97, 2.54, 0.51 | 0.91, 2.04, 0.44 | 1.07, 3.09, 0.60 | |
+| Eye width at the slicer input, lane, extracted blend | >= 0.50 UI | 0.841 | 0.789 | 0.864 | met |
+| Eye height at the slicer input, lane, extracted blend | >= 100 mVppd | 368 | 391 | 352 | met |
+| Model eye against the lane, height and width | <= 20% | 2.6%, 0.2% | 2.2%, 0.6% | 0.9%, 1.2% | met |
+| Energy per bit, lane (vdda, vddc and vddd, without the logic) | <= 15 pJ/bit (stretch 10) at tt | 4.06 | 3.41 | 4.81 | met, logic left out (pending) |
+| Energy per bit by supply: front end, clock path, slicers with deserialisers | | 0.97, 2.56, 0.53 | 0.91, 2.05, 0.44 | 1.07, 3.12, 0.62 | |
 | Logic power, routed netlist at 250 MHz, typical corner, estimate | | 26.5 mW (13.2 pJ/bit at 2 Gb/s) | | | |
 | Net RTL vote on the lane's words three and four codes early (words) | toward the code | +3 (3) | +3 (3) | +3 (3) | met |
-| Opening at 1e-12, model | >= 0.20 UI | 0.567 | 0.431 | 0.628 | met |
-| Data margin, model | >= 0.06 UI | 0.243 | 0.183 | 0.288 | met |
-| Lock time, RTL on the model, worst of codes 0, 8, 16, 24 (stretch) | <= 2000 UI | 696 | 184 | 280 | met |
+| New code at CKD after the clk250 rise that launched it, lane, extracted blend | | 5.27 to 5.42 ns | 4.93 to 5.09 ns | 5.18 to 5.55 ns | |
+| Opening at 1e-12, model | >= 0.20 UI | 0.549 | 0.445 | 0.615 | met |
+| Data margin, model | >= 0.06 UI | 0.203 | 0.131 | 0.255 | met |
+| Lock time, RTL on the model, worst of codes 0, 8, 16, 24 (stretch) | <= 2000 UI | 656 | 752 | 264 | met |
 | Code the logic settled on, model | | 8 | 30 | 0 | |
 | Logic bench cases, failures; reset unknowns | 8 cases, 0; 0 | 8, 0; 0 | | | met |
 | Routed logic, stock OpenROAD flow: routing violations | 0 | 0 | | | met |
@@ -41,22 +42,26 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 15
 | Pad return loss, 10 MHz to 2 GHz | >= 10 dB | 21.1 | 19.7 | 20.7 | met |
 | Blend INL, pi_blend alone, 16 outputs, extracted | <= 20 ps | 5.7 | 8.2 | 8.9 | met |
 | pi_blend DRC in the kit's deck, LVS | no error, match | no error, match | | | met |
-| Interpolator INL, 32 codes, extracted blend | <= 45 ps | 7.6 | 11.8 | 7.8 | met |
-| Smallest and largest interpolator step, extracted blend | >= 0 ps, <= 47 ps | 19.7, 40.2 | 14.8, 48.4 | 20.9, 43.0 | largest missed at ss, pending |
-| INL and smallest step, 10 mismatch samples at tt, extracted blend | <= 45 ps, >= 0 ps | 23.0, 12.9 worst | | | met |
-| CKD and CKE duty, extracted blend | 49 to 51% | 49.6, 49.3 | 46.9, 48.0 | 49.7, 49.5 | missed at ss, pending |
-| CKD and CKE duty, 10 mismatch samples at tt, extracted blend | 49 to 51% | 48.4 to 50.5, 47.1 to 50.5 | | | missed, pending |
-| Longest period, forced UP and DN, extracted blend | <= 1047 ps | 1046.4 | 1054.6 | 1045.3 | missed at ss, pending |
-| Shortest period, forced UP and DN, extracted blend | >= 953 ps | 963.4 | 961.1 | 961.4 | met |
-| Narrowest pulse, forced UP and DN, extracted blend | >= 400 ps | 454.1 | 437.9 | 459.0 | met |
-| Select and mux lines move after the selected clock, extracted blend | 570 to 930 ps | 621 to 735 | 749 to 889 | 594 to 696 | met |
-| Synchroniser time left over resolution time constant | >= 36 | 24.8 | 15.7 | 39.4 | missed at tt and ss, pending |
+| Interpolator INL, 32 codes, extracted blend | <= 45 ps | 7.0 | 6.9 | 5.4 | met |
+| Smallest and largest interpolator step, extracted blend | >= 0 ps, <= 47 ps | 21.8, 40.5 | 22.6, 43.5 | 24.1, 40.4 | met |
+| INL and smallest step, 10 mismatch samples at tt, extracted blend | <= 45 ps, >= 0 ps | 19.8, 17.0 worst | | | met |
+| CKD and CKE duty, extracted blend | 49 to 51% | 50.1, 49.6 | 49.6, 48.9 | 50.0, 49.5 | CKE missed at ss, pending |
+| CKD and CKE duty, 10 mismatch samples at tt, extracted blend | 49 to 51% | 48.7 to 51.0, 48.8 to 51.5 | | | missed, pending |
+| Half-rate phase error of the worst code, CKD and CKE pairs, extracted blend | within 10 ps | -8.1, -5.7 | -23.7, -17.9 | -8.5, -7.6 | missed at ss, pending |
+| Half-rate phase error, 10 mismatch samples at tt, extracted blend | within 10 ps | -39.3 to 21.2, -33.9 to 45.8 | | | missed, pending |
+| Clock driver duty, ck and ckb, inputs of 46% and 54% | 49 to 51% | 49.3 to 50.5 | 48.9 to 49.8 | 49.1 to 50.9 | missed at ss, pending |
+| Clock driver settling after reset | <= 30 ns | 23.1 | 28.8 | 24.0 | met |
+| Longest period, bus stepped from clk250 at the logic's rate, extracted blend | <= 1047 ps | 1039.6 | 1044.2 | 1041.0 | met |
+| Shortest period, same walk, extracted blend | >= 953 ps | 957.2 | 957.4 | 958.3 | met |
+| Narrowest pulse, same walk, extracted blend | >= 400 ps | 454.9 | 446.6 | 456.2 | met |
+| Select and mux lines move after the selected clock, extracted blend | 570 to 930 ps | 634 to 782 | 770 to 903 | 604 to 729 | met |
+| Rank A setup and hold margins against the bus launched from clk250 | >= 100 ps | 1280.8, 941.9 | 371.3, 1376.2 | 1787.4, 833.6 | met |
+| Bus enable setup and hold margins at the retiming cells | >= 200 ps | 514.1, 408.8 | 316.3, 646.6 | 606.6, 341.1 | met |
+| Synchroniser time left over resolution time constant | >= 36 | 25.1 | 15.5 | 37.9 | missed at tt and ss after three attempts, pending |
 | Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | mean -0.19, sigma 6.18 | | | met |
-| Faults caught, each by the row it is aimed at | 4 | shorted CTLE capacitor (CTLE peaking, and the model's opening), logic vote order (logic bench), blend slot wiring (LVS), swapped corrector (clock driver duty) | | | met; the swapped corrector aimed at the model's rows is not caught (pending) |
+| Faults caught, each by the row it is aimed at | every entry | shorted CTLE capacitor (CTLE peaking, and the model's opening), logic vote order (logic bench), blend slot wiring (LVS) | | | 4 of 7 caught; the swapped corrector is not caught by any of its three rows (pending) |
 
-The lane carries PRBS7 with no error at tt, ss and ff on the extracted blending stages. Drawing them first put 32 fF of wire on each internal node of the blend and left it short of both rails at ss, so the tracks now sit 0.4 um from their shields and the first doubler is wider, with the slot cmim cut to keep each slot's load (Design failures, "Blending stages short of the rails at ss once drawn"). With the drawn block the narrowest pulse at ss rose from 396 to 438 ps and now meets its row, and the longest period at ss fell from 1,064 to 1,055 ps and the largest step from 56.4 to 48.4 ps, both still outside their limits. At ss the corrector still cannot reach the selector's own duty inside the interpolator (CKD 46.9%). The correctors' preset held at ss. At tt and ff it was lost, so those lanes held their reset for 30 ns. The swapped-corrector patch is caught by the clock driver's duty row at every corner. Aimed at the model's rows it is not caught, because at tt it moves the data margin only to 0.067 UI, which still meets its row, and the opening to 0.162 UI, which misses its row, but the model bench at ss stops on the broken clock and a run without a value voids the catch, so both entries stand in `signoff/pending`. The shorted CTLE capacitor takes the model's opening to 0 UI at every corner, so it is the circuit fault that moves a row of the model. The routed logic meets its slack at both corners with no routing violation, and its estimated 26.5 mW at 250 MHz is more than the lane's own energy, which the energy row leaves out (`energy_logic` in `signoff/pending`). ngspice reported 973 to 1,526 s of transient analysis time for the lanes (3.7 to 5.8 s a compared bit), which counts elapsed time on a busy machine, and each whole lane bench took 30 to 41 CPU minutes. The final .ci/run of this landing, on a clean clone of commit 1f5cc1d with an empty HOME, passed in 5,611 s (94 minutes) on 8 cores, against 60 (see `signoff/pending`), and its faults row is the one above.
-
-This landing added a clock-load subcircuit (slicers, divider, balance load and deserialisers) that the front end and the walk decks share, the half-rate phase in the walk and the model, a bus launched from clk250 in the shift walk, and rank A's margins against that launch in the retime bench. At ss, in `signoff sim` runs on commit 43cdeab outside CI on the extracted blending stages with the other cells as schematics, the half-rate phase error is -24.4 and -19.1 ps (limit +/-10 ps, pending), the shift walk at the logic's rate gives 1,044.6 ps at longest and 447.0 ps for the narrowest pulse, both now met, and the largest code step is 43.3 ps, now met. Rank A's bus margins miss at tt and ff, because the launch path moves about 650 ps across the corners (Design failures, "Code bus arrival moving with the corner"). See the Phase interpolator document, section "Clock phase and code timing". In the .ci/run of efbd1ae the lane carried PRBS7 with no error in 264 compared bits at tt, ss and ff, and the model met its opening, data margin and lock rows at every corner (lock within 752 UI), but that run had not finished when this was written and takes longer than the 120 minutes a landing may take (`ci_wall_time` in `signoff/pending`).
+The lane carries PRBS7 with no error in 264 compared bits at tt, ss and ff on the extracted blending stages, with the code bus launched from the lane's own clk250 through kit flip-flops and taken by the retiming cells on the cycle that the divider's enable chooses (Phase interpolator, "Retiming"). No corner found its operating point, so every lane lost the correctors' preset, held its reset for 30 ns and simulated 489 to 505 bits (`lane_preset` in `signoff/pending`); at tt the data corrector's trim still rose from 0.555 to 0.589 V through the compared bits. The whole lane benches took 2,331, 1,907 and 2,456 CPU s at tt, ss and ff, and ngspice reported 4.2 to 5.8 s of transient analysis time a compared bit, elapsed on the busy machine (`lane_cpu_budget`). With the bus taken on a cycle, rank A's setup and hold margins hold at every corner with at least 371 ps, and the shift walk at the logic's rate now meets its periods and pulse at every corner. What is still missed: the edge clock driver's duty at ss, CKE's duty at ss, both interpolators' duty in the mismatch samples, the half-rate phase error at ss and in the samples, and the synchroniser's resolution ratio at tt and ss, which stays after its third attempt (Design failures). The swapped-corrector patch now moves the clock driver's duty to 57 to 66% at tt, but that row already misses at ss without it, so signoff counts no catch; aimed at the model's rows, it leaves the opening at 0.390 UI and the data margin at 0.137 UI at tt, both met, and at ss the model refuses the walk's half-rate phase error of more than 100 ps. The shorted CTLE capacitor takes the model's opening to 0 UI at every corner. The routed logic meets its slack at both corners with no routing violation, and its estimated 26.5 mW at 250 MHz is more than the lane's own energy, which the energy row leaves out (`energy_logic`). That run took 5,720 s on 8 cores from the package install to its last sign-off and then stopped at the CI script's CPU line, which is now mended. The final .ci/run of this landing, on a clean clone of commit 2467c53 with an empty HOME, passed in 5,021 s on 8 cores with 27,913 CPU s in its children, the same figures as above; on two cores that work would take about 3.9 hours (`ci_wall_time`).
 
 ## Set-up and use
 
@@ -67,7 +72,7 @@ make lane CORNER=tt     # the model at that corner, the logic trained on it, the
 make test               # the tests of the logic, the model, the IBIS kit and the project's own measurements
 ```
 
-The first command costs about an hour of one core's time (2,229 CPU seconds for the whole lane bench at tt in the CI run named below) and keeps its progress in the run folder's `command.log` under `build/signoff/lane_tt/`. `make test` takes about three minutes.
+The first command costs about an hour of one core's time (2,331 CPU seconds for the whole lane bench at tt in the CI run named above) and keeps its progress in the run folder's `command.log` under `build/signoff/lane_tt/`. `make test` takes about three minutes.
 
 Other targets:
 
