@@ -215,7 +215,7 @@ These figures come from the model bench of the same CI run, which measures the b
 Lane
 ----
 
-Every column comes from the lanes of the same CI run. No corner found its operating point, so the correctors' preset was lost at every corner and each lane held its reset for 30 ns.
+Every column comes from the lanes of the same CI run, transistor transients of the schematics with the extracted blending stages. No corner found its operating point, so the correctors' preset was lost at every corner and each lane held its reset for 30 ns.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +268,7 @@ The edge order check compares each edge sample with its two neighbouring data bi
 Energy by block
 ---------------
 
-The lane draws its three supply pins apart, so its energy splits by block. The logic is not in the lane, and its figure is the flow's estimate from the routed netlist (see Logic below), which assumes that the front-end words toggle in half the clk250 cycles, the register bus is idle and OpenSTA propagates the activity inside. The transistor figures come from the lanes of the CI run of commit 33f8c82, averaged over the compared bits.
+The lane draws its three supply pins apart, so its energy splits by block. The logic is not in the lane, and its figure is the flow's estimate from the routed netlist (see Logic below), which assumes that the front-end words toggle in half the clk250 cycles, the register bus is idle and OpenSTA propagates the activity inside. The transistor figures come from the lanes of the CI run of commit 33f8c82 (schematics with the extracted blending stages), averaged over the compared bits.
 
 .. list-table::
    :header-rows: 1
