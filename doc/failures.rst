@@ -434,7 +434,7 @@ With the XSPICE launch and the corrector's lead capacitor, the lane at tt stoppe
 Lane cost with the launched bus
 -------------------------------
 
-The lane with its bus launched from clk250 through five clock-tree buffers, eight kit flip-flops and sixteen output buffers ran without error at ss (0 errors in 264 compared bits), but took 13.3 CPU seconds a simulated bit against 5.2, with 34,347 time points against 10,569 and 10,179 of them rejected. The same launch costs the shift walk about 30%, so the cause lies in the lane's deck and has not been found. The lane keeps its timed bus drive (``lane_bus_launch`` in ``signoff/pending``).
+The lane with its bus launched from clk250 through five clock-tree buffers, eight kit flip-flops and sixteen output buffers ran without error at ss (0 errors in 264 compared bits), but took 13.3 CPU seconds a simulated bit against 5.2, with 34,347 time points against 10,569 and 10,179 of them rejected. The same launch costs the shift walk about 30%, so the cause lay in the lane's deck. The lane now launches its bus from clk250 through the same flops, with the sequencer of capacitors charged by current-type B sources and the XSPICE settings left out (see "Launch sequencer on chained voltage-type B sources"). In the CI run of 2467c53 the three lanes took 11,031 to 12,512 accepted and 2,706 to 3,995 rejected time points.
 
 Walk measurement stopped on a repeated time point
 -------------------------------------------------
