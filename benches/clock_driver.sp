@@ -76,6 +76,7 @@ reset
 * keep the slow integrator tails' operating point, which reset drops
 save all @n.xd.xms5.nsg13_lv_nmos[vds] @n.xd.xms5.nsg13_lv_nmos[vdss] @n.xe.xms5.nsg13_lv_nmos[vds] @n.xe.xms5.nsg13_lv_nmos[vdss]
 tran 1p 192n 0 5p
+rusage totiter accept rejected time
 wrdata clock_driver_low.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
 meas tran i_e avg i(vdd_e) from=140n to=158n
@@ -105,6 +106,7 @@ reset
 * keep the slow integrator tails' operating point, which reset drops
 save all @n.xd.xms5.nsg13_lv_nmos[vds] @n.xd.xms5.nsg13_lv_nmos[vdss] @n.xe.xms5.nsg13_lv_nmos[vds] @n.xe.xms5.nsg13_lv_nmos[vdss]
 tran 1p 192n 0 5p
+rusage totiter accept rejected time
 wrdata clock_driver_high.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
 meas tran i_e avg i(vdd_e) from=140n to=158n
@@ -132,7 +134,14 @@ end
 alterparam rlev=0
 reset
 op
+rusage totiter accept rejected time
 let corrector_power_uw = -1e6*i(vdd_d)*v(vdd)
 echo "corrector_power_uw = $&corrector_power_uw"
+
+* Print the process's CPU time, user and system. $$ is ngspice's own process, and getconf -a
+* is grepped because ngspice folds a backquoted command to lower case.
+set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+echo "bench_cpu_s = $&bench_cpu_s"
 .endc
 .end

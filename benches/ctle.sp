@@ -30,6 +30,7 @@ Xeo outp outn ck1 qeo qbeo vdd 0 strongarm
 
 .control
 op
+rusage totiter accept rejected time
 let power_mw = -i(vddc)*v(vddc)*1000
 let out_cm = (v(outp)+v(outn))/2
 let mid_cm = (v(xctle.midp)+v(xctle.midn))/2
@@ -37,6 +38,7 @@ print power_mw out_cm mid_cm
 
 * run the AC response from the CTLE input pins
 ac dec 40 1e5 1e10
+rusage totiter accept rejected time
 let gain = db(v(outp,outn)/v(inp,inn))
 meas ac dc_gain_db find gain at=1e5
 meas ac gain_1ghz_db find gain at=1e9
@@ -48,11 +50,18 @@ print peaking_db peak_freq_ghz
 
 * sweep stage 1 at DC with stage 2 as its load
 dc vdp 0.002 0.5 0.002
+rusage totiter accept rejected time
 let vid = v(inp,inn)
 let vod = v(xctle.midp,xctle.midn)
 let gain_rel = (vod/vid)/(vod[0]/vid[0])
 meas dc compression_vid find vid when gain_rel=0.891
 let compression_in_mvppd = 2000*compression_vid
 print compression_in_mvppd
+
+* Print the process's CPU time, user and system. $$ is ngspice's own process, and getconf -a
+* is grepped because ngspice folds a backquoted command to lower case.
+set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+echo "bench_cpu_s = $&bench_cpu_s"
 .endc
 .end

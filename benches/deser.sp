@@ -49,6 +49,7 @@ Cl_edge clk250b 0 30f
 .control
 set num_threads=1
 tran 5p 27.5n
+rusage totiter accept rejected time
 let half = 0.5*v(vdd)[0]
 let f0_margin_ps = 1e6
 let f0_hold_ps = 1e6
@@ -205,5 +206,11 @@ let deser_power_uw = -0.5e6*i_des*v(vdd)[0]
 let divider_power_uw = -1e6*i_div*v(vdd)[0]
 echo "deser_power_uw = $&deser_power_uw"
 echo "divider_power_uw = $&divider_power_uw"
+
+* Print the process's CPU time, user and system. $$ is ngspice's own process, and getconf -a
+* is grepped because ngspice folds a backquoted command to lower case.
+set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+echo "bench_cpu_s = $&bench_cpu_s"
 .endc
 .end

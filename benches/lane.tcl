@@ -100,6 +100,7 @@ puts "${prefix}half_phase_ckd_ps = [need $pi half_phase_ckd_ps pi_walk.tcl]"
 puts "${prefix}half_phase_cke_ps = [need $pi half_phase_cke_ps pi_walk.tcl]"
 if {$mode eq "model"} {
     puts "model_cpu_s = [format %.1f [lane::child_cpu_seconds]]"
+    lane::print_cost $root
     exit 0
 }
 
@@ -235,7 +236,7 @@ proc lane_deck {plan bits} {
 # discharged reset filter.
 set plan [lane_plan 3e-9]
 set deck [lane_deck $plan [prbs_bits $python $root [dict get $plan total_bits] [file join $dir sent.txt]]]
-set probe ".tran 5p 10p 0 40p\n.control\nrun\n.endc\n.end\n"
+set probe ".tran 5p 10p 0 40p\n.control\nrun\nrusage all\n.endc\n.end\n"
 set plain "[lane::preset $pi 0].options klu\n"
 set shunted "[lane::preset $pi 1].options klu rshunt=1e12\n"
 lane::write_file [file join $dir lane_op.sp] "$deck$plain$probe"
@@ -365,4 +366,4 @@ puts [format "code_reach_max_ps = %.1f" [dict get $arrival delay_max_ps]]
 puts [format "code_reach_weakest_step_ps = %.1f" [dict get $arrival weakest_ps]]
 foreach {name value} $trims { puts [format "%s = %.4f" $name $value] }
 foreach {name value} $counts { puts "lane_$name = $value" }
-puts "bench_cpu_s = [format %.1f [lane::child_cpu_seconds]]"
+lane::print_cost $root

@@ -35,16 +35,19 @@ Xeo sp sn ck1 qeo qbeo vdd 0 strongarm
 
 .control
 op
+rusage totiter accept rejected time
 let out_cm = (v(sp)+v(sn))/2
 print out_cm
 
 * pad voltage, slicer input and source currents
 ac dec 40 1e6 2e10
+rusage totiter accept rejected time
 set wr_singlescale
 wrdata ctle_ac.txt v(rxp,rxn) v(sp,sn)
 
 * output noise at the slicer input, 1 MHz to 20 GHz
 noise v(sp,sn) vdp dec 20 1e6 2e10
+rusage totiter accept rejected time
 setplot noise2
 let ctle_noise_mv = 1000*onoise_total
 print ctle_noise_mv

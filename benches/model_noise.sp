@@ -19,9 +19,11 @@ Rln vdd xn 300 noisy=0
 
 .control
 op
+rusage totiter accept rejected time
 let drain_v = (v(xp)+v(xn))/2
 print drain_v
 noise v(xp,xn) vid dec 10 1e8 1e10
+rusage totiter accept rejected time
 setplot noise1
 
 * read the density at 1 GHz, the tenth point of the sweep

@@ -59,6 +59,7 @@ while pass < 2
     alterparam vd = $&mid
     reset
     tran 10p 1.62n
+    rusage totiter accept rejected time
     let qv = -99
     let qh = -99
     meas tran qh find v(q) at=0.6n
@@ -107,6 +108,7 @@ while step < 9
   alterparam step_at = $&mid
   reset
   tran 2p 1.62n
+  rusage totiter accept rejected time
   let qv = -99
   meas tran qv find v(q) at=1.6n
   if qv < -1
@@ -126,6 +128,7 @@ let mid = (early + late)/2
 alterparam step_at = $&mid
 reset
 tran 2p 1.62n
+rusage totiter accept rejected time
 let vin = v(inp) - v(inn) - vos_value
 let latch_cm = (v(xsa.sb) + v(xsa.rb))/2
 let half = 0.5*v(vdd)[0]

@@ -21,12 +21,14 @@ Csln outn 0 40f
 
 .control
 op
+rusage totiter accept rejected time
 let bias_power_mw = -i(vddb)*v(vddb)*1000
 let vcm_v = v(vcm)
 print bias_power_mw vcm_v
 
 * reflect from the 1 V source, whose incident wave is 0.5 V
 ac dec 50 1e7 2e9
+rusage totiter accept rejected time
 let gamma = 2*v(rxp,rxn) - 1
 let rl = -db(gamma)
 meas ac return_loss_db min rl from=1e7 to=2e9
@@ -49,7 +51,14 @@ print c_comp_ff
 alter rrefp = 1e12
 alter rrefn = 1e12
 op
+rusage totiter accept rejected time
 let pad_bias_v = (v(rxp) + v(rxn))/2
 print pad_bias_v
+
+* Print the process's CPU time, user and system. $$ is ngspice's own process, and getconf -a
+* is grepped because ngspice folds a backquoted command to lower case.
+set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+echo "bench_cpu_s = $&bench_cpu_s"
 .endc
 .end

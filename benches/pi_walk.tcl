@@ -897,6 +897,7 @@ proc run_walk {mode} {
     }
     puts stderr "pi_walk: measuring"
     analyse $mode "$dir/walk.dat"
+    lane::print_cost $root
 }
 
 proc analyse {mode path} {

@@ -123,6 +123,7 @@ proc write_deck {path header netlist offsets} {
     puts $f ".tran 5p ${stop}p"
     puts $f ".control"
     puts $f "run"
+    puts $f "rusage all"
     puts $f "set wr_vecnames"
     puts $f "set wr_singlescale"
     puts $f "wrdata sweep.dat v(ck) v(g0) v(xdut.ckl) v(xdut.a_g0_mn) v(xdut.a_g0_mq) v(xdut.plo1) v(xdut.b_lo1_x)"
@@ -790,5 +791,12 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[catch {run_sweep} message]} {
         puts stderr "retime: $message"
         exit 1
+    }
+
+    # Print the ngspice counts and the CPU time of the bench, its own and its children's
+    if {[catch {exec python3 [file join [pwd] scripts bench_cost.py] --bench [pid] 2>@stderr} cost]} {
+        puts stderr "retime: no cost figures: $cost"
+    } else {
+        puts $cost
     }
 }

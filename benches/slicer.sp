@@ -55,6 +55,7 @@ while pass < 2
     alterparam vd = $&mid
     reset
     tran 10p 1.62n
+    rusage totiter accept rejected time
     let qv = -99
     let qh = -99
     meas tran qh find v(q) at=0.6n
@@ -104,6 +105,7 @@ reset
 * whose operating point failed in 3 of the 30 mismatch samples at tt. Sample 2 gives the
 * same figures either way.
 tran 5p 6.7n 0 5p uic
+rusage totiter accept rejected time
 let t_ck_rise = -99
 let t_ck_fall = -99
 let t_rise = -99
@@ -146,5 +148,11 @@ let i_sa = 0
 meas tran i_sa avg i(vsa) from=2.68n to=6.68n
 let power_uw = -1e6*i_sa*v(vdd)[0]
 echo "power_uw = $&power_uw"
+
+* Print the process's CPU time, user and system. $$ is ngspice's own process, and getconf -a
+* is grepped because ngspice folds a backquoted command to lower case.
+set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+echo "bench_cpu_s = $&bench_cpu_s"
 .endc
 .end

@@ -447,7 +447,8 @@ def run_ac():
                 deck.append(f"Rt{drive}{index} {node} 0 {Z_ODD:g}")
             probes.append(f"v({node})")
     points = int(round(AC_STOP_HZ / AC_STEP_HZ)) + 1
-    deck += [".control", f"ac lin {points} 0 {AC_STOP_HZ:g}", "set wr_singlescale", "set wr_vecnames",
+    deck += [".control", f"ac lin {points} 0 {AC_STOP_HZ:g}", "rusage totiter accept rejected time",
+             "set wr_singlescale", "set wr_vecnames",
              f"wrdata ac.txt {' '.join(probes)}", ".endc", ".end", ""]
     (RUN_DIR / "ac.txt").unlink(missing_ok=True)
     run_ngspice("\n".join(deck), "ac")
@@ -478,7 +479,8 @@ def run_pulse():
         f"Rsp sp inp {Z_ODD:g}", f"Rsn sn inn {Z_ODD:g}",
         "X1 inp inn outp outn board14",
         f"Rtp outp 0 {Z_ODD:g}", f"Rtn outn 0 {Z_ODD:g}",
-        ".control", f"tran 1p {TRAN_STOP:g} 0 {TRAN_MAX_STEP:g}", "set wr_singlescale", "set wr_vecnames",
+        ".control", f"tran 1p {TRAN_STOP:g} 0 {TRAN_MAX_STEP:g}", "rusage totiter accept rejected time",
+        "set wr_singlescale", "set wr_vecnames",
         "wrdata pulse.txt v(outp) v(outn)", ".endc", ".end", "",
     ]
     (RUN_DIR / "pulse.txt").unlink(missing_ok=True)

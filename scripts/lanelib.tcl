@@ -802,3 +802,12 @@ proc lane::rusage_counts {text} {
     }
     return $counts
 }
+
+# Print the bench's ngspice counts and its CPU time, its own and its children's
+proc lane::print_cost {root} {
+    if {[catch {exec python3 [file join $root scripts bench_cost.py] --bench [pid] 2>@stderr} text]} {
+        puts stderr "lane: no cost figures: $text"
+    } else {
+        puts $text
+    }
+}

@@ -80,3 +80,10 @@ if {[catch {exec iverilog -g2012 -o $vvp {*}$sources [file join $root benches lo
 }
 set text [run_echo vvp -n $vvp]
 need_figure $text reset_unknowns tb_reset
+
+# Print the ngspice counts and the CPU time of the bench, its own and its children's
+if {[catch {exec python3 [file join $root scripts bench_cost.py] --bench [pid] $dir 2>@stderr} cost]} {
+    puts stderr "logic: no cost figures: $cost"
+} else {
+    puts $cost
+}
