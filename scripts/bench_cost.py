@@ -163,8 +163,11 @@ def format_table(rows):
     cpu = sum(row["cpu"] for row in measured)
     budget = sum(row["budget"] for row in measured)
     name = "total" if not failed else f"total of {len(measured)} of {len(rows)} runs"
-    lines.append((name, "", f"{cpu:.1f}", *(f"{sums[key]:d}" for key in COUNTS), f"{budget:d}",
-                  "yes" if cpu <= budget else "over"))
+    if measured:
+        lines.append((name, "", f"{cpu:.1f}", *(f"{sums[key]:d}" for key in COUNTS), f"{budget:d}",
+                      "yes" if cpu <= budget else "over"))
+    else:
+        lines.append((name, "", "not measured: no run has cost figures"))
 
     # Align the columns of the measured rows, and let a reason run on
     full = [header] + [line for line in lines if len(line) == len(header)]

@@ -138,6 +138,13 @@ def test_missing_log_and_missing_folders_fail(tmp_path, capsys):
     assert code == 1
     assert "spec/ctle/tt: no run.log or command.log" in lines[1]
 
+    # No run measured gives no total
+    (root / "spec" / "deser" / "tt" / "run.log").write_text("bench_cpu_s = slow\n")
+    code, lines, _ = table(root, capsys)
+    assert code == 1
+    assert lines[-1].split() == ["total", "of", "0", "of", "2", "runs", "not", "measured:", "no", "run", "has",
+                                 "cost", "figures"]
+
     # A bench folder with no run folder, a run with no spec folder, and no run at all
     (root / "spec" / "pad").mkdir()
     assert table(root, capsys)[0] == 1
