@@ -134,6 +134,14 @@ proc pin_load {name node wn wp} {
 
 proc write_deck {path mode header netlist root} {
     global reset_ns
+
+    # Cap the transient step. PI_WALK_STEP_CAP_PS overrides it for a comparison of caps.
+    set step_cap_ps 20
+    if {[info exists ::env(PI_WALK_STEP_CAP_PS)]} { set step_cap_ps $::env(PI_WALK_STEP_CAP_PS) }
+    if {![string is double -strict $step_cap_ps] || $step_cap_ps <= 0} {
+        error "step cap '$step_cap_ps' is not a positive number of ps"
+    }
+
     if {$mode eq "shift"} {
         # Allow each cycle a code's step, and a cycle for the first rise after reset.
         set stop [format %.1f [expr {$reset_ns + 4.1 * ([llength [shift_codes]] + 2)}]]
@@ -262,7 +270,7 @@ proc write_deck {path mode header netlist root} {
     # settles the corrector from there.
     puts $f ".options klu"
     puts $f ".save $vectors i(Vdd)"
-    puts $f ".tran 20p ${stop}n[expr {$mode eq "shift" ? " 0 20p uic" : " uic"}]"
+    puts $f ".tran 20p ${stop}n 0 ${step_cap_ps}p uic"
     puts $f ".control"
     puts $f "run"
     puts $f "rusage all"
