@@ -70,12 +70,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* maximum time step
+set step_cap=5p
+
 * input duty 46%, from power-up with reset held
 alterparam pw=466p
 reset
 * keep the slow integrator tails' operating point, which reset drops
 save all @n.xd.xms5.nsg13_lv_nmos[vds] @n.xd.xms5.nsg13_lv_nmos[vdss] @n.xe.xms5.nsg13_lv_nmos[vds] @n.xe.xms5.nsg13_lv_nmos[vdss]
-tran 1p 192n 0 5p
+tran 1p 192n 0 $step_cap
+rusage traniter accept rejected trantime
 wrdata clock_driver_low.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
 meas tran i_e avg i(vdd_e) from=140n to=158n
@@ -104,7 +108,8 @@ alterparam pw=546p
 reset
 * keep the slow integrator tails' operating point, which reset drops
 save all @n.xd.xms5.nsg13_lv_nmos[vds] @n.xd.xms5.nsg13_lv_nmos[vdss] @n.xe.xms5.nsg13_lv_nmos[vds] @n.xe.xms5.nsg13_lv_nmos[vdss]
-tran 1p 192n 0 5p
+tran 1p 192n 0 $step_cap
+rusage traniter accept rejected trantime
 wrdata clock_driver_high.dat v(vdd) v(in_d) v(ck_d) v(ckb_d) v(in_e) v(ck_e) v(ckb_e) v(xd.trim) v(xe.trim) v(xd.avg_t1) v(xd.avg_c1) v(xd.avg_t) v(xd.avg_c) v(xe.avg_t1) v(xe.avg_c1) v(xe.avg_t) v(xe.avg_c) v(ckr_d) v(ckr_e)
 meas tran i_d avg i(vdd_d) from=140n to=158n
 meas tran i_e avg i(vdd_e) from=140n to=158n
