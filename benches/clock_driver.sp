@@ -70,8 +70,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* maximum time step
-set step_cap=5p
+* Cap the time step at 10 ps. The duty figures agreed with a 5 ps cap within 0.013% at tt,
+* ss and ff, and a 15 ps cap moved them by up to 0.031% at tt.
+set step_cap=10p
 
 * input duty 46%, from power-up with reset held
 alterparam pw=466p
