@@ -135,7 +135,9 @@ proc pin_load {name node wn wp} {
 proc write_deck {path mode header netlist root} {
     global reset_ns
 
-    # Cap the transient step. PI_WALK_STEP_CAP_PS overrides it for a comparison of caps.
+    # Cap the transient step at 20 ps. A 40 ps cap moved code steps by up to 11 ps and pulses
+    # by up to 18 ps, and at ff the divider missed toggles. PI_WALK_STEP_CAP_PS overrides the
+    # cap for a comparison of caps.
     set step_cap_ps 20
     if {[info exists ::env(PI_WALK_STEP_CAP_PS)]} { set step_cap_ps $::env(PI_WALK_STEP_CAP_PS) }
     if {![string is double -strict $step_cap_ps] || $step_cap_ps <= 0} {
