@@ -70,9 +70,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Cap the time step at 10 ps. The duty figures agreed with a 5 ps cap within 0.013% at tt,
-* ss and ff, and a 15 ps cap moved them by up to 0.031% at tt.
-set step_cap=10p
+* Cap the time step at 5 ps. A 10 ps cap moved the duty figures by up to 0.013% at tt, ss and
+* ff, but at ss it took the edge driver's ck from 48.991 to 49.002%, across the row's limit, so
+* the row's verdict would rest on the cap.
+set step_cap=5p
 
 * input duty 46%, from power-up with reset held
 alterparam pw=466p
