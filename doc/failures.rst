@@ -455,3 +455,23 @@ CI script stopping at its CPU line
 ----------------------------------
 
 The line that reads the children's CPU time from the shell's ``times`` turned the output's newlines into spaces, so ``read`` met the end of its input without a newline and returned 1, and under ``set -e`` the script stopped with exit 1 after its last sign-off, before printing the CPU time and ``signoff/pending``. The CI runs of 5bceba9 and 33f8c82 both ended there. The line now ends its input with a newline.
+
+Walk step cap too wide for the divider
+--------------------------------------
+
+With the walks' step capped at 40 ps in place of 20 ps, code steps moved by up to 10.6 ps, pulses by up to 18.3 ps and the CKE half-rate phase by up to 16.7 ps, and at ff the divider's 250 MHz stage missed toggles (clk250 periods up to 9.9 ns), so neither walk could be measured there. The dynamic divider needs a step of 20 ps or less, and the walks keep 20 ps.
+
+Clock driver step cap moving a verdict
+--------------------------------------
+
+A 10 ps cap halved the clock driver bench's points and moved its duty figures by at most 0.013% at the corners, but it took the edge driver's ck at ss from 48.991 to 49.002%, across the row's limit, and moved two of the ten mismatch samples by 0.041 to 0.045%. The bench keeps its 5 ps cap.
+
+Lean interpolator table disagreeing at ss
+-----------------------------------------
+
+A table run on the two interpolator cores, with bench inverters on the select and mux lines and the retiming cells left out, agreed with the full walk within 2.8 ps a code at tt and ff, but at ss codes 1 to 11 and 30 to 31 came 2 to 9 ps early and the worst-code CKE half-rate phase turned from -17.89 to +9.42 ps. The model applies that one figure to every odd edge sample, so its lock time at ss rose from 752 to 2,128 UI. The slot clocks agree between the two decks, and the cause further on was not found, so the model bench keeps the full walk.
+
+Deserialiser keepers fighting the evaluation
+--------------------------------------------
+
+A first keeper on the x nodes, an NMOS gated by y from x to the evaluate node, pulled x down during its dip at each clock rise, and at tt s1 setup fell from 253.7 to 103.9 ps. A PMOS keeper alone left x floating when low, and the operating point still needed the transient fallback. A bus holder with 0.3/4 um feedback lagged x by 300 to 400 ps and carried the old value into the evaluation. The holder kept reads x through a small inverter with 0.15/2 um feedback, which meets every deser row at every corner; it is not yet merged, because the lane's trims leave the walk's preset once the operating point holds it.
