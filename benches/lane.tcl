@@ -1,5 +1,6 @@
 # Model and transistor lane benches
 source [file join [file dirname [info script]] .. scripts lanelib.tcl]
+lane::cost_on_exit [pwd]
 
 set mode [lindex $argv 0]
 if {[llength $argv] != 1 || $mode ni {model lane}} {
@@ -100,7 +101,6 @@ puts "${prefix}half_phase_ckd_ps = [need $pi half_phase_ckd_ps pi_walk.tcl]"
 puts "${prefix}half_phase_cke_ps = [need $pi half_phase_cke_ps pi_walk.tcl]"
 if {$mode eq "model"} {
     puts "model_cpu_s = [format %.1f [lane::child_cpu_seconds]]"
-    lane::print_cost $root
     exit 0
 }
 
@@ -366,4 +366,3 @@ puts [format "code_reach_max_ps = %.1f" [dict get $arrival delay_max_ps]]
 puts [format "code_reach_weakest_step_ps = %.1f" [dict get $arrival weakest_ps]]
 foreach {name value} $trims { puts [format "%s = %.4f" $name $value] }
 foreach {name value} $counts { puts "lane_$name = $value" }
-lane::print_cost $root

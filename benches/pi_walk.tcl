@@ -907,7 +907,6 @@ proc run_walk {mode} {
     }
     puts stderr "pi_walk: measuring"
     analyse $mode "$dir/walk.dat"
-    lane::print_cost $root
 }
 
 proc analyse {mode path} {
@@ -941,6 +940,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         if {[llength $argv] > 1} {
             analyse $mode [lindex $argv 1]
         } else {
+            lane::cost_on_exit [pwd]
             run_walk $mode
         }
     } message]} {

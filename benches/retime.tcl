@@ -788,15 +788,10 @@ proc report_launch {setup hold figures} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    source [file join [file dirname [info script]] .. scripts lanelib.tcl]
+    lane::cost_on_exit [pwd]
     if {[catch {run_sweep} message]} {
         puts stderr "retime: $message"
         exit 1
-    }
-
-    # Print the ngspice counts and the CPU time of the bench, its own and its children's
-    if {[catch {exec python3 [file join [pwd] scripts bench_cost.py] --bench [pid] 2>@stderr} cost]} {
-        puts stderr "retime: no cost figures: $cost"
-    } else {
-        puts $cost
     }
 }

@@ -13,6 +13,14 @@ say() {
     echo "flow: $*"
 }
 
+# Print the CPU time of the flow, its own and its children's, on every way out
+print_cost() {
+    status=$?
+    python3 "$root/scripts/bench_cost.py" --bench $$ || say "no cost figures" >&2
+    exit $status
+}
+trap print_cost EXIT
+
 # Start from a clean work folder, so nothing is taken from an earlier run
 rm -rf "$work"
 mkdir -p "$work" "$corners"
@@ -46,6 +54,3 @@ corner_run typ power "$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib" 1.0
 # Read the figures
 python3 "$root/flow/flow_figures.py" --drc "$reports/5_route_drc.rpt" \
     --slow "$corners/slack_slow.rpt" --fast "$corners/slack_fast.rpt" --power "$corners/power_typ.rpt"
-
-# Print the CPU time of the flow, its own and its children's
-python3 "$root/scripts/bench_cost.py" --bench $$ || say "no cost figures" >&2

@@ -804,10 +804,25 @@ proc lane::rusage_counts {text} {
 }
 
 # Print the bench's ngspice counts and its CPU time, its own and its children's
-proc lane::print_cost {root} {
-    if {[catch {exec python3 [file join $root scripts bench_cost.py] --bench [pid] 2>@stderr} text]} {
+proc lane::print_cost {root {folder ""}} {
+    set command [list python3 [file join $root scripts bench_cost.py] --bench [pid]]
+    if {$folder ne ""} { lappend command $folder }
+    if {[catch {exec {*}$command 2>@stderr} text]} {
         puts stderr "lane: no cost figures: $text"
     } else {
         puts $text
     }
+}
+
+# Print the cost lines once on every way out of the bench, a failed run's too
+# tclsh calls exit at the end of a script and after an uncaught error, so the hook sees both.
+proc lane::cost_on_exit {root {folder ""}} {
+    if {[llength [info commands ::lane::exit_without_cost]]} { return }
+    rename ::exit ::lane::exit_without_cost
+    proc ::exit {{code 0}} [string map [list @ROOT@ [list $root] @FOLDER@ [list $folder]] {
+        flush stdout
+        lane::print_cost @ROOT@ @FOLDER@
+        flush stdout
+        ::lane::exit_without_cost $code
+    }]
 }

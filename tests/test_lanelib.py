@@ -703,3 +703,38 @@ def test_rusage_counts_missing_line_fails(drop):
     garbled = RUSAGE.replace("= 9430", "= 94x0")
     result = tcl("if {[catch {lane::rusage_counts {" + garbled + "}} m]} { puts stderr $m; exit 1 }")
     assert result.returncode != 0
+
+
+def run_bench_script(tmp_path, body):
+    """Run a bench-like script that installs the cost hook, in a run folder of its own."""
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    script = tmp_path / "bench.tcl"
+    root = LANELIB.parent.parent
+    script.write_text(f"source {{{LANELIB}}}\nlane::cost_on_exit {{{root}}} {{{folder}}}\n"
+                      f"puts \"figure = 1\"\n{body}\n")
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("body, code", [("", 0), ("exit 0", 0), ("lane::die {no table}", 1),
+                                        ("error {uncaught}", 1), ("exit 3", 3)])
+def test_cost_lines_on_every_way_out(tmp_path, body, code):
+    print(f"one bench_cpu_s line after the figures, and the exit code kept: {body or 'end of script'}")
+    result = run_bench_script(tmp_path, body)
+    assert result.returncode == code, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "figure = 1"
+    cost = [line for line in lines if line.startswith("bench_cpu_s = ")]
+    assert len(cost) == 1
+    assert float(cost[0].split("=")[1]) > 0
+
+
+def test_cost_hook_without_run_folder_says_so(tmp_path):
+    print("a missing run folder gives no cost line and a message, and the exit code is kept")
+    script = tmp_path / "bench.tcl"
+    script.write_text(f"source {{{LANELIB}}}\nlane::cost_on_exit {{{LANELIB.parent.parent}}} "
+                      f"{{{tmp_path / 'absent'}}}\nexit 0\n")
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "bench_cpu_s" not in result.stdout
+    assert "no cost figures" in result.stderr

@@ -42,10 +42,12 @@ proc need_figure {text name where} {
 }
 
 set dir [file normalize [env_or SIGNOFF_DIR [file join $root build logic run]]]
+file mkdir $dir
+source [file join $root scripts lanelib.tcl]
+lane::cost_on_exit $root $dir
 set params [file normalize [env_or LOGIC_PARAMS [file join $root tests cases model_params_good.txt]]]
 set python [env_or PYTHON [expr {[file executable [file join $root build venv bin python3]] ?
                                   [file join $root build venv bin python3] : "python3"}]]
-file mkdir $dir
 foreach tool {make verilator iverilog vvp ngspice} {
     if {[auto_execok $tool] eq ""} { die "$tool is not on the PATH" }
 }
@@ -81,9 +83,3 @@ if {[catch {exec iverilog -g2012 -o $vvp {*}$sources [file join $root benches lo
 set text [run_echo vvp -n $vvp]
 need_figure $text reset_unknowns tb_reset
 
-# Print the ngspice counts and the CPU time of the bench, its own and its children's
-if {[catch {exec python3 [file join $root scripts bench_cost.py] --bench [pid] $dir 2>@stderr} cost]} {
-    puts stderr "logic: no cost figures: $cost"
-} else {
-    puts $cost
-}
