@@ -181,10 +181,16 @@ end
 * report the worst of each
 if vecmin(setups) < 1
   echo "deser: a data node saw no data change before any capture"
+  set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+  let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+  echo "bench_cpu_s = $&bench_cpu_s"
   quit 1
 end
 if vecmin(holds) < 1
   echo "deser: a data node saw no data change after any capture"
+  set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+  let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+  echo "bench_cpu_s = $&bench_cpu_s"
   quit 1
 end
 echo "captures = $&captures"

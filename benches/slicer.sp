@@ -62,14 +62,23 @@ while pass < 2
     meas tran qv find v(q) at=1.6n
     if qv < -1 or qh < -1
       echo "slicer: decision not measured"
+      set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+      let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+      echo "bench_cpu_s = $&bench_cpu_s"
       quit 1
     end
     if pass = 0 and qh > 0.5*v(vdd)[0]
       echo "slicer: history decision not set"
+      set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+      let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+      echo "bench_cpu_s = $&bench_cpu_s"
       quit 1
     end
     if pass = 1 and qh < 0.5*v(vdd)[0]
       echo "slicer: history decision not set"
+      set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+      let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+      echo "bench_cpu_s = $&bench_cpu_s"
       quit 1
     end
     if qv > 0.5*v(vdd)[0]
@@ -116,6 +125,9 @@ meas tran t_ck_fall when v(ckd)=0.6 rise=7
 meas tran t_fall when v(q)=0.6 fall=1 from=6.1n
 if t_rise < -1 or t_fall < -1 or t_ck_rise < -1 or t_ck_fall < -1
   echo "slicer: q did not follow the data"
+  set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+  let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+  echo "bench_cpu_s = $&bench_cpu_s"
   quit 1
 end
 let rise_ps = 1e12*(t_rise - t_ck_rise)
