@@ -475,3 +475,14 @@ Deserialiser keepers fighting the evaluation
 --------------------------------------------
 
 A first keeper on the x nodes, an NMOS gated by y from x to the evaluate node, pulled x down during its dip at each clock rise, and at tt s1 setup fell from 253.7 to 103.9 ps. A PMOS keeper alone left x floating when low, and the operating point still needed the transient fallback. A bus holder with 0.3/4 um feedback lagged x by 300 to 400 ps and carried the old value into the evaluation. The holder kept reads x through a small inverter with 0.15/2 um feedback, which meets every deser row at every corner; it is not yet merged, because the lane's trims leave the walk's preset once the operating point holds it.
+
+Holders slowing the odd deserialiser at ss
+------------------------------------------
+
+A second attempt at V5 put a holder on every dynamic node of the deserialiser and the divider: each x node read by a small inverter with 0.15/2 um feedback, a bus holder on s1q, s2n to s4n held from their own output inverters, and t1x, t2x, h1 and h2 held in the same way. The deser bench then found its operating point at tt, ss and ff without the transient fallback and met every row, with S1 setup at ss down from 161 to 118.5 ps. Every lane held its corrector preset, with no error in 264 bits at tt and ff. The lane at ss lost 39 of its 264 bits, so no latency was found. All runs were made outside CI, on the schematic, and the holders were not merged.
+
+A lane at ss that saved the odd deserialiser's first two stages showed every fall of the odd bit stream captured and 48 of its 52 rises lost in S1. At a lost rise f0 was still at 0.24 to 0.30 V when CKDB rose, and s1x had reached only 0.56 to 0.86 V. It then sagged while the slave evaluated, so S2 took a 0. As s1x rose, its holder's sense node stayed high long enough for the 0.15/2 um NMOS feedback to pull against the master's PMOS pair for the whole rise. The f0q bus holder's PMOS feedback slowed f0q's fall and pulled it back to 0.20 to 0.27 V once CKD fell, so f0 never reached the rail. With the f0x, f0q, s1x and s1q holders taken out of a 30 ns copy of that deck, every lost bit was captured. The deser bench times s1x at its 0.57 V crossing, which the lost bits also pass, so its margin did not show the loss.
+
+Removing the NMOS feedback of the f0x and s1x holders gave 148.1 ps of S1 setup at ss and 244.4 ps at tt in the deser bench, but it was not run in a lane. The holders wait for that lane at every corner, a weaker f0q feedback, and a deser bench that checks the level of s1x through the evaluation.
+
+The same work found the lane's trims pulled off the preset in the 3 ns reset: the plain deck's operating point had charged the reset filter, so the fast amplifier pulled the data trim from 0.561 to 0.419 V at tt. With the filter started discharged the reset moved the trims by 24 and 47 mV at tt, and the trims still ended the compared window up to 50 mV from the walk's preset. That preset is an average over the walk's last period while the code steps, not a settled value at the lane's code.
