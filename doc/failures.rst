@@ -474,7 +474,7 @@ A table run on the two interpolator cores, with bench inverters on the select an
 Deserialiser keepers fighting the evaluation
 --------------------------------------------
 
-A first keeper on the x nodes, an NMOS gated by y from x to the evaluate node, pulled x down during its dip at each clock rise, and at tt s1 setup fell from 253.7 to 103.9 ps. A PMOS keeper alone left x floating when low, and the operating point still needed the transient fallback. A bus holder with 0.3/4 um feedback lagged x by 300 to 400 ps and carried the old value into the evaluation. The holder kept reads x through a small inverter with 0.15/2 um feedback, which meets every deser row at every corner; it is not yet merged, because the lane's trims leave the walk's preset once the operating point holds it.
+A first keeper on the x nodes, an NMOS gated by y from x to the evaluate node, pulled x down during its dip at each clock rise, and at tt s1 setup fell from 253.7 to 103.9 ps. A PMOS keeper alone left x floating when low, and the operating point still needed the transient fallback. A bus holder with 0.3/4 um feedback lagged x by 300 to 400 ps and carried the old value into the evaluation. The holder kept reads x through a small inverter with 0.15/2 um feedback, which meets every deser row at every corner. It is not merged, because it costs the lane at ss its odd bits ("Holders slowing the odd deserialiser at ss").
 
 Holders slowing the odd deserialiser at ss
 ------------------------------------------
