@@ -168,6 +168,11 @@ These cases were raised after the corners landing, against the phase of the odd 
      - Risks a metastable bus bit at every code change at one corner
      - The shift walk launches the bus from its own clk250 through kit flip-flops. The retime bench times the chip's launch against rank A and prints the margins.
      - ``retime`` bench (``rank_a_setup_margin_ps``, ``rank_a_hold_margin_ps``, rows ``retime_bus_setup`` and ``retime_bus_hold``), ``pi_shift`` and ``lane`` benches, which launch their bus from clk250 through kit flip-flops. A launch at one phase could not hold the margins at every corner, so the bus is now taken on a cycle (W1 below). In the CI run of commit 33f8c82 both rows are met at every corner (at least 371.3 ps of setup and 833.6 ps of hold).
+   * - V5
+     - In deser4, s1q and the shift stages' s2n, s3n and s4n float while their clock is low, and the x nodes while it is high with a low input. In the divider, t1x, t2x, h1 and h2 float. The deser bench at ff and the lanes find their operating point only through ngspice's transient fallback, which drops the corrector preset.
+     - Degrades start-up, and holds leak at 105 C
+     - A holder on every dynamic node, as f0q has.
+     - Not built. Two attempts were run outside CI and not merged (Design failures, "Deserialiser keepers fighting the evaluation" and "Holders slowing the odd deserialiser at ss"). The second gave the deser bench and every lane their operating points, but the lane at ss lost 39 of 264 odd bits. ``fault_V5_keepers``, ``deser_op_ff``, ``clock_divider_dc_path`` and ``lane_preset`` in ``signoff/pending``.
    * - V6
      - The clock driver's trim PMOS was 16 um on one finger, outside the 0.15 to 10 um of width for which the kit's PSP103 card is valid.
      - Model outside its range on the device that sets the duty
@@ -208,6 +213,16 @@ These cases were raised after the layout, the routed logic and the first clock-p
      - A code change lands on rank A's edge at some temperature
      - Rank A loads only on the retime cycle about 3 ns after clk250 rose. The divider gives an active-low enable for that CKD period, the data interpolator's retiming cell latches it while its retime clock is low and gates rank A's clock with it, and the edge interpolator latches the data cell's latched enable.
      - ``retime`` bench at every corner, both interpolators, an early and a late bus: rows ``retime_bus_setup`` and ``retime_bus_hold`` (at least 100 ps beyond rank A's setup and hold) and ``retime_enable_setup`` and ``retime_enable_hold`` (at least 200 ps), and a count of rank A's clocks (one cycle in four), all met at every corner in the CI run of commit 33f8c82.
+   * - W5
+     - The .ci/run of efbd1ae did not finish in 7,200 s on 8 cores, and a machine of two cores could not land this CI at all. The model bench runs twelve times a CI, the 13 interpolator walks and three shift walks take 10 to 45 minutes each, and every lane loses its preset.
+     - Every landing is at risk
+     - A CPU budget for every bench, derived from devices, iterations and simulated time (P3). Every bench prints its own CPU time, time points and Newton iterations, on a failed run too, and .ci/run prints them in a table beside the budgets with its total CPU and wall time.
+     - Partly met. In the .ci/run on a clean clone of commit 3ddaba3 with an empty HOME, which passed, the table of all 96 bench runs (spec rows and fault reruns) came to 34,575 CPU s, the run's children to 35,068 CPU s, and the run took 6,548 s on 8 cores from the package install to the last sign-off (spec group 3,940 s, faults 2,306 s). That is over the 60 minutes aimed at, and 55 of the 96 runs are over their budgets (``ci_wall_time``, ``ci_total_cpu`` and the budget rows in ``signoff/pending``).
+   * - W8
+     - In a lane at ss whose preset was lost, the compared bits start while the data trim is still falling and CKD's duty rises through the window.
+     - The lane's eye is measured on a clock that is still settling
+     - Every deck reaches its operating point (V5), and the lane compares only after both trims have settled within a stated band.
+     - Partly built. The lane prints both trims at the start and end of its compared window (``trim_d_start_v`` to ``trim_e_end_v``). It does not yet compare only after the trims settle, because no lane holds its preset through the window (``fault_W8_lane_settled_window`` and ``lane_preset`` in ``signoff/pending``).
    * - P1
      - A re-launch bank beside the divider has the same spread of about 650 ps across the corners, so no placement holds 100 ps at both ranks for both interpolators.
      - The re-launch cannot meet its row
@@ -218,4 +233,8 @@ These cases were raised after the layout, the routed logic and the first clock-p
      - Flow slack or corrupted code bits at ss
      - The logic keeps its whole period to a settled bus (output delay of 2.5 ns on a 4 ns clock in ``flow/constraint.sdc``), and the enable adds one cycle to the loop, which the model counts (``retime_latency_cycles`` of 2).
      - ``flow`` bench (setup and hold slack at both corners), the ``retime`` bench's late bus, which settles 1.5 to 2.3 ns after clk250, and the lane's check of each code's arrival at CKD (4.93 to 5.55 ns after the launching clk250 rise over the three corners in the CI run of commit 33f8c82).
-
+   * - P3
+     - The lane's first budget (600 CPU s) lay below its floor of about 745 s (2,450 devices at 16 us an iteration over 190 ns), and the first total left out every other bench.
+     - Budgets that cannot be met
+     - Budgets derived from devices, iterations and simulated time, with every bench counted (about 10,000 CPU s).
+     - The budgets stand in ``scripts/bench_cost.py`` (lane 900, model 120, pi_inl 300 and pi_shift 600 CPU s, every other run 30), whose tests read known run folders. In the .ci/run on a clean clone of commit 3ddaba3 with an empty HOME every run printed its CPU time, accepted and rejected time points and Newton iterations beside its budget, a failed fault rerun's too. The budgets themselves are missed (``lane_cpu_budget``, ``model_bench_cpu``, ``pi_inl_cpu_budget``, ``pi_shift_cpu_budget``, ``other_bench_cpu_budget``).

@@ -61,7 +61,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 33
 | Slicer offset, 30 samples at tt (stretch) | within 25 mV at 3 sigma | mean -0.19, sigma 6.18 | | | met |
 | Faults caught, each by the row it is aimed at | every entry | shorted CTLE capacitor (CTLE peaking, and the model's opening), logic vote order (logic bench), blend slot wiring (LVS) | | | 4 of 7 caught; the swapped corrector is not caught by any of its three rows (pending) |
 
-The lane carries PRBS7 with no error in 264 compared bits at tt, ss and ff on the extracted blending stages, with the code bus launched from the lane's own clk250 through kit flip-flops and taken by the retiming cells on the cycle that the divider's enable chooses (Phase interpolator, "Retiming"). No corner found its operating point, so every lane lost the correctors' preset, held its reset for 30 ns and simulated 489 to 505 bits (`lane_preset` in `signoff/pending`); at tt the data corrector's trim still rose from 0.555 to 0.589 V through the compared bits. The whole lane benches took 2,331, 1,907 and 2,456 CPU s at tt, ss and ff, and ngspice reported 4.2 to 5.8 s of transient analysis time a compared bit, elapsed on the busy machine (`lane_cpu_budget`). With the bus taken on a cycle, rank A's setup and hold margins hold at every corner with at least 371 ps, and the shift walk at the logic's rate now meets its periods and pulse at every corner. What is still missed: the edge clock driver's duty at ss, CKE's duty at ss, both interpolators' duty in the mismatch samples, the half-rate phase error at ss and in the samples, and the synchroniser's resolution ratio at tt and ss, which stays after its third attempt (Design failures). The swapped-corrector patch now moves the clock driver's duty to 57 to 66% at tt, but that row already misses at ss without it, so signoff counts no catch; aimed at the model's rows, it leaves the opening at 0.390 UI and the data margin at 0.137 UI at tt, both met, and at ss the model refuses the walk's half-rate phase error of more than 100 ps. The shorted CTLE capacitor takes the model's opening to 0 UI at every corner. The routed logic meets its slack at both corners with no routing violation, and its estimated 26.5 mW at 250 MHz is more than the lane's own energy, which the energy row leaves out (`energy_logic`). That run took 5,720 s on 8 cores from the package install to its last sign-off and then stopped at the CI script's CPU line, which is now mended. The final .ci/run of this landing, on a clean clone of commit 2467c53 with an empty HOME, passed in 5,021 s on 8 cores with 27,913 CPU s in its children, and every figure of the specification equal to the run above; on two cores that work would take about 3.9 hours (`ci_wall_time`).
+The lane carries PRBS7 with no error in 264 compared bits at tt, ss and ff on the extracted blending stages, with the code bus launched from the lane's own clk250 through kit flip-flops and taken by the retiming cells on the cycle that the divider's enable chooses (Phase interpolator, "Retiming"). No corner found its operating point, so every lane lost the correctors' preset, held its reset for 30 ns and simulated 489 to 505 bits (`lane_preset` in `signoff/pending`); at tt the data corrector's trim still rose from 0.555 to 0.589 V through the compared bits. The whole lane benches took 2,331, 1,907 and 2,456 CPU s at tt, ss and ff, and ngspice reported 4.2 to 5.8 s of transient analysis time a compared bit, elapsed on the busy machine (`lane_cpu_budget`). With the bus taken on a cycle, rank A's setup and hold margins hold at every corner with at least 371 ps, and the shift walk at the logic's rate now meets its periods and pulse at every corner. What is still missed: the edge clock driver's duty at ss, CKE's duty at ss, both interpolators' duty in the mismatch samples, the half-rate phase error at ss and in the samples, and the synchroniser's resolution ratio at tt and ss, which stays after its third attempt (Design failures). The swapped-corrector patch now moves the clock driver's duty to 57 to 66% at tt, but that row already misses at ss without it, so signoff counts no catch; aimed at the model's rows, it leaves the opening at 0.390 UI and the data margin at 0.137 UI at tt, both met, and at ss the model refuses the walk's half-rate phase error of more than 100 ps. The shorted CTLE capacitor takes the model's opening to 0 UI at every corner. The routed logic meets its slack at both corners with no routing violation, and its estimated 26.5 mW at 250 MHz is more than the lane's own energy, which the energy row leaves out (`energy_logic`). That run took 5,720 s on 8 cores from the package install to its last sign-off and then stopped at the CI script's CPU line, which is now mended. The final .ci/run of this landing, on a clean clone of commit 2467c53 with an empty HOME, passed in 5,021 s on 8 cores with 27,913 CPU s in its children, and every figure of the specification equal to the run above; on two cores that work would take about 3.9 hours (`ci_wall_time`). A later .ci/run on a clean clone of commit 3ddaba3, after every bench learned to print its own CPU time, time points and Newton iterations, passed in 6,548 s on 8 cores with every figure of the specification equal to the run above, and printed those figures for each of its 96 bench runs (datasheet, "Simulation cost").
 
 ## Set-up and use
 
