@@ -178,19 +178,20 @@ while n <= 7
   let n = n + 1
 end
 
+* Print the process's CPU time, user and system, ahead of the checks that may quit. $$ is
+* ngspice's own process, and getconf -a is grepped because ngspice folds a backquoted
+* command to lower case.
+set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
+let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
+echo "bench_cpu_s = $&bench_cpu_s"
+
 * report the worst of each
 if vecmin(setups) < 1
   echo "deser: a data node saw no data change before any capture"
-  set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
-  let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
-  echo "bench_cpu_s = $&bench_cpu_s"
   quit 1
 end
 if vecmin(holds) < 1
   echo "deser: a data node saw no data change after any capture"
-  set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
-  let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
-  echo "bench_cpu_s = $&bench_cpu_s"
   quit 1
 end
 echo "captures = $&captures"
@@ -213,10 +214,5 @@ let divider_power_uw = -1e6*i_div*v(vdd)[0]
 echo "deser_power_uw = $&deser_power_uw"
 echo "divider_power_uw = $&divider_power_uw"
 
-* Print the process's CPU time, user and system. $$ is ngspice's own process, and getconf -a
-* is grepped because ngspice folds a backquoted command to lower case.
-set cpu_ticks = ( `cut -d ' ' -f 14,15 /proc/$$/stat` `getconf -a | grep -i '^clk_tck '` )
-let bench_cpu_s = ($cpu_ticks[1] + $cpu_ticks[2])/$cpu_ticks[4]
-echo "bench_cpu_s = $&bench_cpu_s"
 .endc
 .end

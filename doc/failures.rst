@@ -486,3 +486,8 @@ A lane at ss that saved the odd deserialiser's first two stages showed every fal
 Removing the NMOS feedback of the f0x and s1x holders gave 148.1 ps of S1 setup at ss and 244.4 ps at tt in the deser bench, but it was not run in a lane. The holders wait for that lane at every corner, a weaker f0q feedback, and a deser bench that checks the level of s1x through the evaluation.
 
 The same work found the lane's trims pulled off the preset in the 3 ns reset: the plain deck's operating point had charged the reset filter, so the fast amplifier pulled the data trim from 0.561 to 0.419 V at tt. With the filter started discharged the reset moved the trims by 24 and 47 mV at tt, and the trims still ended the compared window up to 50 mV from the walk's preset. That preset is an average over the walk's last period while the code steps, not a settled value at the lane's code.
+
+Fault reruns without a cost line
+--------------------------------
+
+The first CI runs with the cost table failed although signoff ended open. The model bench's reruns of the swapped-corrector fault at ss stop when the model's parameter reader refuses the walk's half-rate phase error, and the bench printed its CPU time only at its normal end, so 2 of the 96 runs had no cost figures. Every command bench now prints its cost lines from an exit hook (a trap in the flow script), so a failed run prints them too. The plain decks print theirs after their last analysis or before each early quit. In the .ci/run of commit 3ddaba3 every run printed its figures.
