@@ -28,7 +28,10 @@ XMN3a t2x h2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.4
 XMP3c t2y c500 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge in the low phase
 XMN3b t2y t2x t2e vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ evaluate
 XMN3c t2e c500 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ evaluate
-XMP3k t2y h2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ weak, holds y high while h2 falls
+* The keeper conducts only while x is low, which is when y must stay high. A keeper
+* on h2 alone fought the evaluation and held the toggle for good with slow NMOS cold.
+XMP3k t2y h2 t2k vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds y high while h2 falls
+XMP3j t2k t2x vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ off while x is high, so y evaluates unopposed
 XMP3d h2 t2y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fan-out of four into the clk250b driver
 XMN3d h2 t2y t2f vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, fan-out of four into the clk250b driver
 XMN3e t2f c500 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, fan-out of four into the clk250b driver

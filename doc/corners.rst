@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The three locked corners (tt, ss and ff) move process, supply, temperature and passives together: ss is slow, hot and at 1.14 V with wcs rppd and cmim, ff is fast, cold and at 1.26 V with bcs ones. The specification's ranges (1.2 V +/- 5%, -40 to 105 C, each of process and passives slow, typical or fast) also allow the crossings below, which the locked corners never reach. The benches of the pads, the CTLE, the slicer, the deserialiser, the clock driver and the interpolator were each run once at each crossing, outside CI.
+The three locked corners (tt, ss and ff) move process, supply, temperature and passives together: ss is slow, hot and at 1.14 V with wcs rppd and cmim, ff is fast, cold and at 1.26 V with bcs ones. The specification's ranges (1.2 V +/- 5%, -40 to 105 C, each of process and passives slow, typical or fast) also allow the crossings below, which the locked corners never reach. The benches of the pads, the CTLE, the slicer, the deserialiser, the clock driver and the interpolator were each run once at each crossing, outside CI. The divider was run at every crossing of supply and temperature with typical, slow, fast and skewed transistors.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ The three locked corners (tt, ss and ff) move process, supply, temperature and p
      - -40 C
      - wcs
 
-The crossings are corners of ``benches/crossings.toml``, a configuration that includes ``signoff/jerphi.toml`` and adds nothing but these four corners. It lies outside ``signoff/``, so CI never runs it, and the locked rows keep their three corners. You run one bench at all four crossings with::
+The crossings are corners of ``benches/crossings.toml``, a configuration that includes ``signoff/jerphi.toml`` and adds nothing but these four corners and the two skewed process corners sf (slow NMOS, fast PMOS) and fs, at 1.2 V and 27 C with typical passives. It lies outside ``signoff/``, so CI never runs it, and the locked rows keep their three corners. You run one bench at all four crossings with::
 
     signoff sim benches/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1
 
@@ -172,6 +172,95 @@ Rows kept
 ---------
 
 The hot fast case of the CTLE is kept as the row ``ctle_peaking_ff_hot`` in ``signoff/jerphi.toml``: the ff corner at 105 C and 1.14 V, which is exactly ff_hot_low. The ss_bcs case can't be a row of that configuration, because rppd and cmim are set by the corner and ``at`` reaches only supply, temperature and parameters, so it stays a run of ``benches/crossings.toml``. The clock driver's bench was run at the four crossings with its second corrector (``signoff sim benches/crossings.toml clock_driver --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1``). It holds 49 to 51% at ss_bcs (ck 49.20 to 49.56%, ckb 49.08 to 49.75%, settled in 28.8 ns) and ff_wcs (ck 49.27 to 50.18%, ckb 49.68 to 50.77%, 23.0 ns). At ss_cold the reset loop oscillates (33, 62, 40 and 58%) and the duty settles only after 137 ns, with ckb at 47.75%, which the first corrector did as well. At ff_hot_low a 54% input leaves trim still moving at release, and with a 46% input the reset clamp leaks at 105 C, so ck reaches 47.75% and ckb 52.06%. Both cases stand in ``signoff/pending`` as ``clock_driver_crossings``. The interpolator's benches at the crossings follow below.
+
+Divider
+-------
+
+The divider bench (``benches/divider.sp``) drives the clock-load subcircuit with CKD, CKDB, CKE and CKEB at 1 GHz (50% duty, 50 ps edges behind 50 ohm), ramps its supply from zero, and counts clk250's rises against CKD's over 12 ns after 4 ns of settling. It also gives clk250's periods and its delay from the CKD rise that lowered h1. Its rows ``divider_cold_low`` and ``divider_cold_low_period`` hold the count and the periods at -40 C and 1.14 V at tt, ss and ff in CI. The table comes from ``signoff sim signoff/jerphi.toml divider --corner tt,ss,ff --at vdd=1.14,1.26 --at temp=-40,105`` on 2026-12-24, with a 1 ns supply ramp and again with ``--at ramp=100n``, on the schematic. The passives are those of the locked corner of each process, and the divider has none. The last column is the same 1 ns run on the divider as it was before "Divider stuck at slow and cold" (Design failures), from a copy of the tree with only the bench and its rows added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors
+     - Supply
+     - Temperature
+     - clk250 delay after CKD, 1 ns ramp (ps)
+     - Same, 100 ns ramp (ps)
+     - Before the change (ps)
+   * - tt
+     - 1.14 V
+     - -40 C
+     - 526 to 527
+     - 526 to 527
+     - no rise
+   * - tt
+     - 1.26 V
+     - -40 C
+     - 408 to 409
+     - 408 to 409
+     - 762 to 773
+   * - tt
+     - 1.14 V
+     - 105 C
+     - 499 to 500
+     - 499
+     - 716
+   * - tt
+     - 1.26 V
+     - 105 C
+     - 411
+     - 411
+     - 538 to 539
+   * - ss
+     - 1.14 V
+     - -40 C
+     - 646
+     - 645 to 646
+     - no rise
+   * - ss
+     - 1.26 V
+     - -40 C
+     - 487 to 488
+     - 487 to 488
+     - 971 to 1050, periods 3924 to 3998 ps
+   * - ss
+     - 1.14 V
+     - 105 C
+     - 620 to 621
+     - 620 to 621
+     - 940 to 944
+   * - ss
+     - 1.26 V
+     - 105 C
+     - 498 to 499
+     - 498
+     - 672 to 677
+   * - ff
+     - 1.14 V
+     - -40 C
+     - 423
+     - 423
+     - no rise
+   * - ff
+     - 1.26 V
+     - -40 C
+     - 337 to 338
+     - 338
+     - 605 to 632
+   * - ff
+     - 1.14 V
+     - 105 C
+     - 407
+     - 407
+     - 584
+   * - ff
+     - 1.26 V
+     - 105 C
+     - 340 to 341
+     - 340 to 341
+     - 440 to 442
+
+Every run of the present divider made three clk250 rises in the 12 ns window, one for every four CKD rises, each period within 1.5 ps of 4 ns. The first divider made no clk250 rise at 1.14 V and -40 C with tt, ss and ff transistors, and at ss with 1.26 V and -40 C its periods wandered by up to 76 ps. The skewed corners, from ``signoff sim benches/crossings.toml divider --corner sf,fs --at vdd=1.14,1.26 --at temp=-40,27,105`` with a 1 ns ramp, also divide everywhere, with clk250 406 to 533 ps after CKD, where the first divider made no clk250 rise with sf transistors at 1.14 V and -40 or 27 C, after ramps of 1 ns and 100 ns.
 
 Interpolator
 ------------

@@ -213,6 +213,11 @@ These cases were raised after the layout, the routed logic and the first clock-p
      - A code change lands on rank A's edge at some temperature
      - Rank A loads only on the retime cycle about 3 ns after clk250 rose. The divider gives an active-low enable for that CKD period, the data interpolator's retiming cell latches it while its retime clock is low and gates rank A's clock with it, and the edge interpolator latches the data cell's latched enable.
      - ``retime`` bench at every corner, both interpolators, an early and a late bus: rows ``retime_bus_setup`` and ``retime_bus_hold`` (at least 100 ps beyond rank A's setup and hold) and ``retime_enable_setup`` and ``retime_enable_hold`` (at least 200 ps), and a count of rank A's clocks (one cycle in four), all met at every corner in the CI run of commit 33f8c82.
+   * - W4
+     - The divider's second toggle stuck at 1.14 V and -40 C, its keeper fighting the evaluation.
+     - Start-up hang
+     - The keeper conducts only while the toggle's master node is low.
+     - Rows ``divider_cold_low*``; the duty range stays pending (``fault_W4_P4_divider_range``).
    * - W5
      - The .ci/run of efbd1ae did not finish in 7,200 s on 8 cores, and a machine of two cores could not land this CI at all. The model bench runs twelve times a CI, the 13 interpolator walks and three shift walks take 10 to 45 minutes each, and every lane loses its preset.
      - Every landing is at risk

@@ -414,7 +414,7 @@ The bus is now taken on a cycle instead of at a phase. The divider gives an acti
 Divider toggle keeper fighting its evaluation
 ---------------------------------------------
 
-The first toggle's keeper (0.6 um PMOS gated by h1) stays on while y evaluates, and in every other cycle x is coupled down to about 0.78 V as y falls, so y fell only 219 to 263 ps after CKD and h1 came late. An enable derived from the first toggle then reached the data interpolator's latch about 1,030 ps after its retime clock rose at ss, a whole period late. The keeper is now 0.3 um by 0.26 um, which still holds y above 0.82 V while h1 falls, and h1 rises 150 to 220 ps earlier. clk250 now follows CKD by 90 to 150 ps more, because of the NAND load on h1. The second toggle's keeper (XMP3k) fights in the same way, and its y node hovers at 0.55 to 0.63 V for 300 to 400 ps, so h2 rises 345 ps (tt) to 444 ps (ss) after c500. It was left as it was, because its timing moves clk250 and belongs with the divider's range of duty, which is still to be measured.
+The first toggle's keeper (0.6 um PMOS gated by h1) stays on while y evaluates, and in every other cycle x is coupled down to about 0.78 V as y falls, so y fell only 219 to 263 ps after CKD and h1 came late. An enable derived from the first toggle then reached the data interpolator's latch about 1,030 ps after its retime clock rose at ss, a whole period late. The keeper is now 0.3 um by 0.26 um, which still holds y above 0.82 V while h1 falls, and h1 rises 150 to 220 ps earlier. clk250 now follows CKD by 90 to 150 ps more, because of the NAND load on h1. The second toggle's keeper (XMP3k) fought in the same way, until it held the divider for good at slow and cold ("Divider stuck at slow and cold").
 
 XSPICE devices doubling the walk's cost
 ---------------------------------------
@@ -491,3 +491,10 @@ Fault reruns without a cost line
 --------------------------------
 
 The first CI runs with the cost table failed although signoff ended open. The model bench's reruns of the swapped-corrector fault at ss stop when the model's parameter reader refuses the walk's half-rate phase error, and the bench printed its CPU time only at its normal end, so 2 of the 96 runs had no cost figures. Every command bench now prints its cost lines from an exit hook (a trap in the flow script), so a failed run prints them too. The plain decks print theirs after their last analysis or before each early quit. In the .ci/run of commit 3ddaba3 every run printed its figures.
+
+Divider stuck at slow and cold
+------------------------------
+
+With typical, slow or fast transistors at 1.14 V and -40 C the divider's second toggle never switched, so clk250 stopped after the supply ramp and the logic never left reset. While h2 was low, its keeper (a 0.6/0.13 um PMOS gated by h2) was fully on against the evaluation stack, whose gate t2x floats in the evaluation phase and sagged to about 0.80 V. Slow NMOS at 1.14 V and -40 C pulled t2y only to 0.65 V, so h2 never rose and the keeper never let go. Slow NMOS with fast PMOS (sf) stuck in the same way at 1.14 V and 27 C. No locked corner is cold at the low supply, so no bench had counted clk250's edges there.
+
+The keeper now has a PMOS in series gated by t2x, so it conducts only while t2x is low, which is when t2y must stay high, and the evaluation is never opposed. The divider bench (``benches/divider.sp``) counts clk250 rises against CKD rises after a supply ramp, with the rows ``divider_cold_low`` and ``divider_cold_low_period`` at -40 C and 1.14 V (Crossed corners, "Divider"). Without the fight h2 rises sooner, and clk250 follows CKD by 451 to 452, 620 to 621 and 337 to 338 ps at tt, ss and ff, against 682, 940 to 944 and 605 to 632 ps before. In runs of the retime and deser benches at tt, ss and ff the earlier clk250 leaves rank A 715 ps of setup (ss) and 430 ps of hold (ff) beyond its own at worst, the enable margins as they were, and the deserialiser's load rank 488 ps of setup and 301 ps of hold.
