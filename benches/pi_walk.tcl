@@ -184,8 +184,9 @@ proc write_deck {path mode header netlist root} {
 
     if {$mode eq "shift"} {
         # The whole clock load costs the 390 ns shift walk about three times its run time, so
-        # CKD carries the real divider for clk250 and the balance load, and the other pins of
-        # the front end's clock load stand as gate loads of the same widths.
+        # CKD carries the real divider for clk250 and the balance load, CKE and CKEB their own
+        # slicers, and the slicer and deserialiser pins on CKD and CKDB stand as gate loads of
+        # the same widths.
         puts -nonewline $f [pin_load ck ck 12 5]
         puts -nonewline $f [pin_load ckb ckb 38 23]
         puts $f "Cw_ck ck 0 15f"
@@ -211,22 +212,20 @@ proc write_deck {path mode header netlist root} {
     foreach word [concat $words clk250] { puts $f "Cl_$word $word 0 5f" }
     }
 
-    if {$mode eq "inl"} {
-        # edge interpolator on the phases rotated by two, same bus
-        puts $f "Xedge pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 g0 g1 g2 g3 m0 m1 m2 m3 rst_n enq_d enq_e cke ckeb vdd 0 interpolator"
-    } else {
-        # edge interpolator muxes as the second phase load, held at their reset state
-        set edge_mux {0 0 0 1}
-        for {set s 0} {$s < 4} {incr s} {
-            set a [expr {($s + 2) % 8}]
-            set b [expr {($s + 6) % 8}]
-            set sel [expr {[lindex $edge_mux $s] ? "vdd" : "0"}]
-            set selb [expr {[lindex $edge_mux $s] ? "0" : "vdd"}]
-            puts $f "XEM$s pb$a pb$b $sel $selb eslot$s vdd 0 pi_mux"
-            puts $f "Cl_eslot$s eslot$s 0 20f"
-        }
-        # the edge interpolator's enable latch input
-        puts -nonewline $f [pin_load enq enq_d 0.3 0.5]
+    # edge interpolator on the phases rotated by two, same bus
+    puts $f "Xedge pb2 pb3 pb4 pb5 pb6 pb7 pb0 pb1 g0 g1 g2 g3 m0 m1 m2 m3 rst_n enq_d enq_e cke ckeb vdd 0 interpolator"
+    if {$mode eq "shift"} {
+        # CKE and CKEB on the clock load's edge slicers and wires, slicer inputs at the CTLE's
+        # output common mode behind its load resistor and 10 mV apart
+        puts $f "Vsp sp_src 0 0.925"
+        puts $f "Vsn sn_src 0 0.915"
+        puts $f "XRsp sp_src sp 0 rppd w=2u l=5.3u b=0"
+        puts $f "XRsn sn_src sn 0 rppd w=2u l=5.3u b=0"
+        puts $f "Xsee sp sn cke qee qeeb vdd 0 strongarm"
+        puts $f "Xseo sp sn ckeb qeo qeob vdd 0 strongarm"
+        puts $f "Cw_cke cke 0 10f"
+        puts $f "Cw_ckeb ckeb 0 10f"
+        foreach node {qee qeeb qeo qeob} { puts $f "Cl_$node $node 0 5f" }
     }
 
     if {$mode eq "shift"} {
@@ -245,10 +244,10 @@ proc write_deck {path mode header netlist root} {
     puts $f "XPrst rst_n rst_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
     puts $f "XNrst rst_n rst_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 
-    set vectors "v(ps0) v(ck) v(ckb) v(en) v(enq_d)"
+    set vectors "v(ps0) v(ck) v(ckb) v(cke) v(ckeb) v(en) v(enq_d)"
     set instances xdut
     if {$mode eq "inl"} {
-        append vectors " v(cke) v(ckeb) v(enq_e)"
+        append vectors " v(enq_e)"
         lappend instances xedge
     }
     foreach x $instances {
@@ -760,8 +759,7 @@ proc analyse_shift {table level start until} {
     set times [column $table time]
     set edges [edge_codes $table $level v(ck) xdut $until]
 
-    # Periods and pulses after the bus starts moving
-    set period_max -1e9; set period_min 1e9; set pulse_min 1e9
+    # Codes seen after the bus starts moving
     set codes {}
     set jump_max 0
     set previous ""
@@ -775,29 +773,31 @@ proc analyse_shift {table level start until} {
         }
         set previous $code
     }
-    set rise [crossings $times [column $table v(ck)] $level rise]
-    set r_prev ""
-    foreach r $rise {
-        if {$r < $start} continue
-        if {$r_prev ne ""} {
-            set p [expr {$r - $r_prev}]
-            if {$p > $period_max} { set period_max $p }
-            if {$p < $period_min} { set period_min $p }
+
+    # Periods from rise to rise and pulses between crossings, of every output
+    foreach output {ckd ckdb cke ckeb} clock {v(ck) v(ckb) v(cke) v(ckeb)} {
+        set values [column $table $clock]
+        set periods {}
+        set r_prev ""
+        foreach r [crossings $times $values $level rise] {
+            if {$r < $start} continue
+            if {$r_prev ne ""} { lappend periods [expr {$r - $r_prev}] }
+            set r_prev $r
         }
-        set r_prev $r
-    }
-    if {$r_prev eq "" || $period_max < 0} { error "no ck cycles after the start" }
-    foreach clock {v(ck) v(ckb)} {
-        set all [crossings $times [column $table $clock] $level both]
+        if {[llength $periods] == 0} { error "no $output cycles after the start" }
+        set pulses {}
         set t_prev ""
-        foreach t $all {
-            if {$t >= $start && $t_prev ne ""} {
-                set w [expr {$t - $t_prev}]
-                if {$w < $pulse_min} { set pulse_min $w }
-            }
+        foreach t [crossings $times $values $level both] {
+            if {$t >= $start && $t_prev ne ""} { lappend pulses [expr {$t - $t_prev}] }
             if {$t >= $start} { set t_prev $t }
         }
+        set output_period_max($output) [tcl::mathfunc::max {*}$periods]
+        set output_period_min($output) [tcl::mathfunc::min {*}$periods]
+        set output_pulse_min($output) [tcl::mathfunc::min {*}$pulses]
     }
+    set period_max $output_period_max(ckd)
+    set period_min $output_period_min(ckd)
+    set pulse_min [expr {min($output_pulse_min(ckd), $output_pulse_min(ckdb))}]
 
     # Time line moves from the last rise of the clock selected before them
     set moves(sel) {}
@@ -828,6 +828,15 @@ proc analyse_shift {table level start until} {
     puts [format "period_max_ps = %.2f" $period_max]
     puts [format "period_min_ps = %.2f" $period_min]
     puts [format "pulse_min_ps = %.2f" $pulse_min]
+    foreach output {ckd ckdb cke ckeb} {
+        puts [format "period_max_%s_ps = %.2f" $output $output_period_max($output)]
+        puts [format "period_min_%s_ps = %.2f" $output $output_period_min($output)]
+        puts [format "pulse_min_%s_ps = %.2f" $output $output_pulse_min($output)]
+    }
+    set outputs {ckd ckdb cke ckeb}
+    puts [format "period_max_all_ps = %.2f" [tcl::mathfunc::max {*}[lmap o $outputs {set output_period_max($o)}]]]
+    puts [format "period_min_all_ps = %.2f" [tcl::mathfunc::min {*}[lmap o $outputs {set output_period_min($o)}]]]
+    puts [format "pulse_min_all_ps = %.2f" [tcl::mathfunc::min {*}[lmap o $outputs {set output_pulse_min($o)}]]]
     puts [format "sel_move_min_ps = %.2f" [tcl::mathfunc::min {*}$moves(sel)]]
     puts [format "sel_move_max_ps = %.2f" [tcl::mathfunc::max {*}$moves(sel)]]
     puts [format "mux_move_min_ps = %.2f" [tcl::mathfunc::min {*}$moves(mux)]]

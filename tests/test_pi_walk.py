@@ -648,19 +648,29 @@ def bench_shift_codes():
 LEAD = 5
 
 
-def shift_table(path, high=500.0, ckb_high=None, sel_move=None, launched=None, cold=0.0):
+def shift_table(path, high=500.0, ckb_high=None, sel_move=None, launched=None, cold=0.0, edge_late=None):
     """Shift walk with clk250 on every fourth ck rise, the bench flops' inputs halfway through
     each clk250 cycle, the pins 600 ps after each rise and the selects three ck cycles later.
-    launched replaces the schedule that the pins show."""
+    launched replaces the schedule that the pins show. CKE and CKEB follow CKD and CKDB by
+    250 ps, and edge_late moves both edges of one cycle of either, {(clock, cycle): ps}."""
     schedule = bench_shift_codes()
     shown = launched or schedule
     cycles = LEAD + 4 * len(schedule) + 8
     codes = [shown[min(max((i - LEAD - 3) // 4, 0), len(shown) - 1)] for i in range(cycles)]
     reset = bus_bits(0)
+    late = edge_late or {}
 
     def launch(grid, ck_rise, walk):
+        highs = [high(i) if callable(high) else high for i in range(len(ck_rise))]
+        cke_rise = [r + 250.0 + late.get(("cke", i), 0.0) for i, r in enumerate(ck_rise)]
+        cke_fall = [r + h for r, h in zip(cke_rise, highs)]
+        ckeb_rise = [r + 250.0 + h + 3.0 + late.get(("ckeb", i), 0.0)
+                     for i, (r, h) in enumerate(zip(ck_rise, highs))]
+        ckeb_fall = [r + 1000.0 - h for r, h in zip(ckeb_rise, highs)]
         rises = [ck_rise[LEAD + 4 * k] + 150.0 for k in range((cycles - LEAD) // 4)]
         columns = {
+            "v(cke)": square(grid, cke_rise, cke_fall),
+            "v(ckeb)": square(grid, ckeb_rise, ckeb_fall),
             "v(clk250)": square(grid, rises, [r + 2000.0 for r in rises]),
             "v(rst_n)": steps(grid, [(rises[0] - 1500.0, 1)], 0),
         }
@@ -708,6 +718,67 @@ def test_shift_known_answer(tmp_path, narrow_on):
     # a forced DN cycle is one step short, so its next rise comes that much closer
     assert figures["launch_d_margin_ps"] == pytest.approx(2000.0 - STEP, abs=1.0)
     assert figures["launch_delay_min_ps"] == pytest.approx(600.0, abs=1.0)
+
+
+def test_shift_every_output_known_answer(tmp_path):
+    print("CKE and CKEB 250 ps after CKD and CKDB, every output stepping with the code")
+    shift_table(tmp_path / "walk.dat")
+    code, figures, error = run("shift", tmp_path / "walk.dat")
+    assert code == 0, error
+    for output in ("ckd", "ckdb", "cke", "ckeb"):
+        assert figures[f"period_max_{output}_ps"] == pytest.approx(1000.0 + STEP, abs=0.3), output
+        assert figures[f"period_min_{output}_ps"] == pytest.approx(1000.0 - STEP, abs=0.3), output
+        assert figures[f"pulse_min_{output}_ps"] == pytest.approx(500.0 - STEP, abs=0.3), output
+    assert figures["period_max_all_ps"] == pytest.approx(1000.0 + STEP, abs=0.3)
+    assert figures["period_min_all_ps"] == pytest.approx(1000.0 - STEP, abs=0.3)
+    assert figures["pulse_min_all_ps"] == pytest.approx(500.0 - STEP, abs=0.3)
+
+
+def test_shift_complement_follows_the_fall(tmp_path):
+    print("a CKD high of 430 ps in a held code moves the rises of CKDB and CKEB, not of CKD")
+    cycle = LEAD + 3 + 4 * bench_shift_codes().index(4) + 1
+    shift_table(tmp_path / "walk.dat", high=lambda i: 430.0 if i == cycle else 500.0)
+    code, figures, error = run("shift", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures["period_max_ckd_ps"] == pytest.approx(1000.0 + STEP, abs=0.3)
+    for output in ("ckdb", "ckeb"):
+        assert figures[f"period_max_{output}_ps"] == pytest.approx(1070.0, abs=0.3), output
+        assert figures[f"period_min_{output}_ps"] == pytest.approx(930.0, abs=0.3), output
+    assert figures["period_max_all_ps"] == pytest.approx(1070.0, abs=0.3)
+    assert figures["period_max_ps"] == pytest.approx(1000.0 + STEP, abs=0.3)
+    assert figures["pulse_min_cke_ps"] == pytest.approx(430.0, abs=0.5)
+
+
+@pytest.mark.parametrize("worse", ["cke", "ckeb"])
+def test_shift_worst_output_in_both_orders(tmp_path, worse):
+    print(f"one cycle of CKE and of CKEB late, {worse} by more, in a held code")
+    other = "ckeb" if worse == "cke" else "cke"
+    # The second cycle of the first code 4, whose periods either side are 1000 ps
+    cycle = LEAD + 3 + 4 * bench_shift_codes().index(4) + 1
+    shift_table(tmp_path / "walk.dat", edge_late={(worse, cycle): 40.0, (other, cycle): 20.0})
+    code, figures, error = run("shift", tmp_path / "walk.dat")
+    assert code == 0, error
+    assert figures[f"period_max_{worse}_ps"] == pytest.approx(1040.0, abs=0.3)
+    assert figures[f"period_max_{other}_ps"] == pytest.approx(1000.0 + STEP, abs=0.3)
+    assert figures[f"period_min_{worse}_ps"] == pytest.approx(960.0, abs=0.3)
+    assert figures["period_max_all_ps"] == pytest.approx(1040.0, abs=0.3)
+    assert figures["period_min_all_ps"] == pytest.approx(960.0, abs=0.3)
+    # the locked rows' figures stay on CKD
+    assert figures["period_max_ps"] == pytest.approx(1000.0 + STEP, abs=0.3)
+    assert figures["period_min_ps"] == pytest.approx(1000.0 - STEP, abs=0.3)
+
+
+@pytest.mark.parametrize("missing", ["v(cke)", "v(ckeb)", "v(ckb)"])
+def test_shift_missing_output_fails(tmp_path, missing):
+    print(f"shift waveform without the {missing} column")
+    shift_table(tmp_path / "walk.dat")
+    lines = (tmp_path / "walk.dat").read_text().splitlines()
+    index = lines[0].split().index(missing)
+    kept = [" ".join(f for j, f in enumerate(line.split()) if j != index) for line in lines]
+    (tmp_path / "walk.dat").write_text("\n".join(kept) + "\n")
+    code, figures, error = run("shift", tmp_path / "walk.dat")
+    assert code != 0
+    assert "period_max_all_ps" not in figures and "period_max_ps" not in figures
 
 
 def test_shift_ignores_selects_before_the_reset_acts(tmp_path):
