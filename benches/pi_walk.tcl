@@ -710,7 +710,8 @@ proc analyse_inl {table level} {
     set events [dict get $bus events]
     set data [measure_walk $table $level [lindex $codes 0] $events v(ck) v(ckb) xdut]
 
-    # The edge clock runs eight codes (250 ps) after the data clock.
+    # The edge clock runs eight codes after the data clock; 250 ps is only the unwrap's guess,
+    # since its driver's lighter load brings it about 200 ps after.
     set d0 [lindex [dict get $data delay] 0]
     set edge [measure_walk $table $level [lindex $codes 0] $events v(cke) v(ckeb) xedge [list $d0 250.0]]
 

@@ -295,13 +295,13 @@ The interpolator walk, the window-shift bench and the retime bench were run once
      - 46.60, 47.12
      - 49.89, 49.54
      - 49 to 51, missed at ss_cold and ss_bcs
-   * - Longest and shortest period (ps)
+   * - Longest and shortest period of CKD (ps)
      - 1067.3, 955.9
      - 1050.0, 962.2
      - 1059.1, 959.1
      - 1044.8, 960.4
      - at most 1047 and at least 953, the longest missed at ss_cold, ff_hot_low and ss_bcs
-   * - Narrowest pulse (ps)
+   * - Narrowest pulse of CKD and CKDB (ps)
      - 392.7
      - 445.9
      - 420.3

@@ -122,11 +122,11 @@ All figures come from one run of ``.ci/run`` on a clean clone of commit 33f8c82,
      - 634 to 782
      - 770 to 903
      - 604 to 729
-   * - Longest and shortest period, bus stepped from clk250 at the logic's rate (ps)
+   * - Longest and shortest period of CKD, bus stepped from clk250 at the logic's rate (ps)
      - 1039.6 / 957.2
      - 1044.2 / 957.4
      - 1041.0 / 958.3
-   * - Narrowest pulse, same walk (ps)
+   * - Narrowest pulse of CKD and CKDB, same walk (ps)
      - 454.9
      - 446.6
      - 456.2
@@ -353,7 +353,7 @@ The clamp tables hold the linear termination and leave out the ESD diodes' condu
 Known limits
 ------------
 
-At ss the interpolator misses three rows on the extracted blending stages. Its select lines move inside their window at every corner, but at ss the code steps span 14.8 to 48.4 ps and the duty-cycle corrector cannot reach the selector's own duty inside the interpolator, so CKD runs at 46.9% and CKE at 48.0%. The longest forced-step period there is 1,055 ps. The synchroniser's ratio of time left to resolution time constant is below 36 at tt and ss. The duty corrector settles in 30.5 ns at ff, and it fails at two crossed corners, which were run on the schematic of the blending stages before they were drawn. The swapped-corrector patch is caught by the clock driver's duty row but not by the model's rows, because the model bench stops at ss on the broken clock. The logic's estimated power is larger than the lane's own energy and is not in the energy row's figure. Every open row is listed with its figures in ``signoff/pending``.
+Every requirement that is not met, with its best figure and the run that gave it, stands once in ``signoff/pending``, which CI prints.
 
 Channel used by the benches
 ---------------------------

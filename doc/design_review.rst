@@ -93,6 +93,11 @@ Second round
      - Shift rows could pass while DN shifts fail
      - The shift bench runs forced UP and forced DN across all eight window shifts and reports the worst period and pulse of both.
      - ``pi_shift`` bench.
+   * - S6
+     - During window shifts CKEB's period reached 1049.6 ps at ss and 1049.1 at tt, against 1000 +/- 47 ps.
+     - A slicer clock's period out of bounds
+     - Not mended after three selector attempts.
+     - Rows ``shift_period_max_all`` and ``shift_period_min_all``, pending.
 
 Third round
 -----------

@@ -498,3 +498,16 @@ Divider stuck at slow and cold
 With typical, slow or fast transistors at 1.14 V and -40 C the divider's second toggle never switched, so clk250 stopped after the supply ramp and the logic never left reset. While h2 was low, its keeper (a 0.6/0.13 um PMOS gated by h2) was fully on against the evaluation stack, whose gate t2x floats in the evaluation phase and sagged to about 0.80 V. Slow NMOS at 1.14 V and -40 C pulled t2y only to 0.65 V, so h2 never rose and the keeper never let go. Slow NMOS with fast PMOS (sf) stuck in the same way at 1.14 V and 27 C. No locked corner is cold at the low supply, so no bench had counted clk250's edges there.
 
 The keeper now has a PMOS in series gated by t2x, so it conducts only while t2x is low, which is when t2y must stay high, and the evaluation is never opposed. The divider bench (``benches/divider.sp``) counts clk250 rises against CKD rises after a supply ramp, with the rows ``divider_cold_low`` and ``divider_cold_low_period`` at -40 C and 1.14 V (Crossed corners, "Divider"). Without the fight h2 rises sooner, and clk250 follows CKD by 451 to 452, 620 to 621 and 337 to 338 ps at tt, ss and ff, against 682, 940 to 944 and 605 to 632 ps before. In runs of the retime and deser benches at tt, ss and ff the earlier clk250 leaves rank A 715 ps of setup (ss) and 430 ps of hold (ff) beyond its own at worst, the enable margins as they were, and the deserialiser's load rank 488 ps of setup and 301 ps of hold.
+
+CKEB's period at window shifts
+------------------------------
+
+The shift walk measured periods on CKD's rises alone and built no edge interpolator, so CKE and CKEB were never measured there. With the edge interpolator on its two slicers in the deck, CKEB's longest and shortest periods are 1049.1 and 950.89 ps at tt and 1049.6 and 949.19 ps at ss, against 1000 +/- 47 ps, while CKD, CKDB and CKE hold (runs of the shift bench outside CI on commit fe1492c's circuit). The steady high time of CK and CKE follows a four-code sawtooth, about 498 ps at codes that are multiples of four down to about 475 ps three codes later at ss, so the step into codes 0, 8, 16 and 24 moves the fall about 20 to 26 ps further than the rise, and CKEB, which follows CKE's fall, takes the whole fall step. Part of the sawtooth is the blends' per-position high time (about 479 ps at positions 0 and 1 against 468 to 474 ps at 2 and 3 at ss), which the drawn blend fixes. The other part is the selector's pair pull-up, where the partner's input PMOS sits in parallel with the on select PMOS, so a partner that fell first pulls the pair node up sooner and gives the second input of each pair 5 to 8 ps less high time.
+
+Three attempts at the selector's pull-up were run outside CI (pi_shift at tt and ss, pi_inl at tt, ss and ff, no mismatch samples), and none was kept:
+
+1. Each input in series with its partner's select (2.2 um each) and a 0.3 um select-only branch for the unselected pair. CKE's duty at ss rose to 49.23% and the half-rate phase error to -21.63 and -14.93 ps, but at tt the first CKD fall after each select move inside a pair came about 80 ps late, so CKD had low pulses of 392 ps and CKDB periods of 1070.7 and 897.5 ps, and at ss CKD's shortest period was 945.2 ps.
+2. The old pull-up with the select PMOS at 2.2 um, twice the input's width. At tt every output held (1044.2 and 955.7 ps, pulse 453.6 ps), but at ss CKD's longest period was 1052.5 ps and the select lines moved up to 939.6 ps after the selected clock, past 930 ps.
+3. Each input beside its own select (0.8 um) in series with its partner's select (2.2 um), so a pair that loses its select is pulled up as strongly as before. CKE's duty at ss was 49.30% and the half-rate phase error -18.72 and +14.11 ps, but the late first fall inside a pair stayed: CKD pulses of 395.6 ps and CKDB periods of 1066.4 and 901.2 ps at tt, CKD's shortest period 948.0 ps at ss and CKDB's 920.0 ps at ff. The same topology at 0.55 and 1.65 um gave 946.8 ps at ss.
+
+Both pull-ups that take the partner's input out of the chosen path lose the first fall after a move inside a pair, which the saved nodes (selects, slot mux and blend outputs, not the pair nodes) do not explain. The rows ``shift_period_max_all`` and ``shift_period_min_all`` stand in ``signoff/pending`` with the present circuit's figures.

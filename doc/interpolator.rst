@@ -70,15 +70,15 @@ These figures come from one run of ``.ci/run`` on a clean clone of commit 33f8c8
      - 735 to 782
      - 811 to 889
      - 679 to 729
-   * - Longest period, up and down through every window move and dithered, ps
+   * - Longest period of CKD, up and down through every window move and dithered, ps
      - 1039.6
      - 1044.2
      - 1041.0
-   * - Shortest period, ps
+   * - Shortest period of CKD, ps
      - 957.2
      - 957.4
      - 958.3
-   * - Narrowest pulse, ps
+   * - Narrowest pulse of CKD and CKDB, ps
      - 454.9
      - 446.6
      - 456.2
@@ -99,7 +99,7 @@ These figures come from one run of ``.ci/run`` on a clean clone of commit 33f8c8
      - 39.4 ps, 612 ps, 15.5
      - 21.1 ps, 800 ps, 37.9
 
-The periods, the narrowest pulse and the steps hold at every corner, and the select and mux lines move inside their window. At ss CKE's duty misses (48.9%), because the edge clock driver alone settles below 49% at ss and the operating loop answers a bias that the code steps and the blends' per-position duty put on its averages (Design failures, "Reset loop ringing at ss", and ``pi_duty_*`` in ``signoff/pending``). Rank A regenerates too slowly for the synchroniser's ratio of 36 at tt and ss, because its master nodes carry the slave and, through it, the predecode gates; taking the bus on a cycle keeps code changes out of its aperture, but did not move the ratio (``retime_resolution``, after three attempts).
+CKD's periods, the narrowest pulse of CKD and CKDB and the steps hold at every corner, and the select and mux lines move inside their window. Over all four outputs, CKEB misses the period at tt and ss: 1049.1 and 950.89 ps at tt and 1049.6 and 949.19 ps at ss against 1000 +/- 47 ps, with CKD, CKDB and CKE inside (shift walks outside CI on commit fe1492c; Design failures, "CKEB's period at window shifts"). At ss CKE's duty misses (48.9%), because the edge clock driver alone settles below 49% at ss and the operating loop answers a bias that the code steps and the blends' per-position duty put on its averages (Design failures, "Reset loop ringing at ss", and ``pi_duty_*`` in ``signoff/pending``). Rank A regenerates too slowly for the synchroniser's ratio of 36 at tt and ss, because its master nodes carry the slave and, through it, the predecode gates; taking the bus on a cycle keeps code changes out of its aperture, but did not move the ratio (``retime_resolution``, after three attempts).
 
 Clock phase and code timing
 ---------------------------
@@ -141,7 +141,7 @@ Every walk launches its bus from its own clk250, one code per clk250 cycle, as t
      - 514.1, 408.8
      - 316.3, 646.6
      - 606.6, 341.1
-   * - Longest period, shortest period and narrowest pulse, bus from clk250, ps (pi_shift)
+   * - CKD's longest and shortest period and CKD's and CKDB's narrowest pulse, bus from clk250, ps (pi_shift)
      - 1039.6, 957.2, 454.9
      - 1044.2, 957.4, 446.6
      - 1041.0, 958.3, 456.2
