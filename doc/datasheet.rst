@@ -45,7 +45,7 @@ The pads are terminated in 2 x 50 ohm of rppd to a centre tap that rx_bias holds
 Block figures
 -------------
 
-All figures come from one run of ``.ci/run`` on a clean clone of commit 33f8c82, except the slicer's clock to output at ss and ff, which comes from the slicer bench at those corners, run while the slicer was designed. The interpolator rows are on the extracted blending stages, and the other rows on the schematics.
+All figures come from one run of ``.ci/run`` on a clean clone of commit 33f8c82, except the rows and the cost table that name the .ci/run of commit 104a187, and the slicer's clock to output at ss and ff, which comes from the slicer bench at those corners, run while the slicer was designed. The interpolator rows are on the extracted blending stages, and the other rows on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +130,10 @@ All figures come from one run of ``.ci/run`` on a clean clone of commit 33f8c82,
      - 454.9
      - 446.6
      - 456.2
+   * - Longest and shortest period of CKD, CKDB, CKE and CKEB, same walk with the edge interpolator, .ci/run of 104a187 (ps); CKEB misses at tt and ss
+     - 1049.1 / 950.9
+     - 1049.6 / 949.2
+     - 1045.3 / 954.0
    * - Interpolator walk bench power, eight phase buffers and both interpolators (mW)
      - 5.09
      - 4.13
@@ -377,46 +381,51 @@ Every bench prints its own CPU time (its process and every child, read from the 
      - Budget (CPU s)
    * - lane
      - 3
-     - 2,082 to 2,805
-     - 31,391 to 33,059
+     - 2,074 to 2,689
+     - 31,441 to 33,141
      - 900
    * - model
      - 3, and 9 fault reruns
-     - 647 to 908
-     - 20,360 to 20,547
+     - 483 to 676
+     - 20,360 to 20,546
      - 120
    * - pi_inl
      - 13
-     - 602 to 801
-     - 8,448 to 8,635
+     - 595 to 701
+     - 8,448 to 8,634
      - 300
-   * - pi_shift
+   * - pi_shift (with the edge interpolator and its slicers)
      - 3
-     - 790 to 915
-     - 19,562 to 19,565
+     - 1,322 to 1,612
+     - 19,562 to 19,759
      - 600
    * - retime
      - 3
-     - 804 to 834
+     - 694 to 720
      - 54,009 to 54,020
      - 30
    * - clock_driver
      - 13, and 3 fault reruns
-     - 127 to 149
+     - 113 to 126
      - 81,452
      - 30
    * - flow
      - 1
-     - 858
+     - 694
      - none (no ngspice)
+     - 30
+   * - divider
+     - 3
+     - 11.4 to 12.3
+     - 928 to 946
      - 30
    * - deser, slicer, pad, ctle, logic
      - 41, and 4 fault reruns
-     - 0.2 to 33
+     - 0.2 to 30.2
      - up to 5,985
      - 30
 
-The 96 runs came to 34,575 CPU s, the run's children to 35,068 CPU s, and the run took 6,548 s on 8 cores from the package install to its last sign-off (spec group 3,940 s, faults 2,306 s), with other simulations sharing the machine in its first 25 minutes. Each budget missed is listed in ``signoff/pending`` with its figures.
+Every figure of this table comes from the .ci/run of commit 104a187 on a clean clone with an empty HOME. Its 99 runs came to 32,216.5 CPU s, 52 of them over their budgets, the run's children to 32,721 CPU s, and the run took 5,693 s on 8 cores from the package install to its last sign-off (spec group 3,598 s, faults 1,747 s), with one other shift walk sharing the machine in its first 25 minutes. Each budget missed is listed in ``signoff/pending`` with its figures.
 
 Registers
 ---------

@@ -502,9 +502,9 @@ The keeper now has a PMOS in series gated by t2x, so it conducts only while t2x 
 CKEB's period at window shifts
 ------------------------------
 
-The shift walk measured periods on CKD's rises alone and built no edge interpolator, so CKE and CKEB were never measured there. With the edge interpolator on its two slicers in the deck, CKEB's longest and shortest periods are 1049.1 and 950.89 ps at tt and 1049.6 and 949.19 ps at ss, against 1000 +/- 47 ps, while CKD, CKDB and CKE hold (runs of the shift bench outside CI on commit fe1492c's circuit). The steady high time of CK and CKE follows a four-code sawtooth, about 498 ps at codes that are multiples of four down to about 475 ps three codes later at ss, so the step into codes 0, 8, 16 and 24 moves the fall about 20 to 26 ps further than the rise, and CKEB, which follows CKE's fall, takes the whole fall step. Part of the sawtooth is the blends' per-position high time (about 479 ps at positions 0 and 1 against 468 to 474 ps at 2 and 3 at ss), which the drawn blend fixes. The other part is the selector's pair pull-up, where the partner's input PMOS sits in parallel with the on select PMOS, so a partner that fell first pulls the pair node up sooner and gives the second input of each pair 5 to 8 ps less high time.
+The shift walk measured periods on CKD's rises alone and built no edge interpolator, so CKE and CKEB were never measured there. With the edge interpolator on its two slicers in the deck, CKEB's longest and shortest periods are 1049.1 and 950.89 ps at tt and 1049.6 and 949.19 ps at ss, against 1000 +/- 47 ps, while CKD, CKDB and CKE hold (the .ci/run of commit 104a187, the same figures as runs outside CI before it). The steady high time of CK and CKE follows a four-code sawtooth, about 498 ps at codes that are multiples of four down to about 475 ps three codes later at ss, so the step into codes 0, 8, 16 and 24 moves the fall about 20 to 26 ps further than the rise, and CKEB, which follows CKE's fall, takes the whole fall step. Part of the sawtooth is the blends' per-position high time (about 479 ps at positions 0 and 1 against 468 to 474 ps at 2 and 3 at ss), which the drawn blend fixes. The other part is the selector's pair pull-up, where the partner's input PMOS sits in parallel with the on select PMOS, so a partner that fell first pulls the pair node up sooner and gives the second input of each pair 5 to 8 ps less high time.
 
-Three attempts at the selector's pull-up were run outside CI (pi_shift at tt and ss, pi_inl at tt, ss and ff, no mismatch samples), and none was kept:
+Three attempts at the selector's pull-up were run outside CI (pi_shift at tt and ss, and at ff for the third; pi_inl at tt, ss and ff; no mismatch samples), and none was kept:
 
 1. Each input in series with its partner's select (2.2 um each) and a 0.3 um select-only branch for the unselected pair. CKE's duty at ss rose to 49.23% and the half-rate phase error to -21.63 and -14.93 ps, but at tt the first CKD fall after each select move inside a pair came about 80 ps late, so CKD had low pulses of 392 ps and CKDB periods of 1070.7 and 897.5 ps, and at ss CKD's shortest period was 945.2 ps.
 2. The old pull-up with the select PMOS at 2.2 um, twice the input's width. At tt every output held (1044.2 and 955.7 ps, pulse 453.6 ps), but at ss CKD's longest period was 1052.5 ps and the select lines moved up to 939.6 ps after the selected clock, past 930 ps.
