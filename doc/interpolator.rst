@@ -99,7 +99,7 @@ These figures come from one run of ``.ci/run`` on a clean clone of commit 33f8c8
      - 39.4 ps, 612 ps, 15.5
      - 21.1 ps, 800 ps, 37.9
 
-CKD's periods, the narrowest pulse of CKD and CKDB and the steps hold at every corner, and the select and mux lines move inside their window. Over all four outputs, CKEB misses the period at tt and ss: 1049.1 and 950.89 ps at tt and 1049.6 and 949.19 ps at ss against 1000 +/- 47 ps, with CKD, CKDB and CKE inside (shift walks of the .ci/run of commit 104a187, where ff holds at 1045.3 and 954.0 ps and the narrowest pulse of all four outputs is 444.0 ps at ss; Design failures, "CKEB's period at window shifts"). At ss CKE's duty misses (48.9%), because the edge clock driver alone settles below 49% at ss and the operating loop answers a bias that the code steps and the blends' per-position duty put on its averages (Design failures, "Reset loop ringing at ss", and ``pi_duty_*`` in ``signoff/pending``). Rank A regenerates too slowly for the synchroniser's ratio of 36 at tt and ss, because its master nodes carry the slave and, through it, the predecode gates; taking the bus on a cycle keeps code changes out of its aperture, but did not move the ratio (``retime_resolution``, after three attempts).
+CKD's periods, the narrowest pulse of CKD and CKDB and the steps hold at every corner, and the select and mux lines move inside their window. Over all four outputs, CKEB misses the period at tt and ss: 1049.1 and 950.89 ps at tt and 1049.6 and 949.19 ps at ss against 1000 +/- 47 ps, with CKD, CKDB and CKE inside (shift walks on the extracted blend in the .ci/run of commit 104a187, where ff holds at 1045.3 and 954.0 ps and the narrowest pulse of all four outputs is 444.0 ps at ss; Design failures, "CKEB's period at window shifts"). At ss CKE's duty misses (48.9%), because the edge clock driver alone settles below 49% at ss and the operating loop answers a bias that the code steps and the blends' per-position duty put on its averages (Design failures, "Reset loop ringing at ss", and ``pi_duty_*`` in ``signoff/pending``). Rank A regenerates too slowly for the synchroniser's ratio of 36 at tt and ss, because its master nodes carry the slave and, through it, the predecode gates; taking the bus on a cycle keeps code changes out of its aperture, but did not move the ratio (``retime_resolution``, after three attempts).
 
 Clock phase and code timing
 ---------------------------
