@@ -126,7 +126,7 @@ proc write_deck {path header netlist offsets} {
     puts $f "rusage all"
     puts $f "set wr_vecnames"
     puts $f "set wr_singlescale"
-    puts $f "wrdata sweep.dat v(ck) v(g0) v(xdut.ckl) v(xdut.a_g0_mn) v(xdut.a_g0_mq) v(xdut.plo1) v(xdut.b_lo1_x)"
+    puts $f "wrdata [file rootname [file tail $path]].dat v(ck) v(g0) v(xdut.ckl) v(xdut.a_g0_mn) v(xdut.a_g0_mq) v(xdut.plo1) v(xdut.b_lo1_x)"
     puts $f ".endc"
     puts $f ".end"
     close $f
@@ -236,7 +236,7 @@ proc write_launch_deck {path header netlist cells} {
     puts $f "rusage all"
     puts $f "set wr_vecnames"
     puts $f "set wr_singlescale"
-    puts $f "wrdata sweep.dat v(ckr_d) v(ckr_e) v(clk250) v(en) v(enq_d) v(xdut_d.ckl) v(xdut_e.ckl) v(ge_d) v(gl_d) v(ge_e) v(gl_e) v(xdrv_d.trim) v(xdrv_e.trim)"
+    puts $f "wrdata launch.dat v(ckr_d) v(ckr_e) v(clk250) v(en) v(enq_d) v(xdut_d.ckl) v(xdut_e.ckl) v(ge_d) v(gl_d) v(ge_e) v(gl_e) v(xdrv_d.trim) v(xdrv_e.trim)"
     puts $f ".endc"
     puts $f ".end"
     close $f
@@ -647,21 +647,45 @@ proc launch_figures {table start setup hold vdd} {
 
 # Main
 
+proc check_spice {dir name} {
+    set log [read [set f [open "$dir/$name.log" r]]]
+    close $f
+    if {[regexp -nocase {(timestep too small|simulation interrupted|error:)} $log match]} {
+        error "ngspice reported on $name: $match"
+    }
+    if {![file exists "$dir/$name.dat"]} { error "ngspice wrote no $name.dat" }
+}
+
 proc run_spice {dir name} {
-    file delete -force "$dir/sweep.dat"
+    file delete -force "$dir/$name.dat"
     set here [pwd]
     cd $dir
     if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
         cd $here
         error "ngspice failed on $name: $message"
     }
-    set log [read [set f [open $name.log r]]]
-    close $f
     cd $here
-    if {[regexp -nocase {(timestep too small|simulation interrupted|error:)} $log match]} {
-        error "ngspice reported on $name: $match"
-    }
-    file rename -force "$dir/sweep.dat" "$dir/$name.dat"
+    check_spice $dir $name
+}
+
+# Start a run in the background, for a deck that no other run waits on
+proc start_spice {dir name} {
+    file delete -force "$dir/$name.dat"
+    set here [pwd]
+    cd $dir
+    set run [open |[list ngspice -b $name.sp >& $name.log] w]
+    cd $here
+    return $run
+}
+
+# Wait for a background run, and return its CPU seconds, which the kernel adds to this
+# process's children as the run is reaped
+proc finish_spice {dir name run} {
+    set before [child_cpu_seconds]
+    if {[catch {close $run} message]} { error "ngspice failed on $name: $message" }
+    set cpu [expr {[child_cpu_seconds] - $before}]
+    check_spice $dir $name
+    return $cpu
 }
 
 proc simulate {dir name header netlist offsets} {
@@ -693,6 +717,14 @@ proc run_sweep {} {
         puts $f "osdi '$pdk/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi'"
     }
     close $f
+
+    # Simulate the chip's launch beside the sweeps, because its deck needs none of their figures
+    global clean_ps launch_reset_ns launch_flop launch_buffer
+    set library "$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    set cells "[kit_cell $library $launch_flop]\n[kit_cell $library $launch_buffer]"
+    write_launch_deck "$dir/launch.sp" $header $netlist $cells
+    puts stderr "retime: launch from clk250 to both interpolators"
+    set launch_run [start_spice $dir launch]
 
     # Narrow the balance point to 1 ps in two sweeps
     set offsets [steps -100.0 500.0 20.0]
@@ -729,15 +761,8 @@ proc run_sweep {} {
     report $balance $tau $left
 
     # Rank A's requirements from all three sweeps, then the chip's own launch against them
-    global clean_ps launch_reset_ns launch_flop launch_buffer
     lassign [requirements $all_skews $clean_ps] setup hold
-    set library "$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    set cells "[kit_cell $library $launch_flop]\n[kit_cell $library $launch_buffer]"
-    write_launch_deck "$dir/launch.sp" $header $netlist $cells
-    puts stderr "retime: launch from clk250 to both interpolators"
-    set cpu [child_cpu_seconds]
-    run_spice $dir launch
-    set cpu [expr {[child_cpu_seconds] - $cpu}]
+    set cpu [finish_spice $dir launch $launch_run]
     set usage [solver_usage "$dir/launch.log"]
     set start [expr {($launch_reset_ns + 1.0) * 1000.0}]
     set figures [launch_figures [read_table "$dir/launch.dat"] $start $setup $hold $vdd]

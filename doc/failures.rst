@@ -471,6 +471,8 @@ Lean interpolator table disagreeing at ss
 
 A table run on the two interpolator cores, with bench inverters on the select and mux lines and the retiming cells left out, agreed with the full walk within 2.8 ps a code at tt and ff, but at ss codes 1 to 11 and 30 to 31 came 2 to 9 ps early and the worst-code CKE half-rate phase turned from -17.89 to +9.42 ps. The model applies that one figure to every odd edge sample, so its lock time at ss rose from 752 to 2,128 UI. The slot clocks agree between the two decks, and the cause further on was not found, so the model bench keeps the full walk.
 
+A second lean table kept the inl walk's whole schedule (the same 30 ns reset, the bus stepped from the real divider's clk250, the same clock load and stop time), put each retiming cell's clock, reset, enable and selector-input pins back as gate loads of the same summed widths, and drove the select and slot mux lines from bench latches on the selector inputs through bench inverters. It ran outside CI on the schematic of every cell but the extracted blend, from the CI run of commit 104a187's header and netlist, with 366 to 420 s of ngspice's transient time, three runs at once, against 693 to 750 s for the full walk in that CI run (566 s alone at tt). At ff it agreed within 2.9 ps a code and 0.03% of duty, but both trims settled 21 to 24 mV higher. At ss the delays came up to 10.9 ps early (codes 3, 7, 10 and 11), CKE's duty read 49.21% against 48.92%, and the worst-code half-rate phase read -13.04 and +10.34 ps against -23.73 and -17.89 ps, with the trims 15 and 17 mV higher. At tt the walk's analysis stopped, because code 1 reached the clock 2 ns sooner than through the retiming cell and its complement had no rise within the steady edges. The corrector's operating loop is still moving through the walk at ss, so the table follows the loads on the clock driver, its retime output among them, and gate loads with their sources and drains on the rails do not stand for the retiming cell's stacked clock gates. It saved about a third of the walk and was not kept.
+
 Deserialiser keepers fighting the evaluation
 --------------------------------------------
 

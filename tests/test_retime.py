@@ -457,3 +457,51 @@ def test_child_cpu_seconds_counts_a_finished_child():
     before, after = (float(x) for x in text.split())
     assert before == 0.0
     assert after > 0.05
+
+
+def fake_ngspice(folder, body):
+    """An ngspice stand-in on PATH that runs a shell body in the deck's folder."""
+    tools = folder / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\n{body}\n")
+    script.chmod(0o755)
+    return f"set env(PATH) \"{tools}:$env(PATH)\"\n"
+
+
+@pytest.mark.parametrize("order", ["background first", "foreground first"])
+def test_background_run_counts_only_its_own_cpu(tmp_path, order):
+    print("a background run's CPU time is its own, whichever run ends first")
+    busy = "i=0; while [ $i -lt {n} ]; do i=$((i+1)); done"
+    prefix = fake_ngspice(tmp_path, "name=${2%.sp}\n"
+                                    "if [ $name = long ]; then " + busy.format(n=400000) + "; fi\n"
+                                    "if [ $name = short ]; then " + busy.format(n=40000) + "; fi\n"
+                                    "echo 'time v' > $name.dat\necho done")
+    (tmp_path / "long.sp").write_text("* long\n")
+    (tmp_path / "short.sp").write_text("* short\n")
+    background, foreground = ("long", "short") if order == "background first" else ("short", "long")
+    code, text, error = tcl(prefix + f"set run [start_spice {{{tmp_path}}} {background}]\n"
+                            f"set before [child_cpu_seconds]\n"
+                            f"run_spice {{{tmp_path}}} {foreground}\n"
+                            f"set foreground [expr {{[child_cpu_seconds] - $before}}]\n"
+                            f"puts \"$foreground [finish_spice {{{tmp_path}}} {background} $run]\"")
+    assert code == 0, error
+    foreground_cpu, background_cpu = (float(x) for x in text.split())
+    long_cpu, short_cpu = (background_cpu, foreground_cpu) if background == "long" else (foreground_cpu, background_cpu)
+    assert long_cpu > 3 * short_cpu
+    assert (tmp_path / f"{background}.dat").exists()
+
+
+@pytest.mark.parametrize("body, message", [
+    ("echo 'Error: no such model' > launch.log; echo 'time v' > launch.dat", "reported"),
+    ("exit 3", "failed"),
+    ("true", "no launch.dat"),
+])
+def test_background_run_failures(tmp_path, body, message):
+    print(f"a background run that ends badly fails: {message}")
+    prefix = fake_ngspice(tmp_path, body)
+    (tmp_path / "launch.sp").write_text("* launch\n")
+    code, text, error = tcl(prefix + f"set run [start_spice {{{tmp_path}}} launch]\n"
+                            f"finish_spice {{{tmp_path}}} launch $run")
+    assert code != 0
+    assert message in error

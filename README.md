@@ -97,7 +97,7 @@ Other targets:
 
 `make build`, which CI runs first, regenerates `channel/board14.spice` from its generator and fails if the committed netlist differs. Each lane, model and interpolator run has its own folder for its corner under `build/signoff/`, so a run at one corner keeps the others.
 
-`signoff` judges every figure against the specification's limits in `signoff/jerphi.limits.toml` and, for the drawn block alone, `signoff/pi_blend.limits.toml`. Both are copies of locked files and are never edited. `signoff/pi_blend.toml` checks pi_blend's DRC in the kit's deck and its LVS, and runs the blend bench on its extracted netlist. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. CI (`.ci/run`) installs what it uses, runs `make build` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`signoff` judges every figure against the specification's limits in `signoff/jerphi.limits.toml` and, for the drawn block alone, `signoff/pi_blend.limits.toml`. Both are copies of locked files and are never edited. `signoff/pi_blend.toml` checks pi_blend's DRC in the kit's deck and its LVS, and runs the blend bench on its extracted netlist. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. CI (`.ci/run`) installs what it uses, runs `make build`, then runs `make test` and `signoff run` on every configuration in `signoff/` side by side, because the sign-off's last runs leave cores idle, and prints their output and `signoff/pending`.
 
 ## Ports
 
