@@ -369,7 +369,7 @@ Simulation cost
 
 The kit's PSP103 model costs about 16 microseconds per transistor per Newton iteration on this machine, and the lane holds about 2,100 transistors. In the CI run of commit 33f8c82 a lane run simulated 489 to 505 bits, of which 264 are compared, and ngspice reported 1,120 to 1,522 s of transient analysis time for them (4.2 to 5.8 s a compared bit). That time is elapsed time, so it grows when the machine is busy. The whole lane bench took 32 to 41 CPU minutes, and each interpolator walk (both interpolators over 178 ns, one code per clk250 cycle) 564 to 675 CPU s (pi_inl at tt, ss and ff); the shift walk took 696 to 790 CPU s a corner and the retime bench's launch run 220 to 239 CPU s. That CI run took 5,720 s on 8 cores to its last sign-off (spec group 3,293 s, faults 2,146 s). The final run of this landing, on commit 2467c53, took 5,021 s on 8 cores (spec group 2,969 s, faults 1,789 s) and 27,913 CPU s in all.
 
-The retime bench runs the chip's launch deck beside its three resolution sweeps, since the launch needs none of their figures, and ``.ci/run`` runs ``make test`` and the drawn block's sign-off beside the slice's. signoff reruns a fault entry's corners one after another (each of the six entries gets one of the eight workers, ``-j 1`` in its run's command line), so the three entries aimed at the model bench hold the faults group to about three model benches end to end.
+The retime bench runs the chip's launch deck beside its three resolution sweeps, since the launch needs none of their figures, and ``.ci/run`` runs ``make test`` and the drawn block's sign-off beside the slice's. signoff divides its workers among the fault entries and reruns each entry's corners on its share, so with six entries on eight cores each ran its three corners one after another (``-j 1`` in its run's command line) and the three entries aimed at the model bench held the faults group to three model benches end to end. With four entries, each aimed at a short bench but the one that must move a model row, each entry gets two workers.
 
 Every bench prints its own CPU time (its process and every child, read from the kernel), its accepted and rejected time points and its Newton iterations (ngspice's ``rusage``), and ``.ci/run`` prints them for every run beside its budget with ``scripts/bench_cost.py``. Compare runs by the counts: the seconds grow with the machine's load. The model bench at tt, for example, gave the same 20,425 points and 72,381 iterations in 554 CPU s alone and in 755 CPU s within a whole CI run. The .ci/run on a clean clone of commit 3ddaba3 passed and gave the following per bench, at its three corners or over its samples.
 
