@@ -65,6 +65,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 33
 
 The .ci/run of commit 104a187 on a clean clone with an empty HOME, with the divider's mended keeper and the shift walk that also builds the edge interpolator, ended SIGNOFF OPEN for jerphi and SIGNOFF PASS for pi_blend in 5,693 s on 8 cores after the package install, with 32,721 CPU s in its children (the wrapper did not record the script's exit status; the script sets a failing status only for a failed sign-off or cost table, and neither failed). The clone had no ../shared beside it, so that run's lock check was not applicable; `signoff lock` in the work tree at the same commit passed. It missed the rows that the table lists as missed and the two CKEB period rows above, and its fault entries caught four of seven, as in the table. Its figures are not copied into the table, except the rows that name it; they moved most where this landing changed the circuit or bench (the shift walk on the extracted blend, the retime and divider benches on schematics): CKD's longest period 1040.6 to 1044.4 ps, shortest 957.25 to 957.95 ps and CKD's and CKDB's narrowest pulse 448.8 ps at ss in the shift walk, rank A's worst setup margin 715.1 ps at ss and worst hold margin 429.9 ps at ff, and the divider rows (no missing clk250 edge at -40 C and 1.14 V at tt, ss and ff, period error at most 0.97 ps).
 
+The .ci/run of commit 9806947, on a clean clone with ../shared beside it and an empty HOME, ran the tests and the drawn block's sign-off beside the slice's and exited 0 in 6,167 s on 8 cores with the package install (spec group 3,882 s, faults 2,220 s): SIGNOFF OPEN for jerphi with the lock check passed, SIGNOFF PASS for pi_blend, and 425 tests passed. Its benches gave the same time points and Newton iterations as the run of 104a187 (2,157,960 and 7,393,951 over its 99 runs) and every figure of the specification the same, but 37,077 CPU s against 32,216, because this machine's speed varies from run to run by 15% or more. Its fault entries still held the faults group to three model benches end to end, so the swapped corrector's two entries aimed at the model bench were taken out after it (`signoff/pending`, the clock driver's fault row).
+
 The lane carries PRBS7 with no error in 264 compared bits at tt, ss and ff on the extracted blending stages, with the code bus launched from the lane's own clk250 through kit flip-flops and taken by the retiming cells on the cycle that the divider's enable chooses (Phase interpolator, "Retiming"). No corner found its operating point, so every lane lost the correctors' preset, held its reset for 30 ns and simulated 489 to 505 bits (`lane_preset` in `signoff/pending`); at tt the data corrector's trim still rose from 0.555 to 0.589 V through the compared bits. The whole lane benches took 2,331, 1,907 and 2,456 CPU s at tt, ss and ff, and ngspice reported 4.2 to 5.8 s of transient analysis time a compared bit, elapsed on the busy machine (`lane_cpu_budget`). With the bus taken on a cycle, rank A's setup and hold margins hold at every corner with at least 371 ps, and in the shift walk at the logic's rate CKD's periods and the pulses hold at every corner; CKEB's period, measured since in the same walk, misses at tt and ss (`shift_period_max_all`, `shift_period_min_all`). What is still missed: the edge clock driver's duty at ss, CKE's duty at ss, both interpolators' duty in the mismatch samples, the half-rate phase error at ss and in the samples, and the synchroniser's resolution ratio at tt and ss, which stays after its third attempt (Design failures). The swapped-corrector patch moves the clock driver's duty to 57 to 66% at tt, but that row already misses at ss without it, so signoff counts no catch. In that run it was also aimed at the model's rows, where it left the opening at 0.390 UI and the data margin at 0.137 UI at tt, both met, and at ss the model refused the walk's half-rate phase error of more than 100 ps; those two entries cost three model benches end to end in every CI run and are no longer in `signoff/jerphi.toml`, so every fault is aimed at a short bench. The shorted CTLE capacitor takes the model's opening to 0 UI at every corner. The routed logic meets its slack at both corners with no routing violation, and its estimated 26.5 mW at 250 MHz is more than the lane's own energy, which the energy row leaves out (`energy_logic`). That run took 5,720 s on 8 cores from the package install to its last sign-off and then stopped at the CI script's CPU line, which is now mended. The final .ci/run of this landing, on a clean clone of commit 2467c53 with an empty HOME, passed in 5,021 s on 8 cores with 27,913 CPU s in its children, and every figure of the specification equal to the run above; on two cores that work would take about 3.9 hours (`ci_wall_time`). A later .ci/run on a clean clone of commit 3ddaba3, after every bench learned to print its own CPU time, time points and Newton iterations, passed in 6,548 s on 8 cores with every figure of the specification equal to the run above, and printed those figures for each of its 96 bench runs (datasheet, "Simulation cost").
 
 ## Set-up and use
